@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+# =============================================================================
+# lane.py : one DQ bit and the strobe path, PRBS7 after power-down
+# =============================================================================
+"""The lane bench: the whole transistor deck of one DQ bit at one corner.
+
+Usage: lane.py [--corner NAME] [--bits N] [--standin] [--plot PNG] [--work DIR]
+
+Under signoff the corner, header and netlist come from the environment and the
+run folder is $SIGNOFF_DIR. The strobe and deskew codes are chosen here from
+two short probe runs of the same deck, because the training logic does not
+exist yet; the output says so.
+"""
+
+import argparse
+import os
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+from jardq import bits as bitcheck          # noqa: E402
+from jardq import eye, prbs, spice, waveform  # noqa: E402
+import dram                                 # noqa: E402
+
+# =============================================================================
+# Timing of the run
+# =============================================================================
+UI            = 100e-12
+T_PD_RISE     = 0.5e-9      # pd_n rises here
+T_WAKE        = 7.0e-9      # pd_n to the DRAM's first preamble edge
+EDGE          = 20e-12      # bench control edges
+STEP          = 1e-12       # largest transient step
+TAIL          = 0.6e-9      # run on after the burst
+PROBE_BITS    = 32
+PROBE_CODES   = (16, 80)
+GATE_LEAD     = 150e-12     # delayed gate_en rises this far before bit 0
+SLICES        = 8           # spine slices each way
+STRAND_LOAD   = "30f"       # other receivers' gates on vbp and vbn
+
+STANDIN = ROOT / "spice" / "standin.spice"
+HIERARCHY = ["spice/dq_bit.spice", "spice/dqs_path.spice", "spice/clock_spine.spice",
+             "bench/replica_load.spice", "bench/channel/channel.spice", "bench/dram.spice"]
+
+
+class LaneError(Exception):
+    pass
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+def code_bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise LaneError(f"code {value} does not fit {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def static_source(name, node, level):
+    return f"V{name} {node}_src 0 {{{level}*vdd}}\nR{name} {node}_src {node} 200"
+
+
+def control_pwl(name, node, changes, stop):
+    """A bench control through 200 ohm: (time, 0 or 1) steps with EDGE ramps."""
+    points, level = [(0.0, changes[0][1] if changes and changes[0][0] <= 0 else 0)], None
+    level = points[0][1]
+    for when, new in changes:
+        if when <= 0 or new == level:
+            continue
+        points += [(when - EDGE / 2, level), (when + EDGE / 2, new)]
+        level = new
+    text = " ".join(f"{when:.6e} {{{value}*vdd}}" for when, value in points)
+    return f"V{name} {node}_src 0 pwl({text})\nR{name} {node}_src {node} 200"
+
+
+def lane_deck(folder, header, cells, this, codes, sent, powered, standin):
+    """Text of the lane deck and the times the measurement needs."""
+    start = (T_PD_RISE + T_WAKE) if not powered else 1.0e-9
+    victim = dram.burst(sent, start)
+    aggressors = dram.aggressor_bursts(len(sent), start)
+    stop = victim.end + TAIL
+
+    gate_rise = victim.first_bit - GATE_LEAD - codes["gate_delay"]
+    gate_fall = victim.first_bit + (len(sent) - 4) * UI - codes["gate_delay"]
+    pd_changes = [(0.0, 1)] if powered else [(0.0, 0), (T_PD_RISE, 1)]
+
+    lines = [f"* jardq lane at {this.name}: one DQ bit, the strobe path and 15 replica loads",
+             f'.include "{header}"']
+    if standin:
+        lines += [f'.include "{STANDIN}"',
+                  f".param standin_dqs_code={codes['dqs']} standin_dsk_code={codes['dsk']} standin_gf_code={codes['gf']}"]
+    else:
+        lines.append(f'.include "{cells}"')
+    lines += [f'.include "{ROOT / path}"' for path in HIERARCHY]
+
+    lines += ["", "* supplies: the bit, the strobe path with bias, the replicas",
+              "Vbit vdd_bit 0 {vdd}", "Vdqs vdd_dqs 0 {vdd}", "Vrep vdd_rep 0 {vdd}",
+              "Vref vref_src 0 0.125", "Rref vref_src vref 50", "Cref vref 0 {1p*cscale}"]
+
+    lines += ["", "* DRAM drivers and the channel"]
+    for name, burst in (("v", victim), ("a1", aggressors[0]), ("a2", aggressors[1])):
+        lines += [dram.pwl_source(f"d_{name}", f"ctl_d_{name}", burst.dq), f"xdrv_{name} ctl_d_{name} ctl_en dram_{name} 0 dram_pin"]
+    lines += [dram.pwl_source("en", "ctl_en", victim.en),
+              dram.pwl_source("dqs_t", "ctl_dqs_t", victim.dqs_t), dram.pwl_source("dqs_c", "ctl_dqs_c", victim.dqs_c),
+              "xdrv_t ctl_dqs_t ctl_en dram_t 0 dram_pin", "xdrv_c ctl_dqs_c ctl_en dram_c 0 dram_pin",
+              "xch_dq dram_a1 dram_v dram_a2 pad_a1 pad_v pad_a2 0 channel_dq",
+              "xch_dqs dram_t dram_c pad_t pad_c 0 channel_dqs",
+              "xterm_a1 pad_a1 0 term", "xterm_a2 pad_a2 0 term"]
+
+    lines += ["", "* controls from the logic"]
+    lines.append(control_pwl("pd", "pd_n", pd_changes, stop))
+    lines.append(control_pwl("gate", "gate_en", [(gate_rise, 1), (gate_fall, 0)], stop))
+    for index, bit in enumerate(code_bits(codes["dqs"], 7)):
+        lines.append(static_source(f"code{index}", f"code{index}", bit))
+    for index, bit in enumerate(code_bits(codes["gf"], 4)):
+        lines.append(static_source(f"gf{index}", f"gf{index}", bit))
+    for index, bit in enumerate(code_bits(codes["dsk"], 4)):
+        lines.append(static_source(f"dsk{index}", f"dsk{index}", bit))
+
+    lines += ["", "* bias, strobe path and spine",
+              "xbias pd_n vbp vbn vdd_dqs 0 bias",
+              f"Cbias_p vbp vdd_dqs {{{STRAND_LOAD}*cscale}}", f"Cbias_n vbn 0 {{{STRAND_LOAD}*cscale}}",
+              "xdqs pad_t pad_c gate_en gf0 gf1 gf2 gf3 code0 code1 code2 code3 code4 code5 code6",
+              "+ vbp vbn pd_n clk clkb div2 div2b div4 div4b gate_open vdd_dqs 0 dqs_path"]
+    for signal in ("clk", "clkb", "div2", "div2b", "div4", "div4b"):
+        left = " ".join(f"{signal}_a{index}" for index in range(1, SLICES + 1))
+        right = " ".join(f"{signal}_b{index}" for index in range(1, SLICES + 1))
+        lines += [f"xspa_{signal} {signal} {left} 0 spine_branch", f"xspb_{signal} {signal} {right} 0 spine_branch"]
+
+    lines += ["", "* the simulated bit at the far end of one branch, replicas elsewhere",
+              "xbit pad_v vref clk_a8 clkb_a8 div2_a8 div2b_a8 div4_a8 div4b_a8 dsk0 dsk1 dsk2 dsk3",
+              "+ vbp vbn pd_n q0 q1 q2 q3 q4 q5 q6 q7 vdd_bit 0 dq_bit"]
+    for side, count in (("a", SLICES - 1), ("b", SLICES)):
+        for index in range(1, count + 1):
+            taps = " ".join(f"{signal}_{side}{index}" for signal in ("clk", "clkb", "div2", "div2b", "div4", "div4b"))
+            lines.append(f"xrep_{side}{index} {taps} vdd_rep 0 replica_load")
+
+    saved = ["v(pad_v)", "v(vref)", "v(pd_n)", "v(xbit.rx_p)", "v(xbit.rx_n)", "v(xbit.smp_p)", "v(xbit.smp_n)",
+             "v(clk_a8)", "v(clkb_a8)", "v(div4_a8)", "v(gate_open)"] + [f"v(q{index})" for index in range(8)] + \
+            ["i(vbit)", "i(vdqs)"]
+    table = folder / "lane_wave.txt"
+    lines += ["", f".tran {STEP:g} {stop:.6e} 0 {STEP:g}", ".control", waveform.WRDATA_SETUP,
+              "save " + " ".join(saved), "run",
+              f"wrdata {table} " + " ".join(saved), ".endc", ".end", ""]
+    return "\n".join(lines), table, victim, stop
+
+
+# =============================================================================
+# Measurements
+# =============================================================================
+def strobe_edges(waves, this, first_bit, count):
+    """Sampling edges of the bits: clk rising for even, clkb rising for odd."""
+    level = this.vdd / 2
+    rising = waveform.crossings(waves["time"], waves["v(clk_a8)"], level, +1)
+    falling = waveform.crossings(waves["time"], waves["v(clkb_a8)"], level, +1)
+    rising = rising[rising > first_bit]
+    falling = falling[falling > first_bit]
+    pairs = count // 2
+    if rising.size < pairs or falling.size < pairs:
+        raise LaneError(f"the strobe at the samplers gave {rising.size} rising and {falling.size} falling edges "
+                        f"after bit 0, fewer than the {pairs} that the burst needs")
+    return rising[:pairs], falling[:pairs]
+
+
+def measure(waves, this, victim, sent, aperture):
+    time = waves["time"]
+    vdd = this.vdd
+    q = [waves[f"v(q{index})"] for index in range(8)]
+    received = bitcheck.read_demux(time, q, waves["v(div4_a8)"], vdd)
+    result = bitcheck.compare(sent, received)
+
+    rising, falling = strobe_edges(waves, this, victim.first_bit, len(sent))
+    diff = waves["v(xbit.smp_p)"] - waves["v(xbit.smp_n)"]
+    sampler_eye = eye.burst_eye(time, diff, rising, falling, UI, bits=sent, aperture_offset=aperture)
+
+    # rx_af output eye, folded on the same edges moved back by the data path's delay
+    rx_diff = waves["v(xbit.rx_p)"] - waves["v(xbit.rx_n)"]
+    lag = path_lag(time, rx_diff, diff)
+    rx_eye = eye.eye_opening(time, rx_diff, np.ravel(np.column_stack((rising, falling))) - lag, UI, 0.0, sent)
+
+    pd_time = waveform.crossings(time, waves["v(pd_n)"], vdd / 2, +1)
+    first_good = first_correct(sent, received)
+    if first_good is None:
+        pd_exit = float("nan")
+    else:
+        edges = np.ravel(np.column_stack((rising, falling)))
+        pd_exit = edges[first_good] + aperture - (pd_time[0] if pd_time.size else 0.0)
+
+    window = (time >= victim.start) & (time <= victim.end)
+    if window.sum() < 10:
+        raise LaneError("the burst window holds too few time points for the energy")
+    p_bit = vdd * -np.trapezoid(waves["i(vbit)"][window], time[window]) / (time[window][-1] - time[window][0])
+    p_dqs = vdd * -np.trapezoid(waves["i(vdqs)"][window], time[window]) / (time[window][-1] - time[window][0])
+    energy = (p_bit + p_dqs / 16) / 10e9
+
+    return {"bits": result.bits, "errors": result.errors, "shift": result.shift,
+            "eye": sampler_eye, "rx_eye": rx_eye, "rx_lag": lag, "pd_exit": pd_exit, "pd_time": pd_time,
+            "p_bit": p_bit, "p_dqs": p_dqs, "energy": energy, "received": received}
+
+
+def path_lag(time, early, late):
+    """Median delay from the zero crossings of early to those of late."""
+    first = waveform.crossings(time, early, 0.0)
+    second = waveform.crossings(time, late, 0.0)
+    if first.size < 4 or second.size < 4:
+        raise LaneError("too few crossings to find the data path's delay")
+    index = np.searchsorted(second, first)
+    valid = index < second.size
+    lags = second[index[valid]] - first[valid]
+    lags = lags[lags < 2 * UI]
+    if lags.size < 4:
+        raise LaneError("no consistent delay from the rx_af output to the sampler input")
+    return float(np.median(lags))
+
+
+def first_correct(sent, received):
+    """Index of the first bit from which every bit read is right, or None."""
+    if len(received) < len(sent):
+        return None
+    wrong = [index for index, (a, b) in enumerate(zip(sent, received)) if a != b]
+    start = (wrong[-1] + 1) if wrong else 0
+    return start if start < len(sent) else None
+
+
+# =============================================================================
+# Runs
+# =============================================================================
+def simulate(folder, header, cells, this, codes, sent, powered, standin, name):
+    deck_text, table, victim, stop = lane_deck(folder, header, cells, this, codes, sent, powered, standin)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, folder, timeout_minutes=120)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    waves = waveform.read_wrdata(table, stop=stop)
+    return waves, victim, cpu
+
+
+def sampling_offset(waves, this, victim, sent):
+    """Eye centre relative to the strobe edges, for each sampler, in seconds."""
+    rising, falling = strobe_edges(waves, this, victim.first_bit, len(sent))
+    diff = waves["v(xbit.smp_p)"] - waves["v(xbit.smp_n)"]
+    found = eye.burst_eye(waves["time"], diff, rising, falling, UI, bits=sent)
+    return (found.rising.centre + found.falling.centre) / 2, found
+
+
+def choose_codes(folder, header, cells, this, standin, aperture):
+    """Strobe code from two probe runs: the line's slope and the eye centre."""
+    sent = prbs.prbs7(PROBE_BITS)
+    offsets = []
+    for code in PROBE_CODES:
+        codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": GATE_DELAY_ESTIMATE}
+        waves, victim, _ = simulate(folder, header, cells, this, codes, sent, True, standin, f"probe_{code}")
+        offset, _ = sampling_offset(waves, this, victim, sent)
+        offsets.append(offset)
+        print(f"probe_code_{code}_centre_ps = {offset * 1e12:.2f}")
+    slope = (offsets[0] - offsets[1]) / (PROBE_CODES[1] - PROBE_CODES[0])
+    if not slope > 0.2e-12:
+        raise LaneError(f"the strobe delay moved the eye centre by {slope * 1e12:.3f} ps a code; the line does not work")
+    # the centre offset is eye centre minus the edge, so the edge must move by it less the aperture
+    code = int(round(PROBE_CODES[0] + (offsets[0] - aperture) / slope))
+    if not 0 <= code <= 127:
+        raise LaneError(f"the strobe code for the eye centre is {code}, outside 0 to 127")
+    return {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": GATE_DELAY_ESTIMATE}, slope
+
+
+GATE_DELAY_ESTIMATE = 100e-12   # gate_en to the armed latch, tap 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner")
+    parser.add_argument("--bits", type=int, default=128)
+    parser.add_argument("--standin", action="store_true")
+    parser.add_argument("--plot")
+    parser.add_argument("--work")
+    arguments = parser.parse_args(argv)
+    if arguments.bits < 16 or arguments.bits % 8:
+        raise LaneError("--bits must be a multiple of 8, at least 16")
+    if arguments.standin and os.environ.get("SIGNOFF_HEADER"):
+        raise LaneError("stand-ins are never judged by signoff")
+
+    this = spice.corner(arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "lane" / this.name).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = spice.prepare(folder, this, cells=[] if arguments.standin else spice.LEAVES)
+
+    aperture = 0.0
+    print(f"note: codes are chosen by this script from its own probe runs at {this.name}, not by the training logic")
+    codes, slope = choose_codes(folder, header, cells, this, arguments.standin, aperture)
+    print(f"dqs_code = {codes['dqs']}")
+    print(f"dsk_code = {codes['dsk']}")
+    print(f"gate_tap = {codes['gf']}")
+    print(f"strobe_step_ps = {slope * 1e12:.3f}")
+
+    sent = prbs.burst_bits(arguments.bits)
+    started = clock.time()
+    waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, False, arguments.standin, "lane")
+    found = measure(waves, this, victim, sent, aperture)
+
+    print(f"bits = {found['bits']}")
+    print(f"errors = {found['errors']}")
+    if found["shift"]:
+        print(f"note: the read is misaligned by {found['shift']} bits")
+    print(f"eye_height_mv = {found['eye'].every.height * 1e3:.2f}")
+    print(f"eye_width_ui = {found['eye'].every.width_ui:.4f}")
+    print(f"center_error_ui = {found['eye'].center_error_ui:.4f}")
+    print(f"rx_af_eye_height_mv = {found['rx_eye'].height * 1e3:.2f}")
+    print(f"rx_af_eye_width_ui = {found['rx_eye'].width_ui:.4f}")
+    print(f"pd_exit_ns = {found['pd_exit'] * 1e9:.3f}")
+    print(f"t_wake_ns = {T_WAKE * 1e9:.2f}")
+    print(f"energy_pj_bit = {found['energy'] * 1e12:.4f}")
+    print(f"bit_power_uw = {found['p_bit'] * 1e6:.1f}")
+    print(f"strobe_power_uw = {found['p_dqs'] * 1e6:.1f}")
+    print(f"bits_simulated = {len(sent)}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_bit = {cpu / len(sent):.2f}")
+    if arguments.plot:
+        plot_eye(waves, this, victim, sent, found, arguments.plot)
+    return 0
+
+
+def plot_eye(waves, this, victim, sent, found, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rising, falling = strobe_edges(waves, this, victim.first_bit, len(sent))
+    edges = np.ravel(np.column_stack((rising, falling)))
+    time = waves["time"]
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=90)
+    for axis, key, scale, title in ((axes[0], "rx", 1e3, "rx_af output (mV)"), (axes[1], "smp", 1.0, "sampler input (V)")):
+        diff = waves[f"v(xbit.{key}_p)"] - waves[f"v(xbit.{key}_n)"]
+        shift = found["rx_lag"] if key == "rx" else 0.0
+        for edge in edges:
+            window = (time > edge - shift - UI) & (time < edge - shift + UI)
+            axis.plot((time[window] - edge + shift) * 1e12, diff[window] * scale, color="tab:blue", alpha=0.15, lw=0.6)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time from sampling edge (ps)", fontsize=8)
+        axis.axvline(0, color="k", lw=0.5)
+        axis.tick_params(labelsize=7)
+    figure.suptitle(f"lane at {this.name}: {found['bits']} bits, {found['errors']} errors", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, spice.SimulationError, waveform.WaveformError, bitcheck.BitsError, eye.EyeError,
+            dram.BurstError) as error:
+        sys.exit(f"lane.py: {error}")
