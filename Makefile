@@ -2,26 +2,49 @@
 # Makefile : jardq build, benches and tests
 # =============================================================================
 CORNER ?= tt
-PYTHON ?= python3
+VENV   ?= .venv
+PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/model
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LEAVES = term bias rx_af d2c deskew sampler demux4 dqs_gate dly_coarse dly_fine clkbuf clkdiv
+LEAVES   = term bias rx_af d2c deskew sampler demux4 dqs_gate dly_coarse dly_fine clkbuf clkdiv
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist test lane
+.PHONY: all netlist test lane wake dqs_delay rx_offset signoff
 
 all: netlist
 
-# Leaf netlists
+# ------------------------------------------------------------------ set-up ----
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------- netlists ----
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: design/%.sch design/ports.txt scripts/netlist.py
+build/netlist/%.spice: design/%.sch design/ports.txt design/xschemrc scripts/netlist.py $(wildcard design/symbols/*.sym)
 	$(PYTHON) scripts/netlist.py build/netlist $*
 
-# Tests
-test:
+$(NETLISTS): | $(VENV)/.installed
+
+# ------------------------------------------------------------------- tests ----
+test: $(VENV)/.installed netlist
 	$(PYTHON) -m pytest -q tests
 
-# Lane
-lane: netlist
-	$(PYTHON) bench/lane.py --corner $(CORNER)
+# ----------------------------------------------------------------- benches ----
+lane: $(VENV)/.installed netlist
+	$(PYTHON) bench/lane.py --corner $(CORNER) --plot doc/lane_eye_$(CORNER).png
+
+wake: $(VENV)/.installed netlist
+	$(PYTHON) bench/wake.py --corner $(CORNER)
+
+dqs_delay: $(VENV)/.installed netlist
+	$(PYTHON) bench/dqs_delay.py --corner $(CORNER)
+
+rx_offset: $(VENV)/.installed netlist
+	$(PYTHON) bench/rx_offset.py --corner $(CORNER)
+
+# ----------------------------------------------------------------- signoff ----
+signoff: $(VENV)/.installed netlist
+	signoff run signoff/jardq.toml

@@ -79,9 +79,10 @@ def control_pwl(name, node, changes, stop):
     return f"V{name} {node}_src 0 pwl({text})\nR{name} {node}_src {node} 200"
 
 
-def lane_deck(folder, header, cells, this, codes, sent, powered, standin):
+def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=None, extra_saves=()):
     """Text of the lane deck and the times the measurement needs."""
-    start = (T_PD_RISE + T_WAKE) if not powered else 1.0e-9
+    if start is None:
+        start = (T_PD_RISE + T_WAKE) if not powered else 1.0e-9
     victim = dram.burst(sent, start)
     aggressors = dram.aggressor_bursts(len(sent), start)
     stop = victim.end + TAIL
@@ -143,7 +144,7 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin):
 
     saved = ["v(pad_v)", "v(vref)", "v(pd_n)", "v(xbit.rx_p)", "v(xbit.rx_n)", "v(xbit.smp_p)", "v(xbit.smp_n)",
              "v(clk_a8)", "v(clkb_a8)", "v(div4_a8)", "v(gate_open)"] + [f"v(q{index})" for index in range(8)] + \
-            ["i(vbit)", "i(vdqs)"]
+            ["i(vbit)", "i(vdqs)"] + list(extra_saves)
     table = folder / "lane_wave.txt"
     lines += ["", f".tran {STEP:g} {stop:.6e} 0 {STEP:g}", ".control", waveform.WRDATA_SETUP,
               "save " + " ".join(saved), "run",

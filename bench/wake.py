@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# =============================================================================
+# wake.py : settling after power-down exit against t_wake
+# =============================================================================
+"""The wake bench: the lane deck with the strobe running through the wake.
+
+Usage: wake.py [--corner NAME] [--work DIR]
+
+pd_n rises at 0.5 ns while the DRAM already drives DQ high and toggles DQS,
+so each block's settling can be read: bias within 5 mV, the rx_af output
+within 5 mV, the d2c output at its rail, and the strobe at the samplers
+within 2 ps of its final delay from the pad. The slowest of them is held
+against t_wake of the lane.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import lane                                  # noqa: E402
+from jardq import spice, waveform            # noqa: E402
+
+BITS          = 96
+DQS_CODE      = 64
+SETTLE_V      = 5e-3
+SETTLE_T      = 2e-12
+BURST_START   = lane.T_PD_RISE + 0.1e-9
+
+
+class WakeError(Exception):
+    pass
+
+
+def settle_time(time, values, after, tolerance, until=None):
+    """Last time after `after` that values lie outside tolerance of their final value."""
+    window = time >= after
+    if until is not None:
+        window &= time <= until
+    if window.sum() < 10:
+        raise WakeError("too few points to judge settling")
+    span_time, span = time[window], values[window]
+    final = np.median(span[-max(10, span.size // 50):])
+    outside = np.nonzero(np.abs(span - final) > tolerance)[0]
+    if not outside.size:
+        return after
+    if outside[-1] + 1 >= span.size:
+        return None
+    return span_time[outside[-1] + 1]
+
+
+def strobe_settle(time, pad_diff, clk, vdd, after):
+    """Time of the first strobe edge from which the pad-to-clk delay stays within SETTLE_T of its final value."""
+    pad_edges = waveform.crossings(time, pad_diff, 0.0, +1)
+    clk_edges = waveform.crossings(time, clk, vdd / 2, +1)
+    clk_edges = clk_edges[clk_edges > after]
+    if clk_edges.size < 12 or pad_edges.size < 12:
+        raise WakeError(f"the strobe gave {clk_edges.size} clock edges after pd_n, too few to judge")
+    index = np.searchsorted(pad_edges, clk_edges) - 1
+    valid = index >= 0
+    delays = clk_edges[valid] - pad_edges[index[valid]]
+    final = np.median(delays[-8:])
+    bad = np.nonzero(np.abs(delays - final) > SETTLE_T)[0]
+    first_good = bad[-1] + 1 if bad.size else 0
+    if first_good >= delays.size - 4:
+        raise WakeError("the strobe delay never settles")
+    return clk_edges[valid][first_good], final
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner")
+    parser.add_argument("--work")
+    arguments = parser.parse_args(argv)
+
+    this = spice.corner(arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "wake" / this.name).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = spice.prepare(folder, this)
+
+    codes = {"dqs": DQS_CODE, "dsk": 0, "gf": 0, "gate_delay": lane.GATE_DELAY_ESTIMATE}
+    text, table, burst, stop = lane.lane_deck(folder, header, cells, this, codes, [1] * BITS, False, False,
+                                              start=BURST_START, extra_saves=("v(vbp)", "v(vbn)", "v(pad_t)",
+                                                                              "v(pad_c)", "v(xbit.cm_p)"))
+    deck = folder / "wake.sp"
+    deck.write_text(text)
+    spice.run(deck, folder, timeout_minutes=120)
+    waves = waveform.read_wrdata(table, stop=stop)
+    time = waves["time"]
+
+    pd_cross = waveform.crossings(time, waves["v(pd_n)"], this.vdd / 2, +1)
+    if pd_cross.size != 1:
+        raise WakeError(f"pd_n crossed vdd/2 upwards {pd_cross.size} times, not once")
+    pd_time = pd_cross[0]
+    data_end = burst.first_bit + BITS * lane.UI
+
+    found = {}
+    for name, values in (("bias_vbp", waves["v(vbp)"]), ("bias_vbn", waves["v(vbn)"]),
+                         ("rx_af", waves["v(xbit.rx_p)"] - waves["v(xbit.rx_n)"])):
+        settled = settle_time(time, values, pd_time, SETTLE_V, data_end)
+        if settled is None:
+            raise WakeError(f"{name} never settles within {SETTLE_V * 1e3:g} mV")
+        found[name] = settled - pd_time
+    d2c_cross = waveform.crossings(time[time < data_end], waves["v(xbit.cm_p)"][time < data_end], this.vdd / 2)
+    d2c_cross = d2c_cross[d2c_cross > pd_time]
+    found["d2c"] = (d2c_cross[-1] - pd_time) if d2c_cross.size else 0.0
+    if waves["v(xbit.cm_p)"][np.searchsorted(time, data_end) - 1] < this.vdd / 2:
+        raise WakeError("d2c ends low with DQ held high")
+    strobe_time, strobe_delay = strobe_settle(time, waves["v(pad_t)"] - waves["v(pad_c)"], waves["v(clk_a8)"],
+                                              this.vdd, pd_time)
+    found["strobe"] = strobe_time - pd_time
+
+    wake = max(found.values())
+    print(f"bias_settle_ns = {max(found['bias_vbp'], found['bias_vbn']) * 1e9:.3f}")
+    print(f"rx_af_settle_ns = {found['rx_af'] * 1e9:.3f}")
+    print(f"d2c_settle_ns = {found['d2c'] * 1e9:.3f}")
+    print(f"strobe_settle_ns = {found['strobe'] * 1e9:.3f}")
+    print(f"strobe_delay_ps = {strobe_delay * 1e12:.2f}")
+    print(f"wake_ns = {wake * 1e9:.3f}")
+    print(f"t_wake_ns = {lane.T_WAKE * 1e9:.2f}")
+    print(f"wake_margin_ns = {(lane.T_WAKE - wake) * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (WakeError, lane.LaneError, spice.SimulationError, waveform.WaveformError) as error:
+        sys.exit(f"wake.py: {error}")

@@ -1,0 +1,95 @@
+.. ============================================================================
+.. design_review.rst : review findings of the plan and their cover
+.. ============================================================================
+
+1. Design review
+================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked cases by hand and simulated nothing. The table below gives each
+fault they could show, its severity, the fix taken into the plan, and the test
+or run that covers it. A cover marked pending belongs to a part that is not
+built yet and is listed in ``signoff/pending``.
+
+1.1 Findings of the first review
+--------------------------------
+
+The first review found eight faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - The strobe stops at the static postamble and the closed gate holds the
+       dividers, so the last demux group (bits 120 to 126 of a 127-bit burst)
+       never reaches ``q``.
+     - Breaks the bit count and both PRBS rows.
+     - Every burst ends with an 8 UI toggling postamble and 2 UI static low.
+       The lane sends 128 bits, one PRBS7 period and its first bit again.
+     - ``lane.bits`` = 128 at every corner, with the toggling postamble in the
+       DRAM model (``bench/dram.py``). The logic bench case of isolated reads
+       is pending.
+   * - 2
+     - Ideal fine capacitors follow ``cscale`` while the tap does not, so the
+       carry from code 8k+7 to 8k+8 steps backwards at ss.
+     - Breaks ``dqs_monotonic`` at ss.
+     - 0 ≤ T − 7F ≤ 3 ps at every corner, sized at ss. Fine loads are
+       transistor gate capacitance.
+     - ``dqs_delay`` at all four corners prints the carry steps apart from the
+       others.
+   * - 3
+     - The strobe path is about 40 ps longer than the data path, so the
+       needed line delay falls to the bottom of the line and centring on a
+       clipped eye lands late.
+     - Breaks ``sample_point`` at ss.
+     - Each DQ path carries a fixed delay of the same inverters in ``deskew``,
+       so the target code sits in the middle of the line.
+     - The lane prints the strobe code it uses at every corner. The model
+       bench's check of both eye edges in codes is pending.
+   * - 4
+     - The analog gate lags ``gate_en`` by its tap delay, so a code written in
+       the gap between reads can land mid-burst and slip the dividers.
+     - Breaks the logic bench and training.
+     - ``dqs_gate`` returns ``gate_open``, sampled by the logic through two
+       flip-flops. Codes move only while it reads closed.
+     - Pending: the logic bench at gate taps 0, 8 and 15 with ss and ff
+       parameters.
+   * - 5
+     - A 25 mV receiver offset with 10 mV of VREF error costs about 20 ps of
+       eye width, and a DQS receiver offset moves the strobe duty, while the
+       lane runs nominal devices.
+     - Breaks ``eye_width`` and ``sample_point`` on a worst part.
+     - The DQ receiver is sized for 15 mV worst offset and the DQS receiver
+       for 10 mV. The budget counts the distortion at each corner.
+     - ``rx_offset`` prints the DQS receiver's worst offset beside the DQ
+       receiver's. The recorded worst-seed lane runs and the budget are
+       pending.
+   * - 6
+     - ``t_wake`` summed typical-corner steps, while at ss the settling takes
+       5.3 to 5.9 ns.
+     - Breaks ``prbs_corners`` at ss.
+     - ``t_wake`` is set once from the settling at ss_wire2x with at least
+       1 ns of margin and used at every corner.
+     - The wake bench at ss_wire2x prints each block's settling against
+       ``t_wake``. The lane uses the same ``t_wake`` at every corner.
+   * - 7
+     - Both edges of a one-word ``gate_en`` pulse pass through the same tap,
+       so an early opening closes the gate before the last rising edge.
+     - Costs margin.
+     - The gate closes by counting strobe cycles after ``gate_en`` falls, on a
+       div4 boundary inside the toggling postamble.
+     - Pending: the model's gate sweep at ss and ff, and a recorded lane run
+       at ss with the gate one tap off each way.
+   * - 8
+     - ``d2c`` limits to CMOS levels, so an amplitude budget at the sampler
+       passes by a volt whatever the receiver does.
+     - Hides lost margin.
+     - The budget is taken at the ``rx_af`` output, the last linear node.
+     - The lane prints the ``rx_af`` output eye beside ``eye_height_mv``. The
+       budget rows are pending.
