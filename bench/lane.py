@@ -14,6 +14,7 @@ exist yet; the output says so.
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time as clock
@@ -46,7 +47,8 @@ STRAND_LOAD   = "30f"       # other receivers' gates on vbp and vbn
 
 STANDIN = ROOT / "spice" / "standin.spice"
 HIERARCHY = ["spice/dq_bit.spice", "spice/dqs_path.spice", "spice/clock_spine.spice",
-             "bench/replica_load.spice", "bench/channel/channel.spice", "bench/dram.spice"]
+             "bench/channel/channel.spice", "bench/dram.spice"]
+CLOCK_PINS = {"sampler": ["clk"], "demux4": ["ck", "ckb", "div2", "div2b", "div4", "div4b"]}
 
 
 class LaneError(Exception):
@@ -56,6 +58,59 @@ class LaneError(Exception):
 # =============================================================================
 # Deck
 # =============================================================================
+def leaf_bodies(cells):
+    """{cell: (ports, device lines)} from a netlist file and the files it includes."""
+    cells = Path(cells)
+    if not cells.is_file():
+        raise LaneError(f"{cells} is missing")
+    text = cells.read_text()
+    for included in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text):
+        path = Path(included) if Path(included).is_absolute() else cells.parent / included
+        if not path.is_file():
+            raise LaneError(f"{path}, included by {cells}, is missing")
+        text += "\n" + path.read_text()
+    text = re.sub(r"\n\+", " ", text)
+    bodies = {}
+    for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\w+)\s+([^\n]*)\n(.*?)^\.ends", text):
+        bodies[name.lower()] = (ports.split(), [line.split() for line in body.splitlines() if line[:1] in "Nn"])
+    return bodies
+
+
+def replica_text(cells):
+    """A replica of one bit's clock and divider pin load.
+
+    It holds every transistor of the bit's two samplers and two demuxes whose
+    gate is a clock or divider pin, at its own size, with drain and source on
+    the rail of its body, and the pins' wire loads. The fifteen bits that the
+    lane does not simulate then load the spine with their real gates.
+    """
+    bodies = leaf_bodies(cells)
+    lines = [".subckt replica_load clk clkb div2 div2b div4 div4b vdd vss"]
+    uses = [("sampler", {"clk": "clk"}), ("sampler", {"clk": "clkb"}),
+            ("demux4", {"ck": "clk", "ckb": "clkb", "div2": "div2", "div2b": "div2b", "div4": "div4", "div4b": "div4b"}),
+            ("demux4", {"ck": "clkb", "ckb": "clk", "div2": "div2", "div2b": "div2b", "div4": "div4", "div4b": "div4b"})]
+    count = 0
+    for index, (cell, pins) in enumerate(uses):
+        if cell not in bodies:
+            raise LaneError(f"the netlist has no {cell}, so the replica load cannot be made")
+        ports, devices = bodies[cell]
+        for pin in pins:
+            if pin not in ports:
+                raise LaneError(f"{cell} has no pin {pin}")
+        for words in devices:
+            gate, body = words[2], words[4]
+            if gate in pins:
+                rail = "vdd" if body == "vdd" else "vss"
+                lines.append(f"{words[0]}_r{index} {rail} {pins[gate]} {rail} {rail} " + " ".join(words[5:]))
+                count += 1
+        for pin, net in pins.items():
+            lines.append(f"Cwire_{pin}_r{index} {net} vss {{0.15f*wirek}}")
+    if count == 0:
+        raise LaneError("no clocked transistor was found for the replica load")
+    lines.append(".ends replica_load")
+    return "\n".join(lines)
+
+
 def code_bits(value, width):
     if not 0 <= value < (1 << width):
         raise LaneError(f"code {value} does not fit {width} bits")
@@ -99,6 +154,11 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=
     else:
         lines.append(f'.include "{cells}"')
     lines += [f'.include "{ROOT / path}"' for path in HIERARCHY]
+    if standin:
+        lines.append(".subckt replica_load clk clkb div2 div2b div4 div4b vdd vss\n"
+                     "Cclk clk vss 6f\nCclkb clkb vss 6f\n.ends replica_load")
+    else:
+        lines.append(replica_text(cells))
 
     lines += ["", "* supplies: the bit, the strobe path with bias, the replicas",
               "Vbit vdd_bit 0 {vdd}", "Vdqs vdd_dqs 0 {vdd}", "Vrep vdd_rep 0 {vdd}",
