@@ -34,7 +34,8 @@ import dram                                 # noqa: E402
 # Timing of the run
 # =============================================================================
 UI            = 100e-12
-T_PD_RISE     = 0.5e-9      # pd_n rises here
+T_POWER       = 100e-12     # supply ramp at the start
+T_PD_RISE     = 1.5e-9      # pd_n rises here
 T_WAKE        = 7.0e-9      # pd_n to the DRAM's first preamble edge
 EDGE          = 20e-12      # bench control edges
 STEP          = 1e-12       # largest transient step
@@ -43,7 +44,8 @@ PROBE_BITS    = 32
 PROBE_CODES   = (16, 80)
 GATE_LEAD     = 150e-12     # delayed gate_en rises this far before bit 0
 SLICES        = 8           # spine slices each way
-STRAND_LOAD   = "30f"       # other receivers' gates on vbp and vbn
+BIAS_LOAD_P   = "105f"      # gates of the other 15 receivers on vbp
+BIAS_LOAD_N   = "15f"       # and on vbn
 
 STANDIN = ROOT / "spice" / "standin.spice"
 HIERARCHY = ["spice/dq_bit.spice", "spice/dqs_path.spice", "spice/clock_spine.spice",
@@ -79,34 +81,43 @@ def leaf_bodies(cells):
 def replica_text(cells):
     """A replica of one bit's clock and divider pin load.
 
-    It holds every transistor of the bit's two samplers and two demuxes whose
-    gate is a clock or divider pin, at its own size, with drain and source on
-    the rail of its body, and the pins' wire loads. The fifteen bits that the
-    lane does not simulate then load the spine with their real gates.
+    It holds the transistors of the bit's two samplers and two demuxes whose
+    gate is a clock or divider pin, with drain and source on the rail of
+    their body, and the pins' wire loads. Gates on one pin and of one type
+    are merged into one device of their summed fins, because the fifteen
+    replicas would otherwise cost more simulation time than the lane itself.
     """
     bodies = leaf_bodies(cells)
-    lines = [".subckt replica_load clk clkb div2 div2b div4 div4b vdd vss"]
     uses = [("sampler", {"clk": "clk"}), ("sampler", {"clk": "clkb"}),
             ("demux4", {"ck": "clk", "ckb": "clkb", "div2": "div2", "div2b": "div2b", "div4": "div4", "div4b": "div4b"}),
             ("demux4", {"ck": "clkb", "ckb": "clk", "div2": "div2", "div2b": "div2b", "div4": "div4", "div4b": "div4b"})]
-    count = 0
-    for index, (cell, pins) in enumerate(uses):
+    fins, wires = {}, {}
+    for cell, pins in uses:
         if cell not in bodies:
             raise LaneError(f"the netlist has no {cell}, so the replica load cannot be made")
         ports, devices = bodies[cell]
-        for pin in pins:
+        for pin, net in pins.items():
             if pin not in ports:
                 raise LaneError(f"{cell} has no pin {pin}")
+            wires[net] = wires.get(net, 0) + 1
         for words in devices:
             gate, body = words[2], words[4]
-            if gate in pins:
-                rail = "vdd" if body == "vdd" else "vss"
-                lines.append(f"{words[0]}_r{index} {rail} {pins[gate]} {rail} {rail} " + " ".join(words[5:]))
-                count += 1
-        for pin, net in pins.items():
-            lines.append(f"Cwire_{pin}_r{index} {net} vss {{0.15f*wirek}}")
-    if count == 0:
+            if gate not in pins:
+                continue
+            model = words[5]
+            size = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if size.get("l") != "20n" or "nfin" not in size:
+                raise LaneError(f"{cell}: {words[0]} has no l=20n and nfin")
+            count = int(size["nfin"]) * int(size.get("nf", "1"))
+            key = (pins[gate], model, "vdd" if body == "vdd" else "vss")
+            fins[key] = fins.get(key, 0) + count
+    if not fins:
         raise LaneError("no clocked transistor was found for the replica load")
+    lines = [".subckt replica_load clk clkb div2 div2b div4 div4b vdd vss"]
+    for index, ((net, model, rail), count) in enumerate(sorted(fins.items())):
+        lines.append(f"Nload{index} {rail} {net} {rail} {rail} {model} l=20n nfin={count}")
+    for net, count in sorted(wires.items()):
+        lines.append(f"Cwire_{net} {net} vss {{{0.15 * count:g}f*wirek}}")
     lines.append(".ends replica_load")
     return "\n".join(lines)
 
@@ -137,7 +148,7 @@ def control_pwl(name, node, changes, stop):
 def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=None, extra_saves=()):
     """Text of the lane deck and the times the measurement needs."""
     if start is None:
-        start = (T_PD_RISE + T_WAKE) if not powered else 1.0e-9
+        start = (T_PD_RISE + T_WAKE) if not powered else 2.0e-9
     victim = dram.burst(sent, start)
     aggressors = dram.aggressor_bursts(len(sent), start)
     stop = victim.end + TAIL
@@ -161,7 +172,8 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=
         lines.append(replica_text(cells))
 
     lines += ["", "* supplies: the bit, the strobe path with bias, the replicas",
-              "Vbit vdd_bit 0 {vdd}", "Vdqs vdd_dqs 0 {vdd}", "Vrep vdd_rep 0 {vdd}",
+              f"Vbit vdd_bit 0 pwl(0 0 {T_POWER:g} {{vdd}})", f"Vdqs vdd_dqs 0 pwl(0 0 {T_POWER:g} {{vdd}})",
+              f"Vrep vdd_rep 0 pwl(0 0 {T_POWER:g} {{vdd}})",
               "Vref vref_src 0 0.125", "Rref vref_src vref 50", "Cref vref 0 {1p*cscale}"]
 
     lines += ["", "* DRAM drivers and the channel"]
@@ -186,7 +198,7 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=
 
     lines += ["", "* bias, strobe path and spine",
               "xbias pd_n vbp vbn vdd_dqs 0 bias",
-              f"Cbias_p vbp vdd_dqs {{{STRAND_LOAD}*cscale}}", f"Cbias_n vbn 0 {{{STRAND_LOAD}*cscale}}",
+              f"Cbias_p vbp vdd_dqs {{{BIAS_LOAD_P}*cscale}}", f"Cbias_n vbn 0 {{{BIAS_LOAD_N}*cscale}}",
               "xdqs pad_t pad_c gate_en gf0 gf1 gf2 gf3 code0 code1 code2 code3 code4 code5 code6",
               "+ vbp vbn pd_n clk clkb div2 div2b div4 div4b gate_open vdd_dqs 0 dqs_path"]
     for signal in ("clk", "clkb", "div2", "div2b", "div4", "div4b"):
@@ -206,7 +218,9 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=
              "v(clk_a8)", "v(clkb_a8)", "v(div4_a8)", "v(gate_open)"] + [f"v(q{index})" for index in range(8)] + \
             ["i(vbit)", "i(vdqs)"] + list(extra_saves)
     table = folder / "lane_wave.txt"
-    lines += ["", f".tran {STEP:g} {stop:.6e} 0 {STEP:g}", ".control", waveform.WRDATA_SETUP,
+    # The deck powers up from zero (uic), because the operating point of the
+    # latches and the bias start-up does not converge in one step.
+    lines += ["", f".tran {STEP:g} {stop:.6e} 0 {STEP:g} uic", ".control", waveform.WRDATA_SETUP,
               "save " + " ".join(saved), "run",
               f"wrdata {table} " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines), table, victim, stop

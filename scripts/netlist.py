@@ -21,6 +21,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
 WIRE_LOAD = "{0.15f*wirek}"
+
+# Junction estimate for each fin: the fin pitch of 27 nm across a source or
+# drain of 34 nm (a contacted gate pitch of 54 nm less the 20 nm gate).
+FIN_PITCH = 27e-9
+DIFFUSION = 34e-9
 DEVICE_MODELS = {"nmos_lvt", "pmos_lvt"}
 
 
@@ -66,6 +71,17 @@ def subckt_body(cell, text):
     return match[1].split(), [line for line in match[2].splitlines() if line.strip()]
 
 
+def with_junctions(line):
+    """The device line with source and drain junction areas and perimeters."""
+    words = line.split()
+    size = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+    if any(key in size for key in ("asej", "adej", "psej", "pdej")):
+        raise NetlistError(f"junctions are added here, not in the schematic: {line}")
+    fins = int(size["nfin"]) * int(size.get("nf", "1"))
+    area, perimeter = fins * FIN_PITCH * DIFFUSION, fins * 2 * DIFFUSION
+    return f"{line} asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+
+
 def device_nets(cell, lines):
     nets = []
     for line in lines:
@@ -102,6 +118,7 @@ def netlist(cell, ports, folder):
     if found != ports:
         raise NetlistError(f"{cell}: ports are {' '.join(found)}, design/ports.txt has {' '.join(ports)}")
     nets = device_nets(cell, lines)
+    lines = [with_junctions(line) if line[:1] in "Nn" else line for line in lines]
     ground = "vss" if "vss" in ports else None
     if ground is None:
         raise NetlistError(f"{cell}: a leaf needs a vss port for its wire loads")
@@ -111,7 +128,7 @@ def netlist(cell, ports, folder):
             raise NetlistError(f"{cell}: port {port} reaches no device")
     wires = [f"Cwire_{index} {net} {ground} {WIRE_LOAD}" for index, net in enumerate(unique)]
     banner = [f"* {cell}.spice: netlisted from design/{cell}.sch by scripts/netlist.py",
-              f"* generated file, {len(wires)} wire loads of {WIRE_LOAD} added"]
+              f"* generated file, junction areas and {len(wires)} wire loads of {WIRE_LOAD} added"]
     return "\n".join(banner + [f".subckt {cell} {' '.join(ports)}"] + lines + ["* wire loads"] + wires + [".ends", ""])
 
 
