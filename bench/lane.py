@@ -13,11 +13,10 @@ exist yet; the output says so.
 """
 
 import argparse
+import concurrent.futures
 import os
 import re
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +39,7 @@ T_WAKE        = 7.0e-9      # pd_n to the DRAM's first preamble edge
 EDGE          = 20e-12      # bench control edges
 STEP          = 1e-12       # largest transient step
 TAIL          = 0.6e-9      # run on after the burst
-PROBE_BITS    = 32
+PROBE_BITS    = 16
 PROBE_CODES   = (16, 80)
 GATE_LEAD     = 150e-12     # delayed gate_en rises this far before bit 0
 SLICES        = 8           # spine slices each way
@@ -307,13 +306,13 @@ def first_correct(sent, received):
 # Runs
 # =============================================================================
 def simulate(folder, header, cells, this, codes, sent, powered, standin, name):
+    """Write and run one lane deck in its own folder; return waves, burst and CPU seconds."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
     deck_text, table, victim, stop = lane_deck(folder, header, cells, this, codes, sent, powered, standin)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, folder, timeout_minutes=120)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    _, cpu = spice.run_timed(deck, folder, timeout_minutes=120)
     waves = waveform.read_wrdata(table, stop=stop)
     return waves, victim, cpu
 
@@ -329,12 +328,16 @@ def sampling_offset(waves, this, victim, sent):
 def choose_codes(folder, header, cells, this, standin, aperture):
     """Strobe code from two probe runs: the line's slope and the eye centre."""
     sent = prbs.prbs7(PROBE_BITS)
-    offsets = []
-    for code in PROBE_CODES:
+
+    def probe(code):
         codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": GATE_DELAY_ESTIMATE}
-        waves, victim, _ = simulate(folder, header, cells, this, codes, sent, True, standin, f"probe_{code}")
-        offset, _ = sampling_offset(waves, this, victim, sent)
-        offsets.append(offset)
+        waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, True, standin, f"probe_{code}")
+        return sampling_offset(waves, this, victim, sent)[0], cpu
+
+    with concurrent.futures.ThreadPoolExecutor(len(PROBE_CODES)) as pool:
+        found = list(pool.map(probe, PROBE_CODES))
+    offsets = [offset for offset, _ in found]
+    for code, offset in zip(PROBE_CODES, offsets):
         print(f"probe_code_{code}_centre_ps = {offset * 1e12:.2f}")
     slope = (offsets[0] - offsets[1]) / (PROBE_CODES[1] - PROBE_CODES[0])
     if not slope > 0.2e-12:
@@ -343,7 +346,8 @@ def choose_codes(folder, header, cells, this, standin, aperture):
     code = int(round(PROBE_CODES[0] + (offsets[0] - aperture) / slope))
     if not 0 <= code <= 127:
         raise LaneError(f"the strobe code for the eye centre is {code}, outside 0 to 127")
-    return {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": GATE_DELAY_ESTIMATE}, slope
+    codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": GATE_DELAY_ESTIMATE}
+    return codes, slope, sum(cpu for _, cpu in found)
 
 
 GATE_DELAY_ESTIMATE = 100e-12   # gate_en to the armed latch, tap 0
@@ -369,14 +373,13 @@ def main(argv=None):
 
     aperture = 0.0
     print(f"note: codes are chosen by this script from its own probe runs at {this.name}, not by the training logic")
-    codes, slope = choose_codes(folder, header, cells, this, arguments.standin, aperture)
+    codes, slope, probe_cpu = choose_codes(folder, header, cells, this, arguments.standin, aperture)
     print(f"dqs_code = {codes['dqs']}")
     print(f"dsk_code = {codes['dsk']}")
     print(f"gate_tap = {codes['gf']}")
     print(f"strobe_step_ps = {slope * 1e12:.3f}")
 
     sent = prbs.burst_bits(arguments.bits)
-    started = clock.time()
     waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, False, arguments.standin, "lane")
     found = measure(waves, this, victim, sent, aperture)
 
@@ -397,6 +400,7 @@ def main(argv=None):
     print(f"bits_simulated = {len(sent)}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / len(sent):.2f}")
+    print(f"probe_cpu_s = {probe_cpu:.1f}")
     if arguments.plot:
         plot_eye(waves, this, victim, sent, found, arguments.plot)
     return 0

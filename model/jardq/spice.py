@@ -11,6 +11,7 @@ made here from signoff/jardq.limits.toml and build/netlist.
 import os
 import re
 import subprocess
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -124,6 +125,11 @@ def spiceinit(folder):
 
 def run(deck, folder, timeout_minutes=60):
     """Run a deck in batch mode and return its log. Any error line fails."""
+    return run_timed(deck, folder, timeout_minutes)[0]
+
+
+def run_timed(deck, folder, timeout_minutes=60):
+    """Run a deck in batch mode and return its log and ngspice's CPU seconds."""
     folder = Path(folder)
     deck = Path(deck)
     if not deck.is_file():
@@ -134,18 +140,27 @@ def run(deck, folder, timeout_minutes=60):
         environment["SPICE_USERINIT_DIR"] = str(spiceinit(folder))
     environment["OPENBLAS_NUM_THREADS"] = "1"
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=timeout_minutes * 60)
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", str(deck.name)], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, env=environment)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck.name} ran past {timeout_minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    limit = time.monotonic() + timeout_minutes * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > limit:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise SimulationError(f"{deck.name} ran past {timeout_minutes} minutes")
+        time.sleep(0.2)
+    code = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{deck.name} failed (exit {done.returncode}): {'; '.join(bad[:3]) or 'see ' + str(log)}")
-    return text
+    if code != 0 or bad:
+        raise SimulationError(f"{deck.name} failed (exit {code}): {'; '.join(bad[:3]) or 'see ' + str(log)}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def measures(text):
