@@ -36,12 +36,14 @@ UI            = 100e-12
 T_POWER       = 100e-12     # supply ramp at the start
 T_PD_RISE     = 1.5e-9      # pd_n rises here
 T_WAKE        = 7.0e-9      # pd_n to the DRAM's first preamble edge
+T_PROBE_PD    = 0.3e-9      # probes leave power-down early
+T_PROBE_WAKE  = 2.2e-9      # and start their burst once the bias has settled
 EDGE          = 20e-12      # bench control edges
 STEP          = 1e-12       # largest transient step
 TAIL          = 0.6e-9      # run on after the burst
 PROBE_BITS    = 16
 PROBE_CODES   = (16, 80)
-GATE_LEAD     = 150e-12     # delayed gate_en rises this far before bit 0
+GATE_LEAD     = 120e-12     # delayed gate_en rises this far before bit 0 at the DRAM
 SLICES        = 8           # spine slices each way
 BIAS_LOAD_P   = "105f"      # gates of the other 15 receivers on vbp
 BIAS_LOAD_N   = "15f"       # and on vbn
@@ -147,14 +149,16 @@ def control_pwl(name, node, changes, stop):
 def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=None, extra_saves=()):
     """Text of the lane deck and the times the measurement needs."""
     if start is None:
-        start = (T_PD_RISE + T_WAKE) if not powered else 2.0e-9
+        start = (T_PD_RISE + T_WAKE) if not powered else T_PROBE_PD + T_PROBE_WAKE
     victim = dram.burst(sent, start)
     aggressors = dram.aggressor_bursts(len(sent), start)
     stop = victim.end + TAIL
 
+    # gate_en is one strobe period long for every two bits, so the gate
+    # closes in the toggling postamble whatever its tap delay
     gate_rise = victim.first_bit - GATE_LEAD - codes["gate_delay"]
-    gate_fall = victim.first_bit + (len(sent) - 4) * UI - codes["gate_delay"]
-    pd_changes = [(0.0, 1)] if powered else [(0.0, 0), (T_PD_RISE, 1)]
+    gate_fall = gate_rise + len(sent) * UI
+    pd_changes = [(0.0, 0), (T_PROBE_PD if powered else T_PD_RISE, 1)]
 
     lines = [f"* jardq lane at {this.name}: one DQ bit, the strobe path and 15 replica loads",
              f'.include "{header}"']
@@ -214,7 +218,7 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=
             lines.append(f"xrep_{side}{index} {taps} vdd_rep 0 replica_load")
 
     saved = ["v(pad_v)", "v(vref)", "v(pd_n)", "v(xbit.rx_p)", "v(xbit.rx_n)", "v(xbit.smp_p)", "v(xbit.smp_n)",
-             "v(clk_a8)", "v(clkb_a8)", "v(div4_a8)", "v(gate_open)"] + [f"v(q{index})" for index in range(8)] + \
+             "v(clk_a1)", "v(clk_a8)", "v(clkb_a8)", "v(div4_a8)", "v(gate_open)"] + [f"v(q{index})" for index in range(8)] + \
             ["i(vbit)", "i(vdqs)"] + list(extra_saves)
     table = folder / "lane_wave.txt"
     # The deck powers up from zero (uic), because the operating point of the
@@ -228,17 +232,28 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=
 # =============================================================================
 # Measurements
 # =============================================================================
-def strobe_edges(waves, this, first_bit, count):
-    """Sampling edges of the bits: clk rising for even, clkb rising for odd."""
-    level = this.vdd / 2
-    rising = waveform.crossings(waves["time"], waves["v(clk_a8)"], level, +1)
-    falling = waveform.crossings(waves["time"], waves["v(clkb_a8)"], level, +1)
-    rising = rising[rising > first_bit]
-    falling = falling[falling > first_bit]
+def strobe_edges(waves, this, victim, count):
+    """Sampling edges of the bits: the clk and clkb rising edges after the gate opens.
+
+    The first clk rising edge after the gate opens is strobe edge 0, which
+    samples bit 0, so rising edge k samples bit 2k and falling edge k bit 2k + 1.
+    """
+    level, time = this.vdd / 2, waves["time"]
+    opened = waveform.crossings(time, waves["v(gate_open)"], level, +1)
+    opened = opened[(opened > victim.start) & (opened < victim.first_bit + 4 * UI)]
+    if opened.size != 1:
+        state = "open" if waves["v(gate_open)"][np.searchsorted(time, victim.start)] > level else "closed"
+        raise LaneError(f"the gate opened {opened.size} times in the preamble (it was {state} when the burst began)")
+    rising = waveform.crossings(time, waves["v(clk_a8)"], level, +1)
+    falling = waveform.crossings(time, waves["v(clkb_a8)"], level, +1)
+    rising = rising[rising > opened[0]]
+    falling = falling[falling > opened[0]]
     pairs = count // 2
     if rising.size < pairs or falling.size < pairs:
         raise LaneError(f"the strobe at the samplers gave {rising.size} rising and {falling.size} falling edges "
-                        f"after bit 0, fewer than the {pairs} that the burst needs")
+                        f"after the gate opened, fewer than the {pairs} that the burst needs")
+    if falling[0] < rising[0]:
+        raise LaneError("clkb rose before clk after the gate opened")
     return rising[:pairs], falling[:pairs]
 
 
@@ -249,7 +264,7 @@ def measure(waves, this, victim, sent, aperture):
     received = bitcheck.read_demux(time, q, waves["v(div4_a8)"], vdd)
     result = bitcheck.compare(sent, received)
 
-    rising, falling = strobe_edges(waves, this, victim.first_bit, len(sent))
+    rising, falling = strobe_edges(waves, this, victim, len(sent))
     diff = waves["v(xbit.smp_p)"] - waves["v(xbit.smp_n)"]
     sampler_eye = eye.burst_eye(time, diff, rising, falling, UI, bits=sent, aperture_offset=aperture)
 
@@ -273,7 +288,12 @@ def measure(waves, this, victim, sent, aperture):
     p_dqs = vdd * -np.trapezoid(waves["i(vdqs)"][window], time[window]) / (time[window][-1] - time[window][0])
     energy = (p_bit + p_dqs / 16) / 10e9
 
-    return {"bits": result.bits, "errors": result.errors, "shift": result.shift,
+    near = waveform.crossings(time, waves["v(clk_a1)"], vdd / 2, +1)
+    skew = [edge - near[near < edge][-1] for edge in rising if (near < edge).any()]
+    if not skew:
+        raise LaneError("no clk edge at the first spine slice")
+
+    return {"spine_skew": float(np.median(skew)), "bits": result.bits, "errors": result.errors, "shift": result.shift,
             "eye": sampler_eye, "rx_eye": rx_eye, "rx_lag": lag, "pd_exit": pd_exit, "pd_time": pd_time,
             "p_bit": p_bit, "p_dqs": p_dqs, "energy": energy, "received": received}
 
@@ -319,18 +339,18 @@ def simulate(folder, header, cells, this, codes, sent, powered, standin, name):
 
 def sampling_offset(waves, this, victim, sent):
     """Eye centre relative to the strobe edges, for each sampler, in seconds."""
-    rising, falling = strobe_edges(waves, this, victim.first_bit, len(sent))
+    rising, falling = strobe_edges(waves, this, victim, len(sent))
     diff = waves["v(xbit.smp_p)"] - waves["v(xbit.smp_n)"]
     found = eye.burst_eye(waves["time"], diff, rising, falling, UI, bits=sent)
     return (found.rising.centre + found.falling.centre) / 2, found
 
 
-def choose_codes(folder, header, cells, this, standin, aperture):
+def choose_codes(folder, header, cells, this, standin, aperture, gate_delay):
     """Strobe code from two probe runs: the line's slope and the eye centre."""
     sent = prbs.prbs7(PROBE_BITS)
 
     def probe(code):
-        codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": GATE_DELAY_ESTIMATE}
+        codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
         waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, True, standin, f"probe_{code}")
         return sampling_offset(waves, this, victim, sent)[0], cpu
 
@@ -346,11 +366,35 @@ def choose_codes(folder, header, cells, this, standin, aperture):
     code = int(round(PROBE_CODES[0] + (offsets[0] - aperture) / slope))
     if not 0 <= code <= 127:
         raise LaneError(f"the strobe code for the eye centre is {code}, outside 0 to 127")
-    codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": GATE_DELAY_ESTIMATE}
+    codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
     return codes, slope, sum(cpu for _, cpu in found)
 
 
-GATE_DELAY_ESTIMATE = 100e-12   # gate_en to the armed latch, tap 0
+def gate_tap_delay(folder, header, cells, this, standin, tap=0):
+    """Delay from gate_en to the armed gate latch at one tap, from a block run of dqs_gate."""
+    if standin:
+        return 100e-12
+    folder = Path(folder) / "gate_tap"
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "gate_wave.txt"
+    codes = "\n".join(f"Vgf{index} gf{index} 0 {{{bit}*vdd}}" for index, bit in enumerate(code_bits(tap, 4)))
+    deck = folder / "gate_tap.sp"
+    deck.write_text("\n".join([
+        f"* dqs_gate tap delay at {this.name}", f'.include "{header}"', f'.include "{cells}"',
+        "Vdd vdd 0 {vdd}", "Vinp inp 0 0", "Vinn inn 0 {vdd}", "Vd4 div4 0 0", "Vpd pd_n 0 {vdd}",
+        "Vge ge_src 0 pwl(0 0 0.5n 0 0.52n {vdd})", "Rge ge_src gate_en 200", codes,
+        "xg inp inn gate_en gf0 gf1 gf2 gf3 div4 pd_n out open rstn vdd 0 dqs_gate",
+        ".tran 1p 4n", ".control", waveform.WRDATA_SETUP, "save v(gate_en) v(xg.arm) v(open)", "run",
+        f"wrdata {table} v(gate_en) v(xg.arm) v(open)", ".endc", ".end", ""]))
+    spice.run(deck, folder)
+    waves = waveform.read_wrdata(table, stop=4e-9)
+    start = waveform.crossings(waves["time"], waves["v(gate_en)"], this.vdd / 2, +1)
+    armed = waveform.crossings(waves["time"], waves["v(xg.arm)"], this.vdd / 2, +1)
+    if start.size != 1 or armed.size != 1:
+        raise LaneError("the dqs_gate block run gave no single gate_en and arm edge")
+    return float(armed[0] - start[0])
+
+
 
 
 def main(argv=None):
@@ -373,7 +417,9 @@ def main(argv=None):
 
     aperture = 0.0
     print(f"note: codes are chosen by this script from its own probe runs at {this.name}, not by the training logic")
-    codes, slope, probe_cpu = choose_codes(folder, header, cells, this, arguments.standin, aperture)
+    gate_delay = gate_tap_delay(folder, header, cells, this, arguments.standin)
+    print(f"gate_tap0_ps = {gate_delay * 1e12:.1f}")
+    codes, slope, probe_cpu = choose_codes(folder, header, cells, this, arguments.standin, aperture, gate_delay)
     print(f"dqs_code = {codes['dqs']}")
     print(f"dsk_code = {codes['dsk']}")
     print(f"gate_tap = {codes['gf']}")
@@ -393,6 +439,7 @@ def main(argv=None):
     print(f"rx_af_eye_height_mv = {found['rx_eye'].height * 1e3:.2f}")
     print(f"rx_af_eye_width_ui = {found['rx_eye'].width_ui:.4f}")
     print(f"pd_exit_ns = {found['pd_exit'] * 1e9:.3f}")
+    print(f"spine_skew_ps = {found['spine_skew'] * 1e12:.2f}")
     print(f"t_wake_ns = {T_WAKE * 1e9:.2f}")
     print(f"energy_pj_bit = {found['energy'] * 1e12:.4f}")
     print(f"bit_power_uw = {found['p_bit'] * 1e6:.1f}")
@@ -410,7 +457,7 @@ def plot_eye(waves, this, victim, sent, found, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    rising, falling = strobe_edges(waves, this, victim.first_bit, len(sent))
+    rising, falling = strobe_edges(waves, this, victim, len(sent))
     edges = np.ravel(np.column_stack((rising, falling)))
     time = waves["time"]
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=90)

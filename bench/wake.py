@@ -6,7 +6,7 @@
 
 Usage: wake.py [--corner NAME] [--work DIR]
 
-pd_n rises at 0.5 ns while the DRAM already drives DQ high and toggles DQS,
+pd_n rises at 1.5 ns while the DRAM already drives DQ high and toggles DQS,
 so each block's settling can be read: bias within 5 mV, the rx_af output
 within 5 mV, the d2c output at its rail, and the strobe at the samplers
 within 2 ps of its final delay from the pad. The slowest of them is held
@@ -31,7 +31,7 @@ BITS          = 96
 DQS_CODE      = 64
 SETTLE_V      = 5e-3
 SETTLE_T      = 2e-12
-BURST_START   = lane.T_PD_RISE + 0.1e-9
+BURST_START   = lane.T_PD_RISE - 1.0e-9    # the strobe runs before pd_n rises
 
 
 class WakeError(Exception):
@@ -59,7 +59,7 @@ def strobe_settle(time, pad_diff, clk, vdd, after):
     """Time of the first strobe edge from which the pad-to-clk delay stays within SETTLE_T of its final value."""
     pad_edges = waveform.crossings(time, pad_diff, 0.0, +1)
     clk_edges = waveform.crossings(time, clk, vdd / 2, +1)
-    clk_edges = clk_edges[clk_edges > after]
+    clk_edges = clk_edges[(clk_edges > after) & (clk_edges < pad_edges[-1])]
     if clk_edges.size < 12 or pad_edges.size < 12:
         raise WakeError(f"the strobe gave {clk_edges.size} clock edges after pd_n, too few to judge")
     index = np.searchsorted(pad_edges, clk_edges) - 1
@@ -84,7 +84,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = spice.prepare(folder, this)
 
-    codes = {"dqs": DQS_CODE, "dsk": 0, "gf": 0, "gate_delay": lane.GATE_DELAY_ESTIMATE}
+    gate_delay = lane.gate_tap_delay(folder, header, cells, this, False)
+    codes = {"dqs": DQS_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
     text, table, burst, stop = lane.lane_deck(folder, header, cells, this, codes, [1] * BITS, False, False,
                                               start=BURST_START, extra_saves=("v(vbp)", "v(vbn)", "v(pad_t)",
                                                                               "v(pad_c)", "v(xbit.cm_p)"))

@@ -93,3 +93,50 @@ The first review found eight faults.
      - The budget is taken at the ``rx_af`` output, the last linear node.
      - The lane prints the ``rx_af`` output eye beside ``eye_height_mv``. The
        budget rows are pending.
+
+1.2 Findings of the second review
+---------------------------------
+
+A second reading of the plan found three more cases. Each held for the plan
+as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 9
+     - A cold-start gate three strobe cycles late sees only nine of the twelve
+       cycles of a one-word read, so it never reaches its closing count, never
+       reads closed, and gate training times out. A gate latch that powers up
+       open is stuck the same way.
+     - Breaks gate training.
+     - ``dqs_gate`` is forced shut while ``pd_n`` is low. A close forced from
+       the word clock once ``gate_en`` has been low for two cycles, and
+       two-word training reads, belong to the logic.
+     - The lane starts in power-down, which resets the gate. The forced close
+       from the word clock and its logic bench case are pending.
+   * - 10
+     - ``div4`` rises at strobe edges 0, 4 and 8, so the second group of a
+       one-word read reaches ``q`` only at edge 8 and an RTL on the rising
+       edge of ``clk_div4`` would need edge 12, which never comes.
+     - Loses the last 8 bits of every read in the logic.
+     - ``demux4`` holds ``q`` through the following ``div4`` falling edge, and
+       ``rx_deser`` captures ``q`` and writes its FIFO on the falling edge of
+       ``clk_div4``.
+     - The lane reads ``q`` at the ``div4`` falling edges. The RTL, its flow
+       constraint and the model's ``q`` timing are pending.
+   * - 11
+     - A spine driven from one end has about 18 ps of Elmore skew between its
+       first and last slices, which with 20 ps of trace skew exceeds the
+       30 ps deskew range at ff.
+     - Breaks ``sample_point`` on a worst bit.
+     - The spine is driven from its middle, eight slices each way, in the
+       byte's hierarchy and in the lane.
+     - The lane prints ``spine_skew_ps`` from the first slice to the simulated
+       bit at the far end. The spine delay of each slice in the 16-bit model
+       is pending.
