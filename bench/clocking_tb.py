@@ -197,10 +197,12 @@ def flip_point(skew, took_new, rising):
     return 0.5 * (skew[change[0]] + skew[change[0] + 1])
 
 
-def bench_sampler(folder, this):
-    results = {}
+def aperture(folder, this):
+    """Sampling instant after the clock crossing, for rising and falling data, in seconds.
 
-    # Aperture: coarse sweep, then a fine sweep round each flip
+    A coarse sweep of the data edge finds each flip, and a fine sweep round it
+    places it to a tenth of a picosecond.
+    """
     coarse = np.arange(-APERTURE_SPAN, APERTURE_SPAN + APERTURE_STEP / 2, APERTURE_STEP)
     flips = []
     for rising in (True, False):
@@ -210,9 +212,17 @@ def bench_sampler(folder, this):
         fine = np.arange(-1.5e-12, 1.5e-12 + FINE_STEP / 2, FINE_STEP) + flip - (skew - coarse).mean()
         skew, took_new = aperture_sweep(folder, this, fine, rising, f"aperture_{direction}_fine")
         flips.append(flip_point(skew, took_new, rising))
-    results["aperture_offset_ps"] = 0.5 * (flips[0] + flips[1]) * 1e12
-    results["aperture_rise_ps"] = flips[0] * 1e12
-    results["aperture_fall_ps"] = flips[1] * 1e12
+    return flips[0], flips[1]
+
+
+def bench_sampler(folder, this):
+    results = {}
+
+    # Aperture
+    rise, fall = aperture(folder, this)
+    results["aperture_offset_ps"] = 0.5 * (rise + fall) * 1e12
+    results["aperture_rise_ps"] = rise * 1e12
+    results["aperture_fall_ps"] = fall * 1e12
 
     # Clock to q with CMOS inputs, both q edges
     time_to_q = clock_to_q(folder, this, [None] * 4, "clock_to_q")

@@ -27,6 +27,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 from jardq import bits as bitcheck          # noqa: E402
 from jardq import eye, prbs, spice, waveform  # noqa: E402
+import clocking_tb                          # noqa: E402
 import dram                                 # noqa: E402
 
 # =============================================================================
@@ -270,7 +271,8 @@ def measure(waves, this, victim, sent, aperture):
 
     # rx_af output eye, folded on the same edges moved back by the data path's delay
     rx_diff = waves["v(xbit.rx_p)"] - waves["v(xbit.rx_n)"]
-    lag = path_lag(time, rx_diff, diff)
+    burst_window = (time > victim.first_bit) & (time < victim.first_bit + len(sent) * UI + 4 * UI)
+    lag = path_lag(time[burst_window], rx_diff[burst_window], diff[burst_window])
     rx_eye = eye.eye_opening(time, rx_diff, np.ravel(np.column_stack((rising, falling))) - lag, UI, 0.0, sent)
 
     pd_time = waveform.crossings(time, waves["v(pd_n)"], vdd / 2, +1)
@@ -298,19 +300,19 @@ def measure(waves, this, victim, sent, aperture):
             "p_bit": p_bit, "p_dqs": p_dqs, "energy": energy, "received": received}
 
 
-def path_lag(time, early, late):
-    """Median delay from the zero crossings of early to those of late."""
-    first = waveform.crossings(time, early, 0.0)
-    second = waveform.crossings(time, late, 0.0)
-    if first.size < 4 or second.size < 4:
-        raise LaneError("too few crossings to find the data path's delay")
-    index = np.searchsorted(second, first)
-    valid = index < second.size
-    lags = second[index[valid]] - first[valid]
-    lags = lags[lags < 2 * UI]
-    if lags.size < 4:
-        raise LaneError("no consistent delay from the rx_af output to the sampler input")
-    return float(np.median(lags))
+def path_lag(time, early, late, longest=4 * UI):
+    """Delay from early to late: the shift that best matches their signs."""
+    grid = np.arange(time[0], time[-1], 0.5e-12)
+    first = np.interp(grid, time, early) > 0
+    second = np.interp(grid, time, late) > 0
+    shifts = np.arange(0, int(longest / 0.5e-12))
+    if first.size <= shifts[-1] + 100:
+        raise LaneError("the waveform is too short to find the data path's delay")
+    agreement = [np.mean(first[:first.size - shift] == second[shift:]) for shift in shifts]
+    best = int(np.argmax(agreement))
+    if agreement[best] < 0.9:
+        raise LaneError(f"the sampler input follows the rx_af output at no delay up to {longest * 1e12:.0f} ps")
+    return float(shifts[best] * 0.5e-12)
 
 
 def first_correct(sent, received):
@@ -415,7 +417,14 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = spice.prepare(folder, this, cells=[] if arguments.standin else spice.LEAVES)
 
-    aperture = 0.0
+    if arguments.standin:
+        aperture = 0.0
+    else:
+        aperture_folder = folder / "aperture"
+        aperture_folder.mkdir(exist_ok=True)
+        rise, fall = clocking_tb.aperture(aperture_folder, this)
+        aperture = 0.5 * (rise + fall)
+    print(f"aperture_offset_ps = {aperture * 1e12:.2f}")
     print(f"note: codes are chosen by this script from its own probe runs at {this.name}, not by the training logic")
     gate_delay = gate_tap_delay(folder, header, cells, this, arguments.standin)
     print(f"gate_tap0_ps = {gate_delay * 1e12:.1f}")
@@ -481,5 +490,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (LaneError, spice.SimulationError, waveform.WaveformError, bitcheck.BitsError, eye.EyeError,
-            dram.BurstError) as error:
+            dram.BurstError, clocking_tb.BenchError) as error:
         sys.exit(f"lane.py: {error}")

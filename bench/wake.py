@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import lane                                  # noqa: E402
 from jardq import spice, waveform            # noqa: E402
 
-BITS          = 96
+BITS          = 40
 DQS_CODE      = 64
 SETTLE_V      = 5e-3
 SETTLE_T      = 2e-12
@@ -55,11 +55,11 @@ def settle_time(time, values, after, tolerance, until=None):
     return span_time[outside[-1] + 1]
 
 
-def strobe_settle(time, pad_diff, clk, vdd, after):
+def strobe_settle(time, pad_diff, clk, vdd, after, until):
     """Time of the first strobe edge from which the pad-to-clk delay stays within SETTLE_T of its final value."""
     pad_edges = waveform.crossings(time, pad_diff, 0.0, +1)
     clk_edges = waveform.crossings(time, clk, vdd / 2, +1)
-    clk_edges = clk_edges[(clk_edges > after) & (clk_edges < pad_edges[-1])]
+    clk_edges = clk_edges[(clk_edges > after) & (clk_edges < until)]
     if clk_edges.size < 12 or pad_edges.size < 12:
         raise WakeError(f"the strobe gave {clk_edges.size} clock edges after pd_n, too few to judge")
     index = np.searchsorted(pad_edges, clk_edges) - 1
@@ -114,7 +114,7 @@ def main(argv=None):
     if waves["v(xbit.cm_p)"][np.searchsorted(time, data_end) - 1] < this.vdd / 2:
         raise WakeError("d2c ends low with DQ held high")
     strobe_time, strobe_delay = strobe_settle(time, waves["v(pad_t)"] - waves["v(pad_c)"], waves["v(clk_a8)"],
-                                              this.vdd, pd_time)
+                                              this.vdd, pd_time, data_end)
     found["strobe"] = strobe_time - pd_time
 
     wake = max(found.values())
