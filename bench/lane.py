@@ -4,7 +4,7 @@
 # =============================================================================
 """The lane bench: the whole transistor deck of one DQ bit at one corner.
 
-Usage: lane.py [--corner NAME] [--bits N] [--standin] [--plot PNG] [--work DIR]
+Usage: lane.py [--corner NAME] [--bits N] [--plot PNG] [--work DIR]
 
 Under signoff the corner, header and netlist come from the environment and the
 run folder is $SIGNOFF_DIR. The strobe and deskew codes are chosen here from
@@ -36,7 +36,7 @@ import dram                                 # noqa: E402
 UI            = 100e-12
 T_POWER       = 100e-12     # supply ramp at the start
 T_PD_RISE     = 1.5e-9      # pd_n rises here
-T_WAKE        = 7.0e-9      # pd_n to the DRAM's first preamble edge
+T_WAKE        = 3.0e-9      # pd_n to the DRAM's first preamble edge, from the wake bench at ss_wire2x
 T_PROBE_PD    = 0.3e-9      # probes leave power-down early
 T_PROBE_WAKE  = 2.2e-9      # and start their burst once the bias has settled
 EDGE          = 20e-12      # bench control edges
@@ -49,7 +49,6 @@ SLICES        = 8           # spine slices each way
 BIAS_LOAD_P   = "105f"      # gates of the other 15 receivers on vbp
 BIAS_LOAD_N   = "15f"       # and on vbn
 
-STANDIN = ROOT / "spice" / "standin.spice"
 HIERARCHY = ["spice/dq_bit.spice", "spice/dqs_path.spice", "spice/clock_spine.spice",
              "bench/channel/channel.spice", "bench/dram.spice"]
 CLOCK_PINS = {"sampler": ["clk"], "demux4": ["ck", "ckb", "div2", "div2b", "div4", "div4b"]}
@@ -147,12 +146,12 @@ def control_pwl(name, node, changes, stop):
     return f"V{name} {node}_src 0 pwl({text})\nR{name} {node}_src {node} 200"
 
 
-def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=None, extra_saves=()):
+def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, extra_saves=(), quiet=False):
     """Text of the lane deck and the times the measurement needs."""
     if start is None:
         start = (T_PD_RISE + T_WAKE) if not powered else T_PROBE_PD + T_PROBE_WAKE
     victim = dram.burst(sent, start)
-    aggressors = dram.aggressor_bursts(len(sent), start)
+    aggressors = [dram.burst([0] * len(sent), start)] * 2 if quiet else dram.aggressor_bursts(len(sent), start)
     stop = victim.end + TAIL
 
     # gate_en is one strobe period long for every two bits, so the gate
@@ -162,18 +161,9 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, standin, start=
     pd_changes = [(0.0, 0), (T_PROBE_PD if powered else T_PD_RISE, 1)]
 
     lines = [f"* jardq lane at {this.name}: one DQ bit, the strobe path and 15 replica loads",
-             f'.include "{header}"']
-    if standin:
-        lines += [f'.include "{STANDIN}"',
-                  f".param standin_dqs_code={codes['dqs']} standin_dsk_code={codes['dsk']} standin_gf_code={codes['gf']}"]
-    else:
-        lines.append(f'.include "{cells}"')
+             f'.include "{header}"', f'.include "{cells}"']
     lines += [f'.include "{ROOT / path}"' for path in HIERARCHY]
-    if standin:
-        lines.append(".subckt replica_load clk clkb div2 div2b div4 div4b vdd vss\n"
-                     "Cclk clk vss 6f\nCclkb clkb vss 6f\n.ends replica_load")
-    else:
-        lines.append(replica_text(cells))
+    lines.append(replica_text(cells))
 
     lines += ["", "* supplies: the bit, the strobe path with bias, the replicas",
               f"Vbit vdd_bit 0 pwl(0 0 {T_POWER:g} {{vdd}})", f"Vdqs vdd_dqs 0 pwl(0 0 {T_POWER:g} {{vdd}})",
@@ -327,11 +317,11 @@ def first_correct(sent, received):
 # =============================================================================
 # Runs
 # =============================================================================
-def simulate(folder, header, cells, this, codes, sent, powered, standin, name):
+def simulate(folder, header, cells, this, codes, sent, powered, name):
     """Write and run one lane deck in its own folder; return waves, burst and CPU seconds."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck_text, table, victim, stop = lane_deck(folder, header, cells, this, codes, sent, powered, standin)
+    deck_text, table, victim, stop = lane_deck(folder, header, cells, this, codes, sent, powered)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     _, cpu = spice.run_timed(deck, folder, timeout_minutes=120)
@@ -347,13 +337,13 @@ def sampling_offset(waves, this, victim, sent):
     return (found.rising.centre + found.falling.centre) / 2, found
 
 
-def choose_codes(folder, header, cells, this, standin, aperture, gate_delay):
+def choose_codes(folder, header, cells, this, aperture, gate_delay):
     """Strobe code from two probe runs: the line's slope and the eye centre."""
     sent = prbs.prbs7(PROBE_BITS)
 
     def probe(code):
         codes = {"dqs": code, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
-        waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, True, standin, f"probe_{code}")
+        waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, True, f"probe_{code}")
         return sampling_offset(waves, this, victim, sent)[0], cpu
 
     with concurrent.futures.ThreadPoolExecutor(len(PROBE_CODES)) as pool:
@@ -372,10 +362,8 @@ def choose_codes(folder, header, cells, this, standin, aperture, gate_delay):
     return codes, slope, sum(cpu for _, cpu in found)
 
 
-def gate_tap_delay(folder, header, cells, this, standin, tap=0):
+def gate_tap_delay(folder, header, cells, this, tap=0):
     """Delay from gate_en to the armed gate latch at one tap, from a block run of dqs_gate."""
-    if standin:
-        return 100e-12
     folder = Path(folder) / "gate_tap"
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "gate_wave.txt"
@@ -403,39 +391,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner")
     parser.add_argument("--bits", type=int, default=128)
-    parser.add_argument("--standin", action="store_true")
     parser.add_argument("--plot")
     parser.add_argument("--work")
     arguments = parser.parse_args(argv)
     if arguments.bits < 16 or arguments.bits % 8:
         raise LaneError("--bits must be a multiple of 8, at least 16")
-    if arguments.standin and os.environ.get("SIGNOFF_HEADER"):
-        raise LaneError("stand-ins are never judged by signoff")
 
     this = spice.corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "lane" / this.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header, cells = spice.prepare(folder, this, cells=[] if arguments.standin else spice.LEAVES)
+    header, cells = spice.prepare(folder, this)
 
-    if arguments.standin:
-        aperture = 0.0
-    else:
-        aperture_folder = folder / "aperture"
-        aperture_folder.mkdir(exist_ok=True)
-        rise, fall = clocking_tb.aperture(aperture_folder, this)
-        aperture = 0.5 * (rise + fall)
+    aperture_folder = folder / "aperture"
+    aperture_folder.mkdir(exist_ok=True)
+    rise, fall = clocking_tb.aperture(aperture_folder, this)
+    aperture = 0.5 * (rise + fall)
     print(f"aperture_offset_ps = {aperture * 1e12:.2f}")
     print(f"note: codes are chosen by this script from its own probe runs at {this.name}, not by the training logic")
-    gate_delay = gate_tap_delay(folder, header, cells, this, arguments.standin)
+    gate_delay = gate_tap_delay(folder, header, cells, this)
     print(f"gate_tap0_ps = {gate_delay * 1e12:.1f}")
-    codes, slope, probe_cpu = choose_codes(folder, header, cells, this, arguments.standin, aperture, gate_delay)
+    codes, slope, probe_cpu = choose_codes(folder, header, cells, this, aperture, gate_delay)
     print(f"dqs_code = {codes['dqs']}")
     print(f"dsk_code = {codes['dsk']}")
     print(f"gate_tap = {codes['gf']}")
     print(f"strobe_step_ps = {slope * 1e12:.3f}")
 
     sent = prbs.burst_bits(arguments.bits)
-    waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, False, arguments.standin, "lane")
+    waves, victim, cpu = simulate(folder, header, cells, this, codes, sent, False, "lane")
     found = measure(waves, this, victim, sent, aperture)
 
     print(f"bits = {found['bits']}")
@@ -457,6 +439,7 @@ def main(argv=None):
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / len(sent):.2f}")
     print(f"probe_cpu_s = {probe_cpu:.1f}")
+    plot_eye(waves, this, victim, sent, found, folder / "lane_eye.png")
     if arguments.plot:
         plot_eye(waves, this, victim, sent, found, arguments.plot)
     return 0

@@ -228,7 +228,6 @@ def main(argv=None):
     dq, shift, devices = run_group(folder, header, blocks, DQ_SEEDS[:arguments.seeds], False)
     dqs, _, _ = run_group(folder, header, blocks, DQS_SEEDS[:arguments.seeds], True)
 
-    print(f"corner = {this.name}")
     print(f"delvtrand_check_mv = {shift * 1e3:.3f}")
     print(f"devices_per_receiver = {devices}")
     print(f"worst_mv = {np.abs(dq).max() * 1e3:.3f}")

@@ -6,7 +6,8 @@
 
 Usage: wake.py [--corner NAME] [--work DIR]
 
-pd_n rises at 1.5 ns while the DRAM already drives DQ high and toggles DQS,
+pd_n rises at 1.5 ns while the DRAM already drives DQ high, holds the
+aggressors low and toggles DQS,
 so each block's settling can be read: bias within 5 mV, the rx_af output
 within 5 mV, the d2c output at its rail, and the strobe at the samplers
 within 2 ps of its final delay from the pad. The slowest of them is held
@@ -84,11 +85,11 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = spice.prepare(folder, this)
 
-    gate_delay = lane.gate_tap_delay(folder, header, cells, this, False)
+    gate_delay = lane.gate_tap_delay(folder, header, cells, this)
     codes = {"dqs": DQS_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
-    text, table, burst, stop = lane.lane_deck(folder, header, cells, this, codes, [1] * BITS, False, False,
+    text, table, burst, stop = lane.lane_deck(folder, header, cells, this, codes, [1] * BITS, False,
                                               start=BURST_START, extra_saves=("v(vbp)", "v(vbn)", "v(pad_t)",
-                                                                              "v(pad_c)", "v(xbit.cm_p)"))
+                                                                              "v(pad_c)", "v(xbit.cm_p)"), quiet=True)
     deck = folder / "wake.sp"
     deck.write_text(text)
     spice.run(deck, folder, timeout_minutes=120)

@@ -64,7 +64,7 @@ corner and plots its eye in `doc/`. `.ci/run` calls `make test` and then
 | `make rx_offset` | the receiver offset over 50 fixed mismatch seeds |
 | `make signoff` | `signoff run` on the whole configuration |
 
-The IP needs `t_wake` = 7 ns from `pd_n` rising to the DRAM's first preamble
+The IP needs `t_wake` = 3 ns from `pd_n` rising to the DRAM's first preamble
 edge. The lane uses it at every corner.
 
 ## 4. Tools
