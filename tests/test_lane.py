@@ -1,0 +1,110 @@
+# =============================================================================
+# test_lane.py : measurements of the lane and wake benches
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import lane  # noqa: E402
+import wake  # noqa: E402
+
+
+# ---------------------------------------------------------- first_correct ----
+def test_first_correct_all_right():
+    assert lane.first_correct([1, 0, 1, 1], [1, 0, 1, 1]) == 0
+
+
+def test_first_correct_after_early_errors():
+    assert lane.first_correct([1, 0, 1, 1, 0], [0, 1, 1, 1, 0]) == 2
+
+
+def test_first_correct_late_error_moves_it():
+    assert lane.first_correct([1, 0, 1, 1, 0], [1, 0, 1, 0, 0]) == 4
+
+
+def test_first_correct_none_when_short_or_last_wrong():
+    assert lane.first_correct([1, 0, 1], [1, 0]) is None
+    assert lane.first_correct([1, 0, 1], [1, 0, 0]) is None
+
+
+# --------------------------------------------------------------- path_lag ----
+@pytest.mark.parametrize("lag", [37e-12, 150e-12, 283e-12])
+def test_path_lag_known_delay(lag):
+    time = np.arange(0, 4e-9, 0.25e-12)
+    pattern = np.sign(np.sin(2 * np.pi * time / 700e-12) + 0.3 * np.sin(2 * np.pi * time / 230e-12))
+    late = np.interp(time - lag, time, pattern, left=pattern[0])
+    assert lane.path_lag(time, pattern, late) == pytest.approx(lag, abs=1e-12)
+
+
+def test_path_lag_no_relation_fails():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    early = np.sign(np.sin(2 * np.pi * time / 300e-12))
+    late = np.random.default_rng(3).choice([-1.0, 1.0], time.size)
+    with pytest.raises(lane.LaneError):
+        lane.path_lag(time, early, late)
+
+
+def test_path_lag_short_waveform_fails():
+    time = np.arange(0, 100e-12, 0.5e-12)
+    with pytest.raises(lane.LaneError):
+        lane.path_lag(time, np.sin(time), np.sin(time))
+
+
+# ------------------------------------------------------------ replica_text ----
+CELLS = """.subckt sampler clk inp inn q qb vdd vss
+Ntail tail clk vss vss nmos_lvt l=20n nfin=8 asej=1e-15
+Npre lop clk vdd vdd pmos_lvt l=20n nfin=2
+Nin xp inp tail vss nmos_lvt l=20n nfin=4
+.ends
+.subckt demux4 d ck ckb div2 div2b div4 div4b q0 q1 q2 q3 vdd vss
+Na x ck vss vss nmos_lvt l=20n nfin=1
+Nb y ckb vdd vdd pmos_lvt l=20n nfin=3
+Nc z div4 vss vss nmos_lvt l=20n nfin=2 nf=2
+.ends
+"""
+
+
+def test_replica_merges_clock_gates(tmp_path):
+    (tmp_path / "leaf.spice").write_text(CELLS)
+    (tmp_path / "cells.spice").write_text('.include "leaf.spice"\n')
+    text = lane.replica_text(tmp_path / "cells.spice")
+    devices = {line.split()[2] + ":" + line.split()[5]: int(line.split("nfin=")[1])
+               for line in text.splitlines() if line.startswith("Nload")}
+    # clk: two sampler tails (8 each), the rising demux's ck (1) and the falling demux's ckb (3, pmos)
+    assert devices["clk:nmos_lvt"] == 8 + 1
+    assert devices["clkb:nmos_lvt"] == 8 + 1
+    assert devices["clk:pmos_lvt"] == 2 + 3
+    assert devices["div4:nmos_lvt"] == 2 * 2 * 2
+    assert "inp" not in text
+
+
+def test_replica_needs_the_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS.split(".subckt demux4")[0])
+    with pytest.raises(lane.LaneError):
+        lane.replica_text(tmp_path / "cells.spice")
+    with pytest.raises(lane.LaneError):
+        lane.replica_text(tmp_path / "missing.spice")
+
+
+# ------------------------------------------------------------ settle_time ----
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-9, 20001)
+    values = 0.3 * (1 - np.exp(-np.clip(time - 1e-9, 0, None) / 0.5e-9))
+    # within 5 mV of 0.3 V after ln(0.3 / 0.005) time constants
+    expected = 1e-9 + 0.5e-9 * np.log(0.3 / 0.005)
+    assert wake.settle_time(time, values, 1e-9, 5e-3) == pytest.approx(expected, abs=5e-12)
+
+
+def test_settle_time_never_settles():
+    time = np.linspace(0, 10e-9, 20001)
+    values = np.where(time > 9.99e-9, 1.0, 0.0)
+    assert wake.settle_time(time, values, 1e-9, 5e-3) is None
+
+
+def test_settle_time_needs_points():
+    time = np.linspace(0, 1e-9, 5)
+    with pytest.raises(wake.WakeError):
+        wake.settle_time(time, time, 0.0, 1e-3)
