@@ -64,7 +64,25 @@ Power-down stops the bias mirrors, the receivers, ``d2c`` and ``clkbuf``, and
 forces the gate shut. The DRAM's first preamble edge must follow ``pd_n``
 rising by at least ``t_wake``.
 
-TWAKE_SECTION
+``t_wake`` is 3 ns. It was set from the wake bench (``bench/wake.py``) at
+ss_wire2x, in which the DRAM toggles DQS and holds DQ high while ``pd_n``
+rises, and each block's settling is read from ``pd_n`` crossing vdd/2. The
+table gives that run, made by hand on the netlists of this release.
+
+==========================================  ========
+Step at ss_wire2x                           ns
+==========================================  ========
+bias within 5 mV (``vbp``, ``vbn``)         1.85
+``rx_af`` output within 5 mV                1.84
+``d2c`` output at its rail                  0.52
+strobe at the samplers within 2 ps          1.15
+slowest step                                1.85
+``t_wake``                                  3.00
+margin                                      1.15
+==========================================  ========
+
+The lane uses the same ``t_wake`` at every corner, and CI runs the wake bench
+at every corner.
 
 4. Results
 ==========
@@ -74,7 +92,123 @@ RESULTS_SECTION
 5. Blocks
 =========
 
-BLOCKS_SECTION
+The figures below come from the block benches, run by hand at each corner on
+the netlists of this release unless a note says otherwise. They are the
+plan's estimates made measured, not rows of the specification.
+
+5.1 Receiver
+------------
+
+The receiver figures are from ``bench/front_tb.py``: one DQ receiver driven
+from 0.5 V behind 40 Ω with 25 ps edges into the termination, ``d2c`` loaded
+by a deskew input, and the bias also feeding sixteen quiet receivers.
+
+=====================================  =======  =======  =======  =========
+Figure                                 tt       ss       ff       ss_wire2x
+=====================================  =======  =======  =======  =========
+``rx_af`` gain (dB)                    15.76    13.44    17.36    13.44
+``rx_af`` bandwidth (GHz)              12.9     11.6     17.7     10.7
+``rx_af`` delay (ps)                   14.0     14.7     12.2     15.9
+``rx_af`` power (µW)                   236      223      289      223
+``rx_af`` input noise (µV rms)         672      901      612      865
+``d2c`` delay (ps)                     17.8     22.3     15.0     28.4
+``d2c`` power (µW)                     40.8     33.0     52.5     34.1
+bias power, on (µW)                    57.5     57.4     68.7     57.4
+bias power, power-down (µW)            14.8     15.0     17.6     15.0
+=====================================  =======  =======  =======  =========
+
+The input noise exceeds the plan's 0.5 mV at every corner, and the ``d2c``
+delay exceeds its 10 ps. Both enter the link budget, which is not built yet.
+
+5.2 Offset
+----------
+
+``bench/rx_offset.py`` draws a threshold shift of 15 mV over the square root
+of the fin count for every transistor of ``bias``, ``rx_af`` and ``d2c``, for
+50 fixed seeds (1 to 50 for DQ, 101 to 150 for DQS), and finds the DC input
+at which the ``d2c`` output crosses. The bench checks on every run that the
+shift moves one device's threshold by exactly the amount drawn.
+
+=====================================  =======  =======  =======  =========
+Figure                                 tt       ss       ff       ss_wire2x
+=====================================  =======  =======  =======  =========
+DQ receiver worst (mV)                 6.76     7.46     6.61     7.46
+DQ receiver sigma (mV)                 3.26     3.72     3.16     3.72
+DQS receiver worst (mV)                7.76     9.19     7.52     9.19
+=====================================  =======  =======  =======  =========
+
+5.3 Strobe delay line and clock buffer
+--------------------------------------
+
+``bench/dqs_delay.py`` runs all 128 codes of ``dly_coarse`` and ``dly_fine``
+driven by a 4-fin inverter and loaded by ``clkbuf`` on the spine. The carry
+step is the step from code 8k+7 to 8k+8. The ss and ff sweeps were run before
+the spine drivers' pull-ups went from 96 to 112 fins, which moved the line
+figures by less than 0.001 ps at tt and ss_wire2x.
+
+=====================================  =======  =======  =======  =========
+Figure                                 tt       ss       ff       ss_wire2x
+=====================================  =======  =======  =======  =========
+span (ps)                              161.0    210.2    132.5    264.0
+largest step (ps)                      1.63     2.11     1.38     2.66
+reversals                              0        0        0        0
+least carry step (ps)                  0.70     0.48     0.41     1.11
+largest carry step (ps)                1.01     1.19     0.81     2.15
+coarse tap (ps)                        10.11    13.20    8.32     16.59
+fine step (ps)                         1.32     1.74     1.11     2.15
+insertion at code 0 (ps)               70.3     94.3     56.8     125.7
+``clkbuf`` delay (ps)                  30.9     42.2     24.9     44.2
+``clkbuf`` power (mW)                  0.85     0.82     0.87     0.93
+=====================================  =======  =======  =======  =========
+
+``clkbuf`` charges 2 × 128 fF of spine at 5 GHz, so it draws about twice the
+plan's 0.40 mW. Its ``clkb`` duty error is 2.5 ps at ss and 3.0 ps at
+ss_wire2x, over the plan's 2 ps, while the two sampling edges stay within
+1.8 ps of half a period.
+
+5.4 Samplers, demultiplexers, dividers and gate
+-----------------------------------------------
+
+The figures are from ``bench/clocking_tb.py``. The demux bench runs two real
+samplers on PRBS7 into two ``demux4`` at the far end of an eight-slice spine
+branch with the real ``clkdiv``.
+
+=====================================  =======  =======  =======
+Figure                                 tt       ss       ff
+=====================================  =======  =======  =======
+sampler aperture offset (ps)           5.5      7.4      4.4
+sampler clock to q, 1 fF (ps)          19.7     27.3     15.1
+sampler clock pin (fF)                 0.92     0.83     1.07
+demux errors in 128 bits               0        0        0
+``clkdiv`` power (µW)                  245      217      281
+gate tap (ps)                          169      232      121
+gate tap span (ps)                     2525     3475     1804
+gate ``inp`` to ``out`` (ps)           9.7      14.0     7.6
+=====================================  =======  =======  =======
+
+The gate bench at tt was run before the last change to the gate's close
+counter. ss_wire2x was not run in these benches. The sampler clock pin is
+over the plan's 1 fF at ff, and ``clkdiv`` draws more than twice the plan's
+0.10 mW because it drives 32 demuxes on each of four lines.
+
+5.5 Deskew
+----------
+
+``deskew`` carries two 4-stage chains with keepers and 4-bit switched loads,
+followed by nine fixed inverter pairs that match the strobe path's excess
+delay, so that the strobe code sits in the middle of the line. Its steps were
+measured by ``bench/deskew_tb.py`` before the fixed pairs were added, which
+leave the steps unchanged. Code 0 then gave 52.9 ps at tt, and each fixed pair
+adds 10.5 ps at tt.
+
+=====================================  =======  =======  =======  =========
+Figure                                 tt       ss       ff       ss_wire2x
+=====================================  =======  =======  =======  =========
+range over 15 steps (ps)               33.78    37.37    33.25    37.04
+largest step (ps)                      2.33     2.61     2.45     2.61
+least step (ps)                        2.17     2.32     2.11     2.24
+reversals                              0        0        0        0
+=====================================  =======  =======  =======  =========
 
 6. Channel and DRAM model
 =========================
