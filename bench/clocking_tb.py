@@ -38,6 +38,7 @@ APERTURE_SPAN = 24e-12          # coarse sweep of the data edge, each side
 APERTURE_STEP = 1e-12
 FINE_STEP     = 0.1e-12
 MAX_UNDECIDED = 3               # balanced decisions allowed in one sweep direction
+FINE_UNDECIDED = 12             # and in the fine sweep of 31 points round the flip
 MIN_INPUT_CM  = 0.5             # common mode of the minimum-input test, times vdd
 DECISION_TIME = 50e-12          # clk to q allowed at the minimum input
 MIN_INPUT_MV  = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 200]
@@ -183,10 +184,10 @@ def aperture_sweep(folder, this, offsets, rising, name):
     return np.array(skew), np.array(took_new)
 
 
-def flip_point(skew, took_new, rising):
+def flip_point(skew, took_new, rising, undecided_allowed=MAX_UNDECIDED):
     """Data-to-clock skew where the decision changes, for one data direction."""
     decided = np.isfinite(took_new)
-    if np.count_nonzero(~decided) > MAX_UNDECIDED:
+    if np.count_nonzero(~decided) > undecided_allowed:
         raise BenchError(f"{np.count_nonzero(~decided)} decisions of a sweep were still open after 90 ps")
     order = np.argsort(skew[decided])
     skew, took_new = skew[decided][order], took_new[decided][order]
@@ -210,8 +211,10 @@ def aperture(folder, this):
         skew, took_new = aperture_sweep(folder, this, coarse, rising, f"aperture_{direction}_coarse")
         flip = flip_point(skew, took_new, rising)
         fine = np.arange(-1.5e-12, 1.5e-12 + FINE_STEP / 2, FINE_STEP) + flip - (skew - coarse).mean()
+        # The fine sweep straddles the flip, where a slow corner leaves several
+        # decisions balanced past 90 ps; they lie at the flip and are left out.
         skew, took_new = aperture_sweep(folder, this, fine, rising, f"aperture_{direction}_fine")
-        flips.append(flip_point(skew, took_new, rising))
+        flips.append(flip_point(skew, took_new, rising, undecided_allowed=FINE_UNDECIDED))
     return flips[0], flips[1]
 
 
