@@ -7,4 +7,5 @@ the edge had slipped to the next bit. The strobe path (gate, line insertion with
 mux, clkbuf and spine) was about 110 ps longer than the data path, against the 40 ps that the plan
 estimated, so no code reached the centre of the bit that the edge must sample. Nine fixed inverter
 pairs of the deskew cell's own size were added after its switched loads (about 95 ps at tt), and the
-probes then chose code 63 at tt, 51 at ss and 73 at ff, in the middle of the line.
+probes, before they counted the sampler aperture, chose code 63 at tt, 51 at ss and 73 at ff, in
+the middle of the line.
