@@ -87,7 +87,31 @@ at every corner.
 4. Results
 ==========
 
-RESULTS_SECTION
+The figures below are from the ``signoff run`` of this release (``.ci/run``
+on a clean clone), one transient of 128 bits of PRBS7 at each corner through
+the coupled channel with both aggressors running, after power-down exit. They
+are schematic figures. A run of 128 bits proves no low error rate.
+
+===============================================  ======  ======  ======  =========  =========
+Figure                                           tt      ss      ff      ss_wire2x  Limit
+===============================================  ======  ======  ======  =========  =========
+PRBS7 errors in 128 bits                         0       0       0       0          0
+eye height at the sampler inputs (mV)            1391    1313    1447    1312       ≥ 100
+eye width at the sampler inputs (UI)             0.837   0.777   0.771   0.732      ≥ 0.55
+sampling point from the eye centre (UI)          0.045   0.063   0.013   0.084      ≤ 0.08
+``rx_af`` output eye height (mV)                 604     492     628     471
+power-down exit to the first correct bit (ns)    3.78    3.85    3.73    3.92       ≤ 10
+receive energy (pJ/bit)                          0.050   0.045   0.060   0.050      ≤ 0.3 tt
+DQ receiver offset, worst of 50 seeds (mV)       6.76    7.46    6.61    7.46       ≤ 25
+DQS delay span (ps)                              191     255     154     308        ≥ 100
+largest DQS delay step (ps)                      1.92    2.63    1.48    3.31       ≤ 3
+===============================================  ======  ======  ======  =========  =========
+
+The sampling point at ss_wire2x and the largest delay step at ss_wire2x miss
+their limits and are listed in ``signoff/pending``. The eye of the lane at tt
+from the same run is below.
+
+.. image:: lane_eye_tt.png
 
 5. Blocks
 =========

@@ -45,7 +45,38 @@ project's own measurements in `model/jardq/`.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table gives the figures of the `signoff run` of this release, made by
+`.ci/run` on a clean clone and copied from the logs of its benches. Every
+figure is from schematics (transistors with junction areas and estimated wire
+loads); none is from the model, which is not built yet. The lane figures come
+from one transient of 128 bits at each corner, so they prove no low error
+rate. The strobe code was chosen by the lane bench from its own probe runs,
+not by training logic.
+
+| Figure | Unit | tt | ss | ff | ss_wire2x | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors | bits | 0 | 0 | 0 | 0 | 0 | `lane` |
+| bits compared | bits | 128 | 128 | 128 | 128 | ≥ 127 | `lane` |
+| eye height at the sampler inputs | mV | 1391 | 1313 | 1447 | 1312 | ≥ 100 | `lane` |
+| eye width at the sampler inputs | UI | 0.837 | 0.777 | 0.771 | 0.732 | ≥ 0.55 | `lane` |
+| sampling point from the eye centre | UI | 0.0447 | 0.0632 | 0.0127 | 0.0837 | ≤ 0.08 | `lane` |
+| power-down exit to the first correct bit | ns | 3.78 | 3.85 | 3.73 | 3.92 | ≤ 10 | `lane` |
+| receive energy | pJ/bit | 0.0495 | 0.0449 | 0.0602 | 0.0495 | ≤ 0.3 at tt | `lane` |
+| rx_af output eye height | mV | 604 | 492 | 628 | 471 |  | `lane` |
+| rx_af output eye width | UI | 0.841 | 0.787 | 0.779 | 0.744 |  | `lane` |
+| strobe code used |  | 57 | 46 | 68 | 40 |  | `lane` |
+| spine skew, slice 1 to slice 8 | ps | 8.93 | 9.52 | 8.51 | 13.7 |  | `lane` |
+| CPU seconds a bit of the lane run | s | 8.37 | 7.82 | 8.03 | 8.68 |  | `lane` |
+| DQ receiver offset, worst of 50 seeds | mV | 6.76 | 7.46 | 6.61 | 7.46 | ≤ 25 | `rx_offset` |
+| DQS receiver offset, worst of 50 seeds | mV | 7.76 | 9.19 | 7.52 | 9.19 |  | `rx_offset` |
+| DQS delay span | ps | 191 | 255 | 154 | 308 | ≥ 100 | `dqs_delay` |
+| largest DQS delay step | ps | 1.92 | 2.63 | 1.48 | 3.31 | ≤ 3 | `dqs_delay` |
+| DQS delay reversals | codes | 0 | 0 | 0 | 0 | 0 | `dqs_delay` |
+| largest carry step | ps | 1.92 | 2.63 | 1.28 | 3.31 |  | `dqs_delay` |
+
+Rows that are not met, and every part that is not built yet, are listed in
+`signoff/pending` with their reasons. The eye of the lane at tt, from the same
+run, is in `doc/lane_eye_tt.png`.
 
 ## 3. Use
 
@@ -53,7 +84,9 @@ Two commands do all the set-up on a fresh machine. `make test` makes a Python
 virtual environment, netlists every leaf from its schematic with xschem and
 runs the tests (pytest). `make lane CORNER=tt` runs the lane bench at one
 corner and plots its eye in `doc/`. `.ci/run` calls `make test` and then
-`signoff run signoff/jardq.toml`.
+`signoff run signoff/jardq.toml`. The sign-off runs take about 37 minutes on
+8 cores, over the 30 that CI aims at, because a lane costs about 8 CPU
+seconds a bit.
 
 | Command | What it does |
 |---|---|
