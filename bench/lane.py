@@ -266,12 +266,14 @@ def measure(waves, this, victim, sent, aperture):
     rx_eye = eye.eye_opening(time, rx_diff, np.ravel(np.column_stack((rising, falling))) - lag, UI, 0.0, sent)
 
     pd_time = waveform.crossings(time, waves["v(pd_n)"], vdd / 2, +1)
+    if pd_time.size != 1:
+        raise LaneError(f"pd_n crossed vdd/2 upwards {pd_time.size} times, not once")
     first_good = first_correct(sent, received)
     if first_good is None:
         pd_exit = float("nan")
     else:
         edges = np.ravel(np.column_stack((rising, falling)))
-        pd_exit = edges[first_good] + aperture - (pd_time[0] if pd_time.size else 0.0)
+        pd_exit = edges[first_good] + aperture - pd_time[0]
 
     window = (time >= victim.start) & (time <= victim.end)
     if window.sum() < 10:
@@ -285,7 +287,7 @@ def measure(waves, this, victim, sent, aperture):
     if not skew:
         raise LaneError("no clk edge at the first spine slice")
 
-    return {"spine_skew": float(np.median(skew)), "bits": result.bits, "errors": result.errors, "shift": result.shift,
+    return {"spine_skew": float(np.median(skew)), "bits": result.compared, "errors": result.errors, "shift": result.shift,
             "eye": sampler_eye, "rx_eye": rx_eye, "rx_lag": lag, "pd_exit": pd_exit, "pd_time": pd_time,
             "p_bit": p_bit, "p_dqs": p_dqs, "energy": energy, "received": received}
 

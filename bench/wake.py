@@ -111,7 +111,9 @@ def main(argv=None):
         found[name] = settled - pd_time
     d2c_cross = waveform.crossings(time[time < data_end], waves["v(xbit.cm_p)"][time < data_end], this.vdd / 2)
     d2c_cross = d2c_cross[d2c_cross > pd_time]
-    found["d2c"] = (d2c_cross[-1] - pd_time) if d2c_cross.size else 0.0
+    if not d2c_cross.size:
+        raise WakeError("d2c never crossed vdd/2 after pd_n rose, so its wake cannot be read")
+    found["d2c"] = d2c_cross[-1] - pd_time
     if waves["v(xbit.cm_p)"][np.searchsorted(time, data_end) - 1] < this.vdd / 2:
         raise WakeError("d2c ends low with DQ held high")
     strobe_time, strobe_delay = strobe_settle(time, waves["v(pad_t)"] - waves["v(pad_c)"], waves["v(clk_a8)"],

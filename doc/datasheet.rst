@@ -166,24 +166,29 @@ DQS receiver worst (mV)                7.76     9.19     7.52     9.19
 
 ``bench/dqs_delay.py`` runs all 128 codes of ``dly_coarse`` and ``dly_fine``
 driven by a 4-fin inverter and loaded by ``clkbuf`` on the spine. The carry
-step is the step from code 8k+7 to 8k+8. The ss and ff sweeps were run before
-the spine drivers' pull-ups went from 96 to 112 fins, which moved the line
-figures by less than 0.001 ps at tt and ss_wire2x.
+step is the step from code 8k+7 to 8k+8. The line figures are from the
+``signoff run`` of this release; the ``clkbuf`` figures are from
+``bench/clkbuf_tb.py``, run by hand on ``dly_fine`` at code 0.
 
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-span (ps)                              161.0    210.2    132.5    264.0
-largest step (ps)                      1.63     2.11     1.38     2.66
+span (ps)                              191.4    254.7    154.4    307.8
+largest step (ps)                      1.92     2.63     1.48     3.31
 reversals                              0        0        0        0
-least carry step (ps)                  0.70     0.48     0.41     1.11
-largest carry step (ps)                1.01     1.19     0.81     2.15
-coarse tap (ps)                        10.11    13.20    8.32     16.59
-fine step (ps)                         1.32     1.74     1.11     2.15
-insertion at code 0 (ps)               70.3     94.3     56.8     125.7
+least carry step (ps)                  1.44     1.72     0.81     1.98
+largest carry step (ps)                1.92     2.63     1.28     3.31
+coarse tap (ps)                        12.06    16.05    9.72     19.40
+fine step (ps)                         1.50     1.99     1.23     2.40
+insertion at code 0 (ps)               96.9     133.3    76.2     163.2
 ``clkbuf`` delay (ps)                  30.9     42.2     24.9     44.2
 ``clkbuf`` power (mW)                  0.85     0.82     0.87     0.93
 =====================================  =======  =======  =======  =========
+
+The coarse tap exceeds the plan's 14 ps at ss and ss_wire2x, and the carry
+step at ss_wire2x exceeds the 3 ps limit, which is listed in
+``signoff/pending``. The bench drives the line from a 4-fin inverter rather
+than the ``dqs_gate`` output stage.
 
 ``clkbuf`` charges 2 × 128 fF of spine at 5 GHz, so it draws about twice the
 plan's 0.40 mW. Its ``clkb`` duty error is 2.5 ps at ss and 3.0 ps at

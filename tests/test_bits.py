@@ -153,3 +153,10 @@ def test_long_read_keeps_extra_apart():
 def test_bad_bits(sent, received):
     with pytest.raises(BitsError):
         compare(sent, received)
+
+
+def test_compared_counts_only_the_bits_read():
+    sent = [1, 0] * 64
+    result = compare(sent, sent[:120])
+    assert (result.bits, result.compared, result.errors) == (128, 120, 8)
+    assert compare(sent, sent + [1]).compared == 128

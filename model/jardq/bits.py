@@ -95,6 +95,8 @@ def read_demux(time, q_waves, div4, vdd, groups=None):
 class Comparison:
     """bits and errors at the intended alignment, and the best shift found.
 
+    bits is the count sent, compared the count both sent and read.
+
     shift is s when received[i + s] matches sent[i] best; best_errors counts
     the errors there, over the bits that overlap.
     """
@@ -104,6 +106,7 @@ class Comparison:
     best_errors: int
     error_indices: list = field(default_factory=list)
     extra: int = 0
+    compared: int = 0
 
 
 def _bit_list(values, name):
@@ -143,4 +146,4 @@ def compare(sent, received, max_shift=MAX_SHIFT):
             best_shift, best_rate, best_errors = shift, rate, wrong
 
     return Comparison(bits=len(sent), errors=len(indices), shift=best_shift, best_errors=best_errors,
-                      error_indices=indices, extra=max(0, len(received) - len(sent)))
+                      error_indices=indices, extra=max(0, len(received) - len(sent)), compared=overlap)
