@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/model
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-LEAVES   = term bias rx_af d2c deskew sampler demux4 dqs_gate dly_coarse dly_fine clkbuf clkdiv
+LEAVES   = term bias rx_af d2c d2c_dqs deskew sampler demux4 dqs_gate dly_coarse dly_fine clkbuf clkdiv
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlist test lane wake dqs_delay rx_offset signoff
@@ -48,3 +48,6 @@ rx_offset: $(VENV)/.installed netlist
 # ----------------------------------------------------------------- signoff ----
 signoff: $(VENV)/.installed netlist
 	signoff run signoff/jardq.toml
+
+# ------------------------------------------------------- logic and model ----
+include $(sort $(wildcard mk/*.mk))

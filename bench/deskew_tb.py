@@ -26,7 +26,7 @@ from jardq import spice, waveform  # noqa: E402
 UI         = 100e-12
 EDGE       = 15e-12
 START      = 100e-12
-PERIODS    = 3            # 1010 periods in the delay run, the last is measured
+PERIODS    = 5            # 1010 periods in the delay run, the last is measured
 STEP       = "1p"
 CODES      = range(16)
 PRBS_LEAD  = 8            # bits before the measured PRBS7 period
@@ -93,16 +93,22 @@ def deck(title, header, cells, sources, body, stop, vectors, table):
 # Measurement
 # =============================================================================
 def edge_delay(time, source, output, level, source_direction, output_direction, window):
-    """Delay from the last output crossing in the window back to its source crossing."""
+    """Delay of the output crossing in the window from the input crossing of the same count.
+
+    The cell delay is longer than the 1010 period, so edges are paired by their
+    count from the start rather than by the nearest input edge.
+    """
     found = waveform.crossings(time, output, level, output_direction)
-    found = found[(found >= window[0]) & (found < window[1])]
-    if found.size != 1:
-        raise BenchError(f"{found.size} output crossings in the measured period, expected 1")
+    inside = np.flatnonzero((found >= window[0]) & (found < window[1]))
+    if inside.size != 1:
+        raise BenchError(f"{inside.size} output crossings in the measured period, expected 1")
     before = waveform.crossings(time, source, level, source_direction)
-    before = before[before < found[0]]
-    if before.size == 0:
-        raise BenchError("no input crossing before the output crossing")
-    return found[0] - before[-1]
+    if before.size <= inside[0]:
+        raise BenchError("fewer input crossings than output crossings")
+    delay = found[inside[0]] - before[inside[0]]
+    if delay <= 0:
+        raise BenchError("an output crossing comes before its input crossing")
+    return delay
 
 
 def mean_power(time, current, vdd, start, stop):

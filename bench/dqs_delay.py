@@ -6,10 +6,11 @@
 
 Usage: dqs_delay.py [--corner NAME] [--work DIR]
 
-A code's delay is the mean of its rising and falling edge from the line input
-to the line output at vdd/2. Both edges are taken one strobe cycle after the
-start, because the first edge after a long idle finds the mux stacks charged
-further and arrives about 2 ps late.
+The strobe runs without a break while the code steps through 0 to 127 in one
+transient. A code's delay is the mean of one rising and one falling edge from
+the line input to the line output at vdd/2, both taken after the code has held
+for SETTLE_CYCLES strobe cycles, or for the line's whole delay after a coarse
+change, since the binary coarse stages hold the old code's edges in flight.
 """
 
 import argparse
@@ -30,25 +31,55 @@ from jardq import spice, waveform  # noqa: E402
 # =============================================================================
 PERIOD        = 200e-12     # 5 GHz strobe
 EDGE          = 20e-12      # source edges, 0 to 100 %
+CODE_EDGE     = 20e-12      # code pin edges
 START         = 10e-12      # first source edge
 SOURCE_OHMS   = 100
 DRIVER_FINS   = 4           # dqs_gate output inverter, each side
 SLICE_LOAD    = "6f"        # sampler and demux clock pins of one bit, per line
 SLICES        = 8           # spine slices each way
 STEP          = 1e-12
-FIRST_GUESS   = 0.3e-9      # delay to clk allowed for coarse tap 0
-MIN_ALLOWANCE = 40e-12      # growth allowed from one coarse tap to the next
-GUARD         = 30e-12
-RETRY         = 0.3e-9
+SETTLE_CYCLES = 1           # whole strobe cycles between a code change and its edges
+COARSE_CYCLES = 3           # after a coarse change, longer than the whole line at ss_wire2x
+FIRST_CYCLES  = 4           # before code 0, from the operating point
 CODES         = 128
 FINE_CODES    = 8
 SPINE         = ROOT / "spice" / "clock_spine.spice"
-SIGNALS       = ("lin", "lout", "clk")
+SIGNALS       = ("lin", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
 CELLS         = ["dly_coarse", "dly_fine", "clkbuf"]
 
 
 class DelayError(Exception):
     pass
+
+
+# =============================================================================
+# Code schedule
+# =============================================================================
+def schedule():
+    """(code, time the code is applied, time its timed edges may start) for every code.
+
+    Codes change a quarter period after a rising input edge. The first rising
+    and falling output edges after the timed instant give the code's delay.
+    """
+    rows = [(0, 0.0, START + FIRST_CYCLES * PERIOD + PERIOD / 4)]
+    for code in range(1, CODES):
+        change = rows[-1][2] + PERIOD
+        wait = COARSE_CYCLES if code % FINE_CODES == 0 else SETTLE_CYCLES
+        rows.append((code, change, change + wait * PERIOD))
+    return rows, rows[-1][2] + 1.5 * PERIOD
+
+
+def code_sources(rows, vdd):
+    lines = []
+    for bit in range(7):
+        level, points = 0, ["0 0"]
+        for code, change, _ in rows:
+            new = (code >> bit) & 1
+            if new != level:
+                points.append(f"{change:.6g} {level * vdd:g} {change + CODE_EDGE:.6g} {new * vdd:g}")
+                level = new
+        lines.append(f"Vc{bit} c{bit} 0 pwl({' '.join(points)})")
+    return lines
 
 
 # =============================================================================
@@ -64,9 +95,8 @@ def spine_lines():
     return lines
 
 
-def deck_text(header, netlist, coarse, stop):
-    """One deck per coarse tap, its eight fine codes in a control loop."""
-    lines = [f"* dqs_delay: coarse tap {coarse}",
+def deck_text(header, netlist, rows, stop, vdd):
+    lines = ["* dqs_delay: every code in one transient",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{SPINE}"',
              # the latches of clkbuf defeat gmin stepping, so go to source stepping at once
              ".option noopiter gminsteps=0",
@@ -78,49 +108,73 @@ def deck_text(header, netlist, coarse, stop):
              f"Ndrvp lin drive vdd vdd pmos_lvt l=20n nfin={DRIVER_FINS}",
              f"Ndrvn lin drive 0 0 nmos_lvt l=20n nfin={DRIVER_FINS}",
              "",
-             "* code levels, scaled from vdd by a gain of 0 or 1"]
-    for bit in range(7):
-        level = (coarse >> (bit - 3)) & 1 if bit >= 3 else 0
-        lines.append(f"Ec{bit} c{bit} 0 vdd 0 {level}")
+             "* code pins from the logic"]
+    lines += code_sources(rows, vdd)
     lines += ["",
               "* line, buffer and spine",
               "xcoarse lin c3 c4 c5 c6 mid vdd 0 dly_coarse",
               "xfine mid c0 c1 c2 lout vdd 0 dly_fine",
               "xbuf lout vdd clk clkb vdd 0 clkbuf"]
     lines += spine_lines()
-    lines += ["", ".control", waveform.WRDATA_SETUP]
-    for fine in range(FINE_CODES):
-        lines += [f"alter ec{bit} gain={(fine >> bit) & 1}" for bit in range(3)]
-        lines += [f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-                  f"wrdata {table_name(coarse, fine)} {' '.join(f'v({name})' for name in SIGNALS)}",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
+    vectors = " ".join(f"v({name})" for name in SIGNALS)
+    lines += ["", ".control", waveform.WRDATA_SETUP, f"save {vectors}",
+              f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+              f"wrdata dqs_delay.txt {vectors}",
+              ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def table_name(coarse, fine):
-    return f"code{8 * coarse + fine:03d}.txt"
 
 
 # =============================================================================
 # Measurement
 # =============================================================================
-def edge_delays(waves, vdd):
-    """Delays of the second rising and falling edge from lin to lout and clk."""
+def nearest(candidates, guess):
+    return candidates[np.argmin(np.abs(candidates - guess))]
+
+
+def code_delays(waves, rows, vdd):
+    """Rise and fall delays of lout and clk, and the far-slice clkb phase, for every code.
+
+    An output edge is paired with the input edge that gives the delay nearest
+    the previous code's, because one step is far below half a period.
+    """
     time = waves["time"]
-    found = {}
-    for direction, label in ((1, "rise"), (-1, "fall")):
-        start = waveform.crossings(time, waves["v(lin)"], vdd / 2, direction)
-        if len(start) < 2:
-            raise DelayError(f"the line input made {len(start)} {label} edges, 2 are needed")
-        for name in ("lout", "clk"):
-            end = waveform.crossings(time, waves[f"v({name})"], vdd / 2, direction)
-            if len(end) < 2:
-                raise DelayError(f"{name} made {len(end)} {label} edges in {time[-1] * 1e9:.3g} ns")
-            delay = end[1] - start[1]
-            if not 0 < delay < time[-1]:
-                raise DelayError(f"{name} {label} delay of {delay * 1e12:.4g} ps is not credible")
-            found[f"{name}_{label}"] = delay
+    edges = {}
+    for name in ("lin", "lout", "clk", f"clk_l{SLICES}", f"clkb_l{SLICES}"):
+        for direction, label in ((1, "rise"), (-1, "fall")):
+            edges[name, label] = waveform.crossings(time, waves[f"v({name})"], vdd / 2, direction)
+
+    found, previous = [], {}
+    for code, _, timed in rows:
+        row = {}
+        for name in ("lout", "clk", f"clk_l{SLICES}"):
+            for label in ("rise", "fall"):
+                ends = edges[name, label]
+                later = ends[ends > timed]
+                if later.size == 0:
+                    raise DelayError(f"{name} made no {label} edge for code {code}")
+                end = later[0]
+                starts = edges["lin", label]
+                starts = starts[starts < end]
+                if starts.size == 0:
+                    raise DelayError(f"no line input {label} edge ahead of {name} for code {code}")
+                key = f"{name}_{label}"
+                if key not in previous:
+                    # the line starts at rest, so its first edges pair up without doubt
+                    previous[key] = ends[0] - edges["lin", label][0]
+                delay = end - nearest(starts, end - previous[key])
+                if not 0 < delay < 4 * PERIOD:
+                    raise DelayError(f"{key} delay of {delay * 1e12:.4g} ps at code {code} is not credible")
+                row[key] = previous[key] = delay
+
+        # both far edges come from line edges that left the fine stage before the next change
+        clk_rise = edges[f"clk_l{SLICES}", "rise"]
+        clkb_rise = edges[f"clkb_l{SLICES}", "rise"]
+        clk_edge, clkb_edge = clk_rise[clk_rise > timed], clkb_rise[clkb_rise > timed]
+        if clk_edge.size == 0 or clkb_edge.size == 0:
+            raise DelayError(f"the far clk or clkb made no rising edge for code {code}")
+        phase = (clkb_edge[0] - clk_edge[0]) % PERIOD - PERIOD / 2
+        row["far_phase"] = phase
+        found.append(row)
     return found
 
 
@@ -133,60 +187,35 @@ def figures(delays):
     carries = steps[FINE_CODES - 1::FINE_CODES]
     taps = delays[FINE_CODES::FINE_CODES] - delays[:-FINE_CODES:FINE_CODES]
     fine = (delays[FINE_CODES - 1::FINE_CODES] - delays[::FINE_CODES]) / (FINE_CODES - 1)
+    inner = np.delete(steps, np.arange(FINE_CODES - 1, CODES - 1, FINE_CODES))
     return {
-        "span_ps":      (delays[-1] - delays[0]) * 1e12,
-        "max_step_ps":  steps.max() * 1e12,
-        "reversals":    int(np.sum(steps < 0)),
-        "carry_min_ps": carries.min() * 1e12,
-        "carry_max_ps": carries.max() * 1e12,
-        "tap_ps":       taps.mean() * 1e12,
-        "fine_ps":      fine.mean() * 1e12,
-        "insertion_ps": delays[0] * 1e12,
+        "span_ps":       (delays[-1] - delays[0]) * 1e12,
+        "max_step_ps":   steps.max() * 1e12,
+        "reversals":     int(np.sum(steps < 0)),
+        "carry_min_ps":  carries.min() * 1e12,
+        "carry_max_ps":  carries.max() * 1e12,
+        "fine_min_ps":   inner.min() * 1e12,
+        "fine_max_ps":   inner.max() * 1e12,
+        "tap_ps":        taps.mean() * 1e12,
+        "tap_min_ps":    taps.min() * 1e12,
+        "tap_max_ps":    taps.max() * 1e12,
+        "fine_ps":       fine.mean() * 1e12,
+        "insertion_ps":  delays[0] * 1e12,
     }
-
-
-# =============================================================================
-# Sweep
-# =============================================================================
-def run_coarse(folder, header, netlist, coarse, stop, vdd):
-    deck = folder / f"coarse{coarse:02d}.cir"
-    deck.write_text(deck_text(header, netlist, coarse, stop))
-    spice.run(deck, folder)
-    rows = []
-    for fine in range(FINE_CODES):
-        waves = waveform.read_wrdata(folder / table_name(coarse, fine), stop=stop)
-        rows.append(edge_delays(waves, vdd))
-    return rows
-
-
-def sweep(folder, header, netlist, vdd):
-    """All codes, each deck run long enough for the slowest code it holds."""
-    rows = []
-    allowance, previous = FIRST_GUESS, None
-    for coarse in range(CODES // FINE_CODES):
-        stop = START + EDGE + 1.5 * PERIOD + allowance + GUARD
-        try:
-            found = run_coarse(folder, header, netlist, coarse, stop, vdd)
-        except DelayError:
-            found = run_coarse(folder, header, netlist, coarse, stop + RETRY, vdd)
-        rows += found
-        slowest = max(max(row["clk_rise"], row["clk_fall"]) for row in found)
-        tap = slowest - previous if previous is not None else 0.0
-        allowance, previous = slowest + max(2 * tap, MIN_ALLOWANCE), slowest
-    return rows
 
 
 def write_table(path, rows):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["code", "coarse", "fine", "delay_ps", "rise_ps", "fall_ps",
-                      "clk_delay_ps", "clk_rise_ps", "clk_fall_ps"])
+                      "clk_delay_ps", "clk_rise_ps", "clk_fall_ps", "far_phase_ps"])
         for code, row in enumerate(rows):
             line = (row["lout_rise"] + row["lout_fall"]) / 2
             clock = (row["clk_rise"] + row["clk_fall"]) / 2
             out.writerow([code, code // FINE_CODES, code % FINE_CODES] +
                          [f"{value * 1e12:.4f}" for value in
-                          (line, row["lout_rise"], row["lout_fall"], clock, row["clk_rise"], row["clk_fall"])])
+                          (line, row["lout_rise"], row["lout_fall"], clock, row["clk_rise"], row["clk_fall"],
+                           row["far_phase"])])
 
 
 def main(arguments=None):
@@ -202,12 +231,19 @@ def main(arguments=None):
         raise DelayError(f"{SPINE} is missing")
     header, netlist = spice.prepare(folder, this, cells=CELLS)
 
-    rows = sweep(folder, header, netlist, this.vdd)
-    line = np.array([(row["lout_rise"] + row["lout_fall"]) / 2 for row in rows])
-    clock = np.array([(row["clk_rise"] + row["clk_fall"]) / 2 for row in rows])
-    skew = np.array([row["lout_rise"] - row["lout_fall"] for row in rows])
+    rows, stop = schedule()
+    deck = folder / "dqs_delay.cir"
+    deck.write_text(deck_text(header, netlist, rows, stop, this.vdd))
+    _, cpu = spice.run_timed(deck, folder)
+    waves = waveform.read_wrdata(folder / "dqs_delay.txt", stop=stop)
+    found = code_delays(waves, rows, this.vdd)
+
+    line = np.array([(row["lout_rise"] + row["lout_fall"]) / 2 for row in found])
+    clock = np.array([(row["clk_rise"] + row["clk_fall"]) / 2 for row in found])
+    skew = np.array([row["lout_rise"] - row["lout_fall"] for row in found])
+    phase = np.array([row["far_phase"] for row in found])
     table = folder / "dqs_delay.csv"
-    write_table(table, rows)
+    write_table(table, found)
 
     print(f"dqs_delay at {this.name}: line input to line output, mean of both edges")
     for name, value in figures(line).items():
@@ -215,7 +251,12 @@ def main(arguments=None):
     print(f"{'rise_fall_ps':<20s} = {skew[np.argmax(np.abs(skew))] * 1e12:.3f}")
     print(f"{'clk_insertion_ps':<20s} = {clock[0] * 1e12:.3f}")
     print(f"{'clk_span_ps':<20s} = {(clock[-1] - clock[0]) * 1e12:.3f}")
-    print(f"{'codes':<20s} = {len(rows)}")
+    far = (found[0][f"clk_l{SLICES}_rise"] + found[0][f"clk_l{SLICES}_fall"]) / 2
+    print(f"{'far_insertion_ps':<20s} = {far * 1e12:.3f}")
+    print(f"{'far_phase_code0_ps':<20s} = {phase[0] * 1e12:.3f}")
+    print(f"{'far_phase_worst_ps':<20s} = {phase[np.argmax(np.abs(phase))] * 1e12:.3f}")
+    print(f"{'codes':<20s} = {len(found)}")
+    print(f"{'cpu_s':<20s} = {cpu:.1f}")
     print(f"delays of all codes in {table}")
 
 

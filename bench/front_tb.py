@@ -6,330 +6,18 @@
 
 Usage: front_tb.py [--corner NAME] [--work DIR]
 
-The DQ receiver under test is driven from a 40 ohm source with 25 ps edges
-into the termination, against VREF. It drives d2c, which drives a stand-in for
-the deskew input. The bias cell feeds it and 16 quiet receivers.
+The decks and measurements are those of jardq.front.
 """
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "bench"))
 
-from jardq import spice, waveform  # noqa: E402
-from rx_offset import flatten, subcircuits  # noqa: E402
-
-# =============================================================================
-# Bench settings
-# =============================================================================
-UI          = 100e-12
-EDGE        = 25e-12 / 0.8      # 0 to 100 % ramp of a 25 ps 10-90 edge
-DRIVE_HIGH  = 0.5
-VREF        = 0.125
-T_PD_RISE   = 1.0e-9
-PD_EDGE     = 20e-12
-T_DATA      = 6.0e-9            # first data edge, after the wake window
-PATTERN     = [1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0, 1, 0, 0]
-TAIL        = 0.4e-9
-STEP        = 1e-12
-T_RAMP      = 1.0e-9            # supply ramp of the start-up run
-T_START     = 20e-9
-QUIET       = 16                # other receivers on the same bias
-SETTLE_MV   = 5.0
-CELLS       = ["term", "bias", "rx_af", "d2c"]
-
-
-class BenchError(Exception):
-    pass
-
-
-# =============================================================================
-# Decks
-# =============================================================================
-def parallel_copy(lines, count):
-    """A subcircuit standing for count identical copies of itself in parallel.
-
-    Fins and capacitors are multiplied and resistors divided, so the quiet
-    receivers on the bias lines cost one instance instead of count.
-    """
-    out = []
-    for line in lines:
-        words = line.split()
-        if not words or line.startswith("*"):
-            out.append(line)
-        elif words[0].lower() == ".subckt":
-            out.append(" ".join([words[0], f"{words[1]}_x{count}"] + words[2:]))
-        elif words[0][0] in "Nn":
-            scaled, changed = re.subn(r"\bnfin=(\d+)", lambda found: f"nfin={int(found[1]) * count}", line)
-            if changed != 1:
-                raise BenchError(f"{words[0]}: no nfin to scale")
-            out.append(scaled)
-        elif words[0][0] in "RrCc":
-            value = words[3].strip("{}")
-            operator = "/" if words[0][0] in "Rr" else "*"
-            out.append(" ".join(words[:3] + [f"{{({value}){operator}{count}}}"] + words[4:]))
-        elif words[0].lower().startswith(".ends"):
-            out.append(line)
-        else:
-            raise BenchError(f"cannot scale the line {line!r}")
-    return out
-
-
-def quiet_cells(cells):
-    blocks = subcircuits(flatten(cells), ["rx_af", "d2c"])
-    lines = []
-    for block in blocks.values():
-        lines += parallel_copy(block, QUIET)
-    return lines
-
-
-def receiver_lines():
-    """Bias, the receiver under test, its load and the quiet receivers."""
-    lines = ["Vbias vdd_bias 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vd2c vdd_d2c 0 {vdd}",
-             "Vload vdd_load 0 {vdd}", "Vquiet vdd_quiet 0 {vdd}",
-             "Vvref vref_src 0 {:g}".format(VREF), "Rvref vref_src vref 50", "Cvref vref 0 {1p*cscale}",
-             "xterm pad 0 term",
-             "xbias pd_n vbp vbn vdd_bias 0 bias",
-             "xrx pad vref rxp rxn vbp vbn pd_n vdd_rx 0 rx_af",
-             "xd2c rxp rxn outp outn vbp vbn pd_n vdd_d2c 0 d2c",
-             "* deskew input stand-in",
-             "Nloadpp loadp outp vdd_load vdd_load pmos_lvt l=20n nfin=3",
-             "Nloadpn loadp outp 0 0 nmos_lvt l=20n nfin=2",
-             "Nloadnp loadn outn vdd_load vdd_load pmos_lvt l=20n nfin=3",
-             "Nloadnn loadn outn 0 0 nmos_lvt l=20n nfin=2",
-             "* quiet receivers: pads idle at 0 V",
-             f"xquietrx 0 vref quietp quietn vbp vbn pd_n vdd_quiet 0 rx_af_x{QUIET}",
-             f"xquietd2c quietp quietn quietop quieton vbp vbn pd_n vdd_quiet 0 d2c_x{QUIET}"]
-    return lines
-
-
-def ac_deck(header, cells):
-    lines = ["* front_tb ac", f'.include "{header}"', f'.include "{cells}"'] + quiet_cells(cells) + [
-             "Vpd pd_n 0 {vdd}",
-             "Vdrv drive 0 {:g} ac 1".format(VREF * 2),
-             "Rdrv drive pad 40"]
-    lines += receiver_lines()
-    lines += [".control", waveform.WRDATA_SETUP, "op",
-              "wrdata op.dat v(rxp) v(rxn) v(pad) v(vref)",
-              "ac dec 40 100meg 200g",
-              "let hre = real((v(rxp)-v(rxn))/(v(pad)-v(vref)))",
-              "let him = imag((v(rxp)-v(rxn))/(v(pad)-v(vref)))",
-              "wrdata ac.dat hre him",
-              "noise v(rxp,rxn) Vdrv dec 20 100meg 100g",
-              "setplot noise2",
-              "print onoise_total", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def data_points(start):
-    """PWL (time, volts) of the DRAM pad drive: idle low, then PATTERN."""
-    points, level, when = [(0.0, 0.0)], 0, start
-    for bit in PATTERN:
-        if bit != level:
-            points += [(when - EDGE / 2, level * DRIVE_HIGH), (when + EDGE / 2, bit * DRIVE_HIGH)]
-            level = bit
-        when += UI
-    if level:
-        points += [(when - EDGE / 2, DRIVE_HIGH), (when + EDGE / 2, 0.0)]
-    return points, when
-
-
-def tran_deck(header, cells):
-    points, end = data_points(T_DATA)
-    stop = end + TAIL
-    drive = " ".join(f"{when:.6e} {volts:g}" for when, volts in points)
-    lines = ["* front_tb tran", f'.include "{header}"', f'.include "{cells}"'] + quiet_cells(cells) + [
-             f"Vpd pd_src 0 pwl(0 0 {T_PD_RISE - PD_EDGE / 2:.6e} 0 {T_PD_RISE + PD_EDGE / 2:.6e} {{vdd}})",
-             "Rpd pd_src pd_n 200",
-             f"Vdrv drive 0 pwl({drive})",
-             "Rdrv drive pad 40"]
-    lines += receiver_lines()
-    lines += [f".tran 0.5p {stop:.6e} 0 {STEP:.1e}", ".control", waveform.WRDATA_SETUP, "run",
-              "wrdata tran.dat v(pd_n) v(pad) v(vref) v(rxp) v(rxn) v(outp) v(outn) v(vbp) v(vbn) "
-              "i(Vbias) i(Vrx) i(Vd2c) i(Vquiet)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
-
-
-def startup_deck(header, cells):
-    """The bias alone, from every node at 0 V as the supply ramps up."""
-    lines = ["* front_tb start-up", f'.include "{header}"', f'.include "{cells}"',
-             f"Vbias vdd_bias 0 pwl(0 0 {T_RAMP:.3e} {{vdd}})",
-             "xbias vdd_bias vbp vbn vdd_bias 0 bias",
-             f".tran 1p {T_START:.3e} 0 {STEP:.1e} uic", ".control", waveform.WRDATA_SETUP, "run",
-             "wrdata start.dat v(vbp) v(vbn) i(Vbias)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-# =============================================================================
-# Measurements
-# =============================================================================
-def fit_two_pole(frequency, response, f_max):
-    """Gain, natural frequency and damping of A / (1 + 2 zeta s/wn + (s/wn)^2).
-
-    1/H is fitted as a0 + a1 s + a2 s^2 with real coefficients, up to f_max.
-    """
-    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
-    keep = frequency <= f_max
-    if keep.sum() < 5:
-        raise BenchError("too few points to fit the two-pole response")
-    scale = 2 * np.pi * f_max
-    s = 2j * np.pi * frequency[keep] / scale
-    inverse = 1 / response[keep]
-    basis = np.stack([np.ones_like(s), s, s * s], axis=1)
-    matrix = np.concatenate([basis.real, basis.imag])
-    target = np.concatenate([inverse.real, inverse.imag])
-    (a0, a1, a2), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if a0 <= 0 or a1 <= 0 or a2 <= 0:
-        raise BenchError(f"the response is not a damped two-pole one (a0 {a0:.3g}, a1 {a1:.3g}, a2 {a2:.3g})")
-    natural = np.sqrt(a0 / a2) * scale
-    return 1 / a0, natural / (2 * np.pi), a1 / (2 * np.sqrt(a0 * a2))
-
-
-def bandwidth(frequency, magnitude):
-    """First frequency where magnitude falls 3 dB below its first point."""
-    decibels = 20 * np.log10(np.asarray(magnitude, float))
-    below = np.nonzero(decibels < decibels[0] - 3.0)[0]
-    if below.size == 0:
-        raise BenchError("the response never falls 3 dB inside the sweep")
-    k = below[0]
-    if k == 0:
-        raise BenchError("the response starts below its own -3 dB level")
-    level = decibels[0] - 3.0
-    low, high = np.log10(frequency[k - 1]), np.log10(frequency[k])
-    part = (level - decibels[k - 1]) / (decibels[k] - decibels[k - 1])
-    return 10 ** (low + part * (high - low))
-
-
-def settle_time(time, values, start, end, tolerance):
-    """Time after start from which values stay within tolerance of their value at end."""
-    time, values = np.asarray(time, float), np.asarray(values, float)
-    window = (time >= start) & (time <= end)
-    if window.sum() < 2:
-        raise BenchError("the settling window holds no samples")
-    final = values[window][-1]
-    outside = np.nonzero(window & (np.abs(values - final) > tolerance))[0]
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if time[last] >= end:
-        raise BenchError("the signal has not settled by the end of its window")
-    return time[last + 1] - start
-
-
-def paired_delays(early, late, limit):
-    """Delay from each crossing in early to the first crossing in late after it."""
-    late = np.asarray(late, float)
-    delays = []
-    for when in early:
-        after = late[late > when]
-        if after.size == 0 or after[0] - when > limit:
-            raise BenchError(f"no output edge within {limit * 1e12:.0f} ps of the input edge at {when * 1e9:.4f} ns")
-        delays.append(after[0] - when)
-    return np.array(delays)
-
-
-def edges(waves, positive, negative, start, count):
-    difference = waves[positive] - waves[negative]
-    found = waveform.crossings(waves["time"], difference, 0.0)
-    found = found[found > start]
-    if found.size != count:
-        raise BenchError(f"{positive} - {negative} crosses zero {found.size} times in the data, not {count}")
-    return found
-
-
-def operating_point(path, names):
-    """Values of the named vectors in a one-row wrdata table of an op."""
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    header, values = lines[0].split(), lines[1].split() if len(lines) > 1 else []
-    if len(values) != len(header):
-        raise BenchError(f"{path} holds no operating point")
-    row = dict(zip([name.lower() for name in header], values))
-    missing = [name for name in names if name not in row]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    return np.array([float(row[name]) for name in names])
-
-
-def measure_ac(folder):
-    table = np.loadtxt(folder / "ac.dat", skiprows=1, ndmin=2)
-    if table.shape[0] < 20 or table.shape[1] < 3:
-        raise BenchError("ac.dat holds no response")
-    frequency, response = table[:, 0], table[:, 1] + 1j * table[:, 2]
-    if not np.all(np.isfinite(response)):
-        raise BenchError("the ac response is not finite")
-    gain = abs(response[0])
-    if response[0].real <= 0:
-        raise BenchError("the receiver inverts: outp - outn falls as the pad rises")
-    f3 = bandwidth(frequency, abs(response))
-    _, natural, damping = fit_two_pole(frequency, response, 1.5 * f3)
-    peaking = 20 * np.log10(abs(response).max() / gain)
-    common = operating_point(folder / "op.dat", ("v(rxp)", "v(rxn)")).mean()
-    return {"gain_db": 20 * np.log10(gain), "bw_ghz": f3 / 1e9, "fn_ghz": natural / 1e9,
-            "damping": damping, "peaking_db": peaking, "out_cm_mv": common * 1e3}
-
-
-def measure_startup(folder, vdd):
-    """Time from the supply reaching 95 % until the bias current is within 5 % of its final value."""
-    waves = waveform.read_wrdata(folder / "start.dat", stop=T_START)
-    time, current = waves["time"], -waves["i(vbias)"]
-    final = current[time >= 0.95 * T_START].mean()
-    if final < 10e-6:
-        raise BenchError(f"the bias did not start: {final * 1e6:.3f} uA after {T_START * 1e9:.0f} ns")
-    settled = settle_time(time, current, T_RAMP * 0.95, T_START, 0.05 * final)
-    return {"bias_start_ns": settled * 1e9, "bias_start_current_ua": final * 1e6}
-
-
-def measure_tran(folder, stop, vdd):
-    waves = waveform.read_wrdata(folder / "tran.dat", stop=stop)
-    time = waves["time"]
-    count = sum(1 for previous, bit in zip([0] + PATTERN, PATTERN + [0]) if previous != bit)
-
-    pad = edges(waves, "v(pad)", "v(vref)", T_DATA - UI, count)
-    amplified = edges(waves, "v(rxp)", "v(rxn)", T_DATA - UI, count)
-    limited = edges(waves, "v(outp)", "v(outn)", T_DATA - UI, count)
-    rx_delay = paired_delays(pad, amplified, UI)
-    d2c_delay = paired_delays(amplified, limited, UI)
-
-    pd_rise = waveform.crossings(time, waves["v(pd_n)"], vdd / 2, +1)
-    if pd_rise.size != 1:
-        raise BenchError("pd_n does not rise exactly once")
-    wake_end = T_DATA - UI
-    tolerance = SETTLE_MV * 1e-3
-    rx_settle = max(settle_time(time, waves[name], pd_rise[0], wake_end, tolerance) for name in ("v(rxp)", "v(rxn)"))
-    bias_settle = max(settle_time(time, waves[name], pd_rise[0], wake_end, tolerance) for name in ("v(vbp)", "v(vbn)"))
-
-    # d2c is valid once outn is high and outp low for the rest of the idle pad
-    window = (time >= pd_rise[0]) & (time <= wake_end)
-    good = (waves["v(outn)"] > 0.9 * vdd) & (waves["v(outp)"] < 0.1 * vdd)
-    bad = np.nonzero(window & ~good)[0]
-    if bad.size and time[bad[-1]] >= wake_end:
-        raise BenchError("d2c is not valid by the end of the wake window")
-    d2c_valid = (time[bad[-1] + 1] - pd_rise[0]) if bad.size else 0.0
-
-    data = (time >= T_DATA) & (time <= T_DATA + len(PATTERN) * UI)
-    off = time < T_PD_RISE - PD_EDGE
-
-    def power(name, mask):
-        return -np.trapezoid(waves[name][mask], time[mask]) / (time[mask][-1] - time[mask][0]) * vdd
-
-    return {"rx_af_delay_ps": rx_delay.mean() * 1e12, "rx_af_delay_spread_ps": np.ptp(rx_delay) * 1e12,
-            "d2c_delay_ps": d2c_delay.mean() * 1e12, "d2c_delay_spread_ps": np.ptp(d2c_delay) * 1e12,
-            "rx_af_power_uw": power("i(vrx)", data) * 1e6, "d2c_power_uw": power("i(vd2c)", data) * 1e6,
-            "bias_power_uw": power("i(vbias)", data) * 1e6,
-            "bias_pd_power_uw": power("i(vbias)", off) * 1e6,
-            "receiver_pd_power_uw": (power("i(vrx)", off) + power("i(vd2c)", off)) * 1e6,
-            "bias_settle_ns": bias_settle * 1e9, "rx_af_settle_ns": rx_settle * 1e9,
-            "d2c_valid_ns": d2c_valid * 1e9}
+from jardq import front, spice, waveform  # noqa: E402
 
 
 # =============================================================================
@@ -344,25 +32,25 @@ def main(argv=None):
     this = spice.corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "front_tb" / this.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header, cells = spice.prepare(folder, this, cells=CELLS)
+    header, cells = spice.prepare(folder, this, cells=front.CELLS)
 
-    (folder / "front_ac.cir").write_text(ac_deck(header, cells))
+    (folder / "front_ac.cir").write_text(front.ac_deck(header, cells))
     log = spice.run(folder / "front_ac.cir", folder)
-    found = {f"rx_af_{key}": value for key, value in measure_ac(folder).items()}
+    found = {f"rx_af_{key}": value for key, value in front.measure_ac(folder).items()}
     noise = spice.measures(log).get("onoise_total")
     if noise is None or not noise > 0:
-        raise BenchError("the noise run printed no output noise")
+        raise front.FrontError("the noise run printed no output noise")
     found["rx_af_noise_out_mv"] = noise * 1e3
     found["rx_af_noise_in_uv"] = noise / 10 ** (found["rx_af_gain_db"] / 20) * 1e6
 
-    (folder / "front_start.cir").write_text(startup_deck(header, cells))
+    (folder / "front_start.cir").write_text(front.startup_deck(header, cells))
     spice.run(folder / "front_start.cir", folder)
-    found.update(measure_startup(folder, this.vdd))
+    found.update(front.measure_startup(folder, this.vdd))
 
-    text, stop = tran_deck(header, cells)
+    text, stop = front.tran_deck(header, cells)
     (folder / "front_tran.cir").write_text(text)
     spice.run(folder / "front_tran.cir", folder)
-    found.update(measure_tran(folder, stop, this.vdd))
+    found.update(front.measure_tran(folder, stop, this.vdd))
 
     print(f"corner = {this.name}")
     for name, value in found.items():
@@ -372,5 +60,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SimulationError, waveform.WaveformError) as error:
+    except (front.FrontError, spice.SimulationError, waveform.WaveformError) as error:
         sys.exit(f"front_tb.py: {error}")

@@ -23,10 +23,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "bench"))
 
-import lane                                  # noqa: E402
-from jardq import spice, waveform            # noqa: E402
+from jardq import clocking, spice, waveform  # noqa: E402
+from jardq import lanedeck as lane           # noqa: E402
 
 BITS          = 40
 DQS_CODE      = 64
@@ -85,7 +84,9 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = spice.prepare(folder, this)
 
-    gate_delay = lane.gate_tap_delay(folder, header, cells, this)
+    gate_folder = folder / "gate_tap"
+    gate_folder.mkdir(exist_ok=True)
+    gate_delay = clocking.gate_arm_run(gate_folder, this, 0)[0]
     codes = {"dqs": DQS_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
     text, table, burst, stop = lane.lane_deck(folder, header, cells, this, codes, [1] * BITS, False,
                                               start=BURST_START, extra_saves=("v(vbp)", "v(vbn)", "v(pad_t)",
@@ -135,5 +136,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (WakeError, lane.LaneError, spice.SimulationError, waveform.WaveformError) as error:
+    except (WakeError, lane.LaneError, clocking.ClockingError, spice.SimulationError, waveform.WaveformError) as error:
         sys.exit(f"wake.py: {error}")

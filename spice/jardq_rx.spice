@@ -3,27 +3,28 @@
 * =============================================================================
 
 .subckt jardq_rx dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ dqs_t dqs_c vref pd_n gate_en gf0 gf1 gf2 gf3 code0 code1 code2 code3 code4 code5
-+ code6 dsk0_0 dsk0_1 dsk0_2 dsk0_3 dsk1_0 dsk1_1 dsk1_2 dsk1_3 dsk2_0 dsk2_1 dsk2_2
-+ dsk2_3 dsk3_0 dsk3_1 dsk3_2 dsk3_3 dsk4_0 dsk4_1 dsk4_2 dsk4_3 dsk5_0 dsk5_1 dsk5_2
-+ dsk5_3 dsk6_0 dsk6_1 dsk6_2 dsk6_3 dsk7_0 dsk7_1 dsk7_2 dsk7_3 dsk8_0 dsk8_1 dsk8_2
-+ dsk8_3 dsk9_0 dsk9_1 dsk9_2 dsk9_3 dsk10_0 dsk10_1 dsk10_2 dsk10_3 dsk11_0 dsk11_1
-+ dsk11_2 dsk11_3 dsk12_0 dsk12_1 dsk12_2 dsk12_3 dsk13_0 dsk13_1 dsk13_2 dsk13_3
-+ dsk14_0 dsk14_1 dsk14_2 dsk14_3 dsk15_0 dsk15_1 dsk15_2 dsk15_3 q0_0 q0_1 q0_2 q0_3
-+ q0_4 q0_5 q0_6 q0_7 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6 q1_7 q2_0 q2_1 q2_2 q2_3 q2_4
-+ q2_5 q2_6 q2_7 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 q3_6 q3_7 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5
-+ q4_6 q4_7 q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q6_0 q6_1 q6_2 q6_3 q6_4 q6_5 q6_6
-+ q6_7 q7_0 q7_1 q7_2 q7_3 q7_4 q7_5 q7_6 q7_7 q8_0 q8_1 q8_2 q8_3 q8_4 q8_5 q8_6 q8_7
-+ q9_0 q9_1 q9_2 q9_3 q9_4 q9_5 q9_6 q9_7 q10_0 q10_1 q10_2 q10_3 q10_4 q10_5 q10_6
-+ q10_7 q11_0 q11_1 q11_2 q11_3 q11_4 q11_5 q11_6 q11_7 q12_0 q12_1 q12_2 q12_3 q12_4
-+ q12_5 q12_6 q12_7 q13_0 q13_1 q13_2 q13_3 q13_4 q13_5 q13_6 q13_7 q14_0 q14_1 q14_2
-+ q14_3 q14_4 q14_5 q14_6 q14_7 q15_0 q15_1 q15_2 q15_3 q15_4 q15_5 q15_6 q15_7 clk_div4
-+ gate_open vdd vss
++ dqs_t dqs_c vref pd_n gate_en gf0 gf1 gf2 gf3 gf4 gf5 gate_clr code0 code1 code2
++ code3 code4 code5 code6 dsk0_0 dsk0_1 dsk0_2 dsk0_3 dsk1_0 dsk1_1 dsk1_2 dsk1_3
++ dsk2_0 dsk2_1 dsk2_2 dsk2_3 dsk3_0 dsk3_1 dsk3_2 dsk3_3 dsk4_0 dsk4_1 dsk4_2 dsk4_3
++ dsk5_0 dsk5_1 dsk5_2 dsk5_3 dsk6_0 dsk6_1 dsk6_2 dsk6_3 dsk7_0 dsk7_1 dsk7_2 dsk7_3
++ dsk8_0 dsk8_1 dsk8_2 dsk8_3 dsk9_0 dsk9_1 dsk9_2 dsk9_3 dsk10_0 dsk10_1 dsk10_2
++ dsk10_3 dsk11_0 dsk11_1 dsk11_2 dsk11_3 dsk12_0 dsk12_1 dsk12_2 dsk12_3 dsk13_0
++ dsk13_1 dsk13_2 dsk13_3 dsk14_0 dsk14_1 dsk14_2 dsk14_3 dsk15_0 dsk15_1 dsk15_2
++ dsk15_3 q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 q1_0 q1_1 q1_2 q1_3 q1_4 q1_5 q1_6
++ q1_7 q2_0 q2_1 q2_2 q2_3 q2_4 q2_5 q2_6 q2_7 q3_0 q3_1 q3_2 q3_3 q3_4 q3_5 q3_6 q3_7
++ q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 q5_0 q5_1 q5_2 q5_3 q5_4 q5_5 q5_6 q5_7 q6_0
++ q6_1 q6_2 q6_3 q6_4 q6_5 q6_6 q6_7 q7_0 q7_1 q7_2 q7_3 q7_4 q7_5 q7_6 q7_7 q8_0 q8_1
++ q8_2 q8_3 q8_4 q8_5 q8_6 q8_7 q9_0 q9_1 q9_2 q9_3 q9_4 q9_5 q9_6 q9_7 q10_0 q10_1
++ q10_2 q10_3 q10_4 q10_5 q10_6 q10_7 q11_0 q11_1 q11_2 q11_3 q11_4 q11_5 q11_6 q11_7
++ q12_0 q12_1 q12_2 q12_3 q12_4 q12_5 q12_6 q12_7 q13_0 q13_1 q13_2 q13_3 q13_4 q13_5
++ q13_6 q13_7 q14_0 q14_1 q14_2 q14_3 q14_4 q14_5 q14_6 q14_7 q15_0 q15_1 q15_2 q15_3
++ q15_4 q15_5 q15_6 q15_7 clk_div4 gate_open vdd vss
 
 * shared bias and strobe path
 xbias    pd_n vbp vbn vdd vss bias
-xdqs     dqs_t dqs_c gate_en gf0 gf1 gf2 gf3 code0 code1 code2 code3 code4 code5 code6
-+        vbp vbn pd_n clk clkb div2 div2b div4 div4b gate_open vdd vss dqs_path
+xdqs     dqs_t dqs_c gate_en gf0 gf1 gf2 gf3 gf4 gf5 gate_clr code0 code1 code2 code3
++        code4 code5 code6 vbp vbn pd_n clk clkb div2 div2b div4 div4b gate_open vdd vss
++        dqs_path
 
 * spine from the middle, bits 0 to 7 on the left and 8 to 15 on the right
 xsl_clk    clk clk_s7 clk_s6 clk_s5 clk_s4 clk_s3 clk_s2 clk_s1 clk_s0 vss spine_branch

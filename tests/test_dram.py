@@ -1,17 +1,12 @@
 # =============================================================================
 # test_dram.py : read burst framing of the DRAM bench model
 # =============================================================================
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from jardq import dram
 from jardq.prbs import burst_bits
 from jardq.waveform import crossings
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-import dram  # noqa: E402
 
 UI = 100e-12
 START = 1e-9

@@ -11,6 +11,7 @@ made here from signoff/jardq.limits.toml and build/netlist.
 import os
 import re
 import subprocess
+import threading
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -21,8 +22,22 @@ LIMITS = ROOT / "signoff" / "jardq.limits.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
 SPICE_DIR = ROOT / "spice"
 
-LEAVES = ["term", "bias", "rx_af", "d2c", "deskew", "sampler", "demux4",
-          "dqs_gate", "dly_coarse", "dly_fine", "clkbuf", "clkdiv"]
+PORTS = ROOT / "design" / "ports.txt"
+
+
+def leaf_cells(path=PORTS):
+    """Every leaf that the port list of the design names, in its order."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    cells = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if words:
+            cells.append(words[0])
+    return cells
+
+
+LEAVES = leaf_cells()
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                         r"Timestep too small|no such command|Unable to open input file|"
@@ -31,6 +46,10 @@ ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simul
 
 class SimulationError(Exception):
     pass
+
+
+# ngspice CPU seconds of the runs each thread has waited for
+CPU_BY_THREAD = {}
 
 
 @dataclass
@@ -156,11 +175,14 @@ def run_timed(deck, folder, timeout_minutes=60):
             raise SimulationError(f"{deck.name} ran past {timeout_minutes} minutes")
         time.sleep(0.2)
     code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    thread = threading.current_thread().name
+    CPU_BY_THREAD[thread] = CPU_BY_THREAD.get(thread, 0.0) + cpu
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if code != 0 or bad:
         raise SimulationError(f"{deck.name} failed (exit {code}): {'; '.join(bad[:3]) or 'see ' + str(log)}")
-    return text, usage.ru_utime + usage.ru_stime
+    return text, cpu
 
 
 def measures(text):

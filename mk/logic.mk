@@ -1,0 +1,40 @@
+# =============================================================================
+# logic.mk : logic bench, training run and reset test
+# =============================================================================
+LOGIC_RTL   = rtl/rx_deser.sv rtl/prbs7.sv rtl/pd_ctrl.sv rtl/train_seq.sv rtl/regs.sv rtl/jardq_ctrl.sv
+LOGIC_MODEL = tb/model/model_pkg.sv tb/model/dram_model.sv tb/model/byte_model.sv
+LOGIC_BENCH = build/tb/obj/jardq_tb
+LOGIC_PY   ?= $(if $(PYTHON),$(PYTHON),.venv/bin/python)
+
+# The C++ is built at -O0: the bench runs in seconds, while -Os takes minutes
+# to compile the unrolled models.
+VERILATOR_BENCH = --binary --timing -Wno-fatal -Wno-lint -Wno-style \
+                  --no-sched-zero-delay --timescale 1ps/1fs --unroll-count 8 \
+                  -CFLAGS -O0 -j 2
+
+.PHONY: logic train-run reset
+
+$(LOGIC_BENCH): $(LOGIC_RTL) $(LOGIC_MODEL) tb/jardq_tb.sv mk/logic.mk
+	@mkdir -p build/tb
+	verilator $(VERILATOR_BENCH) --top-module jardq_tb -Mdir build/tb/obj -o jardq_tb \
+	    $(LOGIC_RTL) $(LOGIC_MODEL) tb/jardq_tb.sv > build/tb/verilate.log 2>&1 \
+	    || { tail -40 build/tb/verilate.log; exit 1; }
+
+# ----------------------------------------------------------------- bench ----
+logic: $(LOGIC_BENCH)
+	$(LOGIC_BENCH) +verilator+quiet +dir=tb/params
+
+# -------------------------------------------------------- training run ----
+train-run: $(LOGIC_BENCH)
+	@test -n "$(PARAMS)" || { echo "train-run: PARAMS=file is required" >&2; exit 1; }
+	@test -f "$(PARAMS)" || { echo "train-run: no parameter file $(PARAMS)" >&2; exit 1; }
+	@test -n "$(CODES)"  || { echo "train-run: CODES=file is required" >&2; exit 1; }
+	$(LOGIC_BENCH) +verilator+quiet +params=$(PARAMS) +codes=$(CODES) $(if $(TRACE),+trace=$(TRACE))
+	$(if $(PLOT),$(LOGIC_PY) tb/plot_trace.py $(TRACE) $(PLOT))
+
+# ------------------------------------------------------------ reset test ----
+reset: $(LOGIC_RTL) tb/reset_tb.sv
+	@mkdir -p build/tb
+	iverilog -g2012 -o build/tb/reset.vvp $(LOGIC_RTL) tb/reset_tb.sv 2> build/tb/iverilog.log \
+	    || { cat build/tb/iverilog.log; exit 1; }
+	vvp -n build/tb/reset.vvp

@@ -1,0 +1,677 @@
+# =============================================================================
+# modelbench.py : link model of the byte at one corner
+# =============================================================================
+"""Measure the blocks in ngspice at a corner, then compute the link model.
+
+Usage: python -m jardq.modelbench [--corner NAME] [--work DIR] [--params FILE] [--budget]
+
+Under signoff the corner, header and netlist come from the environment and
+the run folder is $SIGNOFF_DIR.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, channel, clocking, dram, eye, front, lanedeck, link, mismatch, params, prbs, spice, waveform
+
+ROOT = Path(__file__).resolve().parents[2]
+UI = link.UI
+WORKERS = 2
+
+# =============================================================================
+# Run settings
+# =============================================================================
+PATH_BITS      = 16
+PATH_CODE      = 64          # strobe code of the path-level transient
+PATH_TAIL      = 0.3e-9
+MODEL_SEEDS    = range(1, 17)     # the DQ receiver of bit i carries seed i + 1
+DQS_SEED       = 101
+EYE_PERIODS    = 3
+SKIP_BITS      = 24          # pulse tails build up over these before the eye is read
+RANDOM_JITTER  = 1e-12
+NOISE_INPUT    = 1e-3
+TARGET_RATE    = 1e-12
+APERTURE_SPAN  = 16e-12
+APERTURE_COARSE = 2e-12
+APERTURE_FINE  = 0.5e-12
+TRAIN_BENCH    = ROOT / "build" / "tb"
+
+
+class BenchError(Exception):
+    pass
+
+
+# =============================================================================
+# Measurements
+# =============================================================================
+def run_path(folder, this):
+    """The lane deck at 16 bits with its bias settled, one strobe code."""
+    header, cells = spice.prepare(folder, this)
+    bias = lanedeck.bias_point(folder / "bias", header, cells, this)
+    (folder / "gate").mkdir(exist_ok=True)
+    gate_delay = clocking.gate_arm_run(folder / "gate", this, 0)[0]
+    codes = {"dqs": PATH_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
+    sent = prbs.prbs7(PATH_BITS)
+    saves = lanedeck.spine_saves() + ["v(xdqs.xgate.arm)", "v(xdqs.gated)", "v(div4)"]
+    text, table, victim, stop = lanedeck.lane_deck(folder, header, cells, this, codes, sent, True, bias=bias,
+                                                   extra_saves=saves, tail=PATH_TAIL)
+    deck = folder / "path.sp"
+    deck.write_text(text)
+    _, cpu = spice.run_timed(deck, folder, timeout_minutes=120)
+    return waveform.read_wrdata(table, stop=stop), victim, sent, cpu
+
+
+def run_parts(folder, this):
+    """Offsets of the 16 DQ receivers, the nominal one and the DQS receiver."""
+    cells_used = mismatch.CELLS + [cell for cell in [mismatch.STROBE_CELL] if cell in spice.LEAVES]
+    header, cells = spice.prepare(folder, this, cells=cells_used)
+    parts = mismatch.receiver_blocks(cells)
+    found = {"dq": [mismatch.receiver_part(folder, header, parts, seed, False, this.vdd) for seed in MODEL_SEEDS]}
+    found["nominal"] = mismatch.receiver_part(folder, header, parts, None, False, this.vdd)
+    found["dqs"] = mismatch.receiver_part(folder, header, parts, DQS_SEED, True, this.vdd)
+    return found
+
+
+def run_front(folder, this):
+    """rx_af gain, poles and noise, and a short transient of rx_af into d2c."""
+    header, cells = spice.prepare(folder, this, cells=front.CELLS)
+    (folder / "front_ac.cir").write_text(front.ac_deck(header, cells))
+    log = spice.run(folder / "front_ac.cir", folder)
+    found = front.measure_ac(folder)
+    noise = spice.measures(log).get("onoise_total")
+    if noise is None or not noise > 0:
+        raise BenchError("the noise run printed no output noise")
+    found["noise_out"] = noise
+    text, stop = front.model_tran_deck(header, cells)
+    (folder / "front_model.cir").write_text(text)
+    spice.run(folder / "front_model.cir", folder)
+    found["waves"] = waveform.read_wrdata(folder / "model_tran.dat", stop=stop)
+    return found
+
+
+def run_sampler(folder, this):
+    rise, fall = clocking.aperture(folder, this, span=APERTURE_SPAN, coarse_step=APERTURE_COARSE,
+                                   fine_step=APERTURE_FINE)
+    to_q = clocking.clock_to_q(folder, this, [None] * 4, "clock_to_q")
+    amplitudes = [value * 1e-3 for value in clocking.MIN_INPUT_MV for _ in (0, 1)]
+    times = clocking.clock_to_q(folder, this, amplitudes, "min_input", undecided=True)
+    worst = [max(times[2 * index], times[2 * index + 1]) for index in range(len(clocking.MIN_INPUT_MV))]
+    return {"aperture_rise": rise, "aperture_fall": fall, "clk_to_q": max(to_q),
+            "min_input": clocking.minimum_input(worst), "offsets": blocks.sampler_offsets(folder, this)}
+
+
+def measure_corner(folder, this, workers=WORKERS):
+    """Every block measurement of the model, at most two ngspice runs at a time.
+
+    Returns {job: result} and {job: ngspice CPU seconds}. The path-level
+    transient is the longest run, so it goes first.
+    """
+    folder = Path(folder)
+    jobs = {
+        "path":      lambda: run_path(folder / "path", this),
+        "channel":   lambda: channel.measure_responses(folder / "channel", this)[0],
+        "front":     lambda: run_front(folder / "front", this),
+        "parts":     lambda: run_parts(folder / "parts", this),
+        "deskew":    lambda: blocks.deskew_delays(folder / "deskew", this),
+        "line":      lambda: blocks.line_delays(folder / "line", this),
+        "gate":      lambda: clocking.gate_tap(folder / "gate", this),
+        "sampler":   lambda: run_sampler(folder / "sampler", this),
+    }
+    for name in jobs:
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    (folder / "line" / "low").mkdir(exist_ok=True)
+    (folder / "line" / "high").mkdir(exist_ok=True)
+
+    # A failed path run is kept as its error, so that the amplitude rows,
+    # which do not need it, are still computed and printed.
+    def run(name):
+        thread = threading.current_thread().name
+        before = spice.CPU_BY_THREAD.get(thread, 0.0)
+        try:
+            result = jobs[name]()
+        except ERRORS as error:
+            if name != "path":
+                raise
+            result = error
+        return name, result, spice.CPU_BY_THREAD.get(thread, 0.0) - before
+
+    found, cpu = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        for name, result, seconds in pool.map(run, list(jobs)):
+            found[name], cpu[name] = result, seconds
+    return found, cpu
+
+
+# =============================================================================
+# Model
+# =============================================================================
+def receiver_stages(front_found, parts, vdd):
+    """The rx_af saturation and the d2c limiter, fitted to the front-end transient."""
+    waves = front_found["waves"]
+    time_axis = waves["time"]
+    dt = 0.5e-12
+    grid = np.arange(time_axis[0], time_axis[-1], dt)
+    pad = np.interp(grid, time_axis, waves["v(pad)"] - waves["v(vref)"])
+    amplified = np.interp(grid, time_axis, waves["v(rxp)"] - waves["v(rxn)"])
+    limited = np.interp(grid, time_axis, waves["v(outp)"] - waves["v(outn)"])
+    gain = 10 ** (front_found["gain_db"] / 20)
+    linear = link.pulse_response(pad, dt, gain, front_found["fn_ghz"] * 1e9, front_found["damping"])
+
+    # The filter starts from zero, so the fit leaves out the first data edge's lead-in
+    keep = grid > front.MODEL_START
+    saturation = fit_saturation(linear[keep], amplified[keep])
+
+    # d2c: swing from its output, gain from its DC transfer, pole from its edge rate
+    swing = float(np.percentile(np.abs(limited[keep]), 95))
+    reach = min(MIN_INPUT_SWING_FRACTION * vdd / swing, 0.99)
+    stage_gain = swing * np.arctanh(reach) / parts["nominal"]["d2c_min_input"]
+    sharp = link.Limiter(stage_gain, swing, 0.0, 0.0).apply(amplified, dt)
+    edge_out = link.transition_time(grid[keep], limited[keep])
+    edge_in = link.transition_time(grid[keep], sharp[keep])
+    tau = np.sqrt(max(edge_out ** 2 - edge_in ** 2, 0.0)) / np.log(4)
+    return {"gain": gain, "saturation": saturation, "d2c": link.Limiter(stage_gain, swing, tau, 0.0),
+            "d2c_edge": edge_out, "fit_error": fit_error(linear[keep], amplified[keep], saturation)}
+
+
+MIN_INPUT_SWING_FRACTION = mismatch.MIN_INPUT_SWING
+
+
+def fit_saturation(linear, measured):
+    """Saturation level of the soft limit that best maps the linear model onto the measured output."""
+    candidates = np.linspace(0.02, 1.0, 197)
+    errors = [np.mean((link.compress(linear, level) - measured) ** 2) for level in candidates]
+    return float(candidates[int(np.argmin(errors))])
+
+
+def fit_error(linear, measured, saturation):
+    return float(np.sqrt(np.mean((link.compress(linear, saturation) - measured) ** 2)) / np.ptp(measured))
+
+
+def path_timing(waves, victim, sent, this, line, deskew, aperture):
+    """Insertions, duty, spine, gate close count and q delay from the path-level transient."""
+    time_axis, half = waves["time"], this.vdd / 2
+    rising, falling = lanedeck.strobe_edges(waves, this, victim, len(sent))
+    diff = waves["v(xbit.smp_p)"] - waves["v(xbit.smp_n)"]
+    found = eye.burst_eye(time_axis, diff, rising, falling, UI, bits=sent)
+
+    # Strobe at the root and each slice, edge k against DQS pad edge k of the burst
+    root = waveform.crossings(time_axis, waves["v(clk)"], half, +1)
+    root_b = waveform.crossings(time_axis, waves["v(clkb)"], half, +1)
+    pads = waveform.crossings(time_axis, waves["v(pad_t)"] - waves["v(pad_c)"], 0.0, +1)
+    pads = pads[pads > victim.first_bit - UI]
+    opened = rising[0] - (rising[1] - rising[0]) / 2
+    roots = root[root > opened - 200e-12]
+    roots = roots[roots < rising[-1]]
+    count = min(roots.size, pads.size, len(sent) // 2)
+    if count < 4:
+        raise BenchError(f"only {count} strobe edges pair between the pads and the spine root")
+    roots, pads = roots[1:count], pads[1:count]
+    strobe_delay = float(np.median(roots - pads))
+    strobe_insertion = strobe_delay - line[PATH_CODE]
+    duty = float(np.median([root_b[root_b > edge][0] - edge for edge in roots])) - UI
+    spine = {}
+    for branch, side in (("left", "a"), ("right", "b")):
+        for index in range(link.SLICES):
+            node = f"v(clk_{side}{index + 1})"
+            taps = waveform.crossings(time_axis, waves[node], half, +1)
+            spine[(branch, index)] = float(np.median([taps[taps > edge][0] - edge for edge in roots]))
+
+    # Both branches carry the same load, so each slice takes the mean of the two, as the parameter file does
+    for index in range(link.SLICES):
+        mean = 0.5 * (spine[("left", index)] + spine[("right", index)])
+        spine[("left", index)] = spine[("right", index)] = mean
+
+    # The eye centre on the far slice places the data insertion
+    far_slice = spine[link.bit_slice(link.LANE_BIT)]
+    data_insertion = (strobe_insertion + line[PATH_CODE] + far_slice + found.rising.centre
+                      - link.trace_skew(link.LANE_BIT) - UI / 2)
+
+    # Gate: strobe rising edges through the gate after the delayed gate_en falls
+    arm_fall = waveform.crossings(time_axis, waves["v(xdqs.xgate.arm)"], half, -1)
+    gated = waveform.crossings(time_axis, waves["v(xdqs.gated)"], half, +1)
+    if arm_fall.size != 1:
+        raise BenchError(f"arm fell {arm_fall.size} times in the path run, not once")
+    close_edges = int(np.sum(gated > arm_fall[0]))
+
+    # q against div4 rising at the far slice
+    div4 = waveform.crossings(time_axis, waves["v(div4_a8)"], half, +1)
+    q_edges = np.sort(np.concatenate([waveform.crossings(time_axis, waves[f"v(q{index})"], half) for index in range(8)]))
+    q_delays = [edge - div4[div4 < edge][-1] for edge in q_edges if np.any(div4 < edge)]
+    if not q_delays:
+        raise BenchError("no q edge follows a div4 rising edge in the path run")
+
+    return {"eye": found, "strobe_insertion": strobe_insertion, "duty": duty, "spine": spine,
+            "data_insertion": data_insertion, "close_edges": close_edges, "q_delay": float(np.median(q_delays)),
+            "strobe_delay": strobe_delay}
+
+
+# =============================================================================
+# Eyes and budgets
+# =============================================================================
+def patterns(count):
+    """Victim and aggressor bits of the eye: PRBS7 from the lane's seeds, several periods."""
+    return (prbs.prbs7(count, dram.VICTIM_SEED),) + tuple(prbs.prbs7(count, seed) for seed in dram.AGGRESSOR_SEEDS)
+
+
+def receiver_waves(responses, stages, offset=0.0, crosstalk=True):
+    """rx_af output and sampler input of a PRBS7 burst, and the pad waveform, on the response grid."""
+    count = EYE_PERIODS * prbs.PERIOD
+    victim_bits, first, second = patterns(count)
+    if not crosstalk:
+        first, second = [0] * count, [0] * count
+    dt = responses.time[1] - responses.time[0]
+    pad = link.pattern_waveform(responses.victim, responses.aggressor1, responses.aggressor2, dt,
+                                victim_bits, first, second) - dram.VREF
+    front_found = stages["front"]
+    linear = link.pulse_response(pad, dt, stages["gain"], front_found["fn_ghz"] * 1e9, front_found["damping"])
+    amplified = link.compress(linear, stages["saturation"])
+    d2c = stages["d2c"]
+    limited = link.Limiter(d2c.gain, d2c.swing, d2c.tau, d2c.delay, offset).apply(amplified, dt)
+    sampled = stages["deskew"].apply(limited, dt)
+    return {"pad": pad, "rx": amplified, "sampler": sampled, "bits": victim_bits, "dt": dt}
+
+
+def eye_reference(responses, dt):
+    """Edge of bit 0 on the waveform grid: the peak of the victim pulse, less half a UI."""
+    return float(np.argmax(responses.victim) * dt - UI / 2)
+
+
+def rx_eye(waves, reference):
+    return link.superposition_eye(waves["rx"], waves["dt"], waves["bits"], reference, SKIP_BITS)
+
+
+def sampler_eye(waves, reference, duty, stage_delay):
+    return link.strobe_eye(waves["sampler"], waves["dt"], waves["bits"], reference + stage_delay, SKIP_BITS, duty)
+
+
+def stage_lag(waves):
+    """Delay of the sampler input behind the rx_af output on the model's own waveforms."""
+    dt = waves["dt"]
+    time_axis = np.arange(waves["rx"].size) * dt
+    return lanedeck.path_lag(time_axis, waves["rx"], waves["sampler"])
+
+
+def bathtub_margin(waves, reference, duty, lag, slope_input):
+    """Opening at TARGET_RATE of the sampler-input eye of a waveform, seconds."""
+    dt = waves["dt"]
+    time_axis = np.arange(waves["sampler"].size) * dt
+    found = sampler_eye(waves, reference, duty, lag)
+    count = len(waves["bits"]) - len(waves["bits"]) % 2
+    rising = reference + lag + 2 * UI * np.arange(count // 2)
+    edges = np.sort(np.concatenate([rising, rising + UI + duty]))
+    edges = edges[(edges > (SKIP_BITS + 1) * UI) & (edges < time_axis[-1] - UI)]
+    left, right = link.eye_crossings(time_axis, waves["sampler"], edges, UI, found.every.centre)
+    sigma = np.hypot(RANDOM_JITTER, NOISE_INPUT / slope_input)
+    return link.bathtub_opening(left, right, sigma, TARGET_RATE), sigma
+
+
+def compute(found, this):
+    """The model's figures, budget lines and timing from the block measurements."""
+    responses = found["channel"]
+    front_found = found["front"]
+    parts = found["parts"]
+    vdd = this.vdd
+
+    # Stages fitted to the block runs
+    stages = receiver_stages(front_found, parts, vdd)
+    stages["front"] = front_found
+    deskew_delays, deskew_edge = found["deskew"]
+    deskew_tau = np.sqrt(max(deskew_edge ** 2 - stages["d2c_edge"] ** 2 / 4, 0.0)) / np.log(4)
+    stages["deskew"] = link.Limiter(DESKEW_GAIN, vdd, deskew_tau, 0.0)
+
+    # Nominal eyes, with and without the aggressors
+    waves = receiver_waves(responses, stages)
+    quiet = receiver_waves(responses, stages, crosstalk=False)
+    reference = eye_reference(responses, waves["dt"])
+    rx_found, rx_quiet = rx_eye(waves, reference), rx_eye(quiet, reference)
+    lag = stage_lag(waves)
+
+    # Strobe line, gate, timing from the path run
+    line_delays, line_note = blocks.line_table(found["line"])
+    line = line_delays - line_delays[0]
+    deskew = deskew_delays - deskew_delays[0]
+    sampler = found["sampler"]
+    aperture = 0.5 * (sampler["aperture_rise"] + sampler["aperture_fall"])
+    path_error = found["path"] if isinstance(found["path"], Exception) else None
+    timing_found = None
+    if path_error is None:
+        path_waves, victim, sent, _ = found["path"]
+        try:
+            timing_found = path_timing(path_waves, victim, sent, this, line, deskew, aperture)
+        except ERRORS as error:
+            path_error = error
+    duty = timing_found["duty"] if timing_found else 0.0
+    smp_found = sampler_eye(waves, reference, duty, lag)
+
+    # Offsets of the parts
+    rx_offsets = np.array([part["rx_offset"] for part in parts["dq"]])
+    total_offsets = np.array([part["offset"] for part in parts["dq"]])
+    d2c_offsets = np.array([part["d2c_offset"] for part in parts["dq"]])
+    worst = int(np.argmax(np.abs(total_offsets)))
+    gain = stages["gain"]
+    vref_error = dram.VREF - responses.swing / 2
+    noise = front_found["noise_out"]
+
+    # Budgets
+    lines, margin = link.amplitude_budget(rx_quiet.height, rx_found.height, noise, parts["nominal"]["d2c_min_input"],
+                                          link.worst(d2c_offsets), link.worst(rx_offsets), vref_error, gain)
+    sampler_noise = noise * limiter_gain_at(stages["d2c"], waves, reference, rx_found.centre)
+    sampler_offset = link.worst(sampler["offsets"])
+    sampler_margin = link.budget_margin(smp_found.every.height, sampler_noise, sampler["min_input"], [sampler_offset])
+
+    # Timing of a worst-offset part, each sign, and the bathtub. Each sampler's own eye
+    # width goes to the timing, because the duty error is applied apart from it.
+    slope_input = link.crossing_slope(waves["pad"], waves["dt"])
+    pwd = [link.pulse_width_distortion(-offset, slope_input) for offset in total_offsets]
+    # The DQS receiver's offset moves the strobe edges apart on a differential slope of twice the pad's
+    duty_worst = duty - np.sign(duty or 1.0) * abs(parts["dqs"]["offset"]) / slope_input
+    worst_eyes, worst_tubs = [], []
+    for sign in (+1, -1):
+        offset = sign * abs(total_offsets[worst]) * gain
+        shifted = receiver_waves(responses, stages, offset=offset)
+        worst_eyes.append(sampler_eye(shifted, reference, duty_worst, lag))
+        worst_tubs.append(bathtub_margin(shifted, reference, duty_worst, lag, slope_input))
+    opening, sigma = min(worst_tubs)
+    strobe_step = float(np.max(np.diff(line)))
+    deskew_step = float(np.max(np.diff(deskew)))
+    aperture_window = abs(sampler["aperture_rise"] - sampler["aperture_fall"])
+    margin_1e12 = opening - aperture_window - strobe_step / 2 - deskew_step / 2
+
+    timing = steps = need = latest = earliest = predicted = None
+    edges, outside = {}, 0
+    if timing_found:
+        timing = link.Timing(strobe_insertion=timing_found["strobe_insertion"], strobe_line=line, strobe_duty=duty,
+                             spine=timing_found["spine"], data_insertion=timing_found["data_insertion"],
+                             deskew=deskew, aperture=aperture,
+                             eye_width=min(smp_found.rising.width, smp_found.falling.width))
+        steps, need, latest, earliest = link.deskew_margin_steps(timing, pwd)
+        edges = {bit: link.eye_edges_in_codes(timing, bit, 0, pwd[bit]) for bit in range(link.BITS)}
+        outside = sum(1 for codes in edges.values() for code in codes.values() if not 0 <= code <= 127)
+        predicted = link.sampling_error(timing, link.LANE_BIT, PATH_CODE, 0)
+
+    return {
+        "stages": stages, "rx": rx_found, "rx_quiet": rx_quiet, "sampler": smp_found, "worst_eyes": worst_eyes,
+        "budget_lines": lines, "budget_margin": margin, "sampler_margin": sampler_margin,
+        "sampler_noise": sampler_noise, "sampler_offset": sampler_offset, "sampler_min_input": sampler["min_input"],
+        "margin_1e12": margin_1e12, "opening": opening, "sigma": sigma, "slope_input": slope_input,
+        "strobe_step": strobe_step, "deskew_step": deskew_step, "aperture_window": aperture_window,
+        "timing": timing, "timing_found": timing_found, "pwd": pwd, "offsets": total_offsets, "worst_bit": worst,
+        "deskew_steps": steps, "deskew_need": need, "deskew_latest": latest, "deskew_earliest": earliest,
+        "edges": edges, "outside": outside, "predicted": predicted, "line_note": line_note,
+        "gate": found["gate"], "vref_error": vref_error, "gain": gain, "noise": noise, "lag": lag,
+        "clk_to_q": sampler["clk_to_q"], "dqs_offset": parts["dqs"]["offset"], "responses": responses,
+        "duty_worst": duty_worst, "path_error": path_error,
+    }
+
+
+DESKEW_GAIN = 4.0     # the inverter chain restores CMOS levels; its gain only sharpens the edge
+
+
+def limiter_gain_at(stage, waves, reference, centre):
+    """Small-signal gain of a limiting stage at the eye centre, for the bit nearest its threshold.
+
+    Noise reaches the sampler inputs through this gain. A stage held in
+    saturation by every bit passes almost none of it.
+    """
+    dt = waves["dt"]
+    count = len(waves["bits"])
+    instants = reference + centre + UI * np.arange(SKIP_BITS, count)
+    levels = np.interp(instants, np.arange(waves["rx"].size) * dt, waves["rx"])
+    nearest = float(np.min(np.abs(levels + stage.offset)))
+    return stage.gain / np.cosh(stage.gain * nearest / stage.swing) ** 2
+
+
+# =============================================================================
+# Parameter file
+# =============================================================================
+def parameter_values(model):
+    timing = model["timing"]
+    gate_delays, _ = model["gate"]
+    spine = [timing.spine[("left", index)] for index in range(link.SLICES)]
+    return {
+        "ui_ps": UI * 1e12,
+        "strobe_insertion_ps": timing.strobe_insertion * 1e12,
+        "strobe_line_ps": [value * 1e12 for value in timing.strobe_line],
+        "strobe_duty_ps": timing.strobe_duty * 1e12,
+        "spine_ps": [value * 1e12 for value in spine],
+        "gate_insertion_ps": gate_delays[0] * 1e12,
+        "gate_code_ps": [(value - gate_delays[0]) * 1e12 for value in gate_delays] +
+                        [0.0] * (64 - len(gate_delays)),
+        "gate_close_edges": model["timing_found"]["close_edges"],
+        "data_insertion_ps": timing.data_insertion * 1e12,
+        "deskew_ps": [value * 1e12 for value in timing.deskew],
+        "eye_width_ps": timing.eye_width * 1e12,
+        "aperture_ps": timing.aperture * 1e12,
+        "q_delay_ps": model["timing_found"]["q_delay"] * 1e12,
+        "trace_skew_ps": list(link.TRACE_SKEW_PS),
+        "pwd_ps": [value * 1e12 for value in model["pwd"]],
+    }
+
+
+# =============================================================================
+# Training through the logic's bench
+# =============================================================================
+def training_figures(codes_file):
+    """model.train_time_us and model.train_fails from the codes file of one cold training.
+
+    The file holds `name index value` lines. A bit counts as failed when its
+    bit_fail is set; train_fail with no bit flagged still counts one.
+    """
+    path = Path(codes_file)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    values = {}
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise BenchError(f"{path}:{number}: expected name, index and value, got {raw!r}")
+        try:
+            values[(words[0], int(words[1]))] = float(words[2])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed index or value in {raw!r}") from None
+    needed = [("train_time_us", 0), ("train_fail", 0)] + [("bit_fail", bit) for bit in range(link.BITS)]
+    missing = [f"{name} {index}" for name, index in needed if (name, index) not in values]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    failed = sum(1 for bit in range(link.BITS) if values[("bit_fail", bit)])
+    if values[("train_fail", 0)] and not failed:
+        failed = 1
+    codes = {"dqs": int(values.get(("dqs_code", 0), -1)),
+             "dsk": [int(values.get(("dsk", bit), -1)) for bit in range(link.BITS)]}
+    return {"train_time_us": values[("train_time_us", 0)], "train_fails": failed, "codes": codes}
+
+
+def cold_training(params_file, codes_file):
+    """One cold training on a parameter file through `make train-run`, then its figures."""
+    if not TRAIN_BENCH.is_dir():
+        raise BenchError(f"the logic's bench is not built ({TRAIN_BENCH} is missing)")
+    done = subprocess.run(["make", "-C", str(ROOT), "train-run", f"PARAMS={params_file}", f"CODES={codes_file}"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"make train-run failed: {(done.stderr or done.stdout).strip()[-400:]}")
+    return training_figures(codes_file)
+
+
+def predicted_errors(model, codes):
+    """Sampling point minus eye centre of every bit for the trained codes, both samplers, seconds."""
+    return {bit: link.sampling_error(model["timing"], bit, codes["dqs"], codes["dsk"][bit]) for bit in range(link.BITS)}
+
+
+# =============================================================================
+# Report
+# =============================================================================
+def budget_table(model):
+    """Lines of the amplitude and timing budget with their measured values."""
+    rows = [("amplitude at the rx_af output", "mV", None)]
+    rows += [(line.name, "mV", line.value * 1e3) for line in model["budget_lines"]]
+    rows += [("margin (model.budget_margin_mv)", "mV", model["budget_margin"] * 1e3),
+             ("amplitude at the sampler inputs", "mV", None),
+             ("eye at the sampler inputs (half height)", "mV", model["sampler"].every.height / 2 * 1e3),
+             (f"rx_af noise through d2c at the eye centre, {link.NOISE_SIGMAS:g} sigma", "mV",
+              -link.NOISE_SIGMAS * model["sampler_noise"] * 1e3),
+             ("sampler minimum input", "mV", -model["sampler_min_input"] * 1e3),
+             ("sampler offset before trim, worst part", "mV", -abs(model["sampler_offset"]) * 1e3),
+             ("margin (model.budget_sampler_mv)", "mV", model["sampler_margin"] * 1e3),
+             ("timing at the sampler inputs", "ps", None),
+             ("UI", "ps", UI * 1e12),
+             ("eye width, nominal part, folded on the strobe", "ps", model["sampler"].every.width * 1e12),
+             ("eye width, worst-offset part", "ps", min(found.every.width for found in model["worst_eyes"]) * 1e12),
+             (f"opening at 1e-12, random jitter {model['sigma'] * 1e12:.2f} ps rms", "ps", model["opening"] * 1e12),
+             ("sampler aperture window", "ps", -model["aperture_window"] * 1e12),
+             ("half a strobe step", "ps", -model["strobe_step"] / 2 * 1e12),
+             ("half a deskew step", "ps", -model["deskew_step"] / 2 * 1e12),
+             ("margin at 1e-12, estimate (model.margin_1e12_ui x UI)", "ps", model["margin_1e12"] * 1e12)]
+    return rows
+
+
+def print_budget(model, out=sys.stdout):
+    width = max(len(name) for name, _, _ in budget_table(model))
+    for name, unit, value in budget_table(model):
+        if value is None:
+            print(f"budget: {name}", file=out)
+        else:
+            print(f"budget:   {name:<{width}s} {value:9.2f} {unit}", file=out)
+
+
+def path_free(model, cpu, out):
+    """The figures that do not need the path-level transient."""
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}", file=out)
+    for name, value in figures(model, cpu).items():
+        if name not in ("deskew_margin_steps", "eye_edges_outside"):
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", file=out)
+
+
+def figures(model, cpu):
+    return {
+        "budget_margin_mv": model["budget_margin"] * 1e3,
+        "budget_sampler_mv": model["sampler_margin"] * 1e3,
+        "margin_1e12_ui": model["margin_1e12"] / UI,
+        "eye_height_mv": model["sampler"].every.height * 1e3,
+        "eye_width_ui": model["sampler"].every.width_ui,
+        "rx_eye_height_mv": model["rx"].height * 1e3,
+        "rx_eye_width_ui": model["rx"].width_ui,
+        "deskew_margin_steps": model["deskew_steps"] if model["deskew_steps"] is not None else float("nan"),
+        "eye_edges_outside": model["outside"],
+        "cpu_s": sum(cpu.values()),
+    }
+
+
+def report(model, cpu, this, out=sys.stdout):
+    timing, found = model["timing"], model["timing_found"]
+    print(f"corner = {this.name}", file=out)
+    print_budget(model, out)
+    if model["path_error"] is not None:
+        print(f"note: the path-level transient gave no timing ({model['path_error']}), so the figures that "
+              f"need it are not given and the strobe duty is taken as zero", file=out)
+        path_free(model, cpu, out)
+        return
+    print(f"note: margin_1e12_ui is an estimate: {RANDOM_JITTER * 1e12:g} ps rms random jitter and "
+          f"{NOISE_INPUT * 1e3:g} mV rms input noise, Gaussian, on the worst-offset part of "
+          f"{len(MODEL_SEEDS)} seeds, over {EYE_PERIODS * prbs.PERIOD - SKIP_BITS} bits of PRBS7 by superposition",
+          file=out)
+    print(f"note: strobe line {model['line_note']}", file=out)
+    print(f"note: gate tap {model['gate'][1]}", file=out)
+    for bit in range(link.BITS):
+        codes = model["edges"][bit]
+        print(f"edges_bit{bit} = rising {codes[('rising', 'left')]:.1f} to {codes[('rising', 'right')]:.1f}, "
+              f"falling {codes[('falling', 'left')]:.1f} to {codes[('falling', 'right')]:.1f}", file=out)
+    values = {
+        "rx_gain_db": 20 * np.log10(model["gain"]),
+        "rx_fn_ghz": model["stages"]["front"]["fn_ghz"],
+        "rx_damping": model["stages"]["front"]["damping"],
+        "rx_saturation_mv": model["stages"]["saturation"] * 1e3,
+        "rx_fit_error_pct": model["stages"]["fit_error"] * 100,
+        "rx_noise_out_mv": model["noise"] * 1e3,
+        "vref_error_mv": model["vref_error"] * 1e3,
+        "pad_slope_mv_ps": model["slope_input"] * 1e-9,
+        "worst_offset_mv": abs(model["offsets"][model["worst_bit"]]) * 1e3,
+        "dqs_offset_mv": model["dqs_offset"] * 1e3,
+        "dq_flight_ps": model["responses"].dq_flight * 1e12,
+        "dqs_flight_ps": model["responses"].dqs_flight * 1e12,
+        "strobe_insertion_ps": timing.strobe_insertion * 1e12,
+        "strobe_duty_ps": timing.strobe_duty * 1e12,
+        "strobe_duty_worst_ps": model["duty_worst"] * 1e12,
+        "data_insertion_ps": timing.data_insertion * 1e12,
+        "spine_far_ps": timing.spine[("left", link.SLICES - 1)] * 1e12,
+        "spine_skew_ps": (timing.spine[("left", link.SLICES - 1)] - timing.spine[("left", 0)]) * 1e12,
+        "line_span_ps": timing.strobe_line[-1] * 1e12,
+        "deskew_range_ps": timing.deskew[-1] * 1e12,
+        "deskew_need_ps": model["deskew_need"] * 1e12,
+        "deskew_latest_bit": model["deskew_latest"],
+        "deskew_earliest_bit": model["deskew_earliest"],
+        "aperture_ps": timing.aperture * 1e12,
+        "clk_to_q_ps": model["clk_to_q"] * 1e12,
+        "q_delay_ps": found["q_delay"] * 1e12,
+        "gate_close_edges": found["close_edges"],
+        "path_code": PATH_CODE,
+        "path_centre_rising_ps": found["eye"].rising.centre * 1e12,
+        "path_centre_falling_ps": found["eye"].falling.centre * 1e12,
+        "path_eye_width_ui": found["eye"].every.width_ui,
+        "path_eye_height_mv": found["eye"].every.height * 1e3,
+        "predicted_error_rising_ps": model["predicted"][0] * 1e12,
+        "predicted_error_falling_ps": model["predicted"][1] * 1e12,
+    }
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}", file=out)
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}", file=out)
+    for name, value in figures(model, cpu).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", file=out)
+
+
+# =============================================================================
+# Entry
+# =============================================================================
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="link model of the byte at one corner")
+    parser.add_argument("--corner")
+    parser.add_argument("--work")
+    parser.add_argument("--params", help="write the parameter file of the real-number models here")
+    parser.add_argument("--budget", action="store_true", help="print the budget table alone")
+    arguments = parser.parse_args(argv)
+
+    this = spice.corner(arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "model" / this.name).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    found, cpu = measure_corner(folder, this)
+    model = compute(found, this)
+    if arguments.budget:
+        print(f"corner = {this.name}")
+        print_budget(model)
+        print(f"cpu_s = {sum(cpu.values()):.1f}")
+    else:
+        report(model, cpu, this)
+    if model["path_error"] is not None:
+        print(f"modelbench: the path-level transient failed: {model['path_error']}", file=sys.stderr)
+        return 1
+    if arguments.params:
+        header = [f"generated by model/jardq/modelbench.py at corner {this.name} from its block runs; do not edit",
+                  f"strobe line: {model['line_note']}", f"gate tap: {model['gate'][1]}"]
+        params.write_params(arguments.params, parameter_values(model), header)
+        print(f"params = {arguments.params}")
+    if model["outside"]:
+        print(f"modelbench: {model['outside']} eye edges lie outside strobe codes 0 to 127", file=sys.stderr)
+        return 1
+    return 0
+
+
+ERRORS = (BenchError, link.ModelError, blocks.BlockError, channel.ChannelError, clocking.ClockingError,
+          front.FrontError, lanedeck.LaneError, mismatch.OffsetError, params.ParamsError, spice.SimulationError,
+          waveform.WaveformError, eye.EyeError, dram.BurstError)
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ERRORS as error:
+        sys.exit(f"modelbench: {error}")
