@@ -30,7 +30,6 @@ BenchError = ClockingError
 # =============================================================================
 # Sampler: aperture, minimum input, clock pin
 # =============================================================================
-
 def bench_sampler(folder, this):
     results = {}
 
@@ -48,7 +47,7 @@ def bench_sampler(folder, this):
     amplitudes = [value * 1e-3 for value in MIN_INPUT_MV for _ in (0, 1)]
     time_to_q = clock_to_q(folder, this, amplitudes, "min_input", undecided=True)
     worst = [max(time_to_q[2 * index], time_to_q[2 * index + 1]) for index in range(len(MIN_INPUT_MV))]
-    results["min_input_mv"] = clocking.minimum_input(worst) * 1e3
+    results["min_input_mv"] = clocking.minimum_input(worst, full=(results["clk_to_q_ps"] * 1e-12, this.vdd)) * 1e3
 
     caps = pin_capacitance(folder, this)
     results["clk_pin_ff"] = caps["smp_clk"] * 1e15

@@ -37,6 +37,7 @@ FIRST_EDGE  = RELEASE + 150e-12
 SPINE       = ROOT / "spice" / "clock_spine.spice"
 CELLS       = ["sampler", "demux4", "clkdiv"]
 DEMUXES     = {"xdr": ("clk_a8", "qr"), "xdf": ("clkb_a8", "qf")}
+SELECTS     = ["div2", "div2b", "div4", "div4b"]
 
 BENCH_CELLS = """
 .subckt binv a y vdd vss n=2 p=3
@@ -246,8 +247,9 @@ def burst(folder, header, cells, this, replica):
     lines += [f"Cout{index} q{index} 0 {{1f*cscale}}" for index in range(8)]
     window = f"from={FIRST_EDGE:.4e} to={FIRST_EDGE + BURST_BITS // 2 * PERIOD:.4e}"
     lines += [f".meas tran i_dmx avg i(Vdmx) {window}"]
-    inner = [f"v({demux}.{node})" for demux in DEMUXES for node in ("sel", "selb", "pclk", "pclkb")]
-    saved = ["v(clk)", "v(div4)", "v(clk_a8)", "v(clkb_a8)", "v(div4_a8)", "v(qr)", "v(qf)"] + \
+    inner = [f"v({demux}.{node})" for demux in DEMUXES for node in ("pclk", "pclkb")]
+    saved = ["v(clk)", "v(div4)", "v(clk_a8)", "v(clkb_a8)", "v(qr)", "v(qf)"] + \
+            [f"v({signal}_a8)" for signal in SELECTS] + \
             [f"v(q{index})" for index in range(8)] + inner
     # A whole slice of latches has no operating point that converges, so the
     # run starts from zero and the first strobe edge comes 550 ps later.
@@ -278,17 +280,16 @@ def figures(sent, cycles, waves, this):
         results[f"{demux}_d_setup_ps"] = setup * 1e12
         results[f"{demux}_d_hold_ps"] = hold * 1e12
 
-    # Decoded divider phase against the phase register, which starts to close as
-    # pclkb falls and is shut once pclk has risen
+    # Divider pins against the phase register, which starts to close as pclkb
+    # falls and is shut once pclk has risen
+    select = np.sort(np.concatenate([edges(time, waves[f"v({signal}_a8)"], half, signal) for signal in SELECTS]))
     for demux in DEMUXES:
-        opening = edges(time, waves[f"v({demux}.pclkb)"], half, "pclkb", -1)
-        shut = edges(time, waves[f"v({demux}.pclk)"], half, "pclk", +1)
-        select = np.sort(np.concatenate([edges(time, waves[f"v({demux}.{node})"], half, node)
-                                         for node in ("sel", "selb")]))
-        setup, _ = margins(select, opening[:cycles - 1], "sel")
-        _, hold = margins(select, shut[:cycles - 1], "sel")
-        results[f"{demux}_sel_setup_ps"] = setup * 1e12
-        results[f"{demux}_sel_hold_ps"] = hold * 1e12
+        closing = edges(time, waves[f"v({demux}.pclkb)"], half, "pclkb", -1)[:cycles - 1]
+        shut = edges(time, waves[f"v({demux}.pclk)"], half, "pclk", +1)[:cycles - 1]
+        setup, _ = margins(select, closing, "divider")
+        _, hold = margins(select, shut, "divider")
+        results[f"{demux}_div_setup_ps"] = setup * 1e12
+        results[f"{demux}_div_hold_ps"] = hold * 1e12
 
     # q against the falling edge of clk_div4, where the logic captures it
     rising = edges(time, waves["v(div4)"], half, "div4", +1)

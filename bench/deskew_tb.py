@@ -31,6 +31,7 @@ STEP       = "1p"
 CODES      = range(16)
 PRBS_LEAD  = 8            # bits before the measured PRBS7 period
 POWER_CODE = 15
+FIXED      = ("a4", "a13")  # ends of the fixed delay inside the cell, nine inversions apart
 
 
 class BenchError(Exception):
@@ -128,6 +129,7 @@ def delay_run(folder, header, cells, vdd):
     for code in CODES:
         body += instance(str(code), code)
         vectors += [f"v(inp_{code})", f"v(outp_{code})", f"v(outn_{code})", f"i(Vsupply_{code})"]
+    vectors += [f"v(xdeskew_0.{node})" for node in FIXED]
     table = folder / "deskew_delay.txt"
     path = folder / "deskew_delay.cir"
     path.write_text(deck("deskew delay at every code, 1010 at 10 Gb/s", header, cells, sources, body,
@@ -149,11 +151,15 @@ def delay_run(folder, header, cells, vdd):
         if abs(settled - rise) > 0.2e-12:
             raise BenchError(f"code {code}: delay moves {1e12 * abs(settled - rise):.2f} ps between periods")
         power = mean_power(time, waves[f"i(vsupply_{code})"], vdd, *window)
+        if code == 0:
+            start, end = (waves[f"v(xdeskew_0.{node})"] for node in FIXED)
+            fixed = 0.5 * (edge_delay(time, start, end, level, 1, -1, window) +
+                           edge_delay(time, start, end, level, -1, 1, window))
         rows.append({"code": code, "rise_ps": 1e12 * rise, "fall_ps": 1e12 * fall,
                      "delay_ps": 0.5e12 * (rise + fall),
                      "skew_ps": 1e12 * max(abs(rise - rise_n), abs(fall - fall_n)),
                      "power_1010_uw": 1e6 * power})
-    return rows
+    return rows, 1e12 * fixed
 
 
 def power_run(folder, header, cells, vdd, delay):
@@ -194,7 +200,7 @@ def power_run(folder, header, cells, vdd, delay):
 # =============================================================================
 # Figures
 # =============================================================================
-def figures(rows, power, errors):
+def figures(rows, fixed, power, errors):
     rise = np.array([row["rise_ps"] for row in rows])
     fall = np.array([row["fall_ps"] for row in rows])
     delay = np.array([row["delay_ps"] for row in rows])
@@ -206,6 +212,7 @@ def figures(rows, power, errors):
             "min_step_ps": steps.min(),
             "reversals": int((steps <= 0).sum()),
             "fixed_ps": delay[0],
+            "fixed_section_ps": fixed,
             "duty_error_ps": np.abs(rise - fall).max(),
             "skew_ps": max(row["skew_ps"] for row in rows),
             "power_uw": power,
@@ -232,11 +239,11 @@ def main(arguments):
     folder = Path(options.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "deskew_tb" / this.name).resolve()
     header, cells = spice.prepare(folder, this, cells=["deskew"])
 
-    rows = delay_run(folder, header, cells, this.vdd)
+    rows, fixed = delay_run(folder, header, cells, this.vdd)
     power, errors = power_run(folder, header, cells, this.vdd, 1e-12 * rows[POWER_CODE]["delay_ps"])
     write_csv(folder / "deskew_delay.csv", rows)
 
-    for name, value in figures(rows, power, errors).items():
+    for name, value in figures(rows, fixed, power, errors).items():
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.3f}")
 
 

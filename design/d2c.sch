@@ -86,12 +86,12 @@ C {lab_pin.sym} 1480 630 0 0 {name=l46 lab=pd_b}
 C {lab_pin.sym} 1520 660 0 1 {name=l47 lab=headp}
 C {lab_pin.sym} 1520 630 0 1 {name=l48 lab=vdd}
 T {header: yp free in power-down} 1570 610 0 0 0.2 0.2 {}
-C {pfet.sym} 60 850 0 0 {name=Ninv1pp model=pmos_lvt nfin=2}
+C {pfet.sym} 60 850 0 0 {name=Ninv1pp model=pmos_lvt nfin=3}
 C {lab_pin.sym} 80 820 0 1 {name=l49 lab=headp}
 C {lab_pin.sym} 40 850 0 0 {name=l50 lab=xp}
 C {lab_pin.sym} 80 880 0 1 {name=l51 lab=yp}
 C {lab_pin.sym} 80 850 0 1 {name=l52 lab=vdd}
-T {first inverter, light load on xp} 130 830 0 0 0.2 0.2 {}
+T {3 fins through the header: threshold near mid swing of xp} 130 830 0 0 0.2 0.2 {}
 C {nfet.sym} 540 850 0 0 {name=Ninv1pn model=nmos_lvt nfin=2}
 C {lab_pin.sym} 560 820 0 1 {name=l53 lab=yp}
 C {lab_pin.sym} 520 850 0 0 {name=l54 lab=xp}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1000 850 0 0 {name=l58 lab=pd_b}
 C {lab_pin.sym} 1040 880 0 1 {name=l59 lab=headn}
 C {lab_pin.sym} 1040 850 0 1 {name=l60 lab=vdd}
 T {matches Nheadp} 1090 830 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 850 0 0 {name=Ninv1np model=pmos_lvt nfin=2}
+C {pfet.sym} 1500 850 0 0 {name=Ninv1np model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1520 820 0 1 {name=l61 lab=headn}
 C {lab_pin.sym} 1480 850 0 0 {name=l62 lab=xn}
 C {lab_pin.sym} 1520 880 0 1 {name=l63 lab=yn}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1000 1070 0 0 {name=l74 lab=pd_b}
 C {lab_pin.sym} 1040 1100 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1040 1070 0 1 {name=l76 lab=vss}
 T {power-down: outn high} 1090 1050 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 1070 0 0 {name=Ninv2pp model=pmos_lvt nfin=3}
+C {pfet.sym} 1500 1070 0 0 {name=Ninv2pp model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1520 1040 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1480 1070 0 0 {name=l78 lab=yp}
 C {lab_pin.sym} 1520 1100 0 1 {name=l79 lab=outp}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 40 1290 0 0 {name=l82 lab=yp}
 C {lab_pin.sym} 80 1320 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 80 1290 0 1 {name=l84 lab=vss}
 T {drives the deskew input} 130 1270 0 0 0.2 0.2 {}
-C {pfet.sym} 540 1290 0 0 {name=Ninv2np model=pmos_lvt nfin=3}
+C {pfet.sym} 540 1290 0 0 {name=Ninv2np model=pmos_lvt nfin=2}
 C {lab_pin.sym} 560 1260 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 520 1290 0 0 {name=l86 lab=yn}
 C {lab_pin.sym} 560 1320 0 1 {name=l87 lab=outn}
@@ -176,3 +176,25 @@ C {lab_pin.sym} 1000 1510 0 0 {name=l106 lab=pd_n}
 C {lab_pin.sym} 1040 1540 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1040 1510 0 1 {name=l108 lab=vss}
 T {minimum inverter for pd_b} 1090 1490 0 0 0.2 0.2 {}
+T {yp and yn cross-coupled so both outputs cross together} -200 1620 0 0 0.3 0.3 {}
+C {pfet.sym} 60 1730 0 0 {name=Nkeeppp model=pmos_lvt nfin=1}
+C {lab_pin.sym} 80 1700 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 40 1730 0 0 {name=l110 lab=yn}
+C {lab_pin.sym} 80 1760 0 1 {name=l111 lab=yp}
+C {lab_pin.sym} 80 1730 0 1 {name=l112 lab=vdd}
+T {1 fin: pulls the late edge of yp to the early one of yn} 130 1710 0 0 0.2 0.2 {}
+C {nfet.sym} 540 1730 0 0 {name=Nkeeppn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 560 1700 0 1 {name=l113 lab=yp}
+C {lab_pin.sym} 520 1730 0 0 {name=l114 lab=yn}
+C {lab_pin.sym} 560 1760 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 560 1730 0 1 {name=l116 lab=vss}
+C {pfet.sym} 1020 1730 0 0 {name=Nkeepnp model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1040 1700 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1000 1730 0 0 {name=l118 lab=yp}
+C {lab_pin.sym} 1040 1760 0 1 {name=l119 lab=yn}
+C {lab_pin.sym} 1040 1730 0 1 {name=l120 lab=vdd}
+C {nfet.sym} 1500 1730 0 0 {name=Nkeepnn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1520 1700 0 1 {name=l121 lab=yn}
+C {lab_pin.sym} 1480 1730 0 0 {name=l122 lab=yp}
+C {lab_pin.sym} 1520 1760 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1520 1730 0 1 {name=l124 lab=vss}

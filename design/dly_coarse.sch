@@ -6,7 +6,7 @@ S {}
 E {}
 T {dly_coarse.sch: binary-weighted inverter-pair taps} -400 -400 0 0 0.3 0.3 {}
 T {select complements} -40 -80 0 0 0.25 0.25 {}
-T {static select complement, 1 fin} 60 -10 0 0 0.2 0.2 {}
+T {4 fins: select gates held still under the mux edges} 60 -10 0 0 0.2 0.2 {}
 T {c3: one pair or bypass} 380 -80 0 0 0.25 0.25 {}
 T {2 fins at fanout 1: tap of 9 ps at tt} 480 -10 0 0 0.2 0.2 {}
 T {2 fins: same input load as a tap inverter} 480 390 0 0 0.2 0.2 {}
@@ -21,42 +21,42 @@ C {ipin.sym} -380 -140 0 0 {name=p5 lab=c6}
 C {opin.sym} -380 -100 0 0 {name=p6 lab=out}
 C {iopin.sym} -380 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -380 -20 0 0 {name=p8 lab=vss}
-C {pfet.sym} 0 0 0 0 {name=Nsel3p model=pmos_lvt nfin=1}
+C {pfet.sym} 0 0 0 0 {name=Nsel3p model=pmos_lvt nfin=4}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=c3}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=c3b}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {nfet.sym} 0 100 0 0 {name=Nsel3n model=nmos_lvt nfin=1}
+C {nfet.sym} 0 100 0 0 {name=Nsel3n model=nmos_lvt nfin=4}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=c3b}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=c3}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
-C {pfet.sym} 0 200 0 0 {name=Nsel4p model=pmos_lvt nfin=1}
+C {pfet.sym} 0 200 0 0 {name=Nsel4p model=pmos_lvt nfin=4}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=c4}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=c4b}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
-C {nfet.sym} 0 300 0 0 {name=Nsel4n model=nmos_lvt nfin=1}
+C {nfet.sym} 0 300 0 0 {name=Nsel4n model=nmos_lvt nfin=4}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=c4b}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=c4}
 C {lab_pin.sym} 20 330 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l16 lab=vss}
-C {pfet.sym} 0 400 0 0 {name=Nsel5p model=pmos_lvt nfin=1}
+C {pfet.sym} 0 400 0 0 {name=Nsel5p model=pmos_lvt nfin=4}
 C {lab_pin.sym} 20 370 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=c5}
 C {lab_pin.sym} 20 430 0 0 {name=l19 lab=c5b}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vdd}
-C {nfet.sym} 0 500 0 0 {name=Nsel5n model=nmos_lvt nfin=1}
+C {nfet.sym} 0 500 0 0 {name=Nsel5n model=nmos_lvt nfin=4}
 C {lab_pin.sym} 20 470 0 0 {name=l21 lab=c5b}
 C {lab_pin.sym} -20 500 0 0 {name=l22 lab=c5}
 C {lab_pin.sym} 20 530 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 500 0 0 {name=l24 lab=vss}
-C {pfet.sym} 0 600 0 0 {name=Nsel6p model=pmos_lvt nfin=1}
+C {pfet.sym} 0 600 0 0 {name=Nsel6p model=pmos_lvt nfin=4}
 C {lab_pin.sym} 20 570 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l26 lab=c6}
 C {lab_pin.sym} 20 630 0 0 {name=l27 lab=c6b}
 C {lab_pin.sym} 20 600 0 0 {name=l28 lab=vdd}
-C {nfet.sym} 0 700 0 0 {name=Nsel6n model=nmos_lvt nfin=1}
+C {nfet.sym} 0 700 0 0 {name=Nsel6n model=nmos_lvt nfin=4}
 C {lab_pin.sym} 20 670 0 0 {name=l29 lab=c6b}
 C {lab_pin.sym} -20 700 0 0 {name=l30 lab=c6}
 C {lab_pin.sym} 20 730 0 0 {name=l31 lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 440 530 0 0 {name=l55 lab=x1}
 C {lab_pin.sym} 440 500 0 0 {name=l56 lab=vdd}
 C {nfet.sym} 420 600 0 0 {name=Nm0ans model=nmos_lvt nfin=2}
 C {lab_pin.sym} 440 570 0 0 {name=l57 lab=x1}
-C {lab_pin.sym} 400 600 0 0 {name=l58 lab=c3}
+C {lab_pin.sym} 400 600 0 0 {name=l58 lab=c3t}
 C {lab_pin.sym} 440 630 0 0 {name=l59 lab=Nm0a_y}
 C {lab_pin.sym} 440 600 0 0 {name=l60 lab=vss}
 C {nfet.sym} 420 700 0 0 {name=Nm0ana model=nmos_lvt nfin=2}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 440 830 0 0 {name=l67 lab=Nm0b_x}
 C {lab_pin.sym} 440 800 0 0 {name=l68 lab=vdd}
 C {pfet.sym} 420 900 0 0 {name=Nm0bps model=pmos_lvt nfin=2}
 C {lab_pin.sym} 440 870 0 0 {name=l69 lab=Nm0b_x}
-C {lab_pin.sym} 400 900 0 0 {name=l70 lab=c3}
+C {lab_pin.sym} 400 900 0 0 {name=l70 lab=c3t}
 C {lab_pin.sym} 440 930 0 0 {name=l71 lab=x1}
 C {lab_pin.sym} 440 900 0 0 {name=l72 lab=vdd}
 C {nfet.sym} 420 1000 0 0 {name=Nm0bns model=nmos_lvt nfin=2}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 860 930 0 0 {name=l119 lab=x2}
 C {lab_pin.sym} 860 900 0 0 {name=l120 lab=vdd}
 C {nfet.sym} 840 1000 0 0 {name=Nm1ans model=nmos_lvt nfin=2}
 C {lab_pin.sym} 860 970 0 0 {name=l121 lab=x2}
-C {lab_pin.sym} 820 1000 0 0 {name=l122 lab=c4}
+C {lab_pin.sym} 820 1000 0 0 {name=l122 lab=c4t}
 C {lab_pin.sym} 860 1030 0 0 {name=l123 lab=Nm1a_y}
 C {lab_pin.sym} 860 1000 0 0 {name=l124 lab=vss}
 C {nfet.sym} 840 1100 0 0 {name=Nm1ana model=nmos_lvt nfin=2}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 860 1230 0 0 {name=l131 lab=Nm1b_x}
 C {lab_pin.sym} 860 1200 0 0 {name=l132 lab=vdd}
 C {pfet.sym} 840 1300 0 0 {name=Nm1bps model=pmos_lvt nfin=2}
 C {lab_pin.sym} 860 1270 0 0 {name=l133 lab=Nm1b_x}
-C {lab_pin.sym} 820 1300 0 0 {name=l134 lab=c4}
+C {lab_pin.sym} 820 1300 0 0 {name=l134 lab=c4t}
 C {lab_pin.sym} 860 1330 0 0 {name=l135 lab=x2}
 C {lab_pin.sym} 860 1300 0 0 {name=l136 lab=vdd}
 C {nfet.sym} 840 1400 0 0 {name=Nm1bns model=nmos_lvt nfin=2}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 1280 1730 0 0 {name=l215 lab=x3}
 C {lab_pin.sym} 1280 1700 0 0 {name=l216 lab=vdd}
 C {nfet.sym} 1260 1800 0 0 {name=Nm2ans model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1280 1770 0 0 {name=l217 lab=x3}
-C {lab_pin.sym} 1240 1800 0 0 {name=l218 lab=c5}
+C {lab_pin.sym} 1240 1800 0 0 {name=l218 lab=c5t}
 C {lab_pin.sym} 1280 1830 0 0 {name=l219 lab=Nm2a_y}
 C {lab_pin.sym} 1280 1800 0 0 {name=l220 lab=vss}
 C {nfet.sym} 1260 1900 0 0 {name=Nm2ana model=nmos_lvt nfin=2}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 1280 2030 0 0 {name=l227 lab=Nm2b_x}
 C {lab_pin.sym} 1280 2000 0 0 {name=l228 lab=vdd}
 C {pfet.sym} 1260 2100 0 0 {name=Nm2bps model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1280 2070 0 0 {name=l229 lab=Nm2b_x}
-C {lab_pin.sym} 1240 2100 0 0 {name=l230 lab=c5}
+C {lab_pin.sym} 1240 2100 0 0 {name=l230 lab=c5t}
 C {lab_pin.sym} 1280 2130 0 0 {name=l231 lab=x3}
 C {lab_pin.sym} 1280 2100 0 0 {name=l232 lab=vdd}
 C {nfet.sym} 1260 2200 0 0 {name=Nm2bns model=nmos_lvt nfin=2}
@@ -493,7 +493,7 @@ C {lab_pin.sym} 2120 730 0 0 {name=l375 lab=out}
 C {lab_pin.sym} 2120 700 0 0 {name=l376 lab=vdd}
 C {nfet.sym} 2100 800 0 0 {name=Nm3ans model=nmos_lvt nfin=2}
 C {lab_pin.sym} 2120 770 0 0 {name=l377 lab=out}
-C {lab_pin.sym} 2080 800 0 0 {name=l378 lab=c6}
+C {lab_pin.sym} 2080 800 0 0 {name=l378 lab=c6t}
 C {lab_pin.sym} 2120 830 0 0 {name=l379 lab=Nm3a_y}
 C {lab_pin.sym} 2120 800 0 0 {name=l380 lab=vss}
 C {nfet.sym} 2100 900 0 0 {name=Nm3ana model=nmos_lvt nfin=2}
@@ -508,7 +508,7 @@ C {lab_pin.sym} 2120 1030 0 0 {name=l387 lab=Nm3b_x}
 C {lab_pin.sym} 2120 1000 0 0 {name=l388 lab=vdd}
 C {pfet.sym} 2100 1100 0 0 {name=Nm3bps model=pmos_lvt nfin=2}
 C {lab_pin.sym} 2120 1070 0 0 {name=l389 lab=Nm3b_x}
-C {lab_pin.sym} 2080 1100 0 0 {name=l390 lab=c6}
+C {lab_pin.sym} 2080 1100 0 0 {name=l390 lab=c6t}
 C {lab_pin.sym} 2120 1130 0 0 {name=l391 lab=out}
 C {lab_pin.sym} 2120 1100 0 0 {name=l392 lab=vdd}
 C {nfet.sym} 2100 1200 0 0 {name=Nm3bns model=nmos_lvt nfin=2}
@@ -521,3 +521,45 @@ C {lab_pin.sym} 2120 1270 0 0 {name=l397 lab=Nm3b_y}
 C {lab_pin.sym} 2080 1300 0 0 {name=l398 lab=x3}
 C {lab_pin.sym} 2120 1330 0 0 {name=l399 lab=vss}
 C {lab_pin.sym} 2120 1300 0 0 {name=l400 lab=vss}
+T {local true selects} -40 820 0 0 0.25 0.25 {}
+T {same drive as the complements, so both select polarities match} 60 810 0 0 0.2 0.2 {}
+C {pfet.sym} 0 900 0 0 {name=Nselt3p model=pmos_lvt nfin=4}
+C {lab_pin.sym} 20 870 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} -20 900 0 0 {name=l402 lab=c3b}
+C {lab_pin.sym} 20 930 0 0 {name=l403 lab=c3t}
+C {lab_pin.sym} 20 900 0 0 {name=l404 lab=vdd}
+C {nfet.sym} 0 1000 0 0 {name=Nselt3n model=nmos_lvt nfin=4}
+C {lab_pin.sym} 20 970 0 0 {name=l405 lab=c3t}
+C {lab_pin.sym} -20 1000 0 0 {name=l406 lab=c3b}
+C {lab_pin.sym} 20 1030 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l408 lab=vss}
+C {pfet.sym} 0 1100 0 0 {name=Nselt4p model=pmos_lvt nfin=4}
+C {lab_pin.sym} 20 1070 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} -20 1100 0 0 {name=l410 lab=c4b}
+C {lab_pin.sym} 20 1130 0 0 {name=l411 lab=c4t}
+C {lab_pin.sym} 20 1100 0 0 {name=l412 lab=vdd}
+C {nfet.sym} 0 1200 0 0 {name=Nselt4n model=nmos_lvt nfin=4}
+C {lab_pin.sym} 20 1170 0 0 {name=l413 lab=c4t}
+C {lab_pin.sym} -20 1200 0 0 {name=l414 lab=c4b}
+C {lab_pin.sym} 20 1230 0 0 {name=l415 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l416 lab=vss}
+C {pfet.sym} 0 1300 0 0 {name=Nselt5p model=pmos_lvt nfin=4}
+C {lab_pin.sym} 20 1270 0 0 {name=l417 lab=vdd}
+C {lab_pin.sym} -20 1300 0 0 {name=l418 lab=c5b}
+C {lab_pin.sym} 20 1330 0 0 {name=l419 lab=c5t}
+C {lab_pin.sym} 20 1300 0 0 {name=l420 lab=vdd}
+C {nfet.sym} 0 1400 0 0 {name=Nselt5n model=nmos_lvt nfin=4}
+C {lab_pin.sym} 20 1370 0 0 {name=l421 lab=c5t}
+C {lab_pin.sym} -20 1400 0 0 {name=l422 lab=c5b}
+C {lab_pin.sym} 20 1430 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 20 1400 0 0 {name=l424 lab=vss}
+C {pfet.sym} 0 1500 0 0 {name=Nselt6p model=pmos_lvt nfin=4}
+C {lab_pin.sym} 20 1470 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l426 lab=c6b}
+C {lab_pin.sym} 20 1530 0 0 {name=l427 lab=c6t}
+C {lab_pin.sym} 20 1500 0 0 {name=l428 lab=vdd}
+C {nfet.sym} 0 1600 0 0 {name=Nselt6n model=nmos_lvt nfin=4}
+C {lab_pin.sym} 20 1570 0 0 {name=l429 lab=c6t}
+C {lab_pin.sym} -20 1600 0 0 {name=l430 lab=c6b}
+C {lab_pin.sym} 20 1630 0 0 {name=l431 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l432 lab=vss}

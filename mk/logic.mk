@@ -38,3 +38,7 @@ reset: $(LOGIC_RTL) tb/reset_tb.sv
 	iverilog -g2012 -o build/tb/reset.vvp $(LOGIC_RTL) tb/reset_tb.sv 2> build/tb/iverilog.log \
 	    || { cat build/tb/iverilog.log; exit 1; }
 	vvp -n build/tb/reset.vvp
+
+# ------------------------------------------------------------- build only ----
+.PHONY: logic-build
+logic-build: $(LOGIC_BENCH)

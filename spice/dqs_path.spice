@@ -13,8 +13,8 @@ xrx      dqs_t dqs_c rx_p rx_n vbp vbn pd_n vdd vss       rx_af
 xd2c     rx_p rx_n cm_p cm_n vbp vbn pd_n vdd vss         d2c_dqs
 
 * read gate
-xgate    cm_p cm_n gate_en gf0 gf1 gf2 gf3 gf4 gf5 gate_clr div4 pd_n gated gate_open
-+        rstn vdd vss dqs_gate
+xgate    cm_p cm_n gate_en gf0 gf1 gf2 gf3 gf4 gf5 gate_clr pd_n gated gate_open rstn
++        vdd vss dqs_gate
 
 * delay line, coarse taps then fine steps
 xcoarse  gated code3 code4 code5 code6 line_mid vdd vss   dly_coarse

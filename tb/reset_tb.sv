@@ -81,7 +81,7 @@ module reset_tb;
 
     $display("unknown_in_reset = %0d", in_reset);
     $display("unknown_bits = %0d", in_reset + after_reset);
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -194,3 +194,13 @@ def test_minimum_input_with_an_undecided_point_takes_the_next_input():
     assert clocking.minimum_input(worst) == pytest.approx(clocking.MIN_INPUT_MV[4] * 1e-3)
     with pytest.raises(clocking.ClockingError):
         clocking.minimum_input([limit * 2] * len(clocking.MIN_INPUT_MV))
+
+
+def test_minimum_input_beyond_the_test_inputs_uses_full_levels():
+    from jardq import clocking
+    limit = clocking.DECISION_TIME
+    worst = [limit * 1.2] * len(clocking.MIN_INPUT_MV)
+    found = clocking.minimum_input(worst, full=(limit * 0.8, 0.7))
+    assert found == pytest.approx(np.sqrt(0.2 * 0.7))
+    with pytest.raises(clocking.ClockingError):
+        clocking.minimum_input(worst, full=(limit * 1.1, 0.7))

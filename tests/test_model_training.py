@@ -33,3 +33,10 @@ def test_training_figures_reject_missing_and_garbled_files(tmp_path):
     (tmp_path / "bad.txt").write_text("train_time_us 0 zero\n")
     with pytest.raises(modelbench.BenchError, match="unparsed"):
         modelbench.training_figures(tmp_path / "bad.txt")
+
+
+def test_training_codes_carry_the_gate_and_the_flags():
+    codes = modelbench.training_figures(CASES / "codes_two_failed.txt")["codes"]
+    assert codes["gate"] == 21 and codes["gate_cycle"] == 18
+    assert codes["gate_lead_ps"] == pytest.approx(212.5)
+    assert [bit for bit, flag in enumerate(codes["bit_fail"]) if flag] == [4, 9]

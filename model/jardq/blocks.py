@@ -29,7 +29,7 @@ SLICES      = 16
 SPINE_C     = 2e-15         # each slice of spine
 SAMPLER_SEEDS = range(201, 209)
 OFFSET_SPAN = 0.030         # sampler offset ramp, each way
-OFFSET_CYCLES = 31
+OFFSET_CYCLES = 21
 
 
 class BlockError(Exception):
@@ -80,7 +80,7 @@ def deskew_delays(folder, this, codes=range(DESKEW_CODES)):
             lines += [f"Nload{load}_{side}{code} 0 {side}{code} 0 0 nmos_lvt l=20n nfin=4" for load in range(2)]
         saved += [f"v(inp{code})", f"v(outp{code})"]
     # A slow corner can need a longer run than tt, so a short run is retried once
-    for stop in (FIRST_EDGE + UI + 260e-12, FIRST_EDGE + UI + 460e-12):
+    for stop in (FIRST_EDGE + UI + 320e-12, FIRST_EDGE + UI + 520e-12):
         _, waves = simulate(folder, "deskew_codes", lines, saved, stop, step=BLOCK_STEP)
         time, half = waves["time"], this.vdd / 2
         try:
@@ -199,26 +199,27 @@ def sampler_offsets(folder, this, seeds=SAMPLER_SEEDS):
     """Input offset of the sampler for each mismatch seed, in volts.
 
     The differential input ramps by one step a clock cycle about vdd/2, and
-    the offset is where the decision changes. Every seed is a renamed copy
-    on the same inputs and clock.
+    the offset is the middle of the levels where the decision changes. The
+    clock runs at a quarter of the strobe rate, because a near-balanced
+    decision at the slow corners takes longer than one UI. Every seed is a
+    renamed copy on the same inputs and clock.
     """
     folder = Path(folder)
     lines = deck_start(folder, this, "sampler offset over mismatch seeds", ["sampler"])
     _, netlist = spice.prepare(folder, this, cells=["sampler"])
     blocks = mismatch.subcircuits(mismatch.flatten(netlist), ["sampler"])
-    period = 2 * UI
+    period, high = 4 * UI, 2 * UI
     start = 200e-12
     levels = np.linspace(-OFFSET_SPAN, OFFSET_SPAN, OFFSET_CYCLES)
     clock = [(0.0, 0)]
     points_p, points_n = ["0 {0.5*vdd}"], ["0 {0.5*vdd}"]
     for index, level in enumerate(levels):
         edge = start + index * period
-        clock += [(edge, 1), (edge + UI, 0)]
-        settle = edge - UI / 2
-        points_p += [f"{settle - EDGE:.6e} {{0.5*vdd{(levels[index - 1] if index else 0) / 2:+.6e}}}",
-                     f"{settle:.6e} {{0.5*vdd{level / 2:+.6e}}}"]
-        points_n += [f"{settle - EDGE:.6e} {{0.5*vdd{-(levels[index - 1] if index else 0) / 2:+.6e}}}",
-                     f"{settle:.6e} {{0.5*vdd{-level / 2:+.6e}}}"]
+        clock += [(edge, 1), (edge + high, 0)]
+        settle = edge - (period - high) / 2
+        previous = levels[index - 1] if index else 0.0
+        points_p += [f"{settle - EDGE:.6e} {{0.5*vdd{previous / 2:+.6e}}}", f"{settle:.6e} {{0.5*vdd{level / 2:+.6e}}}"]
+        points_n += [f"{settle - EDGE:.6e} {{0.5*vdd{-previous / 2:+.6e}}}", f"{settle:.6e} {{0.5*vdd{-level / 2:+.6e}}}"]
     stop = start + OFFSET_CYCLES * period
     lines += [driven("ck", "clk", clock, n=4, p=6),
               f"Vinp inp_src 0 pwl({' '.join(points_p)})", "Rinp inp_src inp {200*rscale}",
@@ -235,10 +236,10 @@ def sampler_offsets(folder, this, seeds=SAMPLER_SEEDS):
         raise BlockError(f"{edges.size} clock edges where {OFFSET_CYCLES} were sent")
     offsets = []
     for seed in seeds:
-        decided = np.interp(edges + 0.8 * UI, time, waves[f"v(q{seed})"]) > half
+        decided = np.interp(edges + 0.95 * high, time, waves[f"v(q{seed})"]) > half
         change = np.nonzero(decided[1:] != decided[:-1])[0]
-        if change.size != 1 or decided[0] or not decided[-1]:
-            raise BlockError(f"seed {seed}: the decision does not go from 0 to 1 exactly once over "
+        if change.size == 0 or decided[0] or not decided[-1]:
+            raise BlockError(f"seed {seed}: the decision does not go from 0 to 1 over "
                              f"{OFFSET_SPAN * 1e3:.0f} mV each way")
-        offsets.append(0.5 * (levels[change[0]] + levels[change[0] + 1]))
+        offsets.append(float(np.mean(0.5 * (levels[change] + levels[change + 1]))))
     return np.array(offsets)

@@ -217,23 +217,30 @@ def aperture(folder, this, span=APERTURE_SPAN, coarse_step=APERTURE_STEP, fine_s
 
 
 
-def minimum_input(worst):
+def minimum_input(worst, full=None):
     """Smallest test input, in volts, whose decision lands within DECISION_TIME.
 
     worst holds the slower clock to q of each of MIN_INPUT_MV; the answer is
     interpolated on a log scale between the last miss and the next input.
+    full, the (clock to q, input) of full CMOS levels, extends the range when
+    even the largest test input misses, as it does at the slowest corners.
     """
+    levels = [value * 1e-3 for value in MIN_INPUT_MV]
+    worst = list(worst)
+    if full is not None:
+        levels.append(full[1])
+        worst.append(full[0])
     failing = [index for index, delay in enumerate(worst) if delay > DECISION_TIME]
     if failing and failing[-1] == len(worst) - 1:
         raise ClockingError(f"the sampler misses {DECISION_TIME * 1e12:.0f} ps at the largest test input")
     if not failing:
-        return MIN_INPUT_MV[0] * 1e-3
+        return levels[0]
     index = failing[-1]
-    low, high = MIN_INPUT_MV[index], MIN_INPUT_MV[index + 1]
+    low, high = levels[index], levels[index + 1]
     if not np.isfinite(worst[index]):
-        return high * 1e-3
+        return high
     weight = (worst[index] - DECISION_TIME) / (worst[index] - worst[index + 1])
-    return float(np.exp(np.log(low) + weight * (np.log(high) - np.log(low)))) * 1e-3
+    return float(np.exp(np.log(low) + weight * (np.log(high) - np.log(low))))
 
 
 def clock_to_q(folder, this, amplitudes, name, undecided=False):

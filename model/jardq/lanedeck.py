@@ -219,8 +219,13 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, ext
     path_ports = subckt_ports(DQS_PATH, "dqs_path")
 
     # gate_en is one strobe period long for every two bits, so the gate
-    # closes in the toggling postamble whatever its tap delay
-    gate_rise = victim.first_bit - GATE_LEAD - codes["gate_delay"]
+    # closes in the toggling postamble whatever its tap delay. Trained codes
+    # give gate_lead, from gate_en to the preamble's start at the DRAM;
+    # otherwise the gate's own delay places it GATE_LEAD ahead of bit 0.
+    if "gate_lead" in codes:
+        gate_rise = victim.start - codes["gate_lead"]
+    else:
+        gate_rise = victim.first_bit - GATE_LEAD - codes["gate_delay"]
     gate_fall = gate_rise + len(sent) * UI
     if gate_rise <= EDGE:
         raise LaneError(f"gate_en would rise at {gate_rise:.4e} s, before the run can ramp it")

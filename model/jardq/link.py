@@ -268,7 +268,7 @@ def amplitude_budget(eye_no_crosstalk, eye_height, noise_rms, min_input, stage_o
              BudgetLine("far-end crosstalk, two neighbours", (eye_height - eye_no_crosstalk) / 2),
              BudgetLine("VREF against the swing's midpoint, times gain", -abs(vref_error * gain)),
              BudgetLine("rx_af offset before trim, worst part, times gain", -abs(receiver_offset * gain)),
-             BudgetLine("d2c offset, worst part", -abs(stage_offset)),
+             BudgetLine("d2c trip point (offset and half its hysteresis), worst part", -abs(stage_offset)),
              BudgetLine("d2c minimum input", -min_input),
              BudgetLine(f"noise, {sigmas:g} sigma", -sigmas * noise_rms)]
     margin = budget_margin(eye_height, noise_rms, min_input, [stage_offset, receiver_offset * gain, vref_error * gain],

@@ -23,12 +23,9 @@ SIGMA_ONE_FIN = 0.015
 DQ_SEEDS      = range(1, 51)
 DQS_SEEDS     = range(101, 151)
 VREF          = 0.125
-SPAN          = 0.080           # DQ sweep each way from VREF
-COARSE_STEP   = 0.001
-EDGE_LEVEL    = 0.1             # outp - outn levels that bound the transition
-FINE_STEP     = 0.00002
 CHECK_SHIFT   = 0.020
-STROBE_STEP   = 0.0001          # DQS_t sweep step, up and down
+SWEEP_SPAN    = 0.040           # DQ sweep each way from VREF, up and down
+SWEEP_STEP    = 0.0002
 CELLS         = ["bias", "rx_af", "d2c"]
 STROBE_CELL   = "d2c_dqs"
 DEVICE        = re.compile(r"^(N\S+)\s.*\bnfin=(\d+)", re.I)
@@ -134,33 +131,18 @@ def offset_deck(header, blocks, seed, strobe, table="sweep.dat", coarse_table=No
     lines += ["Vcheck gcheck 0 0.35", "Ncheck0 gcheck gcheck 0 0 nmos_lvt l=20n nfin=1",
               f"Ncheck1 gcheck gcheck 0 0 nmos_lvt l=20n nfin=1 delvtrand={CHECK_SHIFT}"]
 
-    # DQ moves alone; DQS_t and DQS_c move apart, so their sweep is half as wide
-    half = SPAN / 2 if strobe else SPAN
-    coarse = COARSE_STEP / 2 if strobe else COARSE_STEP
-    fine = FINE_STEP / 2 if strobe else FINE_STEP
-    if strobe:
-        # The strobe's limiting stage may hold a hysteresis, so it is swept up and
-        # down on the fine step and the offset is the middle of the two trips
-        lines += [".control", waveform.WRDATA_SETUP, "op", "print @ncheck0[vth] @ncheck1[vth]",
-                  f"dc Vsweep {VREF - half:.6f} {VREF + half:.6f} {STROBE_STEP:.7f}",
-                  "let difference = v(outp) - v(outn)", "let rxdiff = v(rxp) - v(rxn)",
-                  f"wrdata {table} difference"] + ([f"wrdata {coarse_table} rxdiff difference"] if coarse_table else []) + [
-                  f"dc Vsweep {VREF + half:.6f} {VREF - half:.6f} {-STROBE_STEP:.7f}",
-                  "let difference = v(outp) - v(outn)",
-                  f"wrdata {table}.down difference", ".endc", ".end"]
-        return "\n".join(lines) + "\n", count
-    lines += [".control", waveform.WRDATA_SETUP, "op",
-              "print @ncheck0[vth] @ncheck1[vth]",
-              f"dc Vsweep {VREF - half:.6f} {VREF + half:.6f} {coarse:.6f}",
-              "let split = v(outp) - v(outn)"] + ([
-              "let rxdiff = v(rxp) - v(rxn)", f"wrdata {coarse_table} rxdiff split"] if coarse_table else []) + [
-              f"meas dc below when split={-EDGE_LEVEL:g}",
-              f"meas dc above when split={EDGE_LEVEL:g}",
-              f"let low = below - {2 * coarse:.6f}",
-              f"let high = above + {2 * coarse:.6f}",
-              f"dc Vsweep $&low $&high {fine:.7f}",
+    # DQ moves alone; DQS_t and DQS_c move apart, so their sweep is half as wide.
+    # The limiting stage may hold a hysteresis, so the input is swept up and
+    # down and the offset is the middle of the two trips.
+    half = SWEEP_SPAN / 2 if strobe else SWEEP_SPAN
+    step = SWEEP_STEP / 2 if strobe else SWEEP_STEP
+    lines += [".control", waveform.WRDATA_SETUP, "op", "print @ncheck0[vth] @ncheck1[vth]",
+              f"dc Vsweep {VREF - half:.6f} {VREF + half:.6f} {step:.7f}",
+              "let difference = v(outp) - v(outn)", "let rxdiff = v(rxp) - v(rxn)",
+              f"wrdata {table} difference"] + ([f"wrdata {coarse_table} rxdiff difference"] if coarse_table else []) + [
+              f"dc Vsweep {VREF + half:.6f} {VREF - half:.6f} {-step:.7f}",
               "let difference = v(outp) - v(outn)",
-              f"wrdata {table} difference", ".endc", ".end"]
+              f"wrdata {table}.down difference", ".endc", ".end"]
     return "\n".join(lines) + "\n", count
 
 
@@ -175,37 +157,6 @@ def check_threshold_shift(log):
     if abs(shift - CHECK_SHIFT) > 0.1 * CHECK_SHIFT:
         raise OffsetError(f"delvtrand={CHECK_SHIFT} moved the threshold by {shift * 1e3:.2f} mV")
     return shift
-
-
-def crossing_offset(path, strobe):
-    """Input-referred offset, VREF - DQ (or DQS_c - DQS_t) where the d2c outputs cross.
-
-    The two halves of d2c trip a little apart, so outp - outn can rest near
-    zero for a fraction of a millivolt. The crossing is taken halfway between
-    its passages through -EDGE_LEVEL and +EDGE_LEVEL.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise OffsetError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 10:
-        raise OffsetError(f"{path} holds no sweep")
-    if len(lines[0].split()) != 2:
-        raise OffsetError(f"{path}: expected the sweep and one difference")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise OffsetError(f"{path}: unparsed value") from None
-    if table.ndim != 2 or table.shape[1] != 2:
-        raise OffsetError(f"{path}: ragged table")
-    passages = []
-    for level in (-EDGE_LEVEL, EDGE_LEVEL):
-        found = waveform.crossings(table[:, 0], table[:, 1], level)
-        if found.size != 1:
-            raise OffsetError(f"{path}: outp - outn passes {level:+g} V {found.size} times inside the fine sweep")
-        passages.append(found[0])
-    middle = sum(passages) / 2
-    return 2 * (VREF - middle) if strobe else VREF - middle
 
 
 def swept_trips(path):
@@ -229,10 +180,11 @@ def swept_trips(path):
     return trips[0], trips[1]
 
 
-def strobe_offset(path):
-    """DQS_c - DQS_t at the middle of the two trips, and the hysteresis between them."""
+def swept_offset(path, strobe):
+    """VREF - DQ (or DQS_c - DQS_t) at the middle of the two trips, and the hysteresis between them."""
     up, down = swept_trips(path)
-    return 2 * (VREF - (up + down) / 2), 2 * abs(up - down)
+    scale = 2 if strobe else 1
+    return scale * (VREF - (up + down) / 2), scale * abs(up - down)
 
 
 def run_group(folder, header, blocks, seeds, strobe):
@@ -248,7 +200,7 @@ def run_group(folder, header, blocks, seeds, strobe):
                 old.unlink()
         log = spice.run(deck, folder)
         shifts.append(check_threshold_shift(log))
-        offsets.append(strobe_offset(table)[0] if strobe else crossing_offset(table, strobe))
+        offsets.append(swept_offset(table, strobe)[0])
         table.rename(folder / f"offset_{name}_{seed}.dat")
     return np.array(offsets), min(shifts), devices
 
@@ -303,10 +255,10 @@ def receiver_part(folder, header, blocks, seed, strobe, vdd):
     log, cpu = spice.run_timed(deck, folder)
     if seed is not None:
         check_threshold_shift(log)
+    offset, hysteresis = swept_offset(Path(folder) / f"fine_{name}.dat", strobe)
     if strobe:
-        offset, hysteresis = strobe_offset(Path(folder) / f"fine_{name}.dat")
         return {"offset": offset, "hysteresis": hysteresis, "cpu": cpu}
     found = coarse_transfer(Path(folder) / f"coarse_{name}.dat", strobe, vdd)
-    found["offset"] = crossing_offset(Path(folder) / f"fine_{name}.dat", strobe)
+    found.update(offset=offset, hysteresis=hysteresis)
     found["cpu"] = cpu
     return found

@@ -38,10 +38,9 @@ SKIP_BITS      = 24          # pulse tails build up over these before the eye is
 RANDOM_JITTER  = 1e-12
 NOISE_INPUT    = 1e-3
 TARGET_RATE    = 1e-12
-APERTURE_SPAN  = 16e-12
+APERTURE_SPAN  = 24e-12
 APERTURE_COARSE = 2e-12
 APERTURE_FINE  = 0.5e-12
-TRAIN_BENCH    = ROOT / "build" / "tb"
 
 
 class BenchError(Exception):
@@ -104,7 +103,8 @@ def run_sampler(folder, this):
     times = clocking.clock_to_q(folder, this, amplitudes, "min_input", undecided=True)
     worst = [max(times[2 * index], times[2 * index + 1]) for index in range(len(clocking.MIN_INPUT_MV))]
     return {"aperture_rise": rise, "aperture_fall": fall, "clk_to_q": max(to_q),
-            "min_input": clocking.minimum_input(worst), "offsets": blocks.sampler_offsets(folder, this)}
+            "min_input": clocking.minimum_input(worst, full=(max(to_q), this.vdd)),
+            "offsets": blocks.sampler_offsets(folder, this)}
 
 
 def measure_corner(folder, this, workers=WORKERS):
@@ -425,7 +425,8 @@ def limiter_gain_at(stage, waves, reference, centre):
     instants = reference + centre + UI * np.arange(SKIP_BITS, count)
     levels = np.interp(instants, np.arange(waves["rx"].size) * dt, waves["rx"])
     nearest = float(np.min(np.abs(levels + stage.offset)))
-    return stage.gain / np.cosh(stage.gain * nearest / stage.swing) ** 2
+    argument = min(stage.gain * nearest / stage.swing, 300.0)
+    return stage.gain / np.cosh(argument) ** 2
 
 
 # =============================================================================
@@ -486,17 +487,21 @@ def training_figures(codes_file):
     failed = sum(1 for bit in range(link.BITS) if values[("bit_fail", bit)])
     if values[("train_fail", 0)] and not failed:
         failed = 1
-    codes = {"dqs": int(values.get(("dqs_code", 0), -1)),
-             "dsk": [int(values.get(("dsk", bit), -1)) for bit in range(link.BITS)]}
+    codes = {"dqs": int(values.get(("dqs_code", 0), -1)), "gate": int(values.get(("gate_code", 0), -1)),
+             "gate_cycle": int(values.get(("gate_cycle", 0), -1)),
+             "dsk": [int(values.get(("dsk", bit), -1)) for bit in range(link.BITS)],
+             "bit_fail": [int(values[("bit_fail", bit)]) for bit in range(link.BITS)],
+             "gate_lead_ps": values.get(("gate_lead_ps", 0), float("nan"))}
     return {"train_time_us": values[("train_time_us", 0)], "train_fails": failed, "codes": codes}
 
 
-def cold_training(params_file, codes_file):
+def cold_training(params_file, codes_file, trace_file=None):
     """One cold training on a parameter file through `make train-run`, then its figures."""
-    if not TRAIN_BENCH.is_dir():
-        raise BenchError(f"the logic's bench is not built ({TRAIN_BENCH} is missing)")
-    done = subprocess.run(["make", "-C", str(ROOT), "train-run", f"PARAMS={params_file}", f"CODES={codes_file}"],
-                          capture_output=True, text=True)
+    if not (ROOT / "rtl" / "train_seq.sv").is_file():
+        raise BenchError("the logic is not in the tree, so no training can run")
+    command = ["make", "-C", str(ROOT), "--no-print-directory", "train-run", f"PARAMS={params_file}",
+               f"CODES={codes_file}"] + ([f"TRACE={trace_file}"] if trace_file else [])
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"make train-run failed: {(done.stderr or done.stdout).strip()[-400:]}")
     return training_figures(codes_file)
@@ -639,12 +644,13 @@ def main(argv=None):
     parser.add_argument("--work")
     parser.add_argument("--params", help="write the parameter file of the real-number models here")
     parser.add_argument("--budget", action="store_true", help="print the budget table alone")
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=(1, 2), help="ngspice runs at a time")
     arguments = parser.parse_args(argv)
 
     this = spice.corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "model" / this.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    found, cpu = measure_corner(folder, this)
+    found, cpu = measure_corner(folder, this, arguments.workers)
     model = compute(found, this)
     if arguments.budget:
         print(f"corner = {this.name}")
