@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LEAVES   = term bias rx_af d2c d2c_dqs deskew sampler demux4 dqs_gate dly_coarse dly_fine clkbuf clkdiv
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist test lane wake dqs_delay rx_offset signoff
+.PHONY: all netlist test lane train wake dqs_delay rx_offset signoff
 
 all: netlist
 
@@ -33,8 +33,13 @@ test: $(VENV)/.installed netlist
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------- benches ----
-lane: $(VENV)/.installed netlist
+lane: $(VENV)/.installed netlist logic-build
 	$(PYTHON) bench/lane.py --corner $(CORNER) --plot doc/lane_eye_$(CORNER).png
+
+train: $(VENV)/.installed netlist logic-build
+	$(PYTHON) bench/lane.py --model-only --corner $(CORNER) --work build/train/$(CORNER)
+	$(PYTHON) tb/plot_trace.py build/train/$(CORNER)/trace.csv doc/training_trace_$(CORNER).png
+	cat build/train/$(CORNER)/codes.txt
 
 wake: $(VENV)/.installed netlist
 	$(PYTHON) bench/wake.py --corner $(CORNER)

@@ -11,8 +11,6 @@ transient. A code's delay is the mean of one rising and one falling edge from
 the line input to the line output at vdd/2, both taken after the code has held
 for SETTLE_CYCLES strobe cycles, or for the line's whole delay after a coarse
 change, since the binary coarse stages hold the old code's edges in flight.
-Crossings are found on a cubic through the four time points around each one,
-which holds the 2 ps step to the accuracy of a 1 ps step with linear crossings.
 """
 
 import argparse
@@ -39,7 +37,7 @@ SOURCE_OHMS   = 100
 DRIVER_FINS   = 4           # dqs_gate output inverter, each side
 SLICE_LOAD    = "6f"        # sampler and demux clock pins of one bit, per line
 SLICES        = 8           # spine slices each way
-STEP          = 2e-12       # maximum step, with cubic crossings
+STEP          = 1e-12       # 2 ps moves single steps by up to 0.23 ps at tt
 SETTLE_CYCLES = 1           # whole strobe cycles between a code change and its edges
 COARSE_CYCLES = 3           # after a coarse change, longer than the whole line at ss_wire2x
 FIRST_CYCLES  = 4           # before code 0, from the operating point
@@ -129,34 +127,6 @@ def deck_text(header, netlist, rows, stop, vdd, step=STEP):
 # =============================================================================
 # Measurement
 # =============================================================================
-def cubic_crossings(time, values, level, direction):
-    """Crossings of level, each on the cubic through the two points either side."""
-    time, values = np.asarray(time, float), np.asarray(values, float)
-    linear = waveform.crossings(time, values, level, direction)
-    index = np.searchsorted(time, linear) - 1
-    found = []
-    for guess, k in zip(linear, index):
-        if k < 1 or k + 2 >= time.size:
-            found.append(guess)
-            continue
-        span = slice(k - 1, k + 3)
-        origin, scale = time[k], time[k + 1] - time[k]
-        if scale <= 0:
-            found.append(guess)
-            continue
-        x = (time[span] - origin) / scale
-        coefficients = np.polyfit(x, values[span] - level, 3)
-        roots = np.roots(coefficients)
-        real = roots[np.abs(roots.imag) < 1e-9].real
-        real = real[(real >= -1e-9) & (real <= 1 + 1e-9)]
-        if real.size != 1:
-            # the cubic turns between the two points, so the linear crossing stands
-            found.append(guess)
-            continue
-        found.append(origin + real[0] * scale)
-    return np.array(found)
-
-
 def nearest(candidates, guess):
     return candidates[np.argmin(np.abs(candidates - guess))]
 
@@ -171,7 +141,7 @@ def code_delays(waves, rows, vdd):
     edges = {}
     for name in ("lin", "lout", "clk", f"clk_l{SLICES}", f"clkb_l{SLICES}"):
         for direction, label in ((1, "rise"), (-1, "fall")):
-            edges[name, label] = cubic_crossings(time, waves[f"v({name})"], vdd / 2, direction)
+            edges[name, label] = waveform.crossings(time, waves[f"v({name})"], vdd / 2, direction)
 
     found, previous = [], {}
     for code, _, timed in rows:
@@ -253,10 +223,10 @@ def main(arguments=None):
     parser.add_argument("--corner", help="corner of the limits file (default $SIGNOFF_CORNER or tt)")
     parser.add_argument("--work", help="run folder and CSV (default $SIGNOFF_DIR or build/dqs_delay/CORNER)")
     parser.add_argument("--step", type=float, default=STEP * 1e12,
-                        help=f"maximum time step in ps (default {STEP * 1e12:g}), smaller only to check accuracy")
+                        help=f"maximum time step in ps (default {STEP * 1e12:g})")
     options = parser.parse_args(arguments)
-    if not 0.1 <= options.step <= STEP * 1e12:
-        raise DelayError(f"a step of {options.step} ps is outside 0.1 to {STEP * 1e12:g} ps")
+    if not 0.1 <= options.step <= 5:
+        raise DelayError(f"a step of {options.step} ps is outside 0.1 to 5 ps")
 
     this = spice.corner(options.corner)
     folder = Path(options.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dqs_delay" / this.name).resolve()

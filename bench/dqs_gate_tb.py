@@ -46,7 +46,7 @@ IDLE          = 16e-9            # idle pads with the gate open
 REOPEN        = 5e-9             # then cleared and opened again on idle pads
 NOISE_STEP    = 20e-12           # noise source points
 BURST_STEP    = 2.5e-12
-IDLE_STEP     = 10e-12
+IDLE_STEP     = 5e-12            # 10 ps fails to converge at ff
 TAP_STEP      = 5e-12
 NOISE_SEED    = 20250
 SHIFT         = 0.009            # threshold shift of one rx_af input device (V)
@@ -133,13 +133,21 @@ def simulate(folder, name, lines, saved, stop, step):
     lines = lines + [f".tran 1p {stop:.6e} 0 {step:g} uic", ".control", waveform.WRDATA_SETUP,
                      "save " + " ".join(saved), "run", f"wrdata {table} " + " ".join(saved),
                      ".endc", ".end", ""]
-    deck = folder / f"{name}.cir"
-    deck.write_text("\n".join(lines))
     if table.exists():
         table.unlink()
-    with SLOTS:
-        log, cpu = spice.run_timed(deck, folder)
+    log, cpu = run_deck(folder, name, lines)
     return waveform.read_wrdata(table, stop=stop), log, cpu
+
+
+def run_deck(folder, name, lines):
+    # Each deck runs in a folder of its own, because every run rewrites the
+    # .spiceinit of its folder and a run starting beside it can read it half written.
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    deck = place / f"{name}.cir"
+    deck.write_text("\n".join(lines))
+    with SLOTS:
+        return spice.run_timed(deck, place)
 
 
 def edges(waves, name, level, direction, after=None, before=None):
@@ -189,10 +197,7 @@ def part_noise(folder, this, netlist):
               ".control", "ac lin 1 1e8 1e8", "let gain = mag(v(rx_p) - v(rx_n))", "print gain",
               "noise v(rx_p, rx_n) Vin dec 20 1e6 1e11", "setplot noise2", "print onoise_total",
               ".endc", ".end", ""]
-    deck = folder / "noise.cir"
-    deck.write_text("\n".join(lines))
-    with SLOTS:
-        log, cpu = spice.run_timed(deck, folder)
+    log, cpu = run_deck(folder, "noise", lines)
     found = dict(re.findall(r"(?im)^\s*(gain|onoise_total)\s*=\s*(\S+)", log))
     if set(found) != {"gain", "onoise_total"}:
         raise BenchError("the noise run printed no gain or total")
@@ -585,8 +590,8 @@ def part_idle(folder, this, netlist, tap_delay, rms, tag):
     lines += dram_lines([burst])
     source, used = noise_source(rms, burst.start, stop, NOISE_SEED + list(OFFSETS).index(tag))
     lines += [source]
-    lines += [control("pd", "pd_n", [(0.0, 1)]), control("clr0", "gate_clr", [(0.0, 1), (1.0e-9, 0)]
-                                                         + [(clear, 1), (clear + CLEAR_WIDTH, 0)]),
+    lines += [control("pd", "pd_n", [(0.0, 1)]),
+              control("clr", "gate_clr", [(0.0, 1), (1.0e-9, 0), (clear, 1), (clear + CLEAR_WIDTH, 0)]),
               control("en", "gate_en", [(arm - tap_delay, 1), (clear - 1e-9, 0), (reopen, 1)])]
     lines += path_lines(cells, DQS_CODES["idle"])
     waves, _, cpu = simulate(folder, f"idle_{tag}", lines, PATH_SAVES, stop, IDLE_STEP)

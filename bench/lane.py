@@ -81,13 +81,6 @@ def run_lane(folder, this, model, training, count):
     return codes, sent, waves, victim, found, cpu
 
 
-def agreement_pct(model_value, lane_value):
-    """100 |model - transistors| / transistors."""
-    if not lane_value > 0:
-        raise LaneError(f"the lane's figure is {lane_value}, so the model cannot be compared with it")
-    return 100.0 * abs(model_value - lane_value) / lane_value
-
-
 def report_lane(this, model, codes, sent, found, cpu):
     predicted = modelbench.predicted_errors(model, {"dqs": codes["dqs"], "dsk": [codes["dsk"]] * link.BITS})[VICTIM]
     model_height = model["sampler"].every.height
@@ -106,8 +99,8 @@ def report_lane(this, model, codes, sent, found, cpu):
     print(f"model_center_error_ui = {max(abs(value) for value in predicted) / UI:.4f}")
     print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
     print(f"model_eye_width_ui = {model_width:.4f}")
-    print(f"model_eh_error_pct = {agreement_pct(model_height, found['eye'].every.height):.2f}")
-    print(f"model_ew_error_pct = {agreement_pct(model_width, found['eye'].every.width_ui):.2f}")
+    print(f"model_eh_error_pct = {link.agreement_pct(model_height, found['eye'].every.height):.2f}")
+    print(f"model_ew_error_pct = {link.agreement_pct(model_width, found['eye'].every.width_ui):.2f}")
     print(f"rx_af_eye_height_mv = {found['rx_eye'].height * 1e3:.2f}")
     print(f"rx_af_eye_width_ui = {found['rx_eye'].width_ui:.4f}")
     print(f"pd_exit_ns = {found['pd_exit'] * 1e9:.3f}")

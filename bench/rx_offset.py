@@ -41,21 +41,33 @@ def main(argv=None):
     header, cells = spice.prepare(folder, this, cells=cells_used)
     blocks = mismatch.receiver_blocks(cells)
 
-    dq, shift, devices = mismatch.run_group(folder, header, blocks, mismatch.DQ_SEEDS[:arguments.seeds], False)
-    dqs, _, _ = mismatch.run_group(folder, header, blocks, mismatch.DQS_SEEDS[:arguments.seeds], True)
+    dq = mismatch.run_group(folder, header, blocks, mismatch.DQ_SEEDS[:arguments.seeds], False)
+    dqs = mismatch.run_group(folder, header, blocks, mismatch.DQS_SEEDS[:arguments.seeds], True)
+    offsets = dq["offsets"]
 
-    print(f"delvtrand_check_mv = {shift * 1e3:.3f}")
-    print(f"devices_per_receiver = {devices}")
-    print(f"worst_mv = {np.abs(dq).max() * 1e3:.3f}")
-    print(f"sigma_mv = {dq.std(ddof=1) * 1e3:.3f}" if dq.size > 1 else "sigma_mv = 0")
-    print(f"mean_mv = {dq.mean() * 1e3:.3f}")
-    print(f"samples = {dq.size}")
-    print(f"dqs_worst_mv = {np.abs(dqs).max() * 1e3:.3f}")
-    print(f"dqs_samples = {dqs.size}")
+    print(f"delvtrand_check_mv = {dq['shift'] * 1e3:.3f}")
+    print(f"devices_per_receiver = {dq['devices']}")
+    print(f"worst_mv = {np.abs(offsets).max() * 1e3:.3f}")
+    print(f"sigma_mv = {offsets.std(ddof=1) * 1e3:.3f}" if offsets.size > 1 else "sigma_mv = 0")
+    print(f"mean_mv = {offsets.mean() * 1e3:.3f}")
+    print(f"samples = {offsets.size}")
+    print(f"hysteresis_mean_mv = {dq['hysteresis'].mean() * 1e3:.3f}")
+    print(f"hysteresis_max_mv = {dq['hysteresis'].max() * 1e3:.3f}")
+    print(f"dqs_worst_mv = {np.abs(dqs['offsets']).max() * 1e3:.3f}")
+    print(f"dqs_hysteresis_mean_mv = {dqs['hysteresis'].mean() * 1e3:.3f}")
+    print(f"dqs_samples = {dqs['offsets'].size}")
+    print(f"cpu_s = {dq['cpu'] + dqs['cpu']:.1f}")
 
+    # A part that never switched over its ramp has an offset beyond the ramp, which fails the row
+    stuck = dq["stuck"] + dqs["stuck"]
+    if stuck:
+        print(f"rx_offset.py: seeds {stuck} never switched over the ramp of "
+              f"+-{mismatch.SWEEP_SPAN * 1e3:g} mV", file=sys.stderr)
+        return 1
+    return 0
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (mismatch.OffsetError, spice.SimulationError, waveform.WaveformError) as error:
         sys.exit(f"rx_offset.py: {error}")

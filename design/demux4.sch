@@ -231,7 +231,7 @@ C {lab_pin.sym} 1420 3266 0 0 {name=l160 lab=vss}
 T {Output window} 2100 -800 0 0 0.3 0.3 {}
 L 4 2100 -770 2600 -770 {}
 T {The output latches are open while pclk is low in the cycle after div2 high and div4 low.} 2100 -750 0 0 0.2 0.2 {}
-T {pclk masks the gate while the phase slaves are open, so the window cannot glitch.} 2100 -728 0 0 0.2 0.2 {}
+T {pclk masks the gate while the phase slave is open, so the window cannot glitch.} 2100 -728 0 0 0.2 0.2 {}
 C {pfet.sym} 2300 -606 0 0 {name=Nopp1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 2320 -636 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 2280 -606 0 0 {name=l162 lab=pclk}

@@ -140,3 +140,69 @@ as it was written.
      - The lane prints ``spine_skew_ps`` from the first slice to the simulated
        bit at the far end. The spine delay of each slice in the 16-bit model
        is pending.
+
+1.3 Findings of the third review
+--------------------------------
+
+The plan was revised for the logic and the model and read again against the
+figures of the first lane. Five faults were found. Nothing was simulated in
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 12
+     - A training read three taps late leaves the gate open after the strobe
+       stops, and the built gate has no clear input, so no code may move and
+       gate training times out.
+     - Gate training cannot finish on transistors.
+     - ``gate_clr`` is built into ``dqs_gate``, ``dqs_path``, ``jardq_rx``,
+       the port list and the real-number models. It shuts the latch and holds
+       ``rstn`` low.
+     - ``bench/dqs_gate_tb.py`` at every corner: a latch that powers up open
+       is cleared, and a gate three strobe cycles late hangs, is cleared, and
+       the next on-time burst starts the dividers on bit 0.
+   * - 13
+     - Gate training reads late and early on purpose, so an assertion that
+       the gate opens inside the preamble fires on its own reads.
+     - Stops training at every corner.
+     - The gate-position assertions hold only once ``train_seq`` exports that
+       the tap is placed. The others hold on every read.
+     - The logic bench's late-gate and tap-sweep cases pass with every
+       assertion on.
+   * - 14
+     - An undriven strobe (both pads at 0 V) leaves the DQS receiver at its
+       offset and noise, and an open gate passes the edges it makes to the
+       dividers.
+     - Gate training on real parts.
+     - The strobe path has its own ``d2c_dqs`` with hysteresis larger than the
+       worst offset and the noise, so an idle strobe makes no edge. Both
+       thresholds move together, so the cost is delay on both edges.
+     - ``bench/dqs_gate_tb.py`` with idle pads, seeded noise sized from
+       ``.noise`` and the receiver at zero and at the worst offset in each
+       sign. The models drive an unknown value on an undriven strobe and
+       assert that no edge passes the gate.
+   * - 15
+     - Gate taps of 169 ps (tt) and 232 ps (ss) are too coarse to place the
+       gate inside a 300 ps window with a tap to spare each way.
+     - Breaks the gate-tap tests and puts ``prbs_corners`` at risk.
+     - ``dqs_gate`` has a fine stage of four steps under each coarse tap, one
+       linear 6-bit code, at most 75 ps a step at ss_wire2x.
+     - The gate tap at every corner in ``bench/dqs_gate_tb.py``; the logic
+       bench at gate taps 0, 8 and 15 with the ss and ff parameters.
+   * - 16
+     - The model sets the codes from block delays of a few hundred
+       picoseconds, so a small error moves the sampling point, and no row
+       checks the model's sampling point.
+     - Breaks ``sample_point`` at ss and ss_wire2x.
+     - The model takes the data-to-strobe offset from a short path-level
+       transient at each corner. The strobe duty error is fixed at its cause
+       in ``d2c`` and the coarse line.
+     - The lane prints ``model_center_error_ui`` beside
+       ``center_error_ui`` at every corner on trained codes.

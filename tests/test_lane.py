@@ -8,26 +8,27 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+from jardq import lanedeck  # noqa: E402
 import lane  # noqa: E402
 import wake  # noqa: E402
 
 
 # ---------------------------------------------------------- first_correct ----
 def test_first_correct_all_right():
-    assert lane.first_correct([1, 0, 1, 1], [1, 0, 1, 1]) == 0
+    assert lanedeck.first_correct([1, 0, 1, 1], [1, 0, 1, 1]) == 0
 
 
 def test_first_correct_after_early_errors():
-    assert lane.first_correct([1, 0, 1, 1, 0], [0, 1, 1, 1, 0]) == 2
+    assert lanedeck.first_correct([1, 0, 1, 1, 0], [0, 1, 1, 1, 0]) == 2
 
 
 def test_first_correct_late_error_moves_it():
-    assert lane.first_correct([1, 0, 1, 1, 0], [1, 0, 1, 0, 0]) == 4
+    assert lanedeck.first_correct([1, 0, 1, 1, 0], [1, 0, 1, 0, 0]) == 4
 
 
 def test_first_correct_none_when_short_or_last_wrong():
-    assert lane.first_correct([1, 0, 1], [1, 0]) is None
-    assert lane.first_correct([1, 0, 1], [1, 0, 0]) is None
+    assert lanedeck.first_correct([1, 0, 1], [1, 0]) is None
+    assert lanedeck.first_correct([1, 0, 1], [1, 0, 0]) is None
 
 
 # --------------------------------------------------------------- path_lag ----
@@ -36,21 +37,21 @@ def test_path_lag_known_delay(lag):
     time = np.arange(0, 4e-9, 0.25e-12)
     pattern = np.sign(np.sin(2 * np.pi * time / 700e-12) + 0.3 * np.sin(2 * np.pi * time / 230e-12))
     late = np.interp(time - lag, time, pattern, left=pattern[0])
-    assert lane.path_lag(time, pattern, late) == pytest.approx(lag, abs=1e-12)
+    assert lanedeck.path_lag(time, pattern, late) == pytest.approx(lag, abs=1e-12)
 
 
 def test_path_lag_no_relation_fails():
     time = np.arange(0, 2e-9, 0.5e-12)
     early = np.sign(np.sin(2 * np.pi * time / 300e-12))
     late = np.random.default_rng(3).choice([-1.0, 1.0], time.size)
-    with pytest.raises(lane.LaneError):
-        lane.path_lag(time, early, late)
+    with pytest.raises(lanedeck.LaneError):
+        lanedeck.path_lag(time, early, late)
 
 
 def test_path_lag_short_waveform_fails():
     time = np.arange(0, 100e-12, 0.5e-12)
-    with pytest.raises(lane.LaneError):
-        lane.path_lag(time, np.sin(time), np.sin(time))
+    with pytest.raises(lanedeck.LaneError):
+        lanedeck.path_lag(time, np.sin(time), np.sin(time))
 
 
 # ------------------------------------------------------------ replica_text ----
@@ -70,7 +71,7 @@ Nc z div4 vss vss nmos_lvt l=20n nfin=2 nf=2
 def test_replica_merges_clock_gates(tmp_path):
     (tmp_path / "leaf.spice").write_text(CELLS)
     (tmp_path / "cells.spice").write_text('.include "leaf.spice"\n')
-    text = lane.replica_text(tmp_path / "cells.spice")
+    text = lanedeck.replica_text(tmp_path / "cells.spice")
     devices = {line.split()[2] + ":" + line.split()[5]: int(line.split("nfin=")[1])
                for line in text.splitlines() if line.startswith("Nload")}
     # clk: two sampler tails (8 each), the rising demux's ck (1) and the falling demux's ckb (3, pmos)
@@ -83,10 +84,10 @@ def test_replica_merges_clock_gates(tmp_path):
 
 def test_replica_needs_the_cells(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS.split(".subckt demux4")[0])
-    with pytest.raises(lane.LaneError):
-        lane.replica_text(tmp_path / "cells.spice")
-    with pytest.raises(lane.LaneError):
-        lane.replica_text(tmp_path / "missing.spice")
+    with pytest.raises(lanedeck.LaneError):
+        lanedeck.replica_text(tmp_path / "cells.spice")
+    with pytest.raises(lanedeck.LaneError):
+        lanedeck.replica_text(tmp_path / "missing.spice")
 
 
 # ------------------------------------------------------------ settle_time ----
@@ -108,3 +109,24 @@ def test_settle_time_needs_points():
     time = np.linspace(0, 1e-9, 5)
     with pytest.raises(wake.WakeError):
         wake.settle_time(time, time, 0.0, 1e-3)
+
+
+# ------------------------------------------------------------- lane codes ----
+class _Responses:
+    dqs_flight = 80e-12
+
+
+def _training(bit_fail=0):
+    return {"codes": {"dqs": 61, "dsk": [3] + [7] * 15, "gate": 22, "gate_lead_ps": 600.0,
+                      "bit_fail": [bit_fail] + [0] * 15}}
+
+
+def test_lane_codes_take_the_victim_bit_and_refer_the_gate_to_the_dram():
+    codes = lane.lane_codes({"responses": _Responses()}, _training())
+    assert codes["dqs"] == 61 and codes["dsk"] == 3 and codes["gf"] == 22
+    assert codes["gate_lead"] == pytest.approx(520e-12, abs=1e-15)
+
+
+def test_lane_codes_refuse_a_failed_victim():
+    with pytest.raises(lane.LaneError):
+        lane.lane_codes({"responses": _Responses()}, _training(bit_fail=1))

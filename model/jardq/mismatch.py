@@ -5,11 +5,12 @@
 
 Every transistor of bias, rx_af and d2c gets a threshold shift (delvtrand)
 drawn from a Gaussian of 15 mV over the square root of its fin count. Each
-seed is a renamed copy of the three cells in a deck of its own, and a DC
-sweep finds the input at which the d2c outputs cross.
+seed is a renamed copy of the three cells in a deck of its own, whose input
+is ramped up and down to find where the d2c outputs cross each way.
 """
 
 import re
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -24,8 +25,12 @@ DQ_SEEDS      = range(1, 51)
 DQS_SEEDS     = range(101, 151)
 VREF          = 0.125
 CHECK_SHIFT   = 0.020
-SWEEP_SPAN    = 0.040           # DQ sweep each way from VREF, up and down
-SWEEP_STEP    = 0.0002
+SWEEP_SPAN    = 0.040           # DQ ramp each way from VREF
+RAMP_SETTLE   = 0.5e-9
+RAMP_TIME     = 10e-9
+RAMP_HOLD     = 0.5e-9
+RAMP_STEPS    = (50e-12, 20e-12, 33e-12, 10e-12)
+RAMP_RELTOL   = 1e-4
 CELLS         = ["bias", "rx_af", "d2c"]
 STROBE_CELL   = "d2c_dqs"
 DEVICE        = re.compile(r"^(N\S+)\s.*\bnfin=(\d+)", re.I)
@@ -106,43 +111,47 @@ def receiver_blocks(netlist):
 # =============================================================================
 # Deck
 # =============================================================================
-def offset_deck(header, blocks, seed, strobe, table="sweep.dat", coarse_table=None):
-    """One receiver with the mismatch of seed; strobe sweeps DQS_t against DQS_c.
+def ramp_source(low, high):
+    """PWL of the swept input: settle low, ramp up, hold, ramp down. Returns text and stop time."""
+    settle, ramp, hold = RAMP_SETTLE, RAMP_TIME, RAMP_HOLD
+    points = [(0.0, low), (settle, low), (settle + ramp, high), (settle + ramp + hold, high),
+              (settle + 2 * ramp + hold, low)]
+    text = " ".join(f"{time:.4g} {level:.6f}" for time, level in points)
+    return f"pwl({text})", points[-1][0]
 
-    A coarse sweep finds the output crossing and a fine one resolves it, so
-    that a steep d2c transfer needs few points. coarse_table also keeps the
-    coarse sweep of the rx_af and d2c outputs.
+
+def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS[0]):
+    """One receiver with the mismatch of seed, its input ramped up and back down.
+
+    DQ moves against a fixed VREF. For the strobe, DQS_t and DQS_c move
+    apart about VREF, so their ramp is half as wide.
     """
     tag = f"s{seed}" if seed is not None else "nominal"
     copy, count = mismatched(blocks, seed, tag)
+    half = SWEEP_SPAN / 2 if strobe else SWEEP_SPAN
+    source, stop = ramp_source(VREF - half, VREF + half)
     lines = [f"* rx_offset {'dqs' if strobe else 'dq'} seed {seed}", f'.include "{header}"'] + copy
-    lines += ["Vdd vdd 0 {vdd}", "Vpd pd_n 0 {vdd}", f"Vsweep inp 0 {VREF:g}"]
+    lines += ["Vdd vdd 0 {vdd}", "Vpd pd_n 0 {vdd}", f"Vsweep inp 0 dc {VREF - half:.6f} {source}"]
     if strobe:
         lines += [f"Vcm twice 0 {2 * VREF:g}", "Einn inn 0 twice inp 1"]
     else:
         lines += [f"Vref inn 0 {VREF:g}"]
-    # the strobe receiver has a limiting stage of its own where the design gives it one
     limiter = STROBE_CELL if strobe and STROBE_CELL in blocks else "d2c"
     lines += [f"xbias pd_n vbp vbn vdd 0 bias_{tag}",
               f"xrx inp inn rxp rxn vbp vbn pd_n vdd 0 rx_af_{tag}",
               f"xd2c rxp rxn outp outn vbp vbn pd_n vdd 0 {limiter}_{tag}"]
 
-    # one device with and without a threshold shift, to prove the model honours delvtrand
+    # delvtrand check device pair
     lines += ["Vcheck gcheck 0 0.35", "Ncheck0 gcheck gcheck 0 0 nmos_lvt l=20n nfin=1",
               f"Ncheck1 gcheck gcheck 0 0 nmos_lvt l=20n nfin=1 delvtrand={CHECK_SHIFT}"]
 
-    # DQ moves alone; DQS_t and DQS_c move apart, so their sweep is half as wide.
-    # The limiting stage may hold a hysteresis, so the input is swept up and
-    # down and the offset is the middle of the two trips.
-    half = SWEEP_SPAN / 2 if strobe else SWEEP_SPAN
-    step = SWEEP_STEP / 2 if strobe else SWEEP_STEP
-    lines += [".control", waveform.WRDATA_SETUP, "op", "print @ncheck0[vth] @ncheck1[vth]",
-              f"dc Vsweep {VREF - half:.6f} {VREF + half:.6f} {step:.7f}",
+    # A DC sweep stalls at the fold of the d2c keeper's hysteresis, so the input
+    # is ramped slowly in a transient instead and both trips are read from it.
+    # At the default reltol the step still collapses as the keeper flips.
+    lines += [f".option reltol={RAMP_RELTOL:g}", ".control", waveform.WRDATA_SETUP, "op", "print @ncheck0[vth] @ncheck1[vth]",
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               "let difference = v(outp) - v(outn)", "let rxdiff = v(rxp) - v(rxn)",
-              f"wrdata {table} difference"] + ([f"wrdata {coarse_table} rxdiff difference"] if coarse_table else []) + [
-              f"dc Vsweep {VREF + half:.6f} {VREF - half:.6f} {-step:.7f}",
-              "let difference = v(outp) - v(outn)",
-              f"wrdata {table}.down difference", ".endc", ".end"]
+              f"wrdata {table} v(inp) rxdiff difference", ".endc", ".end"]
     return "\n".join(lines) + "\n", count
 
 
@@ -159,50 +168,102 @@ def check_threshold_shift(log):
     return shift
 
 
+def ramp_halves(path):
+    """The up and down ramps of a table as (input, rxdiff, difference) arrays, each in rising input."""
+    try:
+        waves = waveform.read_wrdata(path, stop=RAMP_SETTLE + 2 * RAMP_TIME + RAMP_HOLD)
+    except waveform.WaveformError as error:
+        raise OffsetError(str(error)) from None
+    if set(waves) != {"time", "v(inp)", "rxdiff", "difference"}:
+        raise OffsetError(f"{path}: expected time, v(inp), rxdiff and difference")
+    time = waves["time"]
+    turn = RAMP_SETTLE + RAMP_TIME + RAMP_HOLD / 2
+    halves = []
+    for keep in ((time >= RAMP_SETTLE) & (time <= turn), time > turn):
+        order = np.argsort(waves["v(inp)"][keep], kind="stable")
+        halves.append(tuple(waves[name][keep][order] for name in ("v(inp)", "rxdiff", "difference")))
+        if halves[-1][0].size < 10:
+            raise OffsetError(f"{path}: a ramp holds fewer than 10 points")
+    return halves
+
+
+def trip(level, output, direction):
+    """Input where output changes sign on one ramp, or None where it never does.
+
+    Where the output crosses more than once, the crossing that settles the
+    ramp (the last one in ramp order) is taken.
+    """
+    found = waveform.crossings(level, output, 0.0)
+    if found.size == 0:
+        return None
+    return float(found[-1] if direction > 0 else found[0])
+
+
 def swept_trips(path):
-    """Where outp - outn changes sign in an up and a down sweep, as (up, down) DQS_t levels."""
-    trips = []
-    for table in (Path(path), Path(f"{path}.down")):
-        if not table.is_file():
-            raise OffsetError(f"{table} is missing")
-        lines = table.read_text().splitlines()
-        if len(lines) < 10 or len(lines[0].split()) != 2:
-            raise OffsetError(f"{table}: expected the sweep and one difference")
-        try:
-            rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-        except ValueError:
-            raise OffsetError(f"{table}: unparsed value") from None
-        order = np.argsort(rows[:, 0])
-        found = waveform.crossings(rows[order, 0], rows[order, 1], 0.0)
-        if found.size != 1:
-            raise OffsetError(f"{table}: outp - outn changes sign {found.size} times, not once")
-        trips.append(found[0])
-    return trips[0], trips[1]
+    """The two input levels at which outp - outn changes sign, up ramp first.
+
+    A receiver that never switches over a ramp (latched, or an offset wider
+    than the ramp) trips beyond its end, and the ramp's end stands for it.
+    """
+    (up_level, _, up_out), (down_level, _, down_out) = ramp_halves(path)
+    up = trip(up_level, up_out, +1)
+    down = trip(down_level, down_out, -1)
+    stuck = []
+    if up is None:
+        up = float(up_level[-1] if up_out[-1] < 0 else up_level[0])
+        stuck.append("up")
+    if down is None:
+        down = float(down_level[0] if down_out[0] > 0 else down_level[-1])
+        stuck.append("down")
+    return up, down, stuck
 
 
 def swept_offset(path, strobe):
-    """VREF - DQ (or DQS_c - DQS_t) at the middle of the two trips, and the hysteresis between them."""
-    up, down = swept_trips(path)
+    """VREF - DQ (or DQS_c - DQS_t) at the middle of the two trips, the hysteresis, and ramps that never tripped."""
+    up, down, stuck = swept_trips(path)
     scale = 2 if strobe else 1
-    return scale * (VREF - (up + down) / 2), scale * abs(up - down)
+    return scale * (VREF - (up + down) / 2), scale * abs(up - down), stuck
+
+
+def run_ramp(folder, header, blocks, seed, strobe, name):
+    """Run the ramp deck of one part and return its log, CPU seconds and table.
+
+    The step still collapses now and then where the keeper flips, at a time
+    that moves with the maximum step. A run that stops so is repeated at the
+    next step of RAMP_STEPS, and only the last failure is raised.
+    """
+    folder = Path(folder)
+    table = folder / f"ramp_{name}.dat"
+    thread = threading.current_thread().name
+    before = spice.CPU_BY_THREAD.get(thread, 0.0)
+    for step in RAMP_STEPS:
+        text, count = offset_deck(header, blocks, seed, strobe, table=table.name, step=step)
+        deck = folder / f"offset_{name}.cir"
+        deck.write_text(text)
+        if table.exists():
+            table.unlink()
+        try:
+            log, _ = spice.run_timed(deck, folder)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == RAMP_STEPS[-1]:
+                raise
+            continue
+        return log, spice.CPU_BY_THREAD.get(thread, 0.0) - before, table, count
 
 
 def run_group(folder, header, blocks, seeds, strobe):
     name = "dqs" if strobe else "dq"
-    offsets, shifts, devices = [], [], 0
+    offsets, hystereses, shifts, devices, cpu, stuck = [], [], [], 0, 0.0, []
     for seed in seeds:
-        text, devices = offset_deck(header, blocks, seed, strobe)
-        deck = folder / f"offset_{name}_{seed}.cir"
-        deck.write_text(text)
-        table = folder / "sweep.dat"
-        for old in (table, Path(f"{table}.down")):
-            if old.exists():
-                old.unlink()
-        log = spice.run(deck, folder)
+        log, seconds, table, devices = run_ramp(folder, header, blocks, seed, strobe, f"{name}_{seed}")
+        cpu += seconds
         shifts.append(check_threshold_shift(log))
-        offsets.append(swept_offset(table, strobe)[0])
-        table.rename(folder / f"offset_{name}_{seed}.dat")
-    return np.array(offsets), min(shifts), devices
+        offset, hysteresis, never = swept_offset(table, strobe)
+        offsets.append(offset)
+        hystereses.append(hysteresis)
+        stuck += [seed] if never else []
+    return {"offsets": np.array(offsets), "hysteresis": np.array(hystereses), "shift": min(shifts),
+            "devices": devices, "cpu": cpu, "stuck": stuck}
 
 
 # =============================================================================
@@ -212,53 +273,43 @@ MIN_INPUT_SWING = 0.8           # d2c output, as a fraction of vdd each way
 
 
 def coarse_transfer(path, strobe, vdd):
-    """rx_af offset, d2c offset at its own input and d2c minimum input, in volts.
+    """rx_af offset, d2c trip at its own input and d2c minimum input, in volts, from the up ramp.
 
     The rx_af offset is VREF - DQ where rxp - rxn crosses zero. The d2c
     figures are read against rxp - rxn: the input where its outputs cross,
     and half the input span that takes them from -0.8 vdd to +0.8 vdd.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise OffsetError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 10 or len(lines[0].split()) != 3:
-        raise OffsetError(f"{path}: expected the sweep, rxdiff and split")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise OffsetError(f"{path}: unparsed value") from None
-    sweep, amplified, limited = table[:, 0], table[:, 1], table[:, 2]
+    (sweep, amplified, limited), _ = ramp_halves(path)
     zero = waveform.crossings(sweep, amplified, 0.0)
-    if zero.size != 1:
-        raise OffsetError(f"{path}: rxp - rxn crosses zero {zero.size} times in the sweep")
-    rx_offset = 2 * (VREF - zero[0]) if strobe else VREF - zero[0]
+    if zero.size == 0:
+        raise OffsetError(f"{path}: rxp - rxn never crosses zero on the up ramp")
+    zero = zero[-1]
+    rx_offset = 2 * (VREF - zero) if strobe else VREF - zero
+
     # The two halves of d2c trip a little apart, so the crossing is the middle of the transition
     levels = []
     for level in (-MIN_INPUT_SWING * vdd, MIN_INPUT_SWING * vdd):
         found = waveform.crossings(sweep, limited, level)
-        if found.size != 1:
-            raise OffsetError(f"{path}: the d2c output passes {level:+.3f} V {found.size} times")
-        levels.append(float(np.interp(found[0], sweep, amplified)))
+        if found.size == 0:
+            raise OffsetError(f"{path}: the d2c output never passes {level:+.3f} V on the up ramp")
+        levels.append(float(np.interp(found[-1], sweep, amplified)))
     d2c_offset = (levels[0] + levels[1]) / 2
-    min_input = (levels[1] - levels[0]) / 2
-    gain = np.gradient(amplified, sweep)[int(np.argmin(np.abs(sweep - zero[0])))]
+    min_input = abs(levels[1] - levels[0]) / 2
+    near = np.abs(sweep - zero) < 2e-3
+    if np.count_nonzero(near) < 3:
+        raise OffsetError(f"{path}: too few points near the rx_af zero crossing for its gain")
+    gain = float(np.polyfit(sweep[near], amplified[near], 1)[0])
     return {"rx_offset": rx_offset, "d2c_offset": d2c_offset, "d2c_min_input": min_input, "rx_dc_gain": gain}
 
 
 def receiver_part(folder, header, blocks, seed, strobe, vdd):
-    """Offsets of one receiver part, seed None for the nominal one."""
+    """Offset, hysteresis and, for DQ, the stage figures of one receiver part, seed None for the nominal one."""
     name = f"{'dqs' if strobe else 'dq'}_{seed if seed is not None else 'nominal'}"
-    text, _ = offset_deck(header, blocks, seed, strobe, table=f"fine_{name}.dat", coarse_table=f"coarse_{name}.dat")
-    deck = Path(folder) / f"offset_{name}.cir"
-    deck.write_text(text)
-    log, cpu = spice.run_timed(deck, folder)
+    log, cpu, table, _ = run_ramp(folder, header, blocks, seed, strobe, name)
     if seed is not None:
         check_threshold_shift(log)
-    offset, hysteresis = swept_offset(Path(folder) / f"fine_{name}.dat", strobe)
-    if strobe:
-        return {"offset": offset, "hysteresis": hysteresis, "cpu": cpu}
-    found = coarse_transfer(Path(folder) / f"coarse_{name}.dat", strobe, vdd)
-    found.update(offset=offset, hysteresis=hysteresis)
-    found["cpu"] = cpu
+    offset, hysteresis, stuck = swept_offset(table, strobe)
+    found = {"offset": offset, "hysteresis": hysteresis, "stuck": stuck, "cpu": cpu}
+    if not strobe and not stuck:
+        found.update(coarse_transfer(table, strobe, vdd))
     return found

@@ -12,6 +12,7 @@ the run folder is $SIGNOFF_DIR.
 import argparse
 import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -31,6 +32,7 @@ WORKERS = 2
 PATH_BITS      = 16
 PATH_CODE      = 64          # strobe code of the path-level transient
 PATH_TAIL      = 0.3e-9
+PATH_STEP      = 2.5e-12     # moves the sampling point by under 0.1 ps against 1 ps
 MODEL_SEEDS    = range(1, 17)     # the DQ receiver of bit i carries seed i + 1
 DQS_SEED       = 101
 EYE_PERIODS    = 3
@@ -58,13 +60,22 @@ def run_path(folder, this):
     gate_delay = clocking.gate_arm_run(folder / "gate", this, 0)[0]
     codes = {"dqs": PATH_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
     sent = prbs.prbs7(PATH_BITS)
-    saves = lanedeck.spine_saves() + ["v(xdqs.xgate.arm)", "v(xdqs.gated)", "v(div4)"]
+    saves = lanedeck.spine_saves() + ["v(xdqs.xgate.arm)", "v(xdqs.gated)", "v(div4)", "v(xdqs.cm_p)",
+                                      "v(xdqs.cm_n)"]
     text, table, victim, stop = lanedeck.lane_deck(folder, header, cells, this, codes, sent, True, bias=bias,
                                                    extra_saves=saves, tail=PATH_TAIL)
     deck = folder / "path.sp"
-    deck.write_text(text)
+    deck.write_text(longer_step(text, PATH_STEP))
     _, cpu = spice.run_timed(deck, folder, timeout_minutes=120)
     return waveform.read_wrdata(table, stop=stop), victim, sent, cpu
+
+
+def longer_step(text, step):
+    """The deck with the maximum step of its one .tran card set to step."""
+    card = re.compile(r"(?im)^(\s*\.?tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)")
+    if len(card.findall(text)) != 1:
+        raise BenchError("the path deck does not hold exactly one .tran card")
+    return card.sub(lambda match: f"{match[1]}{step:g}{match[3]}{step:g}", text)
 
 
 def run_parts(folder, this):
@@ -72,7 +83,16 @@ def run_parts(folder, this):
     cells_used = mismatch.CELLS + [cell for cell in [mismatch.STROBE_CELL] if cell in spice.LEAVES]
     header, cells = spice.prepare(folder, this, cells=cells_used)
     parts = mismatch.receiver_blocks(cells)
-    found = {"dq": [mismatch.receiver_part(folder, header, parts, seed, False, this.vdd) for seed in MODEL_SEEDS]}
+    # A part whose DC sweep does not converge (at the fold of a hysteresis) is kept as its
+    # error; the model then gives that bit the worst offset of the others and fails at the end.
+    found = {"dq": []}
+    for seed in MODEL_SEEDS:
+        try:
+            found["dq"].append(mismatch.receiver_part(folder, header, parts, seed, False, this.vdd))
+        except (spice.SimulationError, mismatch.OffsetError) as error:
+            found["dq"].append(error)
+    if sum(isinstance(part, Exception) for part in found["dq"]) > len(MODEL_SEEDS) // 4:
+        raise BenchError(f"more than a quarter of the receiver parts failed: {found['dq']}")
     found["nominal"] = mismatch.receiver_part(folder, header, parts, None, False, this.vdd)
     found["dqs"] = mismatch.receiver_part(folder, header, parts, DQS_SEED, True, this.vdd)
     return found
@@ -233,6 +253,19 @@ def path_timing(waves, victim, sent, this, line, deskew, aperture):
     data_insertion = (strobe_insertion + line[PATH_CODE] + far_slice + found.rising.centre
                       - link.trace_skew(link.LANE_BIT) - UI / 2)
 
+    # DQS pad to the gate input, both edges, so that the gate insertion can be taken from the pad
+    gate_input = waves["v(xdqs.cm_p)"] - waves["v(xdqs.cm_n)"]
+    pad_diff = waves["v(pad_t)"] - waves["v(pad_c)"]
+    pad_to_gate = []
+    for direction in (+1, -1):
+        inputs = waveform.crossings(time_axis, gate_input, 0.0, direction)
+        for edge in waveform.crossings(time_axis, pad_diff, 0.0, direction):
+            later = inputs[(inputs > edge) & (inputs < edge + UI)]
+            if later.size:
+                pad_to_gate.append(later[0] - edge)
+    if len(pad_to_gate) < 4:
+        raise BenchError(f"only {len(pad_to_gate)} gate input edges follow a DQS pad edge within a UI")
+
     # Gate: strobe rising edges through the gate after the delayed gate_en falls
     arm_fall = waveform.crossings(time_axis, waves["v(xdqs.xgate.arm)"], half, -1)
     gated = waveform.crossings(time_axis, waves["v(xdqs.gated)"], half, +1)
@@ -249,7 +282,7 @@ def path_timing(waves, victim, sent, this, line, deskew, aperture):
 
     return {"eye": found, "strobe_insertion": strobe_insertion, "duty": duty, "spine": spine,
             "data_insertion": data_insertion, "close_edges": close_edges, "q_delay": float(np.median(q_delays)),
-            "strobe_delay": strobe_delay}
+            "strobe_delay": strobe_delay, "pad_to_gate": float(np.median(pad_to_gate))}
 
 
 # =============================================================================
@@ -351,9 +384,15 @@ def compute(found, this):
     smp_found = sampler_eye(waves, reference, duty, lag)
 
     # Offsets of the parts
-    rx_offsets = np.array([part["rx_offset"] for part in parts["dq"]])
-    total_offsets = np.array([part["offset"] for part in parts["dq"]])
-    d2c_offsets = np.array([part["d2c_offset"] for part in parts["dq"]])
+    measured_parts = [part for part in parts["dq"] if not isinstance(part, Exception)]
+    failed_parts = [seed for seed, part in zip(MODEL_SEEDS, parts["dq"]) if isinstance(part, Exception)]
+    # A part that never switched over its ramp carries the ramp end as an rx_af offset
+    rx_offsets = np.array([part.get("rx_offset", part["offset"]) for part in measured_parts])
+    d2c_offsets = np.array([part.get("d2c_offset", 0.0) for part in measured_parts])
+    stuck_parts = [seed for seed, part in zip(MODEL_SEEDS, parts["dq"]) if isinstance(part, dict) and part["stuck"]]
+    hysteresis = max(part["hysteresis"] for part in measured_parts)
+    worst_total = link.worst([part["offset"] for part in measured_parts])
+    total_offsets = np.array([worst_total if isinstance(part, Exception) else part["offset"] for part in parts["dq"]])
     worst = int(np.argmax(np.abs(total_offsets)))
     gain = stages["gain"]
     vref_error = dram.VREF - responses.swing / 2
@@ -407,7 +446,8 @@ def compute(found, this):
         "edges": edges, "outside": outside, "predicted": predicted, "line_note": line_note,
         "gate": found["gate"], "vref_error": vref_error, "gain": gain, "noise": noise, "lag": lag,
         "clk_to_q": sampler["clk_to_q"], "dqs_offset": parts["dqs"]["offset"], "responses": responses,
-        "duty_worst": duty_worst, "path_error": path_error,
+        "duty_worst": duty_worst, "path_error": path_error, "failed_parts": failed_parts,
+        "stuck_parts": stuck_parts, "hysteresis": hysteresis,
     }
 
 
@@ -442,7 +482,7 @@ def parameter_values(model):
         "strobe_line_ps": [value * 1e12 for value in timing.strobe_line],
         "strobe_duty_ps": timing.strobe_duty * 1e12,
         "spine_ps": [value * 1e12 for value in spine],
-        "gate_insertion_ps": gate_delays[0] * 1e12,
+        "gate_insertion_ps": (gate_delays[0] - model["timing_found"]["pad_to_gate"]) * 1e12,
         "gate_code_ps": [(value - gate_delays[0]) * 1e12 for value in gate_delays] +
                         [0.0] * (64 - len(gate_delays)),
         "gate_close_edges": model["timing_found"]["close_edges"],
@@ -568,6 +608,9 @@ def figures(model, cpu):
         "rx_eye_width_ui": model["rx"].width_ui,
         "deskew_margin_steps": model["deskew_steps"] if model["deskew_steps"] is not None else float("nan"),
         "eye_edges_outside": model["outside"],
+        "receiver_parts_failed": len(model["failed_parts"]),
+        "receiver_parts_stuck": len(model["stuck_parts"]),
+        "receiver_hysteresis_max_mv": model["hysteresis"] * 1e3,
         "cpu_s": sum(cpu.values()),
     }
 
@@ -618,6 +661,8 @@ def report(model, cpu, this, out=sys.stdout):
         "aperture_ps": timing.aperture * 1e12,
         "clk_to_q_ps": model["clk_to_q"] * 1e12,
         "q_delay_ps": found["q_delay"] * 1e12,
+        "pad_to_gate_ps": found["pad_to_gate"] * 1e12,
+        "gate_insertion_ps": (model["gate"][0][0] - found["pad_to_gate"]) * 1e12,
         "gate_close_edges": found["close_edges"],
         "path_code": PATH_CODE,
         "path_centre_rising_ps": found["eye"].rising.centre * 1e12,
@@ -658,6 +703,9 @@ def main(argv=None):
         print(f"cpu_s = {sum(cpu.values()):.1f}")
     else:
         report(model, cpu, this)
+    if model["failed_parts"]:
+        print(f"modelbench: the mismatch run of seeds {model['failed_parts']} did not converge; "
+              f"those bits took the worst offset of the others", file=sys.stderr)
     if model["path_error"] is not None:
         print(f"modelbench: the path-level transient failed: {model['path_error']}", file=sys.stderr)
         return 1
@@ -669,7 +717,7 @@ def main(argv=None):
     if model["outside"]:
         print(f"modelbench: {model['outside']} eye edges lie outside strobe codes 0 to 127", file=sys.stderr)
         return 1
-    return 0
+    return 1 if model["failed_parts"] else 0
 
 
 ERRORS = (BenchError, link.ModelError, blocks.BlockError, channel.ChannelError, clocking.ClockingError,

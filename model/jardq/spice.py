@@ -19,6 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "jardq.limits.toml"
+CROSSED = ROOT / "bench" / "crossed.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
 SPICE_DIR = ROOT / "spice"
 
@@ -78,8 +79,14 @@ def corner(name=None):
     """The corner under signoff, or the one named, default tt."""
     name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
     table = corners()
+    if CROSSED.is_file():
+        crossed = corners(CROSSED)
+        both = sorted(set(table) & set(crossed))
+        if both:
+            raise SimulationError(f"{CROSSED} repeats the locked corner {', '.join(both)}")
+        table.update(crossed)
     if name not in table:
-        raise SimulationError(f"unknown corner {name!r}; the limits file has {', '.join(table)}")
+        raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
     return table[name]
 
 
@@ -178,6 +185,8 @@ def run_timed(deck, folder, timeout_minutes=60):
     cpu = usage.ru_utime + usage.ru_stime
     thread = threading.current_thread().name
     CPU_BY_THREAD[thread] = CPU_BY_THREAD.get(thread, 0.0) + cpu
+    with open(folder / "cpu.txt", "a") as record:
+        record.write(f"{deck.name} {cpu:.2f} exit {code}\n")
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
     if code != 0 or bad:
