@@ -193,7 +193,7 @@ def part_noise(folder, this, netlist):
               "xterm_t pad_t 0 term", "xterm_c pad_c 0 term",
               "Vin pad_t rx_t dc 0 ac 1",
               "xrx rx_t pad_c rx_p rx_n vbp vbn pd_n vdd 0 rx_af",
-              "xd2c rx_p rx_n cm_p cm_n vbp vbn pd_n vdd 0 d2c_dqs",
+              "xd2c rx_p rx_n cm_p cm_n vbp vbn pd_n vdd 0 d2c",
               ".control", "ac lin 1 1e8 1e8", "let gain = mag(v(rx_p) - v(rx_n))", "print gain",
               "noise v(rx_p, rx_n) Vin dec 20 1e6 1e11", "setplot noise2", "print onoise_total",
               ".endc", ".end", ""]
@@ -206,6 +206,8 @@ def part_noise(folder, this, netlist):
         raise BenchError(f"rx_af gain of {gain:.3g} at 100 MHz is implausible")
     # Refer the output total to the input at the low-frequency gain, because the
     # input-referred density grows without bound above the receiver bandwidth.
+    # The load is the plain d2c, whose input pair is that of d2c_dqs, because the
+    # hysteresis of d2c_dqs latches the operating point to one side.
     return {"noise_gain": gain, "noise_output_uv": output * 1e6, "noise_input_uv": output / gain * 1e6}, cpu
 
 

@@ -99,7 +99,7 @@ C {lab_pin.sym} 980 1250 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 940 1280 0 0 {name=l58 lab=pd_b}
 C {lab_pin.sym} 980 1310 0 1 {name=l59 lab=headp}
 C {lab_pin.sym} 980 1280 0 1 {name=l60 lab=vdd}
-C {pfet.sym} 1440 1280 0 0 {name=Ninv1pp model=pmos_lvt nfin=2}
+C {pfet.sym} 1440 1280 0 0 {name=Ninv1pp model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1460 1250 0 1 {name=l61 lab=headp}
 C {lab_pin.sym} 1420 1280 0 0 {name=l62 lab=xp}
 C {lab_pin.sym} 1460 1310 0 1 {name=l63 lab=yp}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 500 1470 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 460 1500 0 0 {name=l70 lab=pd_b}
 C {lab_pin.sym} 500 1530 0 1 {name=l71 lab=headn}
 C {lab_pin.sym} 500 1500 0 1 {name=l72 lab=vdd}
-C {pfet.sym} 960 1500 0 0 {name=Ninv1np model=pmos_lvt nfin=2}
+C {pfet.sym} 960 1500 0 0 {name=Ninv1np model=pmos_lvt nfin=3}
 C {lab_pin.sym} 980 1470 0 1 {name=l73 lab=headn}
 C {lab_pin.sym} 940 1500 0 0 {name=l74 lab=xn}
 C {lab_pin.sym} 980 1530 0 1 {name=l75 lab=yn}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 500 1690 0 1 {name=l85 lab=yn}
 C {lab_pin.sym} 460 1720 0 0 {name=l86 lab=pd_b}
 C {lab_pin.sym} 500 1750 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 500 1720 0 1 {name=l88 lab=vss}
-C {pfet.sym} 960 1720 0 0 {name=Ninv2pp model=pmos_lvt nfin=3}
+C {pfet.sym} 960 1720 0 0 {name=Ninv2pp model=pmos_lvt nfin=2}
 C {lab_pin.sym} 980 1690 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 940 1720 0 0 {name=l90 lab=yp}
 C {lab_pin.sym} 980 1750 0 1 {name=l91 lab=outp}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1460 1690 0 1 {name=l93 lab=outp}
 C {lab_pin.sym} 1420 1720 0 0 {name=l94 lab=yp}
 C {lab_pin.sym} 1460 1750 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1460 1720 0 1 {name=l96 lab=vss}
-C {pfet.sym} 0 1940 0 0 {name=Ninv2np model=pmos_lvt nfin=3}
+C {pfet.sym} 0 1940 0 0 {name=Ninv2np model=pmos_lvt nfin=2}
 C {lab_pin.sym} 20 1910 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 1940 0 0 {name=l98 lab=yn}
 C {lab_pin.sym} 20 1970 0 1 {name=l99 lab=outn}
@@ -154,23 +154,44 @@ C {lab_pin.sym} 500 1910 0 1 {name=l101 lab=outn}
 C {lab_pin.sym} 460 1940 0 0 {name=l102 lab=yn}
 C {lab_pin.sym} 500 1970 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 500 1940 0 1 {name=l104 lab=vss}
-C {pfet.sym} 960 1940 0 0 {name=Noffp model=pmos_lvt nfin=1}
+C {pfet.sym} 960 1940 0 0 {name=Nkeeppp model=pmos_lvt nfin=1}
 C {lab_pin.sym} 980 1910 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 940 1940 0 0 {name=l106 lab=pd_n}
-C {lab_pin.sym} 980 1970 0 1 {name=l107 lab=vbp}
+C {lab_pin.sym} 940 1940 0 0 {name=l106 lab=yn}
+C {lab_pin.sym} 980 1970 0 1 {name=l107 lab=yp}
 C {lab_pin.sym} 980 1940 0 1 {name=l108 lab=vdd}
-C {nfet.sym} 1440 1940 0 0 {name=Noffn model=nmos_lvt nfin=1}
-C {lab_pin.sym} 1460 1910 0 1 {name=l109 lab=vbn}
-C {lab_pin.sym} 1420 1940 0 0 {name=l110 lab=pd_b}
+T {cross-coupled so that yp and yn cross together} 1030 1920 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 1940 0 0 {name=Nkeeppn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1460 1910 0 1 {name=l109 lab=yp}
+C {lab_pin.sym} 1420 1940 0 0 {name=l110 lab=yn}
 C {lab_pin.sym} 1460 1970 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1460 1940 0 1 {name=l112 lab=vss}
-C {pfet.sym} 0 2160 0 0 {name=Npdbp model=pmos_lvt nfin=1}
+C {pfet.sym} 0 2160 0 0 {name=Nkeepnp model=pmos_lvt nfin=1}
 C {lab_pin.sym} 20 2130 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} -20 2160 0 0 {name=l114 lab=pd_n}
-C {lab_pin.sym} 20 2190 0 1 {name=l115 lab=pd_b}
+C {lab_pin.sym} -20 2160 0 0 {name=l114 lab=yp}
+C {lab_pin.sym} 20 2190 0 1 {name=l115 lab=yn}
 C {lab_pin.sym} 20 2160 0 1 {name=l116 lab=vdd}
-C {nfet.sym} 480 2160 0 0 {name=Npdbn model=nmos_lvt nfin=1}
-C {lab_pin.sym} 500 2130 0 1 {name=l117 lab=pd_b}
-C {lab_pin.sym} 460 2160 0 0 {name=l118 lab=pd_n}
+C {nfet.sym} 480 2160 0 0 {name=Nkeepnn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 500 2130 0 1 {name=l117 lab=yn}
+C {lab_pin.sym} 460 2160 0 0 {name=l118 lab=yp}
 C {lab_pin.sym} 500 2190 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 500 2160 0 1 {name=l120 lab=vss}
+C {pfet.sym} 960 2160 0 0 {name=Noffp model=pmos_lvt nfin=1}
+C {lab_pin.sym} 980 2130 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 940 2160 0 0 {name=l122 lab=pd_n}
+C {lab_pin.sym} 980 2190 0 1 {name=l123 lab=vbp}
+C {lab_pin.sym} 980 2160 0 1 {name=l124 lab=vdd}
+C {nfet.sym} 1440 2160 0 0 {name=Noffn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1460 2130 0 1 {name=l125 lab=vbn}
+C {lab_pin.sym} 1420 2160 0 0 {name=l126 lab=pd_b}
+C {lab_pin.sym} 1460 2190 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 1460 2160 0 1 {name=l128 lab=vss}
+C {pfet.sym} 0 2380 0 0 {name=Npdbp model=pmos_lvt nfin=1}
+C {lab_pin.sym} 20 2350 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} -20 2380 0 0 {name=l130 lab=pd_n}
+C {lab_pin.sym} 20 2410 0 1 {name=l131 lab=pd_b}
+C {lab_pin.sym} 20 2380 0 1 {name=l132 lab=vdd}
+C {nfet.sym} 480 2380 0 0 {name=Npdbn model=nmos_lvt nfin=1}
+C {lab_pin.sym} 500 2350 0 1 {name=l133 lab=pd_b}
+C {lab_pin.sym} 460 2380 0 0 {name=l134 lab=pd_n}
+C {lab_pin.sym} 500 2410 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 500 2380 0 1 {name=l136 lab=vss}

@@ -34,13 +34,30 @@ Port                   Dir     Description
 ``vref``               in      125 mV
 ``pd_n``               in      low for power-down
 ``gate_en``            in      read gate, one strobe period for every two bits
-``gf[3:0]``            in      gate tap
+``gf[5:0]``            in      gate delay, ``[5:2]`` coarse tap, ``[1:0]`` fine step
+``gate_clr``           in      shuts the gate and resets the dividers
 ``code[6:0]``          in      strobe delay, ``[6:3]`` coarse and ``[2:0]`` fine
 ``dsk<i>_[3:0]``       in      deskew code of bit i
 ``q<i>_[7:0]``         out     bit i at 1.25 Gb/s, ``[3:0]`` even and ``[7:4]`` odd
 ``clk_div4``           out     1.25 GHz strobe clock for the logic
 ``gate_open``          out     state of the read gate
 =====================  ======  ===============================================
+
+The logic ``jardq_ctrl`` (``rtl/``) drives every code and control on the
+625 MHz word clock and reads ``q`` on the falling edge of ``clk_div4``.
+
+=================  ===========  ================================================
+Module             Clock        Job
+=================  ===========  ================================================
+``rx_deser``       ``clk_div4`` pairs two groups of ``q`` into a 16-bit word
+                   falling      per DQ, 4-entry FIFO with Gray pointers
+``train_seq``      word clock   gate, strobe centring, per-bit deskew,
+                                re-centring, verification, time-outs and flags
+``pd_ctrl``        word clock   power-down entry and exit, ``t_wake`` counted
+``prbs7``          word clock   generator and per-bit checker
+``regs``           word clock   codes, overrides, status and counts
+``jardq_ctrl``     both         top of the logic
+=================  ===========  ================================================
 
 3. Operation
 ============
@@ -50,24 +67,37 @@ Port                   Dir     Description
 
 A read burst is a static preamble of 4 UI with DQS_t low, the data with DQS
 toggling every UI and edge-aligned with DQ at the pads, a toggling postamble
-of 8 UI and 2 UI of static low. The delayed ``gate_en`` must rise in the
-static preamble at least 100 ps before the first strobe edge reaches the gate,
-and a ``gate_en`` pulse of one strobe period for every two bits then closes
-the gate in the toggling postamble, after the last demux group has been
-retimed. The first clock edge after the gate opens samples bit 0, so
-``q<i>_0`` always holds the first bit of the burst.
+of 8 UI and 2 UI of static low. The delayed ``gate_en`` arms the gate latch,
+which opens while DQS is low, so the first clock edge after opening samples
+bit 0 and ``q<i>_0`` always holds the first bit of the burst. Once the
+delayed ``gate_en`` falls, the gate counts its own strobe falling edges and
+closes on a div4 boundary inside the toggling postamble. ``rstn`` then falls
+slowly (0.5 to 0.9 ns), after the last group has been retimed, so reads must
+be spaced by at least 1 ns of closed gate. ``gate_clr`` shuts a gate that was
+left open, for example by a training read that arrived late.
+
+The strobe receiver uses its own ``d2c_dqs``, which is ``d2c`` with
+hysteresis. Outside a burst both DQS pads sit at 0 V through the
+termination, and the hysteresis (±16 mV at ff to ±46 mV at ss_wire2x at the
+pads) is larger than the worst receiver offset and its noise, so an undriven
+strobe makes no edge. Both thresholds move together, so the cost is 9 to
+14 ps of delay on both edges and under 1 ps of duty.
 
 3.2 Power-down exit
 -------------------
 
 Power-down stops the bias mirrors, the receivers, ``d2c`` and ``clkbuf``, and
-forces the gate shut. The DRAM's first preamble edge must follow ``pd_n``
-rising by at least ``t_wake``.
+forces the gate shut, while the logic keeps every code. The DRAM's first
+preamble edge must follow ``pd_n`` rising by at least ``t_wake``, which
+``pd_ctrl`` counts as two word cycles (3.2 ns).
 
-``t_wake`` is 3 ns. It was set from the wake bench (``bench/wake.py``) at
-ss_wire2x, in which the DRAM toggles DQS and holds DQ high while ``pd_n``
-rises, and each block's settling is read from ``pd_n`` crossing vdd/2. The
-table gives that run, made by hand on the netlists of this release.
+``t_wake`` is 3 ns. It was set from the wake bench (``make wake``, which
+runs ``bench/wake.py``) at ss_wire2x, in which the DRAM toggles DQS and holds
+DQ high while ``pd_n`` rises, and each block's settling is read from ``pd_n``
+crossing vdd/2. The table gives that run, made on the netlists of the
+previous release. The wake bench is not part of CI and was not rerun on the
+cells of this release. The lane, which CI runs at every corner, starts in
+power-down and checks the first correct bit against ``t_wake``.
 
 ==========================================  ========
 Step at ss_wire2x                           ns
@@ -81,8 +111,17 @@ slowest step                                1.85
 margin                                      1.15
 ==========================================  ========
 
-The lane uses the same ``t_wake`` at every corner, and CI runs the wake bench
-at every corner.
+3.3 Training
+------------
+
+``train_seq`` trains from cold in four phases: the read gate with two-word
+reads, strobe centring over the 128 strobe codes, per-bit deskew of all bits
+at once, and a re-centring with a verification read. Every phase has a
+time-out, a bit whose eye is not found or whose deskew runs out of range
+raises its flag, and training then ends with ``train_fail`` set. The logic
+bench (``make logic``) closes the loop around real-number models of the 16
+bits, the strobe path and the DRAM, which carry the assertions of the
+plan.
 
 4. Results
 ==========
@@ -164,80 +203,151 @@ DQS receiver worst (mV)                7.76     9.19     7.52     9.19
 5.3 Strobe delay line and clock buffer
 --------------------------------------
 
-``bench/dqs_delay.py`` runs all 128 codes of ``dly_coarse`` and ``dly_fine``
-driven by a 4-fin inverter and loaded by ``clkbuf`` on the spine. The carry
-step is the step from code 8k+7 to 8k+8. The line figures are from the
-``signoff run`` of this release; the ``clkbuf`` figures are from
-``bench/clkbuf_tb.py``, run by hand on ``dly_fine`` at code 0.
+``dly_coarse`` is four binary stages of 1, 2, 4 and 8 inverter pairs, each
+followed by a 2:1 clocked-inverter mux whose selects are driven locally in
+both senses. ``dly_fine`` loads the same inverters with switched gate
+capacitance. ``bench/dqs_delay.py`` (the sign-off bench ``dqs_delay``) runs
+all 128 codes in one transient on a running strobe, each code timed on both
+edges at least one strobe cycle after it changes, driven by a 4-fin inverter
+and loaded by ``clkbuf`` on the spine. The table is from that bench at a
+1 ps step, run at each corner on the cells of this release. T is the coarse
+tap and F the fine step.
 
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-span (ps)                              191.4    254.7    154.4    307.8
-largest step (ps)                      1.92     2.63     1.48     3.31
+span (ps)                              144.2    195.4    113.9    248.6
+largest step (ps)                      1.38     1.81     1.13     2.43
 reversals                              0        0        0        0
-least carry step (ps)                  1.44     1.72     0.81     1.98
-largest carry step (ps)                1.92     2.63     1.28     3.31
-coarse tap (ps)                        12.06    16.05    9.72     19.40
-fine step (ps)                         1.50     1.99     1.23     2.40
-insertion at code 0 (ps)               96.9     133.3    76.2     163.2
-``clkbuf`` delay (ps)                  30.9     42.2     24.9     44.2
-``clkbuf`` power (mW)                  0.85     0.82     0.87     0.93
+carry step, least to largest (ps)      0.58 to  0.99 to  0.25 to  1.80 to
+                                       1.16     1.70     0.58     2.43
+coarse tap T (ps)                      9.06     12.29    7.14     15.66
+fine step F (ps)                       1.19     1.59     0.97     1.96
+T − 7F (ps)                            0.75     1.19     0.36     1.98
+CPU of the bench (s)                   430      429      421      502
 =====================================  =======  =======  =======  =========
 
-The coarse tap exceeds the plan's 14 ps at ss and ss_wire2x, and the carry
-step at ss_wire2x exceeds the 3 ps limit, which is listed in
-``signoff/pending``. The bench drives the line from a 4-fin inverter rather
-than the ``dqs_gate`` output stage.
+``clkbuf`` charges 2 × 128 fF of spine at 5 GHz and draws 0.93 mW at tt
+(``bench/clkbuf_tb.py``), over the plan's 0.40 mW.
 
-``clkbuf`` charges 2 × 128 fF of spine at 5 GHz, so it draws about twice the
-plan's 0.40 mW. Its ``clkb`` duty error is 2.5 ps at ss and 3.0 ps at
-ss_wire2x, over the plan's 2 ps, while the two sampling edges stay within
-1.8 ps of half a period.
+The strobe's duty error was found along its path with
+``bench/line/strobe_duty.py`` (pads through 40 Ω with 25 ps edges, no
+channel). It came mostly from the output inverters of ``d2c``, whose outputs
+stayed high 3.6 ps (tt) to 9.3 ps (ss_wire2x) longer than half a period.
+Their balance and a cross-coupled pair on the outputs bring that to within
+0.9 ps at every corner (``bench/line/d2c_duty.py``), at a cost of 4 ps of
+delay and 4 µA at tt, and the same stage is used in ``d2c_dqs``. The rest of
+the error comes from ``clkbuf`` (2 to 3 ps at ss and ss_wire2x), the gate's
+output stage (about 2 ps at ss) and the coarse line (under 1 ps over the
+codes). The whole path was not rerun with both ``d2c`` cells balanced; a
+run with the balanced stage copied into ``d2c_dqs`` gave a far-slice phase
+error of +1.4 to +2.3 ps at tt and +4.2 to +6.6 ps at ss_wire2x over nine
+codes.
 
-5.4 Samplers, demultiplexers, dividers and gate
------------------------------------------------
+5.4 Read gate
+-------------
 
-The figures are from ``bench/clocking_tb.py``. The demux bench runs two real
-samplers on PRBS7 into two ``demux4`` at the far end of an eight-slice spine
-branch with the real ``clkdiv``.
+``dqs_gate`` delays ``gate_en`` through two RC ramps of opposite sense, each
+with six binary switched capacitors, so that the 6-bit code is one linear
+delay of four fine steps under each coarse tap. The figures are from
+``bench/dqs_gate_tb.py`` at every corner on the netlists of this release
+with ``d2c_dqs`` before its output was balanced. Only the receiver part was
+rerun with the balanced cell.
 
-=====================================  =======  =======  =======
-Figure                                 tt       ss       ff
-=====================================  =======  =======  =======
-sampler aperture offset (ps)           5.5      7.4      4.4
-sampler clock to q, 1 fF (ps)          19.7     27.3     15.1
-sampler clock pin (fF)                 0.92     0.83     1.07
-demux errors in 128 bits               0        0        0
-``clkdiv`` power (µW)                  245      217      281
-gate tap (ps)                          169      232      121
-gate tap span (ps)                     2525     3475     1804
-gate ``inp`` to ``out`` (ps)           9.7      14.0     7.6
-=====================================  =======  =======  =======
+========================================  =======  =======  =======  =========
+Figure                                    tt       ss       ff       ss_wire2x
+========================================  =======  =======  =======  =========
+gate tap at code 0 (ps)                   110      140      89       160
+largest fine step (ps)                    42.3     60.4     30.1     63.0
+tap span, codes 0 to 63 (ps)              2611     3719     1847     3765
+``gate_clr`` to gate shut (ps)            41       52       34       62
+gate open before edge 0 (ps)              217      211      217      204
+rising edges passed, 32-bit read          19       19       19       19
+close before rising edge 19 (ps)          70       58       76       49
+``rstn`` fall after close (ps)            667      869      492      903
+shortest div2 pulse (ps)                  193      189      196      185
+receiver noise at the pads (µV rms)       668      1256     586      1217
+div2 edges on idle pads, 0/+9/−9 mV       0/0/0    0/0/0    0/0/0    0/0/0
+========================================  =======  =======  =======  =========
 
-The gate bench at tt was run before the last change to the gate's close
-counter. ss_wire2x was not run in these benches. The sampler clock pin is
-over the plan's 1 fF at ff, and ``clkdiv`` draws more than twice the plan's
-0.10 mW because it drives 32 demuxes on each of four lines.
+A latch that powers up open is shut by ``gate_clr`` at every corner. A gate
+three strobe cycles late passes edge 3 first, hangs open after the strobe
+stops, is shut by ``gate_clr``, and the next on-time burst passes edge 0
+first with 19 clk, 10 div2 and 5 div4 edges, at strobe code 0 and 127. The
+idle runs drive seeded noise of the rms given above on idle pads for 20 ns
+with the receiver at no offset and at ±9 mV.
+
+The strobe receiver with the final ``d2c_dqs`` (6-fin hysteresis) measured:
+
+========================================  =======  =======  =======  =========
+Figure                                    tt       ss       ff       ss_wire2x
+========================================  =======  =======  =======  =========
+thresholds at the pads (mV)               ±21.2    ±45.2    ±16.5    ±45.8
+nearer threshold, 9 mV offset (mV)        12.2     36.2     7.5      36.8
+delay cost against ``d2c``, rise (ps)     11.0     12.7     9.2      13.7
+duty cost (ps)                            0.7      0.1      0.8      0.05
+========================================  =======  =======  =======  =========
 
 5.5 Deskew
 ----------
 
-``deskew`` carries two 4-stage chains with keepers and 4-bit switched loads,
-followed by nine fixed inverter pairs that match the strobe path's excess
-delay, so that the strobe code sits in the middle of the line. Its steps were
-measured by ``bench/deskew_tb.py`` before the fixed pairs were added, which
-leave the steps unchanged. Code 0 then gave 52.9 ps at tt, and each fixed pair
-adds 10.5 ps at tt.
+``deskew`` carries two complementary chains of four 2-fin stages with
+keepers, whose switched NMOS loads of 7, 14, 28 and 56 fins give the 4-bit
+code, followed by nine loaded 1-fin stages that match the strobe path's
+excess delay. The figures are from ``bench/deskew_tb.py`` (all 16 codes,
+five periods) at each corner. The range needed is 20 ps of trace skew, the
+spine skew, 3 ps of spread and one step.
 
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-range over 15 steps (ps)               33.78    37.37    33.25    37.04
-largest step (ps)                      2.33     2.61     2.45     2.61
-least step (ps)                        2.17     2.32     2.11     2.24
+code 0 (ps)                            180.2    242.6    142.1    280.4
+fixed section (ps)                     116.6    156.8    92.5     186.0
+step, least to largest (ps)            2.45 to  2.54 to  2.39 to  2.51 to
+                                       2.68     2.95     2.75     2.94
+range over 15 steps (ps)               38.59    42.43    38.04    42.08
+range needed (ps)                      34.61    35.47    34.26    39.64
 reversals                              0        0        0        0
 =====================================  =======  =======  =======  =========
+
+5.6 Demultiplexer
+-----------------
+
+``demux4`` is a shift register of seven latches with a phase register on div2
+and div4 and output latches that load in cycle 4g+3 and hold ``q`` through
+the div4 falling edge. ``bench/demux4_tb.py`` runs two real samplers and the
+real ``clkdiv`` at the far slice of an eight-slice branch with replica loads.
+
+=========================================  =======  =========
+Figure                                     tt       ss_wire2x
+=========================================  =======  =========
+errors in 128 bits                         0        0
+d setup / hold, rising demux (ps)          76.7 /   34.3 /
+                                           120.8    140.1
+divider setup / hold, falling demux (ps)   151.8 /  103.0 /
+                                           23.0     43.5
+``q`` setup / hold to div4 falling (ps)    471.6 /  458.1 /
+                                           225.6    230.4
+power per demux (µW)                       15.6     19.1
+=========================================  =======  =========
+
+The div2 and div4b pins load 0.06 and 0.02 fF more than the previous cell at
+tt. The cell was not run at ff or ss in its final form.
+
+5.7 Device count
+----------------
+
+The lane's cost is device evaluation, so the clocked cells were rebuilt with
+fewer instances of the same function.
+
+===============  ========  ========
+Cell             before    now
+===============  ========  ========
+``deskew``       224       108
+``demux4``       206       134
+``dly_coarse``   226       108
+``dqs_gate``     230       119
+===============  ========  ========
 
 6. Channel and DRAM model
 =========================

@@ -79,8 +79,8 @@ def deskew_delays(folder, this, codes=range(DESKEW_CODES)):
         for side in ("outp", "outn"):
             lines += [f"Nload{load}_{side}{code} 0 {side}{code} 0 0 nmos_lvt l=20n nfin=4" for load in range(2)]
         saved += [f"v(inp{code})", f"v(outp{code})"]
-    # A slow corner can need a longer run than tt, so a short run is retried once
-    for stop in (FIRST_EDGE + UI + 320e-12, FIRST_EDGE + UI + 520e-12):
+    # One run long enough for the slow corners, because a short run retried cost more there
+    for stop in (FIRST_EDGE + UI + 520e-12,):
         _, waves = simulate(folder, "deskew_codes", lines, saved, stop, step=BLOCK_STEP)
         time, half = waves["time"], this.vdd / 2
         try:

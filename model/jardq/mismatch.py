@@ -29,8 +29,8 @@ SWEEP_SPAN    = 0.040           # DQ ramp each way from VREF
 RAMP_SETTLE   = 0.5e-9
 RAMP_TIME     = 10e-9
 RAMP_HOLD     = 0.5e-9
-RAMP_STEPS    = (50e-12, 20e-12, 33e-12, 10e-12)
-RAMP_RELTOL   = 1e-4
+RAMP_STEPS    = (50e-12, 20e-12, 33e-12, 10e-12, 40e-12, 25e-12, 15e-12)
+RAMP_OPTIONS  = "reltol=1e-4"
 CELLS         = ["bias", "rx_af", "d2c"]
 STROBE_CELL   = "d2c_dqs"
 DEVICE        = re.compile(r"^(N\S+)\s.*\bnfin=(\d+)", re.I)
@@ -147,8 +147,8 @@ def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS
 
     # A DC sweep stalls at the fold of the d2c keeper's hysteresis, so the input
     # is ramped slowly in a transient instead and both trips are read from it.
-    # At the default reltol the step still collapses as the keeper flips.
-    lines += [f".option reltol={RAMP_RELTOL:g}", ".control", waveform.WRDATA_SETUP, "op", "print @ncheck0[vth] @ncheck1[vth]",
+    # The flip can still stop the transient, which run_ramp handles.
+    lines += [f".option {RAMP_OPTIONS}", ".control", waveform.WRDATA_SETUP, "op", "print @ncheck0[vth] @ncheck1[vth]",
               f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               "let difference = v(outp) - v(outn)", "let rxdiff = v(rxp) - v(rxn)",
               f"wrdata {table} v(inp) rxdiff difference", ".endc", ".end"]

@@ -40,9 +40,9 @@ SKIP_BITS      = 24          # pulse tails build up over these before the eye is
 RANDOM_JITTER  = 1e-12
 NOISE_INPUT    = 1e-3
 TARGET_RATE    = 1e-12
-APERTURE_SPAN  = 24e-12
-APERTURE_COARSE = 2e-12
-APERTURE_FINE  = 0.5e-12
+APERTURE_SPAN  = 15e-12
+APERTURE_COARSE = 3e-12
+APERTURE_FINE  = 0.75e-12
 
 
 class BenchError(Exception):
@@ -273,15 +273,19 @@ def path_timing(waves, victim, sent, this, line, deskew, aperture):
         raise BenchError(f"arm fell {arm_fall.size} times in the path run, not once")
     close_edges = int(np.sum(gated > arm_fall[0]))
 
-    # q against div4 rising at the far slice
-    div4 = waveform.crossings(time_axis, waves["v(div4_a8)"], half, +1)
+    # q against div4 at the far slice. The demux hands a group on about 0.2 ns after div4
+    # falls, before the div4 rising edge at which the real-number model hands it on, so the
+    # delay is taken from div4 falling. The deserializer then takes the group at the same
+    # div4 falling edge in both. The two demuxes hand on about 0.1 ns apart, and the later
+    # one is kept because it sets the deserializer's setup.
+    div4 = waveform.crossings(time_axis, waves["v(div4_a8)"], half, -1)
     q_edges = np.sort(np.concatenate([waveform.crossings(time_axis, waves[f"v(q{index})"], half) for index in range(8)]))
     q_delays = [edge - div4[div4 < edge][-1] for edge in q_edges if np.any(div4 < edge)]
     if not q_delays:
-        raise BenchError("no q edge follows a div4 rising edge in the path run")
+        raise BenchError("no q edge follows a div4 falling edge in the path run")
 
     return {"eye": found, "strobe_insertion": strobe_insertion, "duty": duty, "spine": spine,
-            "data_insertion": data_insertion, "close_edges": close_edges, "q_delay": float(np.median(q_delays)),
+            "data_insertion": data_insertion, "close_edges": close_edges, "q_delay": float(np.max(q_delays)),
             "strobe_delay": strobe_delay, "pad_to_gate": float(np.median(pad_to_gate))}
 
 

@@ -30,18 +30,22 @@ fine delay line and buffered onto a spine driven from its middle.
 | `bias` | constant-gm core and switched mirrors for the receivers | `design/bias.sch` |
 | `rx_af` | PMOS-input amplifier with active feedback (Gmf) into the first stage | `design/rx_af.sch` |
 | `d2c` | differential to complementary CMOS levels | `design/d2c.sch` |
+| `d2c_dqs` | `d2c` with hysteresis, so an undriven strobe makes no edge | `design/d2c_dqs.sch` |
 | `deskew` | per-bit switched-load delay and the fixed strobe-matching delay | `design/deskew.sch` |
 | `sampler` | StrongARM latch with SR latch | `design/sampler.sch` |
 | `demux4` | 1:4 of one sampler, retimed to div4 | `design/demux4.sch` |
-| `dqs_gate` | read gate with tap delay, `gate_open` and divider reset | `design/dqs_gate.sch` |
-| `dly_coarse` | 16 inverter-pair taps and a balanced tap mux | `design/dly_coarse.sch` |
+| `dqs_gate` | read gate with a 6-bit coarse and fine delay, `gate_clr`, `gate_open` and divider reset | `design/dqs_gate.sch` |
+| `dly_coarse` | four binary stages of 1, 2, 4 and 8 inverter pairs with 2:1 muxes | `design/dly_coarse.sch` |
 | `dly_fine` | 3-bit switched gate-capacitance loads | `design/dly_fine.sch` |
 | `clkbuf` | complementary clk and clkb onto the spine | `design/clkbuf.sch` |
 | `clkdiv` | div2 and div4 for the demuxes and the RTL | `design/clkdiv.sch` |
 
 The hierarchy above the leaves is hand-written SPICE in `spice/`. The DRAM
-bench model, the coupled channel and the benches are in `bench/`, the
-project's own measurements in `model/jardq/`.
+bench model, the coupled channel and the benches are in `bench/`, the block
+measurements and the link model in `model/jardq/`. The logic that trains
+the byte and runs power-down is SystemVerilog in `rtl/` (`jardq_ctrl` and
+its modules), and its self-checking bench with real-number models of the 16
+bits, the strobe path and the DRAM is in `tb/`.
 
 ## 2. Results
 
@@ -82,19 +86,26 @@ run, is in `doc/lane_eye_tt.png`.
 
 Two commands do all the set-up on a fresh machine. `make test` makes a Python
 virtual environment, netlists every leaf from its schematic with xschem and
-runs the tests (pytest). `make lane CORNER=tt` runs the lane bench at one
-corner and plots its eye in `doc/`. `.ci/run` calls `make test` and then
-`signoff run signoff/jardq.toml`. The sign-off runs take about 37 minutes on
-8 cores, over the 30 that CI aims at, because a lane costs about 8 CPU
-seconds a bit.
+runs the tests (pytest, including Verilator lint and a Yosys synthesis of the
+logic to ASAP7 cells). `make lane CORNER=tt` measures the blocks, trains the
+logic on the model and runs the transistor lane on the trained codes.
+`.ci/run` calls `make test`, builds the logic bench and then runs
+`signoff run signoff/jardq.toml`, and prints its CPU and wall minutes at the
+end.
 
 | Command | What it does |
 |---|---|
 | `make test` | set-up, netlists and the tests |
-| `make lane CORNER=tt` | the lane: power-down exit and 128 bits of PRBS7 |
+| `make lane CORNER=tt` | model, training, then the lane: power-down exit and 128 bits of PRBS7 on the trained codes |
+| `make train CORNER=ss` | model and training alone; writes the trained codes and `doc/training_trace_ss.png` |
+| `make budget CORNER=ss` | the link budget with every line's measured value |
+| `make params CORNER=ss` | the model's parameter file for the logic bench, `tb/params/ss.txt` |
+| `make logic` | the self-checking logic bench on the four corners' parameters |
+| `make reset` | the Icarus reset test of `jardq_ctrl` |
 | `make wake CORNER=ss_wire2x` | settling of each block after `pd_n` rises, against `t_wake` |
 | `make dqs_delay CORNER=ss` | the strobe delay line over all 128 codes |
 | `make rx_offset` | the receiver offset over 50 fixed mismatch seeds |
+| `make crossed` | each block's shortest bench at the crossed corners |
 | `make signoff` | `signoff run` on the whole configuration |
 
 The IP needs `t_wake` = 3 ns from `pd_n` rising to the DRAM's first preamble
@@ -103,7 +114,9 @@ edge. The lane uses it at every corner.
 ## 4. Tools
 
 The project needs the machine's `signoff` command, ngspice 45 with the
-BSIM-CMG OSDI model, xschem, Python 3.11 and the ASAP7 kit under `PDK_ROOT`.
+BSIM-CMG OSDI model, xschem, Verilator 5, Icarus Verilog, Yosys with
+`read_slang`, Python 3.11, the ASAP7 kit under `PDK_ROOT` and the ASAP7
+Liberty files of OpenROAD-flow-scripts under `FLOW_HOME`.
 `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every item that failed is listed in
 `signoff/pending`, which CI prints.
