@@ -166,12 +166,12 @@ C {lab_pin.sym} 1420 -240 0 0 {name=l109 lab=b5}
 C {lab_pin.sym} 1380 -210 0 0 {name=l110 lab=b4}
 C {lab_pin.sym} 1420 -180 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1420 -210 0 0 {name=l112 lab=vss}
-C {nfet.sym} 1400 -100 0 0 {name=NCA5 model=nmos_lvt nfin=12}
+C {nfet.sym} 1400 -100 0 0 {name=NCA5 model=nmos_lvt nfin=10}
 C {lab_pin.sym} 1420 -130 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 1380 -100 0 0 {name=l114 lab=a5}
 C {lab_pin.sym} 1420 -70 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1420 -100 0 0 {name=l116 lab=vss}
-C {nfet.sym} 1400 10 0 0 {name=NCB5 model=nmos_lvt nfin=12}
+C {nfet.sym} 1400 10 0 0 {name=NCB5 model=nmos_lvt nfin=10}
 C {lab_pin.sym} 1420 -20 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 1380 10 0 0 {name=l118 lab=b5}
 C {lab_pin.sym} 1420 40 0 0 {name=l119 lab=vss}
@@ -196,12 +196,12 @@ C {lab_pin.sym} 1420 420 0 0 {name=l133 lab=b6}
 C {lab_pin.sym} 1380 450 0 0 {name=l134 lab=b5}
 C {lab_pin.sym} 1420 480 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1420 450 0 0 {name=l136 lab=vss}
-C {pfet.sym} 1400 560 0 0 {name=NCA6 model=pmos_lvt nfin=13}
+C {pfet.sym} 1400 560 0 0 {name=NCA6 model=pmos_lvt nfin=11}
 C {lab_pin.sym} 1420 530 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1380 560 0 0 {name=l138 lab=a6}
 C {lab_pin.sym} 1420 590 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 1420 560 0 0 {name=l140 lab=vdd}
-C {pfet.sym} 1400 670 0 0 {name=NCB6 model=pmos_lvt nfin=13}
+C {pfet.sym} 1400 670 0 0 {name=NCB6 model=pmos_lvt nfin=11}
 C {lab_pin.sym} 1420 640 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 1380 670 0 0 {name=l142 lab=b6}
 C {lab_pin.sym} 1420 700 0 0 {name=l143 lab=vdd}
@@ -226,12 +226,12 @@ C {lab_pin.sym} 1420 1080 0 0 {name=l157 lab=b7}
 C {lab_pin.sym} 1380 1110 0 0 {name=l158 lab=b6}
 C {lab_pin.sym} 1420 1140 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1420 1110 0 0 {name=l160 lab=vss}
-C {pfet.sym} 1400 1220 0 0 {name=NCA7 model=pmos_lvt nfin=13}
+C {pfet.sym} 1400 1220 0 0 {name=NCA7 model=pmos_lvt nfin=11}
 C {lab_pin.sym} 1420 1190 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 1380 1220 0 0 {name=l162 lab=a7}
 C {lab_pin.sym} 1420 1250 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 1420 1220 0 0 {name=l164 lab=vdd}
-C {pfet.sym} 1400 1330 0 0 {name=NCB7 model=pmos_lvt nfin=13}
+C {pfet.sym} 1400 1330 0 0 {name=NCB7 model=pmos_lvt nfin=11}
 C {lab_pin.sym} 1420 1300 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 1380 1330 0 0 {name=l166 lab=b7}
 C {lab_pin.sym} 1420 1360 0 0 {name=l167 lab=vdd}
@@ -256,12 +256,12 @@ C {lab_pin.sym} 1420 1740 0 0 {name=l181 lab=b8}
 C {lab_pin.sym} 1380 1770 0 0 {name=l182 lab=b7}
 C {lab_pin.sym} 1420 1800 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1420 1770 0 0 {name=l184 lab=vss}
-C {nfet.sym} 1400 1880 0 0 {name=NCA8 model=nmos_lvt nfin=12}
+C {nfet.sym} 1400 1880 0 0 {name=NCA8 model=nmos_lvt nfin=10}
 C {lab_pin.sym} 1420 1850 0 0 {name=l185 lab=vss}
 C {lab_pin.sym} 1380 1880 0 0 {name=l186 lab=a8}
 C {lab_pin.sym} 1420 1910 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1420 1880 0 0 {name=l188 lab=vss}
-C {nfet.sym} 1400 1990 0 0 {name=NCB8 model=nmos_lvt nfin=12}
+C {nfet.sym} 1400 1990 0 0 {name=NCB8 model=nmos_lvt nfin=10}
 C {lab_pin.sym} 1420 1960 0 0 {name=l189 lab=vss}
 C {lab_pin.sym} 1380 1990 0 0 {name=l190 lab=b8}
 C {lab_pin.sym} 1420 2020 0 0 {name=l191 lab=vss}
@@ -286,12 +286,12 @@ C {lab_pin.sym} 1420 2400 0 0 {name=l205 lab=b9}
 C {lab_pin.sym} 1380 2430 0 0 {name=l206 lab=b8}
 C {lab_pin.sym} 1420 2460 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1420 2430 0 0 {name=l208 lab=vss}
-C {nfet.sym} 1400 2540 0 0 {name=NCA9 model=nmos_lvt nfin=10}
+C {nfet.sym} 1400 2540 0 0 {name=NCA9 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1420 2510 0 0 {name=l209 lab=a9}
 C {lab_pin.sym} 1380 2540 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 1420 2570 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 1420 2540 0 0 {name=l212 lab=vss}
-C {nfet.sym} 1400 2650 0 0 {name=NCB9 model=nmos_lvt nfin=10}
+C {nfet.sym} 1400 2650 0 0 {name=NCB9 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1420 2620 0 0 {name=l213 lab=b9}
 C {lab_pin.sym} 1380 2650 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 1420 2680 0 0 {name=l215 lab=vss}
@@ -316,12 +316,12 @@ C {lab_pin.sym} 1420 3060 0 0 {name=l229 lab=b10}
 C {lab_pin.sym} 1380 3090 0 0 {name=l230 lab=b9}
 C {lab_pin.sym} 1420 3120 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1420 3090 0 0 {name=l232 lab=vss}
-C {pfet.sym} 1400 3200 0 0 {name=NCA10 model=pmos_lvt nfin=9}
+C {pfet.sym} 1400 3200 0 0 {name=NCA10 model=pmos_lvt nfin=7}
 C {lab_pin.sym} 1420 3170 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 1380 3200 0 0 {name=l234 lab=vdd}
 C {lab_pin.sym} 1420 3230 0 0 {name=l235 lab=a10}
 C {lab_pin.sym} 1420 3200 0 0 {name=l236 lab=vdd}
-C {pfet.sym} 1400 3310 0 0 {name=NCB10 model=pmos_lvt nfin=9}
+C {pfet.sym} 1400 3310 0 0 {name=NCB10 model=pmos_lvt nfin=7}
 C {lab_pin.sym} 1420 3280 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 1380 3310 0 0 {name=l238 lab=vdd}
 C {lab_pin.sym} 1420 3340 0 0 {name=l239 lab=b10}
@@ -346,12 +346,12 @@ C {lab_pin.sym} 1420 3720 0 0 {name=l253 lab=b11}
 C {lab_pin.sym} 1380 3750 0 0 {name=l254 lab=b10}
 C {lab_pin.sym} 1420 3780 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 1420 3750 0 0 {name=l256 lab=vss}
-C {pfet.sym} 1400 3860 0 0 {name=NCA11 model=pmos_lvt nfin=9}
+C {pfet.sym} 1400 3860 0 0 {name=NCA11 model=pmos_lvt nfin=7}
 C {lab_pin.sym} 1420 3830 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 1380 3860 0 0 {name=l258 lab=vdd}
 C {lab_pin.sym} 1420 3890 0 0 {name=l259 lab=a11}
 C {lab_pin.sym} 1420 3860 0 0 {name=l260 lab=vdd}
-C {pfet.sym} 1400 3970 0 0 {name=NCB11 model=pmos_lvt nfin=9}
+C {pfet.sym} 1400 3970 0 0 {name=NCB11 model=pmos_lvt nfin=7}
 C {lab_pin.sym} 1420 3940 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 1380 3970 0 0 {name=l262 lab=vdd}
 C {lab_pin.sym} 1420 4000 0 0 {name=l263 lab=b11}
@@ -376,12 +376,12 @@ C {lab_pin.sym} 1420 4380 0 0 {name=l277 lab=b12}
 C {lab_pin.sym} 1380 4410 0 0 {name=l278 lab=b11}
 C {lab_pin.sym} 1420 4440 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 1420 4410 0 0 {name=l280 lab=vss}
-C {nfet.sym} 1400 4520 0 0 {name=NCA12 model=nmos_lvt nfin=10}
+C {nfet.sym} 1400 4520 0 0 {name=NCA12 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1420 4490 0 0 {name=l281 lab=a12}
 C {lab_pin.sym} 1380 4520 0 0 {name=l282 lab=vss}
 C {lab_pin.sym} 1420 4550 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 1420 4520 0 0 {name=l284 lab=vss}
-C {nfet.sym} 1400 4630 0 0 {name=NCB12 model=nmos_lvt nfin=10}
+C {nfet.sym} 1400 4630 0 0 {name=NCB12 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1420 4600 0 0 {name=l285 lab=b12}
 C {lab_pin.sym} 1380 4630 0 0 {name=l286 lab=vss}
 C {lab_pin.sym} 1420 4660 0 0 {name=l287 lab=vss}

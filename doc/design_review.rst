@@ -33,8 +33,8 @@ The first review found eight faults.
      - Every burst ends with an 8 UI toggling postamble and 2 UI static low.
        The lane sends 128 bits, one PRBS7 period and its first bit again.
      - ``lane.bits`` = 128 at every corner, with the toggling postamble in the
-       DRAM model (``bench/dram.py``). The logic bench case of isolated reads
-       is pending.
+       DRAM model. The logic bench's case of isolated 16-bit reads, whose
+       models assert that the strobe runs on after the last bit.
    * - 2
      - Ideal fine capacitors follow ``cscale`` while the tap does not, so the
        carry from code 8k+7 to 8k+8 steps backwards at ss.
@@ -50,16 +50,17 @@ The first review found eight faults.
      - Breaks ``sample_point`` at ss.
      - Each DQ path carries a fixed delay of the same inverters in ``deskew``,
        so the target code sits in the middle of the line.
-     - The lane prints the strobe code it uses at every corner. The model
-       bench's check of both eye edges in codes is pending.
+     - The model prints both eye edges of all 16 bits in strobe codes and
+       fails when one lies outside 0 to 127.
    * - 4
      - The analog gate lags ``gate_en`` by its tap delay, so a code written in
        the gap between reads can land mid-burst and slip the dividers.
      - Breaks the logic bench and training.
      - ``dqs_gate`` returns ``gate_open``, sampled by the logic through two
        flip-flops. Codes move only while it reads closed.
-     - Pending: the logic bench at gate taps 0, 8 and 15 with ss and ff
-       parameters.
+     - The logic bench at gate taps 0, 8 and 15 with the ss and ff
+       parameters; the models assert that no code moves while the gate is
+       open.
    * - 5
      - A 25 mV receiver offset with 10 mV of VREF error costs about 20 ps of
        eye width, and a DQS receiver offset moves the strobe duty, while the
@@ -68,8 +69,8 @@ The first review found eight faults.
      - The DQ receiver is sized for 15 mV worst offset and the DQS receiver
        for 10 mV. The budget counts the distortion at each corner.
      - ``rx_offset`` prints the DQS receiver's worst offset beside the DQ
-       receiver's. The recorded worst-seed lane runs and the budget are
-       pending.
+       receiver's, and the model's budget counts the distortion of the
+       worst part. The recorded worst-seed lane runs are pending.
    * - 6
      - ``t_wake`` summed typical-corner steps, while at ss the settling takes
        5.3 to 5.9 ns.
@@ -84,15 +85,17 @@ The first review found eight faults.
      - Costs margin.
      - The gate closes by counting strobe cycles after ``gate_en`` falls, on a
        div4 boundary inside the toggling postamble.
-     - Pending: the model's gate sweep at ss and ff, and a recorded lane run
-       at ss with the gate one tap off each way.
+     - The logic bench's gate-tap cases with the ss and ff parameters. The
+       recorded lane runs with the gate one fine tap off each way are
+       pending.
    * - 8
      - ``d2c`` limits to CMOS levels, so an amplitude budget at the sampler
        passes by a volt whatever the receiver does.
      - Hides lost margin.
      - The budget is taken at the ``rx_af`` output, the last linear node.
-     - The lane prints the ``rx_af`` output eye beside ``eye_height_mv``. The
-       budget rows are pending.
+     - ``model.budget_margin_mv`` at the ``rx_af`` output and
+       ``model.budget_sampler_mv`` at the sampler inputs, with pytest cases
+       of a known residual.
 
 1.2 Findings of the second review
 ---------------------------------
@@ -118,8 +121,8 @@ as it was written.
      - ``dqs_gate`` is forced shut while ``pd_n`` is low. A close forced from
        the word clock once ``gate_en`` has been low for two cycles, and
        two-word training reads, belong to the logic.
-     - The lane starts in power-down, which resets the gate. The forced close
-       from the word clock and its logic bench case are pending.
+     - ``gate_clr`` from the logic; the logic bench's late-gate case and the
+       ``dqs_gate`` block runs of finding 12.
    * - 10
      - ``div4`` rises at strobe edges 0, 4 and 8, so the second group of a
        one-word read reaches ``q`` only at edge 8 and an RTL on the rising
@@ -128,8 +131,9 @@ as it was written.
      - ``demux4`` holds ``q`` through the following ``div4`` falling edge, and
        ``rx_deser`` captures ``q`` and writes its FIFO on the falling edge of
        ``clk_div4``.
-     - The lane reads ``q`` at the ``div4`` falling edges. The RTL, its flow
-       constraint and the model's ``q`` timing are pending.
+     - ``rx_deser`` captures on the falling edge, the model measures ``q``
+       from the ``div4`` falling edge, and the logic bench reads every word.
+       The flow constraint is pending with the flow.
    * - 11
      - A spine driven from one end has about 18 ps of Elmore skew between its
        first and last slices, which with 20 ps of trace skew exceeds the
@@ -137,9 +141,9 @@ as it was written.
      - Breaks ``sample_point`` on a worst bit.
      - The spine is driven from its middle, eight slices each way, in the
        byte's hierarchy and in the lane.
-     - The lane prints ``spine_skew_ps`` from the first slice to the simulated
-       bit at the far end. The spine delay of each slice in the 16-bit model
-       is pending.
+     - The model measures the spine delay of each slice, gives it to the
+       16-bit real-number models, and prints the deskew margin in steps for
+       the worst bit and slice.
 
 1.3 Findings of the third review
 --------------------------------
@@ -206,3 +210,60 @@ that review.
        in ``d2c`` and the coarse line.
      - The lane prints ``model_center_error_ui`` beside
        ``center_error_ui`` at every corner on trained codes.
+
+1.4 Changes of the architecture in this release
+-----------------------------------------------
+
+The cells were rebuilt with fewer devices and the strobe path changed, so
+each change was read again for cases that it breaks. The table gives the
+faults found, each with the run that showed it. These were found by running
+the block benches, not by a separate review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 17
+     - The gate counted its close from div4 at the samplers, which lags the
+       gate by the line delay. At strobe code 64 ``rstn`` fell while the last
+       postamble edge was still in the line, and div2 and div4 each made a
+       runt pulse; 60 ps more lag and the gate would never close.
+     - An extra word in ``rx_deser``, or a hung gate.
+     - The gate counts its own ``inp`` falling edges and ``rstn`` falls
+       slowly after the close.
+     - ``bench/dqs_gate_tb.py`` at strobe codes 0 and 127 at every corner: no
+       div2 pulse under 184 ps, ``rstn`` after the last retimed group.
+   * - 18
+     - A clear two word cycles after ``gate_en`` falls shuts a gate that is
+       still working, because the delayed gate lags ``gate_en`` by up to
+       3.8 ns at ss_wire2x.
+     - Cuts the last words of a read.
+     - ``jardq_ctrl`` raises ``gate_clr`` after 4 + ``gf[5:4]`` word cycles.
+     - The logic bench's gate-tap cases at taps 0, 8 and 15.
+   * - 19
+     - ``d2c`` kept its outputs high 3.6 ps (tt) to 9.3 ps (ss_wire2x) longer
+       than half a period, which is most of the strobe's duty error and
+       pulse-width distortion on every DQ.
+     - Breaks ``sample_point`` at ss_wire2x.
+     - Balanced output inverters and a cross-coupled pair on the outputs, in
+       ``d2c`` and ``d2c_dqs``.
+     - ``bench/line/d2c_duty.py`` at every corner; the lane's
+       ``center_error_ui``.
+   * - 20
+     - The cross-coupled pair gives ``d2c`` a small hysteresis, and a DC sweep
+       of the receiver offset stops at its fold.
+     - Breaks ``rx_offset``.
+     - The offset is the midpoint of the trip points of one ramp up and
+       down, and a stalled run is repeated at another step.
+     - ``rx_offset`` at every corner in CI.
+   * - 21
+     - The binary coarse line changed the strobe's rise minus fall by about
+       1.5 ps a stage at ss_wire2x, so the duty moved with the code.
+     - Costs sampling margin.
+     - Each select bit drives local true and complement copies.
+     - ``bench/line/strobe_duty.py`` over nine codes at every corner.
