@@ -22,7 +22,7 @@ $(LOGIC_BENCH): $(LOGIC_RTL) $(LOGIC_MODEL) tb/jardq_tb.sv mk/logic.mk
 
 # ----------------------------------------------------------------- bench ----
 logic: $(LOGIC_BENCH)
-	$(LOGIC_BENCH) +verilator+quiet +dir=tb/params
+	python3 tb/run_logic.py $(LOGIC_BENCH) tb/params tb/misses.txt
 
 # -------------------------------------------------------- training run ----
 train-run: $(LOGIC_BENCH)

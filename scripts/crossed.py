@@ -217,7 +217,7 @@ def run_job(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["PYTHONPATH"] = str(ROOT / "model")
-    before = digests()
+    before, head = digests(), git("rev-parse", "--short", "HEAD")
     log = job.folder / "run.log"
     with open(log, "w") as output:
         process = subprocess.Popen(job.command(), cwd=ROOT, stdout=output, stderr=subprocess.STDOUT,
@@ -229,7 +229,7 @@ def run_job(job):
     result = {"run": job.run, "corner": job.corner, "group": job.group,
               "command": " ".join([Path(job.command()[0]).name] + [str(Path(word).relative_to(ROOT))
                                    if word.startswith(str(ROOT)) else word for word in job.command()[1:]]),
-              "exit": code, "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
+              "head": head, "exit": code, "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
               "error": (last[-1] if last else "no output") if code else "",
               "netlists": before, "netlists_moved": sorted(cell for cell, digest in digests().items()
                                                            if digest != before[cell]),
@@ -251,9 +251,9 @@ def report(result):
 # =============================================================================
 # Scheduling
 # =============================================================================
-def run_all(jobs):
-    """Start the jobs in order whenever their slots are free, SLOTS at most."""
-    results, free = [], [SLOTS]
+def run_all(jobs, slots=SLOTS):
+    """Start the jobs in order whenever their slots are free, slots at most."""
+    results, free = [], [slots]
     turn = threading.Condition()
 
     def worker(job):
@@ -342,6 +342,8 @@ def main(arguments):
     parser.add_argument("--group", choices=GROUPS, help="run one group only")
     parser.add_argument("--corner", action="append", help="crossed corner to run, repeatable")
     parser.add_argument("--run", action="append", help="run of the plan to make, repeatable")
+    parser.add_argument("--slots", type=int, choices=range(1, SLOTS + 1), default=SLOTS,
+                        help=f"ngspice processes at one time (default {SLOTS})")
     parser.add_argument("--summary", action="store_true", help="judge the stored results, run nothing")
     parser.add_argument("--dry-run", action="store_true", help="print the commands, run nothing")
     options = parser.parse_args(arguments)
@@ -360,6 +362,10 @@ def main(arguments):
     if not jobs:
         raise CrossedError("the choice leaves no run")
 
+    wide = sorted({job.run for job in jobs if job.slots > options.slots})
+    if wide:
+        raise CrossedError(f"{', '.join(wide)} can hold more than {options.slots} ngspice processes")
+
     if options.dry_run:
         for job in jobs:
             print(f"{job.group:<8s} {job.slots}  {' '.join(job.command())}")
@@ -373,7 +379,7 @@ def main(arguments):
         batch = [job for job in jobs if job.group == group]
         if batch:
             make_netlist(group)
-            results += run_all(batch)
+            results += run_all(batch, options.slots)
     found = summary(plan, results)
     return 1 if found else 0
 

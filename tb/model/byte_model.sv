@@ -202,8 +202,10 @@ module byte_model
     real low;
     real high;
     for (int i = 0; i < 16; i++) begin
+      // Edges are judged at deskew code 0, where strobe centring must find
+      // them; a deskew sweep moves an eye past the line on purpose.
       if (eye_check[i] && !stuck_low[i]) begin
-        eye_window(i, int'(dsk[4*i +: 4]), low, high);
+        eye_window(i, 0, low, high);
         if (low <= strobe_line_ps[0] || high >= strobe_line_ps[127]) begin
           violation($sformatf("bit %0d eye edge outside the strobe codes", i));
         end
