@@ -102,7 +102,7 @@ def edited(tmp_path, name, change):
     return path
 
 
-def test_reader_takes_the_estimates(bench, tmp_path):
+def test_reader_takes_the_tt_file(bench, tmp_path):
     run = run_bench(bench, PARAMS, tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "failures = 0" in run.stdout
@@ -112,7 +112,7 @@ def test_reader_takes_the_estimates(bench, tmp_path):
 
 
 @pytest.mark.parametrize("name, change, message", [
-    ("missing", lambda lines: [l for l in lines if not l.startswith("deskew_ps 7 ")], "deskew_ps 7 missing"),
+    ("missing", lambda lines: [l for l in lines if l.split()[:2] != ["deskew_ps", "7"]], "deskew_ps 7 missing"),
     ("garbled", lambda lines: lines + ["strobe_duty_ps 0 -2.6x"], "bad value"),
     ("short", lambda lines: lines + ["aperture_ps 0"], "expected name index value"),
     ("repeated", lambda lines: lines + ["q_delay_ps 0 80"], "given twice"),
