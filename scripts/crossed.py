@@ -4,7 +4,7 @@
 # =============================================================================
 """Run the block benches of bench/crossed.toml at its crossed corners.
 
-Usage: crossed.py [--group NAME] [--corner NAME] [--run NAME] [--summary] [--dry-run]
+Usage: crossed.py [--group NAME] [--corner NAME] [--run NAME] [--slots N] [--summary] [--dry-run]
 """
 
 import argparse
@@ -121,8 +121,8 @@ def load_plan(path=PLAN):
             raise CrossedError(f"run {name}: {', '.join(unknown)} is not a crossed corner")
         for corner in corners:
             if corner in chosen:
-                plan.jobs.append(Job(name, corner, group, ROOT / script, [str(word) for word in entry.get("args", [])],
-                                     slots, WORK / corner / name))
+                arguments = [str(word) for word in entry.get("args", [])]
+                plan.jobs.append(Job(name, corner, group, ROOT / script, arguments, slots, WORK / corner / name))
     if not plan.jobs:
         raise CrossedError(f"{path} gives no run")
 
@@ -174,8 +174,10 @@ def make_netlist(group):
     if done.returncode != 0:
         sys.stderr.write(done.stderr)
         raise CrossedError("make netlist failed")
-    state = {"group": group, "netlisted_utc": time.strftime("%H:%M", time.gmtime()), "head": git("rev-parse", "--short", "HEAD"),
-             "changed": git("status", "--porcelain", "--", "design", "spice").splitlines(), "netlists": digests()}
+    state = {"group": group, "netlisted_utc": time.strftime("%H:%M", time.gmtime()),
+             "head": git("rev-parse", "--short", "HEAD"),
+             "changed": git("status", "--porcelain", "--", "design", "spice").splitlines(),
+             "netlists": digests()}
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / f"netlist_{group}.json").write_text(json.dumps(state, indent=1) + "\n")
     print(f"netlists of group {group}: {state['head']} at {state['netlisted_utc']} UTC, "
@@ -259,7 +261,7 @@ def run_all(jobs, slots=SLOTS):
     def worker(job):
         try:
             result = run_job(job)
-        except Exception as error:  # noqa: BLE001 - a runner fault is kept as that run's failure
+        except Exception as error:  # noqa: BLE001, a runner fault becomes that run's failure
             result = {"run": job.run, "corner": job.corner, "group": job.group, "command": "", "exit": -1,
                       "cpu_s": 0.0, "error": f"runner: {error}", "netlists": {}, "netlists_moved": [],
                       "figures": {}}
