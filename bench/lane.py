@@ -14,7 +14,9 @@ environment and the run folder is $SIGNOFF_DIR.
 """
 
 import argparse
+import io
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,11 +39,21 @@ class LaneError(Exception):
 # =============================================================================
 # Model and training
 # =============================================================================
-def model_and_training(folder, this):
-    """Measure the blocks, compute the model, train the logic on it; print every model figure."""
+def model_and_training(folder, this, lane_follows):
+    """Measure the blocks, compute the model, train the logic on it; print every model figure.
+
+    Ahead of the lane, the model's sampler eye is printed under model_ names,
+    so that lane.eye_height_mv and lane.eye_width_ui hold the transistors alone.
+    """
     found, cpu = modelbench.measure_corner(folder / "model", this)
     model = modelbench.compute(found, this)
-    modelbench.report(model, cpu, this)
+    text = io.StringIO()
+    modelbench.report(model, cpu, this, out=text)
+    if lane_follows:
+        text = re.sub(r"(?m)^(eye_height_mv|eye_width_ui) =", r"model_sampler_\1 =", text.getvalue())
+    else:
+        text = text.getvalue()
+    sys.stdout.write(text)
     if model["path_error"] is not None:
         raise LaneError(f"the path-level transient gave no timing: {model['path_error']}")
     if model["outside"]:
@@ -163,7 +175,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "lane" / this.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    model, training = model_and_training(folder, this)
+    model, training = model_and_training(folder, this, not arguments.model_only)
     if arguments.model_only:
         return 0
     if training is None:
