@@ -126,31 +126,50 @@ plan.
 4. Results
 ==========
 
-The figures below are from the ``signoff run`` of this release (``.ci/run``
-on a clean clone), one transient of 128 bits of PRBS7 at each corner through
-the coupled channel with both aggressors running, after power-down exit. They
-are schematic figures. A run of 128 bits proves no low error rate.
+The figures below are from the ``signoff run`` made by ``.ci/run`` on a clean
+clone of commit 9a0fefa. Each lane is one transient of 128 bits of PRBS7 at
+its corner through the coupled channel with both aggressors running, after
+power-down exit, on the codes that the logic trained on the model at that
+corner. Lane and block figures are schematic figures (S), and model figures
+(M) come from the link model built on the same run's block simulations. A
+run of 128 bits proves no low error rate.
 
-===============================================  ======  ======  ======  =========  =========
-Figure                                           tt      ss      ff      ss_wire2x  Limit
-===============================================  ======  ======  ======  =========  =========
-PRBS7 errors in 128 bits                         0       0       0       0          0
-eye height at the sampler inputs (mV)            1391    1313    1447    1312       ≥ 100
-eye width at the sampler inputs (UI)             0.837   0.777   0.771   0.732      ≥ 0.55
-sampling point from the eye centre (UI)          0.045   0.063   0.013   0.084      ≤ 0.08
-``rx_af`` output eye height (mV)                 604     492     628     471
-power-down exit to the first correct bit (ns)    3.78    3.85    3.73    3.92       ≤ 10
-receive energy (pJ/bit)                          0.050   0.045   0.060   0.050      ≤ 0.3 tt
-DQ receiver offset, worst of 50 seeds (mV)       6.76    7.46    6.61    7.46       ≤ 25
-DQS delay span (ps)                              191     255     154     308        ≥ 100
-largest DQS delay step (ps)                      1.92    2.63    1.48    3.31       ≤ 3
-===============================================  ======  ======  ======  =========  =========
+===============================================  ===  ======  ======  ======  =========  =========
+Figure                                           Src  tt      ss      ff      ss_wire2x  Limit
+===============================================  ===  ======  ======  ======  =========  =========
+PRBS7 errors in 128 bits simulated               S    0       0       0       0          0
+eye height at the sampler inputs (mV)            S    1374    1303    1435    1310       ≥ 100
+eye width at the sampler inputs (UI)             S    0.840   0.799   0.765   0.773      ≥ 0.55
+sampling point from the eye centre (UI)          S    0.019   0.024   0.011   0.031      ≤ 0.08
+the same, predicted by the model (UI)            M    0.011   0.019   0.004   0.021
+``rx_af`` output eye height (mV)                 S    604     507     626     497
+model against lane, eye height (%)               M    1.82    1.91    2.36    1.20       ≤ 20
+model against lane, eye width (%)                M    1.90    3.95    0.01    7.37       ≤ 20
+power-down exit to the first correct bit (ns)    S    3.78    3.85    3.73    3.91       ≤ 10
+receive energy (pJ/bit)                          S    0.044   0.041   0.054   0.044      ≤ 0.3 tt
+budget margin at the ``rx_af`` output (mV)       M    132.7   137.3   45.7    137.3      ≥ 0
+budget margin at the sampler inputs (mV)         M    665     525     721     353        ≥ 0
+timing margin at 1e-12, estimate (UI)            M    0.627   0.640   0.564   0.632      ≥ 0.3 str.
+training time from cold (µs)                     M    1.21    1.21    0.95    1.21       ≤ 2
+bits failed by training                          M    0       0       0       0          0
+trained strobe code                              M    66      54      82      44
+DQ receiver offset, worst of 50 seeds (mV)       S    6.80    7.80    6.60    7.80       ≤ 25
+DQS delay span (ps)                              S    144     195     114     249        ≥ 100
+largest DQS delay step (ps)                      S    1.38    1.81    1.13    2.43       ≤ 3
+===============================================  ===  ======  ======  ======  =========  =========
 
-The sampling point at ss_wire2x and the largest delay step at ss_wire2x miss
-their limits and are listed in ``signoff/pending``. The eye of the lane at tt
-from the same run is below.
+The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
+the worst-offset part of 16 seeds, Gaussian, over 357 bits of PRBS7 by
+superposition. Training takes 591 (ff) to 756 cycles of the word clock,
+against the plan's 440. The logic bench passed 15 of its 18 cases on the
+model's parameters of the four corners. The three gate-tap cases with the ff
+parameters end training with ``train_fail`` and are kept as listed misses.
+The reset test found no unknown output. The eye of the lane at tt and the
+training trace of that corner, from the same run, are below.
 
 .. image:: lane_eye_tt.png
+
+.. image:: training_trace_tt.png
 
 5. Blocks
 =========
@@ -376,7 +395,15 @@ edges of 25 ps from 10 to 90%. It is high impedance outside a burst.
 
 .. image:: channel_loss.png
 
-7. Open items
+7. Crossed corners
+==================
+
+Each block's shortest bench was also run at four crossed corners inside the
+specification's ranges (``make crossed``). No row of the specification was
+missed there. The figures and the cases that missed a plan figure are in the
+crossed-corner section of the project's documents (``doc/crossed_corners.rst``).
+
+8. Open items
 =============
 
 Every row of the specification that is not met and every part not built yet

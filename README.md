@@ -49,38 +49,54 @@ bits, the strobe path and the DRAM is in `tb/`.
 
 ## 2. Results
 
-The table gives the figures of the `signoff run` of this release, made by
-`.ci/run` on a clean clone and copied from the logs of its benches. Every
-figure is from schematics (transistors with junction areas and estimated wire
-loads); none is from the model, which is not built yet. The lane figures come
-from one transient of 128 bits at each corner, so they prove no low error
-rate. The strobe code was chosen by the lane bench from its own probe runs,
-not by training logic.
+The table gives the figures of the `signoff run` made by `.ci/run` on a clean
+clone of commit 9a0fefa with an empty HOME, copied from the logs of its
+benches. Lane and block figures are from schematics (transistors with
+junction areas and estimated wire loads), marked S; model figures are from
+the link model built on the same run's block simulations at that corner,
+marked M. Each lane is one transient of 128 bits of PRBS7 at its corner, so
+it proves no low error rate. The codes of the lane were trained by the logic
+(`jardq_ctrl` in Verilator) on the model at the same corner, for bit 0, the
+bit with the largest trace skew at the far slice.
 
-| Figure | Unit | tt | ss | ff | ss_wire2x | Limit | Bench |
-|---|---|---|---|---|---|---|---|
-| PRBS7 errors | bits | 0 | 0 | 0 | 0 | 0 | `lane` |
-| bits compared | bits | 128 | 128 | 128 | 128 | ≥ 127 | `lane` |
-| eye height at the sampler inputs | mV | 1391 | 1313 | 1447 | 1312 | ≥ 100 | `lane` |
-| eye width at the sampler inputs | UI | 0.837 | 0.777 | 0.771 | 0.732 | ≥ 0.55 | `lane` |
-| sampling point from the eye centre | UI | 0.0447 | 0.0632 | 0.0127 | 0.0837 | ≤ 0.08 | `lane` |
-| power-down exit to the first correct bit | ns | 3.78 | 3.85 | 3.73 | 3.92 | ≤ 10 | `lane` |
-| receive energy | pJ/bit | 0.0495 | 0.0449 | 0.0602 | 0.0495 | ≤ 0.3 at tt | `lane` |
-| rx_af output eye height | mV | 604 | 492 | 628 | 471 |  | `lane` |
-| rx_af output eye width | UI | 0.841 | 0.787 | 0.779 | 0.744 |  | `lane` |
-| strobe code used |  | 57 | 46 | 68 | 40 |  | `lane` |
-| spine skew, slice 1 to slice 8 | ps | 8.93 | 9.52 | 8.51 | 13.7 |  | `lane` |
-| CPU seconds a bit of the lane run | s | 8.37 | 7.82 | 8.03 | 8.68 |  | `lane` |
-| DQ receiver offset, worst of 50 seeds | mV | 6.76 | 7.46 | 6.61 | 7.46 | ≤ 25 | `rx_offset` |
-| DQS receiver offset, worst of 50 seeds | mV | 7.76 | 9.19 | 7.52 | 9.19 |  | `rx_offset` |
-| DQS delay span | ps | 191 | 255 | 154 | 308 | ≥ 100 | `dqs_delay` |
-| largest DQS delay step | ps | 1.92 | 2.63 | 1.48 | 3.31 | ≤ 3 | `dqs_delay` |
-| DQS delay reversals | codes | 0 | 0 | 0 | 0 | 0 | `dqs_delay` |
-| largest carry step | ps | 1.92 | 2.63 | 1.28 | 3.31 |  | `dqs_delay` |
+| Figure | Unit | Src | tt | ss | ff | ss_wire2x | Limit | Bench |
+|---|---|---|---|---|---|---|---|---|
+| PRBS7 errors | bits | S | 0 | 0 | 0 | 0 | 0 | `lane` |
+| bits compared (bits simulated) | bits | S | 128 | 128 | 128 | 128 | ≥ 127 | `lane` |
+| eye height at the sampler inputs | mV | S | 1374 | 1303 | 1435 | 1310 | ≥ 100 | `lane` |
+| eye width at the sampler inputs | UI | S | 0.840 | 0.799 | 0.765 | 0.773 | ≥ 0.55 (0.65 stretch) | `lane` |
+| trained sampling point from the eye centre | UI | S | 0.019 | 0.024 | 0.011 | 0.031 | ≤ 0.08 | `lane` |
+| model's sampling point from the eye centre | UI | M | 0.011 | 0.019 | 0.004 | 0.021 |  | `lane` |
+| model against lane, eye height | % | M | 1.82 | 1.91 | 2.36 | 1.20 | ≤ 20 | `lane` |
+| model against lane, eye width | % | M | 1.90 | 3.95 | 0.01 | 7.37 | ≤ 20 | `lane` |
+| power-down exit to the first correct bit | ns | S | 3.78 | 3.85 | 3.73 | 3.91 | ≤ 10 | `lane` |
+| receive energy | pJ/bit | S | 0.044 | 0.041 | 0.054 | 0.044 | ≤ 0.3 at tt | `lane` |
+| trained codes: strobe, gate, deskew of bit 0 |  | M | 66, 19, 2 | 54, 13, 2 | 82, 30, 2 | 44, 13, 3 |  | `lane` |
+| CPU seconds a bit of the lane run | s | S | 4.02 | 5.03 | 5.87 | 4.88 |  | `lane` |
+| budget margin at the `rx_af` output | mV | M | 132.7 | 137.3 | 45.7 | 137.3 | ≥ 0 | `model` |
+| budget margin at the sampler inputs | mV | M | 665 | 525 | 721 | 353 | ≥ 0 | `model` |
+| timing margin at 1e-12, estimate | UI | M | 0.627 | 0.640 | 0.564 | 0.632 | ≥ 0.3 stretch | `model` |
+| training time, 16 bits from cold | µs | M | 1.21 | 1.21 | 0.95 | 1.21 | ≤ 2 | `model` |
+| bits failed by training | bits | M | 0 | 0 | 0 | 0 | 0 | `model` |
+| deskew margin, worst bit and slice | steps | M | 6.1 | 6.9 | 6.1 | 5.5 |  | `model` |
+| DQ receiver offset, worst of 50 seeds | mV | S | 6.80 | 7.80 | 6.60 | 7.80 | ≤ 25 | `rx_offset` |
+| DQS receiver offset, worst of 50 seeds | mV | S | 6.79 | 9.42 | 6.43 | 9.40 |  | `rx_offset` |
+| DQS delay span | ps | S | 144 | 195 | 114 | 249 | ≥ 100 | `dqs_delay` |
+| largest DQS delay step | ps | S | 1.38 | 1.81 | 1.13 | 2.43 | ≤ 3 | `dqs_delay` |
+| DQS delay reversals | codes | S | 0 | 0 | 0 | 0 | 0 | `dqs_delay` |
+| logic bench failures, of 18 cases | checks | logic | 0 (3 listed misses) | | | | 0 | `logic` |
+| outputs unknown after reset | bits | logic | 0 | | | | 0 | `reset` |
 
-Rows that are not met, and every part that is not built yet, are listed in
-`signoff/pending` with their reasons. The eye of the lane at tt, from the same
-run, is in `doc/lane_eye_tt.png`.
+The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
+the worst-offset part of 16 seeds. The logic bench runs once on the four
+corners' parameter files, which the model wrote (`make params`). Three of its
+cases fail and are counted apart as listed misses (`tb/misses.txt`). The
+run took 195.3 CPU-minutes and 30.2 minutes on 8 cores, over the 150
+CPU-minutes that CI aims at, and the lane took more than 5 CPU seconds a bit
+at ss and ff. The rows that are not met (the flow) and every part not built
+yet are listed in `signoff/pending` with their reasons. The eye of the lane
+at tt from the same run is in `doc/lane_eye_tt.png`, and the training trace
+of that corner in `doc/training_trace_tt.png`.
 
 ## 3. Use
 
