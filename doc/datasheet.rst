@@ -401,7 +401,7 @@ edges of 25 ps from 10 to 90%. It is high impedance outside a burst.
 Each block's shortest bench was also run at four crossed corners inside the
 specification's ranges (``make crossed``). No row of the specification was
 missed there. The figures and the cases that missed a plan figure are in the
-crossed-corner section of the project's documents (``doc/crossed_corners.rst``).
+document Crossed corners, sections 3 and 4.
 
 8. Open items
 =============
