@@ -174,9 +174,10 @@ training trace of that corner, from the same run, are below.
 5. Blocks
 =========
 
-The figures below come from the block benches, run by hand at each corner on
-the netlists of this release unless a note says otherwise. They are the
-plan's estimates made measured, not rows of the specification.
+The figures below come from the block benches, each run outside CI with its
+script (named in each section) at each corner, on the netlists of this
+release unless a note says otherwise. They are the plan's estimates made
+measured, not rows of the specification.
 
 5.1 Receiver
 ------------
@@ -199,24 +200,29 @@ bias power, on (µW)                    57.5     57.4     68.7     57.4
 bias power, power-down (µW)            14.8     15.0     17.6     15.0
 =====================================  =======  =======  =======  =========
 
-The input noise exceeds the plan's 0.5 mV at every corner, and the ``d2c``
-delay exceeds its 10 ps. Both enter the link budget, which is not built yet.
+These receiver figures are from the previous release's cells, before the
+output stage of ``d2c`` was balanced, which added about 4 ps of delay and
+4 µA at tt. They were not rerun. The input noise exceeds the plan's 0.5 mV at
+every corner, and the ``d2c`` delay exceeds its 10 ps. Both enter the link
+budget of the model.
 
 5.2 Offset
 ----------
 
-``bench/rx_offset.py`` draws a threshold shift of 15 mV over the square root
-of the fin count for every transistor of ``bias``, ``rx_af`` and ``d2c``, for
-50 fixed seeds (1 to 50 for DQ, 101 to 150 for DQS), and finds the DC input
-at which the ``d2c`` output crosses. The bench checks on every run that the
-shift moves one device's threshold by exactly the amount drawn.
+``bench/rx_offset.py`` (the sign-off bench ``rx_offset``) draws a threshold
+shift of 15 mV over the square root of the fin count for every transistor of
+``bias``, ``rx_af`` and ``d2c`` (``d2c_dqs`` for the strobe receiver), for
+50 fixed seeds (1 to 50 for DQ, 101 to 150 for DQS). The input is ramped up
+and down in one transient, and the offset is the midpoint of the two trip
+points of the ``d2c`` output, because the cross-coupled pair of ``d2c`` gives
+it a small hysteresis. The table is from the clean-clone sign-off run of
+section 4.
 
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-DQ receiver worst (mV)                 6.76     7.46     6.61     7.46
-DQ receiver sigma (mV)                 3.26     3.72     3.16     3.72
-DQS receiver worst (mV)                7.76     9.19     7.52     9.19
+DQ receiver worst (mV)                 6.80     7.80     6.60     7.80
+DQS receiver worst (mV)                6.79     9.42     6.43     9.40
 =====================================  =======  =======  =======  =========
 
 5.3 Strobe delay line and clock buffer
