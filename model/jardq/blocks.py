@@ -6,7 +6,7 @@
 Every instance in a deck has its own code, driver and load, so one transient
 measures many codes. The input rises from rest and falls one UI later, and a
 delay is the mean of the two edges. The model uses these delays relative to
-code 0, where the lead of an edge from rest cancels.
+code 0, where the early arrival of an edge from rest cancels.
 """
 
 from pathlib import Path
