@@ -32,6 +32,17 @@ train-run: $(LOGIC_BENCH)
 	$(LOGIC_BENCH) +verilator+quiet +params=$(PARAMS) +codes=$(CODES) $(if $(TRACE),+trace=$(TRACE))
 	$(if $(PLOT),$(LOGIC_PY) tb/plot_trace.py $(TRACE) $(PLOT))
 
+# ------------------------------------------------------ gate start sweep ----
+# Training from six start codes against gate start phases of -350 to 1450 ps
+# in 50 ps steps, at each corner's parameters. It gates nothing and prints
+# each corner's failures out of its cases.
+.PHONY: gate-sweep
+gate-sweep: $(LOGIC_BENCH)
+	@for corner in tt ss ff ss_wire2x; do \
+	    $(LOGIC_BENCH) +verilator+quiet +dir=tb/params +sweep=$$corner > build/tb/sweep_$$corner.log || exit 1; \
+	    echo "$$corner: $$(grep -E '^(failures|cases) = ' build/tb/sweep_$$corner.log | tr '\n' ' ')"; \
+	done
+
 # ------------------------------------------------------------ reset test ----
 reset: $(LOGIC_RTL) tb/reset_tb.sv
 	@mkdir -p build/tb

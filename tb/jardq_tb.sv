@@ -14,6 +14,11 @@ module jardq_tb;
   localparam real CentreTol  = 8.0;    // ps, 0.08 UI
   localparam int  Settle     = 60;     // cycles for reads to drain
 
+  localparam int  SweepCodes [6] = '{0, 16, 32, 48, 60, 63};
+  localparam int  SweepFirst = -350;   // ps of gate start against the first data edge
+  localparam int  SweepLast  = 1450;
+  localparam int  SweepStep  = 50;
+
   localparam logic [7:0] RegCtrl       = 8'h00;
   localparam logic [7:0] RegStatus     = 8'h04;
   localparam logic [7:0] RegBitFail    = 8'h08;
@@ -166,7 +171,8 @@ module jardq_tb;
   always @(posedge clk) begin
     if (trace_fd != 0 && dut.u_train_seq.sw_apply) begin
       unique case (dut.u_train_seq.step_q)
-        dut.u_train_seq.StGateStart, dut.u_train_seq.StGateCoarse, dut.u_train_seq.StGateFine:
+        dut.u_train_seq.StGateStart, dut.u_train_seq.StGateCoarse, dut.u_train_seq.StGateMid,
+        dut.u_train_seq.StGateFine:
           pending_code.push_back(int'(dut.u_train_seq.point_gate_code));
         dut.u_train_seq.StDeskew:
           pending_code.push_back(int'(dut.u_train_seq.point_dsk_all));
@@ -317,15 +323,26 @@ module jardq_tb;
     finish_case("late_gate_3_tt");
   endtask
 
-  task automatic case_gate_tap(input string corner, input int tap);
-    int  took;
-    real late;
+  task automatic case_gate_start(input string corner, input int code, input real late, input string name);
+    int took;
     start_case({dir, "/", corner, ".txt"});
-    late      = (tap == 15) ? 900.0 : 300.0;
-    tdqsck_ps = tdqsck_for(4 * tap, late);
-    reg_write(RegTrainStart, {9'd0, 7'd44, 3'd0, 5'd17, 2'd0, 6'(4 * tap)});
+    tdqsck_ps = tdqsck_for(code, late);
+    reg_write(RegTrainStart, {9'd0, 7'd44, 3'd0, 5'd17, 2'd0, 6'(code)});
     trained_checks('0, took);
-    finish_case($sformatf("gate_tap_%0d_%s", tap, corner));
+    finish_case(name);
+  endtask
+
+  task automatic case_gate_tap(input string corner, input int tap);
+    case_gate_start(corner, 4 * tap, (tap == 15) ? 900.0 : 300.0, $sformatf("gate_tap_%0d_%s", tap, corner));
+  endtask
+
+  // Start codes against every strobe phase that the gate may first see
+  task automatic sweep_gate_start(input string corner);
+    foreach (SweepCodes[n]) begin
+      for (int late = SweepFirst; late <= SweepLast; late += SweepStep) begin
+        case_gate_start(corner, SweepCodes[n], real'(late), $sformatf("start_%0d_%0d_%s", SweepCodes[n], late, corner));
+      end
+    end
   endtask
 
   task automatic case_isolated();
@@ -473,6 +490,7 @@ module jardq_tb;
   initial begin
     string params;
     string codes_file;
+    string sweep_corner;
     string trace_file;
 
     failures = 0;
@@ -494,6 +512,9 @@ module jardq_tb;
     if ($value$plusargs("params=%s", params)) begin
       if (!$value$plusargs("codes=%s", codes_file)) $fatal(1, "+params needs +codes=FILE");
       train_run(params, codes_file);
+    end else if ($value$plusargs("sweep=%s", sweep_corner)) begin
+      if (!$value$plusargs("dir=%s", dir)) dir = "tb/params";
+      sweep_gate_start(sweep_corner);
     end else begin
       if (!$value$plusargs("dir=%s", dir)) dir = "tb/params";
       if (!$value$plusargs("case=%s", only)) only = "";

@@ -8,9 +8,16 @@ now ramps the input up and back down in one transient (10 ns each way over 80 mV
 both trip points, so the offset is their midpoint and the hysteresis is their distance.
 
 The transient still stops now and then while the keeper regenerates, at a time that moves with the
-maximum step. Neither gear integration, gmin, rshunt, abstol nor more iterations removed it, and the
-run passes when the bias lines come from ideal sources, so it is taken to be a convergence limit of
-the model in that flip. About one run in four stops at any one step at tt. A stopped run is repeated
-at the next of seven maximum steps (50 ps down to 10 ps), and a run that stops at all seven fails the
-bench. At tt the 100 runs of the 50-seed offset bench cost 444 CPU seconds with the repeats, against
-202 at ss_wire2x.
+maximum step. Neither gear integration, gmin, rshunt nor more iterations removed it. With the bias
+lines from ideal sources it still stops, now reported at the rx_af tail, so it is taken to be a
+convergence limit of the device model in that flip rather than a fault of one cell. A stopped run is
+repeated at the next maximum step of a short list, and a run that stops at every step fails the
+bench.
+
+Once the sign-off options stopped Newton at 0.1 nA and 10 uV, the 50 ps first step stopped 17 DQ
+parts of 20 at tt, and the 50-seed offset bench spent 211 of its 417 CPU seconds on stopped runs. The
+first step is now 20 ps for DQ (2 of 20 stopped) and 10 ps for the strobe receiver, whose 6-fin
+hysteresis stopped 9 parts of 12 at 20 ps and none at 10 ps, and the ramp is 5 ns each way instead
+of 10. The midpoint of the two trips moved by at most 0.15 mV over 20 seeds at tt, while the
+hysteresis reads about 1 mV wider because the ramp is faster. The ff offset bench went from 620 to
+187 CPU seconds.

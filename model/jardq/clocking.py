@@ -344,7 +344,19 @@ def gate_arm_run(folder, this, code, tap_allowance=300e-12):
               "Vinp inp 0 0", "Vinn inn 0 {vdd}", "Vd4 div4 0 0", instance]
     internal = [f"v(xg.tap{index})" for index in range(16)]
     body = (Path(spice.NETLIST_DIR) / "dqs_gate.spice")
-    has_taps = body.is_file() and all(re.search(rf"\btap{index}\b", body.read_text()) for index in range(16))
+    text = body.read_text() if body.is_file() else ""
+    has_taps = all(re.search(rf"\btap{index}\b", text) for index in range(16))
+
+    # The first ramp recharges through its resistor with the code's capacitors,
+    # up to 4 ns at ss, and until it passes the inverter the second ramp charges
+    # too. From zero that shortened tap 15 by 12 to 21 %, so the run starts from
+    # the idle state that a long low gate_en leaves.
+    idle = ["ramp_a", "edge_a", "armb"] + [f"ca{index}" for index in range(width)]
+    if re.search(r"\bramp_a\b", text):
+        missing = [node for node in idle if not re.search(rf"\b{node}\b", text)]
+        if missing:
+            raise ClockingError(f"dqs_gate has ramp_a but not {', '.join(missing)}")
+        lines.append(".ic " + " ".join(f"v(xg.{node})={{vdd}}" for node in idle))
     saved = ["v(gate_en)", "v(xg.arm)"] + (internal if has_taps and code == 15 << fine_bits else [])
     _, waves = simulate(folder, f"gate_arm_{code}", lines, saved, stop, from_zero=True, step=BLOCK_STEP)
     time, half = waves["time"], this.vdd / 2

@@ -27,9 +27,10 @@ VREF          = 0.125
 CHECK_SHIFT   = 0.020
 SWEEP_SPAN    = 0.040           # DQ ramp each way from VREF
 RAMP_SETTLE   = 0.5e-9
-RAMP_TIME     = 10e-9
+RAMP_TIME     = 5e-9            # 16 mV/ns: the two trips' midpoint within 0.15 mV of a 10 ns ramp
 RAMP_HOLD     = 0.5e-9
-RAMP_STEPS    = (50e-12, 20e-12, 33e-12, 10e-12, 40e-12, 25e-12, 15e-12)
+RAMP_STEPS    = (20e-12, 10e-12, 25e-12, 15e-12, 8e-12, 12e-12)   # 50 ps stopped 17 parts of 20
+STROBE_STEPS  = (10e-12, 15e-12, 8e-12, 20e-12, 12e-12)           # 20 ps stopped 9 strobe parts of 12
 RAMP_OPTIONS  = "reltol=1e-4"
 CELLS         = ["bias", "rx_af", "d2c"]
 STROBE_CELL   = "d2c_dqs"
@@ -230,13 +231,14 @@ def run_ramp(folder, header, blocks, seed, strobe, name):
 
     The step still collapses now and then where the keeper flips, at a time
     that moves with the maximum step. A run that stops so is repeated at the
-    next step of RAMP_STEPS, and only the last failure is raised.
+    next step of its list, and only the last failure is raised.
     """
     folder = Path(folder)
     table = folder / f"ramp_{name}.dat"
     thread = threading.current_thread().name
     before = spice.CPU_BY_THREAD.get(thread, 0.0)
-    for step in RAMP_STEPS:
+    steps = STROBE_STEPS if strobe else RAMP_STEPS
+    for step in steps:
         text, count = offset_deck(header, blocks, seed, strobe, table=table.name, step=step)
         deck = folder / f"offset_{name}.cir"
         deck.write_text(text)
@@ -245,7 +247,7 @@ def run_ramp(folder, header, blocks, seed, strobe, name):
         try:
             log, _ = spice.run_timed(deck, folder)
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == RAMP_STEPS[-1]:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
                 raise
             continue
         return log, spice.CPU_BY_THREAD.get(thread, 0.0) - before, table, count

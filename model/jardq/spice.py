@@ -19,6 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "jardq.limits.toml"
+CONFIG = ROOT / "signoff" / "jardq.toml"
 CROSSED = ROOT / "bench" / "crossed.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
 SPICE_DIR = ROOT / "spice"
@@ -97,12 +98,23 @@ def pdk_root():
     return Path(root)
 
 
+def spice_options(path=CONFIG):
+    """The simulator options of the sign-off configuration's [spice] table, as one string."""
+    if not Path(path).is_file():
+        raise SimulationError(f"{path} is missing")
+    options = tomllib.loads(Path(path).read_text()).get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise SimulationError(f"{path}: [spice] options is not a string")
+    return options
+
+
 def header_text(this):
     """Models, temperature and corner parameters, as signoff writes them."""
     model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{this.process.upper()}.pm"
     if not model.is_file():
         raise SimulationError(f"{model} is missing")
-    lines = [f"* {this.name}", f".include {model}", ".option seed=1", f".temp {this.temp:g}",
+    lines = [f"* {this.name}", f".include {model}", f".option seed=1 {spice_options()}".rstrip(),
+             f".temp {this.temp:g}",
              f".param vdd={this.vdd}"]
     lines += [f".param {key}={value}" for key, value in this.params.items()]
     return "\n".join(lines) + "\n"
