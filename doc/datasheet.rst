@@ -46,18 +46,18 @@ Port                   Dir     Description
 The logic ``jardq_ctrl`` (``rtl/``) drives every code and control on the
 625 MHz word clock and reads ``q`` on the falling edge of ``clk_div4``.
 
-=================  ===========  ================================================
-Module             Clock        Job
-=================  ===========  ================================================
-``rx_deser``       ``clk_div4`` pairs two groups of ``q`` into a 16-bit word
-                   falling      per DQ, 4-entry FIFO with Gray pointers
-``train_seq``      word clock   gate, strobe centring, per-bit deskew,
-                                re-centring, verification, time-outs and flags
-``pd_ctrl``        word clock   power-down entry and exit, ``t_wake`` counted
-``prbs7``          word clock   generator and per-bit checker
-``regs``           word clock   codes, overrides, status and counts
-``jardq_ctrl``     both         top of the logic
-=================  ===========  ================================================
+==================  =============  ================================================
+Module              Clock          Job
+==================  =============  ================================================
+``rx_deser``        ``clk_div4``   pairs two groups of ``q`` into a 16-bit word
+                    falling        per DQ, 4-entry FIFO with Gray pointers
+``train_seq``       word clock     gate, strobe centring, per-bit deskew,
+                                   re-centring, verification, time-outs and flags
+``pd_ctrl``         word clock     power-down entry and exit, ``t_wake`` counted
+``prbs7``           word clock     generator and per-bit checker
+``regs``            word clock     codes, overrides, status and counts
+``jardq_ctrl``      both           top of the logic
+==================  =============  ================================================
 
 3. Operation
 ============
@@ -274,10 +274,11 @@ codes.
 
 ``dqs_gate`` delays ``gate_en`` through two RC ramps of opposite sense, each
 with six binary switched capacitors, so that the 6-bit code is one linear
-delay of four fine steps under each coarse tap. The figures are from
-``bench/dqs_gate_tb.py`` at every corner on the netlists of this release
-with ``d2c_dqs`` before its output was balanced. Only the receiver part was
-rerun with the balanced cell.
+delay of four fine steps under each coarse tap. The figures were made on the
+netlists of this release, with the balanced ``d2c_dqs``, by
+``bench/dqs_gate_tb.py --corner CORNER`` with every part run, at tt, ss, ff
+and ss_wire2x. Where a figure is measured more than once (both clears, or
+the bursts at strobe code 0 and 127), the worse value is given.
 
 ========================================  =======  =======  =======  =========
 Figure                                    tt       ss       ff       ss_wire2x
@@ -286,12 +287,12 @@ gate tap at code 0 (ps)                   110      140      89       160
 largest fine step (ps)                    42.3     60.4     30.1     63.0
 tap span, codes 0 to 63 (ps)              2611     3719     1847     3765
 ``gate_clr`` to gate shut (ps)            41       52       34       62
-gate open before edge 0 (ps)              217      211      217      204
+gate open before edge 0 (ps)              223      219      221      213
 rising edges passed, 32-bit read          19       19       19       19
-close before rising edge 19 (ps)          70       58       76       49
+close before rising edge 19 (ps)          72       62       78       53
 ``rstn`` fall after close (ps)            667      869      492      903
-shortest div2 pulse (ps)                  193      189      196      185
-receiver noise at the pads (µV rms)       668      1256     586      1217
+shortest div2 pulse (ps)                  194      189      195      182
+receiver noise at the pads (µV rms)       674      1273     588      1233
 div2 edges on idle pads, 0/+9/−9 mV       0/0/0    0/0/0    0/0/0    0/0/0
 ========================================  =======  =======  =======  =========
 
@@ -299,17 +300,18 @@ A latch that powers up open is shut by ``gate_clr`` at every corner. A gate
 three strobe cycles late passes edge 3 first, hangs open after the strobe
 stops, is shut by ``gate_clr``, and the next on-time burst passes edge 0
 first with 19 clk, 10 div2 and 5 div4 edges, at strobe code 0 and 127. The
-idle runs drive seeded noise of the rms given above on idle pads for 20 ns
+idle runs drive seeded noise of the rms given above on idle pads for about 24 ns
 with the receiver at no offset and at ±9 mV.
 
-The strobe receiver with the final ``d2c_dqs`` (6-fin hysteresis) measured:
+The receiver part of the same runs, with the final ``d2c_dqs`` (6-fin
+hysteresis), measured:
 
 ========================================  =======  =======  =======  =========
 Figure                                    tt       ss       ff       ss_wire2x
 ========================================  =======  =======  =======  =========
 thresholds at the pads (mV)               ±21.2    ±45.2    ±16.5    ±45.8
 nearer threshold, 9 mV offset (mV)        12.2     36.2     7.5      36.8
-delay cost against ``d2c``, rise (ps)     11.0     12.7     9.2      13.7
+delay cost against ``d2c``, rise (ps)     11.1     12.7     9.2      13.7
 duty cost (ps)                            0.7      0.1      0.8      0.05
 ========================================  =======  =======  =======  =========
 
