@@ -54,6 +54,10 @@ def model_and_training(folder, this, lane_follows):
     else:
         text = text.getvalue()
     sys.stdout.write(text)
+    # ngspice CPU that this bench spent on the block runs: none where it read them
+    print(f"model_cpu_s = {0.0 if reused else sum(cpu.values()):.1f}")
+    # 1 where the other bench of this run had measured the same netlist at this corner first
+    print(f"measurement_reused = {int(reused)}")
     if model["path_error"] is not None:
         raise LaneError(f"the path-level transient gave no timing: {model['path_error']}")
     if model["outside"]:
@@ -74,10 +78,6 @@ def model_and_training(folder, this, lane_follows):
     training = modelbench.cold_training(parameter_file, codes_file, trace_file)
     print(f"train_time_us = {training['train_time_us']:.4f}")
     print(f"train_fails = {training['train_fails']}")
-    # ngspice CPU that this bench spent on the block runs: none where it read them
-    print(f"model_cpu_s = {0.0 if reused else sum(cpu.values()):.1f}")
-    # 1 where the other bench of this run had measured the same netlist at this corner first
-    print(f"measurement_reused = {int(reused)}")
     return model, training
 
 

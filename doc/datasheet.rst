@@ -123,11 +123,24 @@ bench (``make logic``) closes the loop around real-number models of the 16
 bits, the strobe path and the DRAM, which carry the assertions of the
 plan.
 
+The gate search needs room on both sides of its start code.
+``make gate-sweep`` trains from start codes 0, 16, 32, 48, 60 and 63 with
+the gate starting 350 ps before to 1450 ps after the first data edge in
+50 ps steps, 222 runs a corner. The table gives the runs that ended with
+``train_fail``.
+
+==============================  ======  ======  ======  =========
+Start codes                     tt      ss      ff      ss_wire2x
+==============================  ======  ======  ======  =========
+16, 32 and 48 (111 runs)        1       0       18      0
+0, 60 and 63 (111 runs)         50      43      59      43
+==============================  ======  ======  ======  =========
+
 4. Results
 ==========
 
 The figures below are from the ``signoff run`` made by ``.ci/run`` on a clean
-clone of commit 9a0fefa. Each lane is one transient of 128 bits of PRBS7 at
+clone of commit b6350fc. Each lane is one transient of 128 bits of PRBS7 at
 its corner through the coupled channel with both aggressors running, after
 power-down exit, on the codes that the logic trained on the model at that
 corner. Lane and block figures are schematic figures (S), and model figures
@@ -138,22 +151,22 @@ run of 128 bits proves no low error rate.
 Figure                                           Src  tt      ss      ff      ss_wire2x  Limit
 ===============================================  ===  ======  ======  ======  =========  =========
 PRBS7 errors in 128 bits simulated               S    0       0       0       0          0
-eye height at the sampler inputs (mV)            S    1374    1303    1435    1310       ≥ 100
-eye width at the sampler inputs (UI)             S    0.840   0.799   0.765   0.773      ≥ 0.55
-sampling point from the eye centre (UI)          S    0.019   0.024   0.011   0.031      ≤ 0.08
-the same, predicted by the model (UI)            M    0.011   0.019   0.004   0.021
+eye height at the sampler inputs (mV)            S    1374    1303    1437    1310       ≥ 100
+eye width at the sampler inputs (UI)             S    0.840   0.799   0.766   0.773      ≥ 0.55
+sampling point from the eye centre (UI)          S    0.019   0.024   0.007   0.031      ≤ 0.08
+the same, predicted by the model (UI)            M    0.011   0.019   0.010   0.021
 ``rx_af`` output eye height (mV)                 S    604     507     626     497
-model against lane, eye height (%)               M    1.82    1.91    2.36    1.20       ≤ 20
-model against lane, eye width (%)                M    1.90    3.95    0.01    7.37       ≤ 20
+model against lane, eye height (%)               M    1.82    1.91    2.22    1.20       ≤ 20
+model against lane, eye width (%)                M    1.92    4.06    0.06    7.34       ≤ 20
 power-down exit to the first correct bit (ns)    S    3.78    3.85    3.73    3.91       ≤ 10
 receive energy (pJ/bit)                          S    0.044   0.041   0.054   0.044      ≤ 0.3 tt
-budget margin at the ``rx_af`` output (mV)       M    132.7   137.3   45.7    137.3      ≥ 0
-budget margin at the sampler inputs (mV)         M    665     525     721     353        ≥ 0
-timing margin at 1e-12, estimate (UI)            M    0.627   0.640   0.564   0.632      ≥ 0.3 str.
-training time from cold (µs)                     M    1.21    1.21    0.95    1.21       ≤ 2
+budget margin at the ``rx_af`` output (mV)       M    130.2   135.0   45.3    133.7      ≥ 0
+budget margin at the sampler inputs (mV)         M    665     525     721     354        ≥ 0
+timing margin at 1e-12, estimate (UI)            M    0.627   0.640   0.563   0.629      ≥ 0.3 str.
+training time from cold (µs)                     M    1.20    1.20    0.95    1.21       ≤ 2
 bits failed by training                          M    0       0       0       0          0
-trained strobe code                              M    66      54      82      44
-DQ receiver offset, worst of 50 seeds (mV)       S    6.80    7.80    6.60    7.80       ≤ 25
+trained strobe code                              M    66      54      81      44
+DQ receiver offset, worst of 50 seeds (mV)       S    6.71    7.83    6.61    7.83       ≤ 25
 DQS delay span (ps)                              S    144     195     114     249        ≥ 100
 largest DQS delay step (ps)                      S    1.38    1.81    1.13    2.43       ≤ 3
 ===============================================  ===  ======  ======  ======  =========  =========
@@ -161,11 +174,16 @@ largest DQS delay step (ps)                      S    1.38    1.81    1.13    2.
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds, Gaussian, over 357 bits of PRBS7 by
 superposition. Training takes 591 (ff) to 756 cycles of the word clock,
-against the plan's 440. The logic bench passed 15 of its 18 cases on the
-model's parameters of the four corners. The three gate-tap cases with the ff
-parameters end training with ``train_fail`` and are kept as listed misses.
-The reset test found no unknown output. The eye of the lane at tt and the
-training trace of that corner, from the same run, are below.
+against the plan's 440. The logic bench passed all 18 of its cases on the
+model's parameters of the four corners, and the reset test found no unknown
+output. The whole run took 78.9 CPU-minutes, 12.3 minutes on 8 cores. The
+lane cost 1.9 to 2.2 CPU seconds a bit, because Newton stops at 0.1 nA and
+10 µV (the ``[spice]`` options of the sign-off configuration) rather than
+at 1 pA and 1 µV, which took a third of the iterations of the path-level
+transient and moved no model figure by more than 0.02 mV or 0.12 ps. The
+eye of the lane at tt and the training trace of that corner, from
+``make lane CORNER=tt`` and ``make train CORNER=tt`` on the same circuits,
+are below.
 
 .. image:: lane_eye_tt.png
 
@@ -213,7 +231,7 @@ budget of the model.
 shift of 15 mV over the square root of the fin count for every transistor of
 ``bias``, ``rx_af`` and ``d2c`` (``d2c_dqs`` for the strobe receiver), for
 50 fixed seeds (1 to 50 for DQ, 101 to 150 for DQS). The input is ramped up
-and down in one transient, and the offset is the midpoint of the two trip
+and down in one transient, 5 ns each way, and the offset is the midpoint of the two trip
 points of the ``d2c`` output, because the cross-coupled pair of ``d2c`` gives
 it a small hysteresis. The table is from the clean-clone sign-off run of
 section 4.
@@ -221,8 +239,8 @@ section 4.
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-DQ receiver worst (mV)                 6.80     7.80     6.60     7.80
-DQS receiver worst (mV)                6.79     9.42     6.43     9.40
+DQ receiver worst (mV)                 6.71     7.83     6.61     7.83
+DQS receiver worst (mV)                6.79     9.40     6.42     9.40
 =====================================  =======  =======  =======  =========
 
 5.3 Strobe delay line and clock buffer
@@ -234,9 +252,9 @@ both senses. ``dly_fine`` loads the same inverters with switched gate
 capacitance. ``bench/dqs_delay.py`` (the sign-off bench ``dqs_delay``) runs
 all 128 codes in one transient on a running strobe, each code timed on both
 edges at least one strobe cycle after it changes, driven by a 4-fin inverter
-and loaded by ``clkbuf`` on the spine. The table is from that bench at a
-1 ps step, run at each corner on the cells of this release. T is the coarse
-tap and F the fine step.
+and loaded by ``clkbuf`` on the spine, at a 1 ps step. The table is from
+the clean-clone sign-off run of section 4. T is the coarse tap and F the
+fine step.
 
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
@@ -249,7 +267,7 @@ carry step, least to largest (ps)      0.58 to  0.99 to  0.25 to  1.80 to
 coarse tap T (ps)                      9.06     12.29    7.14     15.66
 fine step F (ps)                       1.19     1.59     0.97     1.96
 T − 7F (ps)                            0.75     1.19     0.36     1.98
-CPU of the bench (s)                   430      429      421      502
+CPU of the bench (s)                   246      243      257      251
 =====================================  =======  =======  =======  =========
 
 ``clkbuf`` charges 2 × 128 fF of spine at 5 GHz and draws 0.93 mW at tt

@@ -19,5 +19,5 @@ parts of 20 at tt, and the 50-seed offset bench spent 211 of its 417 CPU seconds
 first step is now 20 ps for DQ (2 of 20 stopped) and 10 ps for the strobe receiver, whose 6-fin
 hysteresis stopped 9 parts of 12 at 20 ps and none at 10 ps, and the ramp is 5 ns each way instead
 of 10. The midpoint of the two trips moved by at most 0.15 mV over 20 seeds at tt, while the
-hysteresis reads about 1 mV wider because the ramp is faster. The ff offset bench went from 620 to
-187 CPU seconds.
+hysteresis reads about 1 mV wider because the ramp is faster. In the clean-clone sign-off runs the
+offset bench took 114 to 137 CPU seconds a corner, against 210 to 620 before.

@@ -50,7 +50,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives the figures of the `signoff run` made by `.ci/run` on a clean
-clone of commit 9a0fefa with an empty HOME, copied from the logs of its
+clone of commit b6350fc with an empty HOME, copied from the logs of its
 benches. Lane and block figures are from schematics (transistors with
 junction areas and estimated wire loads), marked S; model figures are from
 the link model built on the same run's block simulations at that corner,
@@ -63,40 +63,42 @@ bit with the largest trace skew at the far slice.
 |---|---|---|---|---|---|---|---|---|
 | PRBS7 errors | bits | S | 0 | 0 | 0 | 0 | 0 | `lane` |
 | bits compared (bits simulated) | bits | S | 128 | 128 | 128 | 128 | ≥ 127 | `lane` |
-| eye height at the sampler inputs | mV | S | 1374 | 1303 | 1435 | 1310 | ≥ 100 | `lane` |
-| eye width at the sampler inputs | UI | S | 0.840 | 0.799 | 0.765 | 0.773 | ≥ 0.55 (0.65 stretch) | `lane` |
-| trained sampling point from the eye centre | UI | S | 0.019 | 0.024 | 0.011 | 0.031 | ≤ 0.08 | `lane` |
-| model's sampling point from the eye centre | UI | M | 0.011 | 0.019 | 0.004 | 0.021 |  | `lane` |
-| model against lane, eye height | % | M | 1.82 | 1.91 | 2.36 | 1.20 | ≤ 20 | `lane` |
-| model against lane, eye width | % | M | 1.90 | 3.95 | 0.01 | 7.37 | ≤ 20 | `lane` |
+| eye height at the sampler inputs | mV | S | 1374 | 1303 | 1437 | 1310 | ≥ 100 | `lane` |
+| eye width at the sampler inputs | UI | S | 0.840 | 0.799 | 0.766 | 0.773 | ≥ 0.55 (0.65 stretch) | `lane` |
+| trained sampling point from the eye centre | UI | S | 0.019 | 0.024 | 0.007 | 0.031 | ≤ 0.08 | `lane` |
+| model's sampling point from the eye centre | UI | M | 0.011 | 0.019 | 0.010 | 0.021 |  | `lane` |
+| model against lane, eye height | % | M | 1.82 | 1.91 | 2.22 | 1.20 | ≤ 20 | `lane` |
+| model against lane, eye width | % | M | 1.92 | 4.06 | 0.06 | 7.34 | ≤ 20 | `lane` |
 | power-down exit to the first correct bit | ns | S | 3.78 | 3.85 | 3.73 | 3.91 | ≤ 10 | `lane` |
 | receive energy | pJ/bit | S | 0.044 | 0.041 | 0.054 | 0.044 | ≤ 0.3 at tt | `lane` |
-| trained codes: strobe, gate, deskew of bit 0 |  | M | 66, 19, 2 | 54, 13, 2 | 82, 30, 2 | 44, 13, 3 |  | `lane` |
-| CPU seconds a bit of the lane run | s | S | 4.02 | 5.03 | 5.87 | 4.88 |  | `lane` |
-| budget margin at the `rx_af` output | mV | M | 132.7 | 137.3 | 45.7 | 137.3 | ≥ 0 | `model` |
-| budget margin at the sampler inputs | mV | M | 665 | 525 | 721 | 353 | ≥ 0 | `model` |
-| timing margin at 1e-12, estimate | UI | M | 0.627 | 0.640 | 0.564 | 0.632 | ≥ 0.3 stretch | `model` |
-| training time, 16 bits from cold | µs | M | 1.21 | 1.21 | 0.95 | 1.21 | ≤ 2 | `model` |
+| trained codes: strobe, gate, deskew of bit 0 |  | M | 66, 16, 2 | 54, 11, 2 | 81, 24, 2 | 44, 11, 3 |  | `lane` |
+| CPU seconds a bit of the lane run | s | S | 2.19 | 2.10 | 2.18 | 1.92 |  | `lane` |
+| budget margin at the `rx_af` output | mV | M | 130.2 | 135.0 | 45.3 | 133.7 | ≥ 0 | `model` |
+| budget margin at the sampler inputs | mV | M | 665 | 525 | 721 | 354 | ≥ 0 | `model` |
+| timing margin at 1e-12, estimate | UI | M | 0.627 | 0.640 | 0.563 | 0.629 | ≥ 0.3 stretch | `model` |
+| training time, 16 bits from cold | µs | M | 1.20 | 1.20 | 0.95 | 1.21 | ≤ 2 | `model` |
 | bits failed by training | bits | M | 0 | 0 | 0 | 0 | 0 | `model` |
 | deskew margin, worst bit and slice | steps | M | 6.1 | 6.9 | 6.1 | 5.5 |  | `model` |
-| DQ receiver offset, worst of 50 seeds | mV | S | 6.80 | 7.80 | 6.60 | 7.80 | ≤ 25 | `rx_offset` |
-| DQS receiver offset, worst of 50 seeds | mV | S | 6.79 | 9.42 | 6.43 | 9.40 |  | `rx_offset` |
+| DQ receiver offset, worst of 50 seeds | mV | S | 6.71 | 7.83 | 6.61 | 7.83 | ≤ 25 | `rx_offset` |
+| DQS receiver offset, worst of 50 seeds | mV | S | 6.79 | 9.40 | 6.42 | 9.40 |  | `rx_offset` |
 | DQS delay span | ps | S | 144 | 195 | 114 | 249 | ≥ 100 | `dqs_delay` |
 | largest DQS delay step | ps | S | 1.38 | 1.81 | 1.13 | 2.43 | ≤ 3 | `dqs_delay` |
 | DQS delay reversals | codes | S | 0 | 0 | 0 | 0 | 0 | `dqs_delay` |
-| logic bench failures, of 18 cases | checks | logic | 0 (3 listed misses) | | | | 0 | `logic` |
+| logic bench failures, of 18 cases | checks | logic | 0 | | | | 0 | `logic` |
 | outputs unknown after reset | bits | logic | 0 | | | | 0 | `reset` |
 
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds. The logic bench runs once on the four
-corners' parameter files, which the model wrote (`make params`). Three of its
-cases fail and are counted apart as listed misses (`tb/misses.txt`). The
-run took 195.3 CPU-minutes and 30.2 minutes on 8 cores, over the 150
-CPU-minutes that CI aims at, and the lane took more than 5 CPU seconds a bit
-at ss and ff. The rows that are not met (the flow) and every part not built
-yet are listed in `signoff/pending` with their reasons. The eye of the lane
-at tt from the same run is in `doc/lane_eye_tt.png`, and the training trace
-of that corner in `doc/training_trace_tt.png`.
+corners' parameter files, which the model wrote (`make params`), and every
+case passed. The run took 78.9 CPU-minutes and 12.3 minutes on 8 cores. The
+model and lane benches of a corner share one block measurement: whichever
+starts first measures, and the other reads what it stored, keyed by a hash
+of the header, the netlist, the deck sources and the device models
+(`measurement_reused` in their logs). The rows that are not met (the flow)
+and every part not built yet are listed in `signoff/pending` with their
+reasons. The eye of the lane at tt is in `doc/lane_eye_tt.png`, and the
+training trace of that corner in `doc/training_trace_tt.png`, both from an
+earlier run on the same circuits.
 
 ## 3. Use
 
@@ -117,6 +119,7 @@ end.
 | `make budget CORNER=ss` | the link budget with every line's measured value |
 | `make params CORNER=ss` | the model's parameter file for the logic bench, `tb/params/ss.txt` |
 | `make logic` | the self-checking logic bench on the four corners' parameters |
+| `make gate-sweep` | training from six gate start codes over the strobe phases, at each corner |
 | `make reset` | the Icarus reset test of `jardq_ctrl` |
 | `make wake CORNER=ss_wire2x` | settling of each block after `pd_n` rises, against `t_wake` |
 | `make dqs_delay CORNER=ss` | the strobe delay line over all 128 codes |
