@@ -133,7 +133,7 @@ the gate starting 350 ps before to 1450 ps after the first data edge in
 Start codes                     tt      ss      ff      ss_wire2x
 ==============================  ======  ======  ======  =========
 16, 32 and 48 (111 runs)        1       0       18      0
-0, 60 and 63 (111 runs)         50      43      59      43
+0, 60 and 63 (111 runs)         50      43      61      43
 ==============================  ======  ======  ======  =========
 
 4. Results

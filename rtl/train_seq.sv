@@ -72,8 +72,7 @@ module train_seq #(
     StDeskewCalc   = 4'd10,
     StVerify       = 4'd11,
     StVerifyCheck  = 4'd12,
-    StDone         = 4'd13,
-    StGateMid      = 4'd14
+    StDone         = 4'd13
   } step_e;
 
   // Read spacing in word cycles. Gate points change the gate code, which must
@@ -87,9 +86,9 @@ module train_seq #(
   localparam logic [10:0] DeskewLimit = 11'd260;
   localparam logic [10:0] VerifyLimit = 11'd100;
 
-  // Coarse gate steps that may be walked down or up from a read that came m
-  // strobe cycles late. They keep the gate between 300 ps before the first
-  // data edge and 1500 ps after it with steps of up to 300 ps, so that no
+  // Coarse gate taps that may be walked down or up from a start read that
+  // came m strobe cycles late. They keep the gate between 300 ps before the
+  // first data edge and 1500 ps after it with taps of up to 300 ps, so that no
   // probe opens on an undriven strobe or outlives the burst.
   // Entry m sits at bits [3m+2:3m], m = 8 first.
   localparam logic [26:0] DownTaps = {3'd5, 3'd5, 3'd4, 3'd3, 3'd3, 3'd2, 3'd1, 3'd1, 3'd0};
@@ -220,7 +219,6 @@ module train_seq #(
   logic [4:0] gate_cycle_try_q, gate_cycle_try_d;
   logic [5:0] batch_low_q, batch_low_d;
   logic [2:0] batch_count_q, batch_count_d;
-  logic       wide_q, wide_d;
   logic [3:0] boundary_q, boundary_d;
   logic       span_two_q, span_two_d;
   logic [5:0] fine_low_q, fine_low_d;
@@ -350,11 +348,7 @@ module train_seq #(
         point_gate_cycle = gate_cycle_try_q;
       end
       StGateCoarse: begin
-        point_gate_code  = wide_q ? batch_low_q + {k[2:0], 3'b000} : batch_low_q + {k[3:0], 2'b00};
-        point_gate_cycle = gate_cycle_try_q;
-      end
-      StGateMid: begin
-        point_gate_code  = (k == '0) ? fine_low_q + 6'd4 : fine_high_q + 6'd4;
+        point_gate_code  = batch_low_q + {k[3:0], 2'b00};
         point_gate_cycle = gate_cycle_try_q;
       end
       StGateFine: begin
@@ -469,20 +463,11 @@ module train_seq #(
   // Gate search arithmetic
   // ==========================================================================
 
-  // Batch around the start read in steps of one tap, or around the lowest
-  // read of a narrow batch in steps of two taps. A narrow batch that rose
-  // less than two strobe cycles over three steps (four from an early read)
-  // proves the tap shorter than 150 ps, so two taps stay within the 300 ps
-  // that the table allows.
-  logic       batch_wide;
-  logic [5:0] batch_base;
+  // Batch around the start read
   logic [2:0] taps_down;
   logic [2:0] taps_up;
   logic [5:0] batch_low_next;
   logic [2:0] batch_count_next;
-
-  assign batch_wide = step_q == StGateCoarse;
-  assign batch_base = batch_wide ? batch_low_q : gate_first_q;
 
   always_comb begin
     logic [3:0] m;
@@ -490,21 +475,19 @@ module train_seq #(
     logic [3:0] room_up;
     logic [5:0] above;
     m         = (late_q[0] > 4'd8) ? 4'd8 : late_q[0];
-    above     = 6'd63 - batch_base;
+    above     = 6'd63 - gate_first_q;
     taps_down = DownTaps[3*m +: 3];
     taps_up   = UpTaps[3*m +: 3];
-    room_down = batch_wide ? {1'b0, batch_base[5:3]} : batch_base[5:2];
-    room_up   = batch_wide ? 4'(above >> 3) : 4'(above >> 2);
+    room_down = gate_first_q[5:2];
+    room_up   = 4'(above >> 2);
     if ({1'b0, taps_down} > room_down) taps_down = room_down[2:0];
     if ({1'b0, taps_up} > room_up)     taps_up   = room_up[2:0];
-    batch_low_next   = batch_wide ? batch_base - {taps_down, 3'b000} : batch_base - {1'b0, taps_down, 2'b00};
+    batch_low_next   = gate_first_q - {1'b0, taps_down, 2'b00};
     batch_count_next = taps_down + taps_up + 3'd1;
   end
 
   // Brackets of boundary j (first late count in the batch) and of j+2, or j+1
   logic       bracket_ok;
-  logic       bracket_reads_ok;
-  logic       bracket_widen;
   logic [3:0] bracket_j;
   logic       bracket_two;
   logic [5:0] bracket_low;
@@ -529,29 +512,11 @@ module train_seq #(
     for (int k = 0; k < 6; k++) begin
       if (3'(k) < batch_count_q && !late_ok_q[k]) all_ok = 1'b0;
     end
-    bracket_ok       = all_ok && f1 && f2;
-    bracket_reads_ok = all_ok;
-    bracket_two      = f3;
-    if (wide_q) begin
-      bracket_low  = batch_low_q + {k1 - 3'd1, 3'b000};
-      bracket_high = batch_low_q + {(f3 ? k3 : k2) - 3'd1, 3'b000};
-    end else begin
-      bracket_low  = batch_low_q + {1'b0, k1 - 3'd1, 2'b00};
-      bracket_high = batch_low_q + {1'b0, (f3 ? k3 : k2) - 3'd1, 2'b00};
-    end
-
-    // three steps from a late read, or four from an early one
-    bracket_widen = !wide_q && (batch_count_q >= ((bracket_j == '0) ? 3'd5 : 3'd4));
+    bracket_ok   = all_ok && f1 && f2;
+    bracket_two  = f3;
+    bracket_low  = batch_low_q + {1'b0, k1 - 3'd1, 2'b00};
+    bracket_high = batch_low_q + {1'b0, (f3 ? k3 : k2) - 3'd1, 2'b00};
   end
-
-  // Halves of each wide bracket, from the two reads at its middle
-  logic [3:0] mid_j2;
-  logic       mid_low_crossed;
-  logic       mid_high_crossed;
-
-  assign mid_j2           = boundary_q + (span_two_q ? 4'd2 : 4'd1);
-  assign mid_low_crossed  = late_q[0] >= boundary_q + 4'd1;
-  assign mid_high_crossed = late_q[1] >= mid_j2 + 4'd1;
 
   // Placement in the middle of the preamble, 250 ps before the first edge
   logic              place_ok;
@@ -717,7 +682,7 @@ module train_seq #(
 
   always_comb begin
     unique case (step_q)
-      StGateStart, StGateCoarse, StGateMid, StGateFine, StGatePlace:   phase = PhGate;
+      StGateStart, StGateCoarse, StGateFine, StGatePlace:              phase = PhGate;
       StStrobeCoarse, StStrobeMid, StStrobeFine, StStrobeCalc:         phase = PhStrobe;
       StDeskew, StDeskewCalc:                                          phase = PhDeskew;
       StVerify, StVerifyCheck:                                         phase = PhVerify;
@@ -743,7 +708,6 @@ module train_seq #(
     gate_cycle_try_d     = gate_cycle_try_q;
     batch_low_d          = batch_low_q;
     batch_count_d        = batch_count_q;
-    wide_d               = wide_q;
     boundary_d           = boundary_q;
     span_two_d           = span_two_q;
     fine_low_d           = fine_low_q;
@@ -768,7 +732,6 @@ module train_seq #(
           bit_fail_d       = '0;
           gate_pass_d      = '0;
           retry_d          = '0;
-          wide_d           = 1'b0;
           gate_first_d     = start_gate_code_i;
           gate_cycle_try_d = start_gate_cycle_i;
           sweep_start      = 1'b1;
@@ -805,43 +768,16 @@ module train_seq #(
 
       StGateCoarse: begin
         if (sw_done) begin
-          if (bracket_ok) begin
+          if (!bracket_ok) begin
+            step_d      = StDone;
+            gate_fail_d = 1'b1;
+            bit_fail_d  = '1;
+          end else begin
             step_d        = StGateFine;
-            if (wide_q) step_d = StGateMid;
             boundary_d    = bracket_j;
             span_two_d    = bracket_two;
             fine_low_d    = bracket_low;
             fine_high_d   = bracket_high;
-            sweep_start   = 1'b1;
-            sweep_points  = wide_q ? 6'd2 : 6'd6;
-            sweep_spacing = GateSpacing;
-            sweep_two     = 1'b1;
-          end else if (bracket_reads_ok && bracket_widen && batch_count_next > 3'd1) begin
-            wide_d        = 1'b1;
-            batch_low_d   = batch_low_next;
-            batch_count_d = batch_count_next;
-            sweep_start   = 1'b1;
-            sweep_points  = {3'd0, batch_count_next};
-            sweep_spacing = GateSpacing;
-            sweep_two     = 1'b1;
-          end else begin
-            step_d      = StDone;
-            gate_fail_d = 1'b1;
-            bit_fail_d  = '1;
-          end
-        end
-      end
-
-      StGateMid: begin
-        if (sw_done) begin
-          if (!(late_ok_q[0] && late_ok_q[1])) begin
-            step_d      = StDone;
-            gate_fail_d = 1'b1;
-            bit_fail_d  = '1;
-          end else begin
-            step_d        = StGateFine;
-            fine_low_d    = mid_low_crossed  ? fine_low_q  : fine_low_q + 6'd4;
-            fine_high_d   = mid_high_crossed ? fine_high_q : fine_high_q + 6'd4;
             sweep_start   = 1'b1;
             sweep_points  = 6'd6;
             sweep_spacing = GateSpacing;
@@ -868,7 +804,6 @@ module train_seq #(
         end else begin
           step_d           = StGateStart;
           gate_pass_d      = gate_pass_q + 2'd1;
-          wide_d           = 1'b0;
           gate_first_d     = place_next[5:0];
           gate_cycle_try_d = place_cycle;
           sweep_start      = 1'b1;
@@ -972,7 +907,6 @@ module train_seq #(
       gate_cycle_try_q     <= '0;
       batch_low_q          <= '0;
       batch_count_q        <= '0;
-      wide_q               <= 1'b0;
       boundary_q           <= '0;
       span_two_q           <= 1'b0;
       fine_low_q           <= '0;
@@ -986,7 +920,6 @@ module train_seq #(
       gate_cycle_try_q     <= gate_cycle_try_d;
       batch_low_q          <= batch_low_d;
       batch_count_q        <= batch_count_d;
-      wide_q               <= wide_d;
       boundary_q           <= boundary_d;
       span_two_q           <= span_two_d;
       fine_low_q           <= fine_low_d;

@@ -171,8 +171,7 @@ module jardq_tb;
   always @(posedge clk) begin
     if (trace_fd != 0 && dut.u_train_seq.sw_apply) begin
       unique case (dut.u_train_seq.step_q)
-        dut.u_train_seq.StGateStart, dut.u_train_seq.StGateCoarse, dut.u_train_seq.StGateMid,
-        dut.u_train_seq.StGateFine:
+        dut.u_train_seq.StGateStart, dut.u_train_seq.StGateCoarse, dut.u_train_seq.StGateFine:
           pending_code.push_back(int'(dut.u_train_seq.point_gate_code));
         dut.u_train_seq.StDeskew:
           pending_code.push_back(int'(dut.u_train_seq.point_dsk_all));

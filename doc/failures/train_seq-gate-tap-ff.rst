@@ -21,9 +21,7 @@ ss_wire2x, within 13 ps of the long settle, and the model's tt line gives 333.5 
 8 against 332.8 ps on the block bench. With the parameters made again by ``make params`` at every
 corner, all 18 cases of ``make logic`` pass, the three gate-tap ff cases among them.
 
-The same cases also showed that a coarse batch of the gate search must span two boundaries, more
-than 400 ps, while its length in taps is sized for taps of up to 300 ps. A batch whose reads agree
-but rise by less than two strobe cycles over three steps (four from a read that was not late)
-proves the tap shorter than 150 ps. ``train_seq`` then repeats the batch from its lowest read in
-steps of two taps, and two reads at the middle of the wide brackets halve them before the fine
-sweep. Taps longer than 150 ps never take this path.
+A wider coarse batch for taps under 150 ps was also tried in ``train_seq``, because the wrong
+parameters made a batch too short to span two late-count boundaries. On the corrected parameters it
+changed 2 of the 222 runs of ``make gate-sweep`` at ff and none at the other corners, so it was not
+kept, and the sequencer is the one that ran before.
