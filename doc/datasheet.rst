@@ -179,8 +179,9 @@ model's parameters of the four corners, and the reset test found no unknown
 output. The whole run took 78.9 CPU-minutes, 12.3 minutes on 8 cores. The
 lane cost 1.9 to 2.2 CPU seconds a bit, because Newton stops at 0.1 nA and
 10 µV (the ``[spice]`` options of the sign-off configuration) rather than
-at 1 pA and 1 µV, which saved a third of the iterations of the path-level
-transient and moved no model figure by more than 0.02 mV or 0.12 ps. The
+at 1 pA and 1 µV. Two runs of the model bench at tt, with and without these
+options, showed a third of the iterations of the path-level transient saved
+and no model figure moved by more than 0.02 mV or 0.12 ps. The
 eye of the lane at tt and the training trace of that corner, from
 ``make lane CORNER=tt`` and ``make train CORNER=tt`` on the same circuits,
 are below.

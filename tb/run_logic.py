@@ -41,6 +41,9 @@ def main(bench, params, misses_file):
     if unknown:
         sys.exit(f"run_logic.py: listed misses name no case of the bench: {', '.join(unknown)}")
     missed = [name for name, result in results.items() if result == "FAIL" and name in misses]
+    stale = [name for name in misses if results[name] == "pass"]
+    if stale:
+        sys.exit(f"run_logic.py: listed misses that passed, to be taken off {misses_file}: {', '.join(stale)}")
     for name in missed:
         print(f"listed miss: {name}: {misses[name]}")
     failed = [name for name, result in results.items() if result == "FAIL" and name not in misses]

@@ -11,9 +11,10 @@ the ff parameters gave 91.5 ps a coarse tap and a line that ended at 1459 ps, wh
 bench measured 1847 ps from code 0 to 63. The parameters were wrong. The model times the gate at
 coarse tap 15 in a run that starts from zero with ``gate_en`` rising 300 ps later, and the first
 ramp of ``dqs_gate`` recharges through its resistor with the code's capacitors, up to 4 ns at ss.
-Until that ramp passes its inverter the second ramp charges as well, so arm rose early. Tap 15 came
-out 21 % short at ff (1460 against 1850 ps after an 8 ns settle), 16 % at tt and 12 % at
-ss_wire2x, and every tap between was short in proportion.
+Until that ramp passes its inverter the second ramp charges as well, so arm rose early. Arm runs at
+code 60 with ``gate_en`` rising after 0.3 ns and after 8 ns (15 ns at ss_wire2x) put tap 15 21 %
+short at ff (1460 against 1850 ps), 16 % at tt and 12 % at ss_wire2x, and every tap between was
+short in proportion.
 
 The arm run now starts from the idle state that a long low ``gate_en`` leaves (first ramp and its
 capacitors at vdd, second ramp empty). Tap 15 then reads 1862, 2611 and 3773 ps at ff, tt and

@@ -30,7 +30,7 @@ RAMP_SETTLE   = 0.5e-9
 RAMP_TIME     = 5e-9            # 16 mV/ns: the two trips' midpoint within 0.15 mV of a 10 ns ramp
 RAMP_HOLD     = 0.5e-9
 RAMP_STEPS    = (20e-12, 10e-12, 25e-12, 15e-12, 8e-12, 12e-12)   # 50 ps stopped 17 parts of 20
-STROBE_STEPS  = (10e-12, 15e-12, 8e-12, 20e-12, 12e-12)           # 20 ps stopped 9 strobe parts of 12
+STROBE_STEPS  = (10e-12, 15e-12, 8e-12, 20e-12, 12e-12)           # 20 ps stopped 9 strobe parts of 12 at ff
 RAMP_OPTIONS  = "reltol=1e-4"
 CELLS         = ["bias", "rx_af", "d2c"]
 STROBE_CELL   = "d2c_dqs"

@@ -97,8 +97,9 @@ of the header, the netlist, the deck sources and the device models
 (`measurement_reused` in their logs). The rows that are not met (the flow)
 and every part not built yet are listed in `signoff/pending` with their
 reasons. The eye of the lane at tt is in `doc/lane_eye_tt.png`, and the
-training trace of that corner in `doc/training_trace_tt.png`, both from an
-earlier run on the same circuits.
+training trace of that corner in `doc/training_trace_tt.png`, from
+`make lane CORNER=tt` and `make train CORNER=tt` on the same circuits, which
+gave the same tt figures as the sign-off run.
 
 ## 3. Use
 
