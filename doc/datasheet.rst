@@ -176,8 +176,10 @@ the worst-offset part of 16 seeds, Gaussian, over 357 bits of PRBS7 by
 superposition. Training takes 591 (ff) to 756 cycles of the word clock,
 against the plan's 440. The logic bench passed all 18 of its cases on the
 model's parameters of the four corners, and the reset test found no unknown
-output. The whole run took 78.9 CPU-minutes, 12.3 minutes on 8 cores. The
-lane cost 1.9 to 2.2 CPU seconds a bit, because Newton stops at 0.1 nA and
+output. The whole run took 78.9 CPU-minutes, 12.3 minutes on 8 cores, and
+the lane cost 1.9 to 2.2 CPU seconds a bit. A second clean-clone run, of
+commit e6778b3, gave the same figures and took 100.4 CPU-minutes (lane 2.6
+to 3.0 CPU seconds a bit). The lane costs this little because Newton stops at 0.1 nA and
 10 µV (the ``[spice]`` options of the sign-off configuration) rather than
 at 1 pA and 1 µV. Two runs of the model bench at tt, with and without these
 options, showed a third of the iterations of the path-level transient saved

@@ -90,7 +90,10 @@ bit with the largest trace skew at the far slice.
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds. The logic bench runs once on the four
 corners' parameter files, which the model wrote (`make params`), and every
-case passed. The run took 78.9 CPU-minutes and 12.3 minutes on 8 cores. The
+case passed. The run took 78.9 CPU-minutes and 12.3 minutes on 8 cores. A
+second clean-clone run, of commit e6778b3, gave the same figures of every
+row and took 100.4 CPU-minutes and 15.3 minutes, the lane 2.6 to 3.0 CPU
+seconds a bit, so the machine's speed moves these by about a third. The
 model and lane benches of a corner share one block measurement: whichever
 starts first measures, and the other reads what it stored, keyed by a hash
 of the header, the netlist, the deck sources and the device models
