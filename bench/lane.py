@@ -45,7 +45,7 @@ def model_and_training(folder, this, lane_follows):
     Ahead of the lane, the model's sampler eye is printed under model_ names,
     so that lane.eye_height_mv and lane.eye_width_ui hold the transistors alone.
     """
-    found, cpu, reused = modelbench.measure_once(folder / "model", this)
+    found, cpu = modelbench.measure_corner(folder / "model", this)
     model = modelbench.compute(found, this)
     text = io.StringIO()
     modelbench.report(model, cpu, this, out=text)
@@ -54,10 +54,7 @@ def model_and_training(folder, this, lane_follows):
     else:
         text = text.getvalue()
     sys.stdout.write(text)
-    # ngspice CPU that this bench spent on the block runs: none where it read them
-    print(f"model_cpu_s = {0.0 if reused else sum(cpu.values()):.1f}")
-    # 1 where the other bench of this run had measured the same netlist at this corner first
-    print(f"measurement_reused = {int(reused)}")
+    print(f"model_cpu_s = {sum(cpu.values()):.1f}")
     if model["path_error"] is not None:
         raise LaneError(f"the path-level transient gave no timing: {model['path_error']}")
     if model["outside"]:

@@ -11,11 +11,7 @@ the run folder is $SIGNOFF_DIR.
 
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import os
-import pickle
-import shutil
 import re
 import subprocess
 import sys
@@ -171,69 +167,6 @@ def measure_corner(folder, this, workers=WORKERS):
         for name, result, seconds in pool.map(run, list(jobs)):
             found[name], cpu[name] = result, seconds
     return found, cpu
-
-
-# =============================================================================
-# One measurement a circuit and corner
-# =============================================================================
-# The model and lane benches measure the same blocks at the same corner. The
-# first to get here runs them; the other waits on the lock and reads what it
-# stored, where every input of the runs hashes the same.
-STORE = ROOT / "build" / "measurements"
-SOURCES = ("model/jardq", "spice", "bench", "design")
-
-
-def _plain(text):
-    """Netlist or header text without its comment lines, which no run reads."""
-    return "\n".join(line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*"))
-
-
-def measurement_key(header, netlist):
-    """Hash of all that the block runs depend on: header, netlist, deck sources, device models, ngspice."""
-    digest = hashlib.sha256()
-    header_text = Path(header).read_text()
-    digest.update(_plain(header_text).encode())
-    digest.update(_plain(mismatch.flatten(netlist)).encode())
-    for top in SOURCES:
-        for path in sorted((ROOT / top).rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                digest.update(str(path.relative_to(ROOT)).encode())
-                digest.update(path.read_bytes())
-    models = re.findall(r"(?im)^\s*\.include\s+\"?([^\"\s]+)", header_text)
-    osdi = spice.pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    simulator = shutil.which("ngspice")
-    if simulator is None:
-        raise spice.SimulationError("ngspice is not on PATH")
-    for path in [*models, osdi, simulator]:
-        if not Path(path).is_file():
-            raise BenchError(f"{path} is missing")
-        digest.update(str(path).encode())
-        digest.update(Path(path).read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def measure_once(folder, this, workers=WORKERS):
-    """measure_corner, or what an identical measurement of this run stored.
-
-    Returns found, cpu and whether it was read rather than run.
-    """
-    folder = Path(folder)
-    header, netlist = spice.prepare(folder, this)
-    key = f"{this.name}-{measurement_key(header, netlist)}"
-    STORE.mkdir(parents=True, exist_ok=True)
-    stored = STORE / f"{key}.pickle"
-    with open(STORE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            with open(stored, "rb") as source:
-                found, cpu = pickle.load(source)
-            return found, cpu, True
-        found, cpu = measure_corner(folder, this, workers)
-        partial = stored.with_suffix(".partial")
-        with open(partial, "wb") as target:
-            pickle.dump((found, cpu), target)
-        os.replace(partial, stored)
-    return found, cpu, False
 
 
 # =============================================================================
@@ -766,7 +699,7 @@ def main(argv=None):
     this = spice.corner(arguments.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "model" / this.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    found, cpu, reused = measure_once(folder, this, arguments.workers)
+    found, cpu = measure_corner(folder, this, arguments.workers)
     model = compute(found, this)
     if arguments.budget:
         print(f"corner = {this.name}")
@@ -774,7 +707,6 @@ def main(argv=None):
         print(f"cpu_s = {sum(cpu.values()):.1f}")
     else:
         report(model, cpu, this)
-    print(f"measurement_reused = {int(reused)}")
     if model["failed_parts"]:
         print(f"modelbench: the mismatch run of seeds {model['failed_parts']} did not converge; "
               f"those bits took the worst offset of the others", file=sys.stderr)
