@@ -2,9 +2,10 @@
 # =============================================================================
 # dqs_gate_tb.py : read gate behind the strobe receiver
 # =============================================================================
-"""Usage: dqs_gate_tb.py [--corner NAME] [--work DIR] [--netlist DIR] [part ...]
+"""Usage: dqs_gate_tb.py [--corner NAME] [--work DIR] [--netlist DIR] [--gap WORDS] [part ...]
 
-Parts are noise, receiver, tap, clear, close and idle; with none named, all run.
+Parts are noise, receiver, tap, clear, close, idle and recovery; with none
+named, all run.
 """
 
 import argparse
@@ -395,9 +396,9 @@ PATH_SAVES = ["v(pad_t)", "v(pad_c)", "v(gate_en)", "v(gate_open)", "v(xdqs.rstn
               "v(xdqs.gated)", "v(xdqs.xgate.gate)", "v(clk)", "v(div2)", "v(div4)"]
 
 
-def path_lines(cells, dqs_code):
+def path_lines(cells, dqs_code, gate_code=GATE_CODE):
     lines = ["Vdd vdd 0 {vdd}"] + bias_lines()
-    lines += code_sources(GATE_CODE, "gf", lanedeck.gate_code_width()) + code_sources(dqs_code, "code", 7)
+    lines += code_sources(gate_code, "gf", lanedeck.gate_code_width()) + code_sources(dqs_code, "code", 7)
     nets = lanedeck.path_nets(lanedeck.gate_code_width())
     nets.update({"vdd": "vdd"})
     ports = lanedeck.subckt_ports(ROOT / "spice" / "dqs_path.spice", "dqs_path")
@@ -422,7 +423,7 @@ def strobe_at_gate(waves, this, burst, name):
     half = this.vdd / 2
     rising = edges(waves, "v(xdqs.cm_p)", half, +1, burst.first_bit - UI, burst.end + UI)
     falling = edges(waves, "v(xdqs.cm_p)", half, -1, burst.first_bit - UI, burst.end + UI)
-    expected = BURST_BITS // 2 + dram.POSTAMBLE_UI // 2
+    expected = len(burst.bits) // 2 + dram.POSTAMBLE_UI // 2
     if rising.size != expected or falling.size != expected:
         raise BenchError(f"{name}: the receiver gave {rising.size} rising and {falling.size} falling edges, "
                          f"expected {expected}")
@@ -564,6 +565,91 @@ def part_close(folder, this, netlist, tap_delay):
 
 
 # =============================================================================
+# Recovery between reads
+# =============================================================================
+RECOVERY_CODES   = [0, 32, 63]
+RECOVERY_BITS    = 16            # a one-word sweep read, gate_en high one word cycle
+RECOVERY_GAP     = 4             # word cycles of low gate_en between sweep reads, the logic's least
+RECOVERY_DQS     = 127
+RECOVERY_EN      = 1.5e-9        # earliest gate_en rise, after the power-up clear
+RECOVERY_TOL     = 5.0           # ps, second opening against the first
+IDLE_NODES       = ["ramp_a", "pull_a", "edge_a", "armb"]
+
+
+def idle_state(netlist, this):
+    """An .ic line for the gate state that a long low gate_en leaves."""
+    text = (Path(netlist) / "dqs_gate.spice").read_text()
+    width = lanedeck.gate_code_width()
+    nodes = IDLE_NODES + [f"ca{bit}" for bit in range(width)]
+    missing = [node for node in nodes if not re.search(rf"\b{node}\b", text)]
+    if missing:
+        raise BenchError(f"dqs_gate has no node {', '.join(missing)} for its idle state")
+    return ".ic " + " ".join(f"v(xdqs.xgate.{node})={this.vdd}" for node in nodes)
+
+
+def recovery_deck(folder, this, netlist, code, tap_delay, gap):
+    """Two one-word reads at one gate code, gate_en low for gap word cycles between them."""
+    lines, cells = deck_start(folder, this, netlist, f"gate recovery at gate code {code}, {gap} words apart")
+    bits = [1, 0] * (RECOVERY_BITS // 2)
+    lead = dram.PREAMBLE_UI * UI
+    first = dram.burst(bits, max(T_WAKE, RECOVERY_EN + tap_delay + ARM_LEAD - lead))
+    spacing = (gap + 1) * WORD
+    second = dram.burst(bits, first.start + spacing)
+    rise = first.first_bit - ARM_LEAD - tap_delay
+    stop = second.end + RESET_WAIT
+    lines += dram_lines([first, second])
+    lines += [control("pd", "pd_n", [(0.0, 1)]), control("clr", "gate_clr", [(0.0, 1), (1.0e-9, 0)]),
+              control("en", "gate_en", [(rise, 1), (rise + WORD, 0), (rise + spacing, 1),
+                                        (rise + spacing + WORD, 0)])]
+    lines += path_lines(cells, RECOVERY_DQS, code)
+
+    # The first read starts from the idle gate, so that it is the reference.
+    lines.append(idle_state(netlist, this))
+    saved = PATH_SAVES + ["v(xdqs.xgate.arm)"]
+    return lines, saved, stop, (first, second, rise, spacing)
+
+
+def recovery_run(folder, this, netlist, code, gap):
+    found, tap_cpu = tap_deck(folder, this, netlist, [code], f"tap_recovery{code}")
+    tap_delay = found[code][0]
+    lines, saved, stop, (first, second, rise, spacing) = recovery_deck(folder, this, netlist, code, tap_delay, gap)
+    waves, _, cpu = simulate(folder, f"recovery{code}", lines, saved, stop, BURST_STEP)
+    half = this.vdd / 2
+    tag = f"rec{code}"
+    results = {f"{tag}_tap_ps": tap_delay * 1e12, f"{tag}_gap_words": gap,
+               f"{tag}_gate_en_low_ns": (spacing - WORD) * 1e9}
+
+    rises = edges(waves, "v(gate_en)", half, +1)
+    if rises.size != 2:
+        raise BenchError(f"code {code}: gate_en rose {rises.size} times, not twice")
+    bounds = [(1.0e-9, rises[1]), (rises[1], stop)]
+    opened = []
+    for index, (burst, (after, before)) in enumerate(zip((first, second), bounds), 1):
+        read = f"{tag}_read{index}"
+        results.update(ontime_figures(waves, this, burst, after, before, read))
+        armed = edges(waves, "v(xdqs.xgate.arm)", half, +1, rises[index - 1], before)
+        gate = edges(waves, "v(xdqs.xgate.gate)", half, +1, after, before)
+        if armed.size == 0 or gate.size == 0:
+            raise BenchError(f"{read}: arm rose {armed.size} and the gate {gate.size} times")
+        results[f"{read}_arm_ps"] = (armed[0] - rises[index - 1]) * 1e12
+        results[f"{read}_open_ps"] = (gate[0] - rises[index - 1]) * 1e12
+        opened.append(results[f"{read}_open_ps"])
+    results[f"{tag}_arm_shift_ps"] = results[f"{tag}_read2_arm_ps"] - results[f"{tag}_read1_arm_ps"]
+    results[f"{tag}_open_shift_ps"] = opened[1] - opened[0]
+    return results, cpu + tap_cpu
+
+
+def part_recovery(folder, this, netlist, gap):
+    """The recovery decks one after the other, so that they hold one ngspice slot."""
+    results, cpu = {"recovery_dqs_code": RECOVERY_DQS}, 0.0
+    for code in RECOVERY_CODES:
+        found, seconds = recovery_run(folder, this, netlist, code, gap)
+        results.update(found)
+        cpu += seconds
+    return results, cpu
+
+
+# =============================================================================
 # Idle pads
 # =============================================================================
 def noise_source(rms, start, stop, seed):
@@ -625,15 +711,15 @@ DIV2_PULSE    = 150.0            # ps, three quarters of the shortest div2 pulse
 DIV4_PULSE    = 300.0            # ps
 
 
-def burst_verdicts(results, tag):
+def burst_verdicts(results, tag, passed=PASSED):
     if f"{tag}_edges_passed" not in results:
         return {}
     get = results.get
     verdicts = {f"{tag}_bit0": get(f"{tag}_first_edge") == 0 and get(f"{tag}_open_lead_ps", 0) >= 100
                 and 0 < get(f"{tag}_div4_after_clk0_ps", -1) < PERIOD * 1e12
                 and get(f"{tag}_rstn_before_clk0_ps", 0) > 0}
-    verdicts[f"{tag}_count"] = get(f"{tag}_edges_passed") == PASSED and get(f"{tag}_clk_edges") == PASSED \
-        and get(f"{tag}_div2_edges") == (PASSED + 1) // 2 and get(f"{tag}_div4_edges") == (PASSED + 3) // 4
+    verdicts[f"{tag}_count"] = get(f"{tag}_edges_passed") == passed and get(f"{tag}_clk_edges") == passed \
+        and get(f"{tag}_div2_edges") == (passed + 1) // 2 and get(f"{tag}_div4_edges") == (passed + 3) // 4
     verdicts[f"{tag}_close"] = get(f"{tag}_closed") == 1 and get(f"{tag}_edges_after_close", 0) >= 1 \
         and 0 < get(f"{tag}_close_after_fall_ps", -1) < UI * 1e12
     verdicts[f"{tag}_reset"] = get(f"{tag}_rstn_falls") == 1 and get(f"{tag}_rstn_after_last_div4_ps", -1) > 0 \
@@ -665,6 +751,13 @@ def judge(results):
             and results["late_div2_edges_after_data"] == 0
     verdicts.update(burst_verdicts(results, "ontime"))
     verdicts.update(burst_verdicts(results, "short"))
+    for code in RECOVERY_CODES:
+        tag = f"rec{code}"
+        if not have(f"{tag}_open_shift_ps"):
+            continue
+        for read in ("read1", "read2"):
+            verdicts.update(burst_verdicts(results, f"{tag}_{read}", RECOVERY_BITS // 2 + 3))
+        verdicts[f"{tag}_same_open"] = abs(results[f"{tag}_open_shift_ps"]) <= RECOVERY_TOL
     for tag in OFFSETS:
         if have(f"idle_{tag}_clk_edges"):
             verdicts[f"idle_{tag}"] = results[f"idle_{tag}_clk_edges"] == 0 and \
@@ -677,7 +770,7 @@ def judge(results):
 # =============================================================================
 # Entry
 # =============================================================================
-PARTS = ["noise", "receiver", "tap", "clear", "close", "idle"]
+PARTS = ["noise", "receiver", "tap", "clear", "close", "idle", "recovery"]
 
 
 def main(arguments):
@@ -685,12 +778,16 @@ def main(arguments):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--work", default=str(ROOT / "build" / "dqs_gate_tb"))
     parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist"))
+    parser.add_argument("--gap", type=int, default=RECOVERY_GAP,
+                        help="word cycles of low gate_en between the recovery reads")
     parser.add_argument("parts", nargs="*", default=[])
     options = parser.parse_args(arguments)
     chosen = options.parts or PARTS
     unknown = sorted(set(chosen) - set(PARTS))
     if unknown:
         raise BenchError(f"unknown part {', '.join(unknown)}: choose from {', '.join(PARTS)}")
+    if options.gap < 1:
+        raise BenchError(f"--gap of {options.gap} word cycles leaves no low gate_en between reads")
     this = spice.corner(options.corner)
     folder = Path(options.work).resolve() / this.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -726,6 +823,8 @@ def main(arguments):
         jobs.append(("clear", lambda: part_clear(folder, this, options.netlist, tap_delay)))
     if "close" in chosen and tap_delay:
         jobs.append(("close", lambda: part_close(folder, this, options.netlist, tap_delay)))
+    if "recovery" in chosen:
+        jobs.append(("recovery", lambda: part_recovery(folder, this, options.netlist, options.gap)))
     if "idle" in chosen and tap_delay and rms:
         for tag in OFFSETS:
             jobs.append((f"idle_{tag}", lambda tag=tag: part_idle(folder, this, options.netlist, tap_delay, rms, tag)))
