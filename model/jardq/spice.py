@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "jardq.limits.toml"
 CONFIG = ROOT / "signoff" / "jardq.toml"
 CROSSED = ROOT / "bench" / "crossed.toml"
+WIRE2X = ROOT / "bench" / "wire2x.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
 SPICE_DIR = ROOT / "spice"
 
@@ -80,12 +81,14 @@ def corner(name=None):
     """The corner under signoff, or the one named, default tt."""
     name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
     table = corners()
-    if CROSSED.is_file():
-        crossed = corners(CROSSED)
-        both = sorted(set(table) & set(crossed))
+    for extra in (CROSSED, WIRE2X):
+        if not extra.is_file():
+            continue
+        found = corners(extra)
+        both = sorted(set(table) & set(found))
         if both:
-            raise SimulationError(f"{CROSSED} repeats the locked corner {', '.join(both)}")
-        table.update(crossed)
+            raise SimulationError(f"{extra} repeats the corner {', '.join(both)}")
+        table.update(found)
     if name not in table:
         raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
     return table[name]
