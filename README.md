@@ -94,10 +94,7 @@ case passed. The run took 78.9 CPU-minutes and 12.3 minutes on 8 cores. A
 second clean-clone run, of commit e6778b3, gave the same figures of every
 row and took 100.4 CPU-minutes and 15.3 minutes, the lane 2.6 to 3.0 CPU
 seconds a bit, so the machine's speed moves these by about a third. The
-model and lane benches of a corner share one block measurement: whichever
-starts first measures, and the other reads what it stored, keyed by a hash
-of the header, the netlist, the deck sources and the device models
-(`measurement_reused` in their logs). The rows that are not met (the flow)
+rows that are not met (the flow)
 and every part not built yet are listed in `signoff/pending` with their
 reasons. The eye of the lane at tt is in `doc/lane_eye_tt.png`, and the
 training trace of that corner in `doc/training_trace_tt.png`, from
