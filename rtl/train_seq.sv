@@ -94,6 +94,23 @@ module train_seq #(
   localparam logic [26:0] DownTaps = {3'd5, 3'd5, 3'd4, 3'd3, 3'd3, 3'd2, 3'd1, 3'd1, 3'd0};
   localparam logic [26:0] UpTaps   = {3'd0, 3'd0, 3'd1, 3'd1, 3'd2, 3'd3, 3'd3, 3'd4, 3'd5};
 
+  // A batch of fewer than MinTaps taps can cross a single late-count boundary,
+  // and a start read on time needs all five taps up because it may sit
+  // anywhere in the 400 ps preamble. Until a tap size has been measured, a
+  // start read without that room at a code range end moves instead: a word
+  // cycle earlier and EarlierTaps up when the room below runs out, or a word
+  // cycle later and LaterTaps down when the room above runs out. For taps of
+  // 110 to 260 ps the next start read then lands between 300 ps before and
+  // 1450 ps after the first data edge. A LaterTaps entry of 0 restarts from
+  // the bottom of the batch in the same word cycle.
+  // Entry m sits at bits [4m+3:4m], m = 8 first.
+  localparam logic [2:0]  MinTaps     = 3'd4;
+  localparam logic [35:0] EarlierTaps = {4'd2, 4'd3, 4'd4, 4'd6, 4'd7, 4'd9, 4'd10, 4'd11, 4'd0};
+  localparam logic [35:0] LaterTaps   = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd7, 4'd5, 4'd4, 4'd4};
+
+  // Start reads, moves and placements of one gate search
+  localparam logic [2:0]  GatePasses  = 3'd5;
+
   // ==========================================================================
   // Result pipeline
   // ==========================================================================
@@ -212,7 +229,7 @@ module train_seq #(
   logic [6:0] closed_now;
 
   // gate search
-  logic [1:0] gate_pass_q, gate_pass_d;
+  logic [2:0] gate_pass_q, gate_pass_d;
   logic [1:0] retry_q, retry_d;
   logic [6:0] gate_dqs;
   logic [5:0] gate_first_q, gate_first_d;
@@ -225,6 +242,10 @@ module train_seq #(
   logic [5:0] fine_high_q, fine_high_d;
   logic [3:0] late_q [6];
   logic [5:0] late_ok_q;
+  logic [5:0] slope_q, slope_d;
+  logic       slope_two_q, slope_two_d;
+  logic       slope_known_q, slope_known_d;
+  logic       slope_kept_q, slope_kept_d;
   logic [5:0] gate_code_trained_q, gate_code_trained_d;
   logic [4:0] gate_cycle_trained_q, gate_cycle_trained_d;
 
@@ -316,6 +337,11 @@ module train_seq #(
     else                    return value[6:0];
   endfunction
 
+  // The last coarse tap and the fine codes above it stop at code 63
+  function automatic logic [5:0] top_code(input logic [6:0] value);
+    return value[6] ? 6'd63 : value[5:0];
+  endfunction
+
   logic [6:0] point_dqs;
   logic [5:0] point_gate_code;
   logic [4:0] point_gate_cycle;
@@ -348,11 +374,12 @@ module train_seq #(
         point_gate_cycle = gate_cycle_try_q;
       end
       StGateCoarse: begin
-        point_gate_code  = batch_low_q + {k[3:0], 2'b00};
+        point_gate_code  = top_code({1'b0, batch_low_q} + {1'b0, k[3:0], 2'b00});
         point_gate_cycle = gate_cycle_try_q;
       end
       StGateFine: begin
-        point_gate_code  = (k < 6'd3) ? fine_low_q + k + 6'd1 : fine_high_q + k - 6'd2;
+        point_gate_code  = (k < 6'd3) ? top_code({1'b0, fine_low_q} + {1'b0, k} + 7'd1)
+                                      : top_code({1'b0, fine_high_q} + {1'b0, k} - 7'd2);
         point_gate_cycle = gate_cycle_try_q;
       end
       StStrobeCoarse: begin
@@ -463,31 +490,66 @@ module train_seq #(
   // Gate search arithmetic
   // ==========================================================================
 
-  // Batch around the start read
+  // Batch around the start read. Its top tap may stop short at code 63.
   logic [2:0] taps_down;
   logic [2:0] taps_up;
   logic [5:0] batch_low_next;
   logic [2:0] batch_count_next;
+  logic       move_next;
+  logic       move_ok;
+  logic [5:0] move_code;
+  logic [4:0] move_cycle;
 
   always_comb begin
     logic [3:0] m;
     logic [3:0] room_down;
     logic [3:0] room_up;
-    logic [5:0] above;
-    m         = (late_q[0] > 4'd8) ? 4'd8 : late_q[0];
-    above     = 6'd63 - gate_first_q;
-    taps_down = DownTaps[3*m +: 3];
-    taps_up   = UpTaps[3*m +: 3];
-    room_down = gate_first_q[5:2];
-    room_up   = 4'(above >> 2);
-    if ({1'b0, taps_down} > room_down) taps_down = room_down[2:0];
-    if ({1'b0, taps_up} > room_up)     taps_up   = room_up[2:0];
+    logic [4:0] above;
+    logic [3:0] jump;
+    logic [6:0] jump_code;
+    logic [2:0] need;
+    m          = (late_q[0] > 4'd8) ? 4'd8 : late_q[0];
+    above      = 5'((7'd66 - {1'b0, gate_first_q}) >> 2);
+    taps_down  = DownTaps[3*m +: 3];
+    taps_up    = UpTaps[3*m +: 3];
+    room_down  = gate_first_q[5:2];
+    room_up    = above[4] ? 4'd15 : above[3:0];
+    move_next  = 1'b0;
+    move_ok    = 1'b1;
+    move_code  = gate_first_q;
+    move_cycle = gate_cycle_try_q;
+    jump       = '0;
+    jump_code  = '0;
+
+    if ({1'b0, taps_down} > room_down) begin
+      taps_down  = room_down[2:0];
+      jump       = EarlierTaps[4*m +: 4];
+      jump_code  = {1'b0, gate_first_q} + {1'b0, jump, 2'b00};
+      move_code  = top_code(jump_code);
+      move_cycle = gate_cycle_try_q - 5'd1;
+      move_ok    = gate_cycle_try_q != '0;
+    end else if ({1'b0, taps_up} > room_up) begin
+      taps_up    = room_up[2:0];
+      jump       = LaterTaps[4*m +: 4];
+      if (jump == '0) begin
+        move_code = gate_first_q - {1'b0, taps_down, 2'b00};
+      end else begin
+        move_code  = gate_first_q - {jump, 2'b00};
+        move_cycle = gate_cycle_try_q + 5'd1;
+        move_ok    = gate_cycle_try_q != '1;
+      end
+    end
+    need = (m == '0) ? UpTaps[2:0] : MinTaps;
+    if ({1'b0, taps_down} + {1'b0, taps_up} < {1'b0, need} && !slope_known_q) move_next = 1'b1;
+
     batch_low_next   = gate_first_q - {1'b0, taps_down, 2'b00};
     batch_count_next = taps_down + taps_up + 3'd1;
   end
 
-  // Brackets of boundary j (first late count in the batch) and of j+2, or j+1
+  // Brackets of boundary j (first late count in the batch) and of j+2, or j+1.
+  // Once a tap size is known the second bracket may be missing.
   logic       bracket_ok;
+  logic       bracket_second;
   logic [3:0] bracket_j;
   logic       bracket_two;
   logic [5:0] bracket_low;
@@ -512,8 +574,9 @@ module train_seq #(
     for (int k = 0; k < 6; k++) begin
       if (3'(k) < batch_count_q && !late_ok_q[k]) all_ok = 1'b0;
     end
-    bracket_ok   = all_ok && f1 && f2;
-    bracket_two  = f3;
+    bracket_ok     = all_ok && f1 && (f2 || slope_known_q);
+    bracket_second = f2;
+    bracket_two    = f3;
     bracket_low  = batch_low_q + {1'b0, k1 - 3'd1, 2'b00};
     bracket_high = batch_low_q + {1'b0, (f3 ? k3 : k2) - 3'd1, 2'b00};
   end
@@ -521,6 +584,7 @@ module train_seq #(
   // Placement in the middle of the preamble, 250 ps before the first edge
   logic              place_ok;
   logic              place_done;
+  logic [5:0]        place_span;
   logic signed [9:0] place_code;
   logic signed [9:0] place_next;
   logic [4:0]        place_cycle;
@@ -535,6 +599,7 @@ module train_seq #(
     logic [9:0]  codes_per_word;
     logic [9:0]  back;
     logic        fine_ok;
+    logic        two;
 
     boundary_j2 = boundary_q + (span_two_q ? 4'd2 : 4'd1);
     first_low  = 2'd3;
@@ -543,16 +608,31 @@ module train_seq #(
       if (late_q[k] >= boundary_q + 4'd1)  first_low  = 2'(k);
       if (late_q[k+3] >= boundary_j2 + 4'd1) first_high = 2'(k);
     end
-    fine_ok = &late_ok_q;
     edge_j  = fine_low_q  + {4'd0, first_low}  + 6'd1;
     edge_j2 = fine_high_q + {4'd0, first_high} + 6'd1;
 
-    numerator      = 13'({4'd0, boundary_q, 2'b00} + 10'd5) * 13'({7'd0, edge_j2 - edge_j});
-    back           = span_two_q ? 10'((numerator + 13'd7) >> 3) : 10'((numerator + 13'd3) >> 2);
-    codes_per_word = span_two_q ? {2'b00, edge_j2 - edge_j, 2'b00} : {1'b0, edge_j2 - edge_j, 3'b000};
+    // tap size from an earlier pass
+    if (slope_kept_q) begin
+      fine_ok    = &late_ok_q[2:0];
+      place_span = slope_q;
+      two        = slope_two_q;
+    end else begin
+      fine_ok    = &late_ok_q && (edge_j2 > edge_j);
+      place_span = edge_j2 - edge_j;
+      two        = span_two_q;
+    end
+
+    numerator      = 13'({4'd0, boundary_q, 2'b00} + 10'd5) * 13'({7'd0, place_span});
+    back           = two ? 10'((numerator + 13'd7) >> 3) : 10'((numerator + 13'd3) >> 2);
+    codes_per_word = two ? {2'b00, place_span, 2'b00} : {1'b0, place_span, 3'b000};
 
     place_code  = $signed({4'd0, edge_j}) - $signed(back);
-    place_ok    = fine_ok && (edge_j2 > edge_j) && (back < 10'd256);
+
+    // A code one past either end is taken at that end, at most 60 ps off,
+    // because the word cycle beside it may have no room for the boundary.
+    if (place_code == -10'sd1)  place_code = 10'sd0;
+    if (place_code == 10'sd64)  place_code = 10'sd63;
+    place_ok    = fine_ok && (back < 10'd256);
     place_done  = place_ok && boundary_q == '0 && place_code >= 0 && place_code <= 10'sd63;
     place_cycle = gate_cycle_try_q;
     place_next  = place_code + 10'sd4;
@@ -710,6 +790,10 @@ module train_seq #(
     batch_count_d        = batch_count_q;
     boundary_d           = boundary_q;
     span_two_d           = span_two_q;
+    slope_d              = slope_q;
+    slope_two_d          = slope_two_q;
+    slope_known_d        = slope_known_q;
+    slope_kept_d         = slope_kept_q;
     fine_low_d           = fine_low_q;
     fine_high_d          = fine_high_q;
     gate_code_trained_d  = gate_code_trained_q;
@@ -732,6 +816,7 @@ module train_seq #(
           bit_fail_d       = '0;
           gate_pass_d      = '0;
           retry_d          = '0;
+          slope_known_d    = 1'b0;
           gate_first_d     = start_gate_code_i;
           gate_cycle_try_d = start_gate_cycle_i;
           sweep_start      = 1'b1;
@@ -754,6 +839,18 @@ module train_seq #(
             step_d      = StDone;
             gate_fail_d = 1'b1;
             bit_fail_d  = '1;
+          end else if (move_next && (!move_ok || gate_pass_q == GatePasses - 3'd1)) begin
+            step_d      = StDone;
+            gate_fail_d = 1'b1;
+            bit_fail_d  = '1;
+          end else if (move_next) begin
+            gate_pass_d      = gate_pass_q + 3'd1;
+            gate_first_d     = move_code;
+            gate_cycle_try_d = move_cycle;
+            sweep_start      = 1'b1;
+            sweep_points     = 6'd1;
+            sweep_spacing    = GateSpacing;
+            sweep_two        = 1'b1;
           end else begin
             step_d        = StGateCoarse;
             batch_low_d   = batch_low_next;
@@ -776,10 +873,11 @@ module train_seq #(
             step_d        = StGateFine;
             boundary_d    = bracket_j;
             span_two_d    = bracket_two;
+            slope_kept_d  = !bracket_second;
             fine_low_d    = bracket_low;
             fine_high_d   = bracket_high;
             sweep_start   = 1'b1;
-            sweep_points  = 6'd6;
+            sweep_points  = bracket_second ? 6'd6 : 6'd3;
             sweep_spacing = GateSpacing;
             sweep_two     = 1'b1;
           end
@@ -791,7 +889,12 @@ module train_seq #(
       end
 
       StGatePlace: begin
-        if (!place_ok || (!place_done && gate_pass_q == 2'd2)) begin
+        if (place_ok && !slope_kept_q) begin
+          slope_d       = place_span;
+          slope_two_d   = span_two_q;
+          slope_known_d = 1'b1;
+        end
+        if (!place_ok || (!place_done && gate_pass_q == GatePasses - 3'd1)) begin
           step_d      = StDone;
           gate_fail_d = 1'b1;
           bit_fail_d  = '1;
@@ -803,7 +906,7 @@ module train_seq #(
           sweep_points         = 6'd16;
         end else begin
           step_d           = StGateStart;
-          gate_pass_d      = gate_pass_q + 2'd1;
+          gate_pass_d      = gate_pass_q + 3'd1;
           gate_first_d     = place_next[5:0];
           gate_cycle_try_d = place_cycle;
           sweep_start      = 1'b1;
@@ -909,6 +1012,10 @@ module train_seq #(
       batch_count_q        <= '0;
       boundary_q           <= '0;
       span_two_q           <= 1'b0;
+      slope_q              <= '0;
+      slope_two_q          <= 1'b0;
+      slope_known_q        <= 1'b0;
+      slope_kept_q         <= 1'b0;
       fine_low_q           <= '0;
       fine_high_q          <= '0;
       gate_code_trained_q  <= 6'd32;
@@ -922,6 +1029,10 @@ module train_seq #(
       batch_count_q        <= batch_count_d;
       boundary_q           <= boundary_d;
       span_two_q           <= span_two_d;
+      slope_q              <= slope_d;
+      slope_two_q          <= slope_two_d;
+      slope_known_q        <= slope_known_d;
+      slope_kept_q         <= slope_kept_d;
       fine_low_q           <= fine_low_d;
       fine_high_q          <= fine_high_d;
       gate_code_trained_q  <= gate_code_trained_d;

@@ -339,7 +339,9 @@ module jardq_tb;
   task automatic sweep_gate_start(input string corner);
     foreach (SweepCodes[n]) begin
       for (int late = SweepFirst; late <= SweepLast; late += SweepStep) begin
-        case_gate_start(corner, SweepCodes[n], real'(late), $sformatf("start_%0d_%0d_%s", SweepCodes[n], late, corner));
+        string name;
+        name = $sformatf("start_%0d_%0d_%s", SweepCodes[n], late, corner);
+        if (wanted(name)) case_gate_start(corner, SweepCodes[n], real'(late), name);
       end
     end
   endtask
@@ -513,6 +515,7 @@ module jardq_tb;
       train_run(params, codes_file);
     end else if ($value$plusargs("sweep=%s", sweep_corner)) begin
       if (!$value$plusargs("dir=%s", dir)) dir = "tb/params";
+      if (!$value$plusargs("case=%s", only)) only = "";
       sweep_gate_start(sweep_corner);
     end else begin
       if (!$value$plusargs("dir=%s", dir)) dir = "tb/params";

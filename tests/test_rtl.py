@@ -130,3 +130,21 @@ def test_reader_needs_a_file(bench, tmp_path):
     run = run_bench(bench, tmp_path / "none.txt", tmp_path)
     assert run.returncode != 0
     assert "cannot open" in run.stdout + run.stderr
+
+
+# ------------------------------------------------------ gate start sweep ----
+@pytest.mark.parametrize("corner, name", [
+    ("ff", "start_0_1450_ff"),
+    ("ff", "start_0_-100_ff"),
+    ("ff", "start_48_-350_ff"),
+    ("ff", "start_63_0_ff"),
+    ("tt", "start_0_650_tt"),
+    ("ss_wire2x", "start_60_-350_ss_wire2x"),
+])
+def test_gate_search_trains_from_a_range_end(bench, corner, name):
+    run = subprocess.run([str(bench), "+verilator+quiet", "+dir=tb/params", f"+sweep={corner}", f"+case={name}"],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert re.search(rf"^case {name}\s+pass\b", run.stdout, re.M), run.stdout
+    assert re.search(r"^cases = 1$", run.stdout, re.M), run.stdout
+    assert re.search(r"^failures = 0$", run.stdout, re.M), run.stdout
