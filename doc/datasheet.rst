@@ -123,17 +123,22 @@ bench (``make logic``) closes the loop around real-number models of the 16
 bits, the strobe path and the DRAM, which carry the assertions of the
 plan.
 
-The gate search needs room on both sides of its start code.
-``make gate-sweep`` trains from start codes 0, 16, 32, 48, 60 and 63 with
-the gate starting 350 ps before to 1450 ps after the first data edge in
-50 ps steps, 222 runs a corner. The table gives the runs that ended with
-``train_fail``.
+The gate search works from any start code. A batch of coarse taps around
+the start read crosses two late-count boundaries, which give the tap size,
+and the gate is placed 250 ps before the first data edge from the boundary
+at the end of the preamble, in the word cycle that holds it. A start read
+too close to code 0 or code 63 for such a batch first moves by a word
+cycle. ``make gate-sweep`` trains from start codes 0, 16, 32, 48, 60 and 63
+with the gate starting 350 ps before to 1450 ps after the first data edge
+in 50 ps steps, 222 runs a corner. The table gives the runs that ended with
+``train_fail`` and the longest training of the sweep.
 
 ==============================  ======  ======  ======  =========
 Start codes                     tt      ss      ff      ss_wire2x
 ==============================  ======  ======  ======  =========
-16, 32 and 48 (111 runs)        1       0       18      0
-0, 60 and 63 (111 runs)         50      43      61      43
+16, 32 and 48 (111 runs)        0       0       0       0
+0, 60 and 63 (111 runs)         0       0       0       0
+longest training (cycles)       796     918     904     915
 ==============================  ======  ======  ======  =========
 
 4. Results
