@@ -92,6 +92,52 @@ def connect(instance, cell, ports, nets):
 
 
 # =============================================================================
+# Hierarchy with other cells
+# =============================================================================
+def rewire(text, cells):
+    """Hierarchy text with the cell of each named instance replaced: {instance: (old cell, new cell)}.
+
+    Every instance must be found exactly once, on one line, ending in its old cell.
+    """
+    lines = text.splitlines()
+    for instance, (old, new) in cells.items():
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+        if len(found) != 1:
+            raise LaneError(f"instance {instance} appears {len(found)} times, not once")
+        index = found[0]
+        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            raise LaneError(f"instance {instance} runs onto a continuation line")
+        words = lines[index].split()
+        if words[-1] != old:
+            raise LaneError(f"instance {instance} is a {words[-1]}, not a {old}")
+        lines[index] = re.sub(rf"\b{re.escape(old)}\s*$", new, lines[index])
+    return "\n".join(lines) + "\n"
+
+
+def part_hierarchy(folder, cell_lines, bit_cells, strobe_cells):
+    """HIERARCHY with the bit and the strobe path rewired to other cells, written into folder.
+
+    cell_lines (the new .subckt text) goes ahead of the bit, in a file of its own.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = folder / "part_cells.spice"
+    library.write_text("\n".join(cell_lines) + "\n")
+    paths = [library]
+    for relative, changes in (("spice/dq_bit.spice", bit_cells), ("spice/dqs_path.spice", strobe_cells)):
+        source = ROOT / relative
+        if not source.is_file():
+            raise LaneError(f"{source} is missing")
+        target = folder / f"part_{source.name}"
+        target.write_text(rewire(source.read_text(), changes))
+        paths.append(target)
+    rest = [path for path in HIERARCHY if path not in ("spice/dq_bit.spice", "spice/dqs_path.spice")]
+    if len(rest) != len(HIERARCHY) - 2:
+        raise LaneError("the lane hierarchy no longer holds dq_bit.spice and dqs_path.spice")
+    return paths + [ROOT / path for path in rest]
+
+
+# =============================================================================
 # Replica load
 # =============================================================================
 def leaf_bodies(cells):
@@ -199,7 +245,7 @@ def path_nets(gate_width):
 
 
 def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, extra_saves=(), quiet=False,
-              bias=None, tail=TAIL):
+              bias=None, tail=TAIL, hierarchy=None):
     """Text of the lane deck and the times the measurement needs.
 
     powered starts the burst soon after an early pd_n. bias, the (vbp, vbn)
@@ -207,7 +253,8 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, ext
     and the bias lines start at their final levels, so the short wake of the
     latches and receivers is all that is simulated before the burst. Every
     run starts in power-down (and with gate_clr high where the gate has it),
-    because the gate latch can power up open.
+    because the gate latch can power up open. hierarchy replaces the files
+    of HIERARCHY, in the same order, with the bit and strobe path first.
     """
     settled = bias is not None
     if start is None:
@@ -236,7 +283,7 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, ext
 
     lines = [f"* jardq lane at {this.name}: one DQ bit, the strobe path and 15 replica loads",
              f'.include "{header}"', f'.include "{cells}"']
-    lines += [f'.include "{ROOT / path}"' for path in HIERARCHY]
+    lines += [f'.include "{ROOT / path}"' for path in (hierarchy or HIERARCHY)]
     lines.append(replica_text(cells))
 
     supply = f"pwl(0 0 {T_POWER:g} {{vdd}})"
@@ -431,12 +478,12 @@ def bias_point(folder, header, cells, this):
     return float(found["vbp"]), float(found["vbn"])
 
 
-def simulate(folder, header, cells, this, codes, sent, powered, name, bias=None, extra_saves=()):
+def simulate(folder, header, cells, this, codes, sent, powered, name, bias=None, extra_saves=(), hierarchy=None):
     """Write and run one lane deck in its own folder; return waves, burst and CPU seconds."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck_text, table, victim, stop = lane_deck(folder, header, cells, this, codes, sent, powered,
-                                               bias=bias, extra_saves=extra_saves)
+                                               bias=bias, extra_saves=extra_saves, hierarchy=hierarchy)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     _, cpu = spice.run_timed(deck, folder, timeout_minutes=120)

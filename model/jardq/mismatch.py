@@ -315,3 +315,84 @@ def receiver_part(folder, header, blocks, seed, strobe, vdd):
     if not strobe and not stuck:
         found.update(coarse_transfer(table, strobe, vdd))
     return found
+
+
+# =============================================================================
+# One part in the lane
+# =============================================================================
+def extremes(seeds, offsets):
+    """(seed of the most positive offset, seed of the most negative offset); the first seed wins a tie."""
+    offsets = np.asarray(offsets, float)
+    seeds = list(seeds)
+    if offsets.size != len(seeds) or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise OffsetError("the seeds and their offsets do not pair, or an offset is not a number")
+    return seeds[int(np.argmax(offsets))], seeds[int(np.argmin(offsets))]
+
+
+def cell_segments(lines):
+    """{cell: lines} of the .subckt blocks in a list of lines."""
+    found, name = {}, None
+    for line in lines:
+        if re.match(r"(?i)^\.subckt\s", line):
+            name = line.split()[1]
+            found[name] = []
+        if name is None:
+            raise OffsetError(f"line outside a .subckt: {line!r}")
+        found[name].append(line)
+        if re.match(r"(?i)^\.ends\b", line):
+            name = None
+    return found
+
+
+def part_cells(blocks, seed, keep, suffix=None):
+    """Mismatched copies of the cells in keep, named cell_suffix (default s<seed>).
+
+    The copies are drawn from every cell of blocks in order, as the ramp deck
+    of the seed draws them, so that each kept cell carries exactly the shifts
+    of the mismatch run.
+    """
+    suffix = suffix or f"s{seed}"
+    lines, _ = mismatched(blocks, seed, suffix)
+    segments = cell_segments(lines)
+    missing = [cell for cell in keep if f"{cell}_{suffix}" not in segments]
+    if missing:
+        raise OffsetError(f"the receiver cells hold no {', '.join(missing)}")
+    return [line for cell in keep for line in segments[f"{cell}_{suffix}"]], {cell: f"{cell}_{suffix}" for cell in keep}
+
+
+def without_shifts(text, cell):
+    """Deck text with the delvtrand of every transistor of one .subckt removed."""
+    pattern = re.compile(rf"(?ims)^(\.subckt\s+{re.escape(cell)}\s.*?^\.ends[^\n]*)")
+    match = pattern.search(text)
+    if not match:
+        raise OffsetError(f"the deck has no .subckt {cell}")
+    body = re.sub(r"\s+delvtrand=\S+", "", match[1])
+    return text[:match.start()] + body + text[match.end():]
+
+
+def placed_offset(folder, header, blocks, seed, strobe, name):
+    """Offset and hysteresis of a seed's receiver with its bias cell unshifted, as the lane holds it.
+
+    The ramp steps are retried as in run_ramp.
+    """
+    folder = Path(folder)
+    table = folder / f"ramp_{name}.dat"
+    thread = threading.current_thread().name
+    before = spice.CPU_BY_THREAD.get(thread, 0.0)
+    steps = STROBE_STEPS if strobe else RAMP_STEPS
+    for step in steps:
+        text, _ = offset_deck(header, blocks, seed, strobe, table=table.name, step=step)
+        deck = folder / f"offset_{name}.cir"
+        deck.write_text(without_shifts(text, f"bias_s{seed}"))
+        if table.exists():
+            table.unlink()
+        try:
+            log, _ = spice.run_timed(deck, folder)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
+                raise
+            continue
+        check_threshold_shift(log)
+        offset, hysteresis, stuck = swept_offset(table, strobe)
+        return {"offset": offset, "hysteresis": hysteresis, "stuck": stuck,
+                "cpu": spice.CPU_BY_THREAD.get(thread, 0.0) - before}

@@ -349,6 +349,44 @@ def bathtub_margin(waves, reference, duty, lag, slope_input):
     return link.bathtub_opening(left, right, sigma, TARGET_RATE), sigma
 
 
+def offset_timing(responses, stages, reference, lag, slope_input, offset, duty):
+    """Sampler eye and (opening at TARGET_RATE, sigma) of a part whose DQ receiver has offset (VREF - DQ at its trip)."""
+    shifted = receiver_waves(responses, stages, offset=offset * stages["gain"])
+    return (sampler_eye(shifted, reference, duty, lag),
+            bathtub_margin(shifted, reference, duty, lag, slope_input))
+
+
+def timing_margin(opening, aperture_window, strobe_step, deskew_step):
+    return opening - aperture_window - strobe_step / 2 - deskew_step / 2
+
+
+def part_margin(model, dq_offset, dqs_offset):
+    """margin_1e12 of one part: its DQ receiver offset and its DQS receiver offset, both signed, volts.
+
+    The sign of the DQS offset is kept: a positive offset widens the high
+    phase of clk by dqs_offset over the pad slope, because clk follows DQS_t
+    through the gate, the line and clkbuf. Note that the worst-part lanes at
+    ss and ff moved the duty about three times further than this.
+    """
+    responses, stages = model["responses"], model["stages"]
+    reference = eye_reference(responses, responses.time[1] - responses.time[0])
+    duty = model["timing"].strobe_duty if model["timing"] is not None else 0.0
+    duty_part = duty + dqs_offset / model["slope_input"]
+    found_eye, (opening, sigma) = offset_timing(responses, stages, reference, model["lag"], model["slope_input"],
+                                                dq_offset, duty_part)
+    margin = timing_margin(opening, model["aperture_window"], model["strobe_step"], model["deskew_step"])
+    return {"margin_1e12": margin, "margin_1e12_ui": margin / UI, "opening": opening, "sigma": sigma,
+            "duty": duty_part, "eye": found_eye, "pwd": link.pulse_width_distortion(-dq_offset, model["slope_input"])}
+
+
+def part_parameters(model, dq_offset, dqs_offset, bit=link.LANE_BIT):
+    """Parameter values of the model with one bit and the strobe carrying a part's receiver offsets."""
+    values = parameter_values(model)
+    values["pwd_ps"][bit] = link.pulse_width_distortion(-dq_offset, model["slope_input"]) * 1e12
+    values["strobe_duty_ps"] = values["strobe_duty_ps"] + dqs_offset / model["slope_input"] * 1e12
+    return values
+
+
 def compute(found, this):
     """The model's figures, budget lines and timing from the block measurements."""
     responses = found["channel"]
@@ -417,15 +455,15 @@ def compute(found, this):
     duty_worst = duty - np.sign(duty or 1.0) * abs(parts["dqs"]["offset"]) / slope_input
     worst_eyes, worst_tubs = [], []
     for sign in (+1, -1):
-        offset = sign * abs(total_offsets[worst]) * gain
-        shifted = receiver_waves(responses, stages, offset=offset)
-        worst_eyes.append(sampler_eye(shifted, reference, duty_worst, lag))
-        worst_tubs.append(bathtub_margin(shifted, reference, duty_worst, lag, slope_input))
+        found_eye, tub = offset_timing(responses, stages, reference, lag, slope_input,
+                                       sign * abs(total_offsets[worst]), duty_worst)
+        worst_eyes.append(found_eye)
+        worst_tubs.append(tub)
     opening, sigma = min(worst_tubs)
     strobe_step = float(np.max(np.diff(line)))
     deskew_step = float(np.max(np.diff(deskew)))
     aperture_window = abs(sampler["aperture_rise"] - sampler["aperture_fall"])
-    margin_1e12 = opening - aperture_window - strobe_step / 2 - deskew_step / 2
+    margin_1e12 = timing_margin(opening, aperture_window, strobe_step, deskew_step)
 
     timing = steps = need = latest = earliest = predicted = None
     edges, outside = {}, 0
