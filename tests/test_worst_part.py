@@ -120,7 +120,7 @@ def test_part_parameters_change_bit_0_and_the_strobe_duty_only(monkeypatch):
     monkeypatch.setattr(modelbench, "parameter_values", lambda model: {key: (list(value) if isinstance(value, list)
                                                                               else value) for key, value in base.items()})
     slope = 3.5e9
-    values = modelbench.part_parameters({"slope_input": slope}, 0.007, -0.0035)
+    values = modelbench.part_parameters({"slope_input": slope, "duty_sensitivity": 1 / slope}, 0.007, -0.0035)
     assert values["pwd_ps"][0] == pytest.approx(-0.007 / slope * 1e12)
     assert values["pwd_ps"][1:] == [1.0] * (link.BITS - 1)
     assert values["strobe_duty_ps"] == pytest.approx(2.0 - 1.0)

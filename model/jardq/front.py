@@ -12,7 +12,9 @@ import re
 
 import numpy as np
 
-from . import waveform
+from . import dram, spice, waveform
+from .channel import CHANNEL, DRAM
+from .lanedeck import BIAS_LOAD_N, BIAS_LOAD_P, T_POWER, T_SETTLED, T_SETTLED_PD, bias_point, connect, leaf_ports
 from .mismatch import flatten, subcircuits
 
 # =============================================================================
@@ -349,3 +351,119 @@ def model_tran_deck(header, cells, bits=None):
     lines += [".control", waveform.WRDATA_SETUP, f"tran 0.5p {stop:.6e} 0 {STEP:.1e}",
               "wrdata model_tran.dat v(pad) v(vref) v(rxp) v(rxn) v(outp) v(outn)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
+
+
+# =============================================================================
+# Strobe duty against a DQS receiver offset
+# =============================================================================
+DUTY_OFFSET   = 5e-3            # in series with DQS_t, each sign
+DUTY_BITS     = 16
+DUTY_SKIP     = 2               # strobe periods left out after the preamble
+DUTY_TAIL     = 0.3e-9
+DUTY_STEP     = 2.5e-12         # the lane's step, which moves no edge by 0.1 ps
+DUTY_CELLS    = ["term", "bias", "rx_af", "d2c_dqs", "dqs_gate"]
+DUTY_RUNS     = {"plus": DUTY_OFFSET, "minus": -DUTY_OFFSET}
+DUTY_SAVES    = ["v(pad_t)", "v(pad_c)", "v(rx_p)", "v(rx_n)", "v(cm_p)", "v(cm_n)"]
+
+
+def strobe_duty_deck(header, cells, bias, bits=DUTY_BITS):
+    """The strobe receiver on the DQS channel, run once per offset of DUTY_RUNS.
+
+    rx_af and d2c_dqs sit on the bias cell with the lane's bias loads, and
+    d2c_dqs drives the read gate, held cleared, as its load. The offset
+    source is in series with DQS_t, so a positive value stands for a part
+    whose offset (DQS_c - DQS_t at its trip) is positive.
+    """
+    burst = dram.burst([0] * bits, T_SETTLED)
+    stop = burst.first_bit + (bits + dram.POSTAMBLE_UI) * UI + DUTY_TAIL
+    gate_ports = leaf_ports("dqs_gate")
+    gate_nets = {"inp": "cm_p", "inn": "cm_n", "gate_en": "0", "gate_clr": "vdd", "pd_n": "pd_n",
+                 "out": "gated", "open": "gate_open", "rstn": "rstn", "vdd": "vdd", "vss": "0"}
+    gate_nets.update({port: "0" for port in gate_ports if re.fullmatch(r"gf\d+", port)})
+    lines = ["* strobe duty against a DQS receiver offset", f'.include "{header}"', f'.include "{cells}"',
+             f'.include "{CHANNEL}"', f'.include "{DRAM}"',
+             f"Vdd vdd 0 pwl(0 0 {T_POWER:g} {{vdd}})",
+             f"Vpd pd_n 0 pwl(0 0 {T_SETTLED_PD:g} 0 {T_SETTLED_PD + T_POWER:g} {{vdd}})",
+             dram.pwl_source("en", "ctl_en", burst.en),
+             dram.pwl_source("dqs_t", "ctl_t", burst.dqs_t), dram.pwl_source("dqs_c", "ctl_c", burst.dqs_c),
+             "xdrv_t ctl_t ctl_en dram_t 0 dram_pin", "xdrv_c ctl_c ctl_en dram_c 0 dram_pin",
+             "xch_dqs dram_t dram_c pad_t pad_c 0 channel_dqs",
+             "xterm_t pad_t 0 term", "xterm_c pad_c 0 term",
+             "Voffset in_t pad_t dc 0",
+             "xbias pd_n vbp vbn vdd 0 bias",
+             f"Cbias_p vbp vdd {{{BIAS_LOAD_P}*cscale}}", f"Cbias_n vbn 0 {{{BIAS_LOAD_N}*cscale}}",
+             "xrx in_t pad_c rx_p rx_n vbp vbn pd_n vdd 0 rx_af",
+             "xd2c rx_p rx_n cm_p cm_n vbp vbn pd_n vdd 0 d2c_dqs",
+             connect("xgate", "dqs_gate", gate_ports, gate_nets)]
+
+    # The operating point of the two latches does not always converge, so each run
+    # starts from zero with the bias lines at their own operating point, as the lane does.
+    lines += [f".ic v(vbp)={bias[0]:.6f} v(vbn)={bias[1]:.6f}", ".control", waveform.WRDATA_SETUP]
+    for name, offset in DUTY_RUNS.items():
+        lines += [f"alter Voffset dc = {offset:g}", f"tran {DUTY_STEP:g} {stop:.6e} 0 {DUTY_STEP:g} uic",
+                  f"wrdata duty_{name}.dat " + " ".join(DUTY_SAVES)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", stop, burst
+
+
+def high_time_error(time, difference, start, end, ui=UI):
+    """Median high time less one UI of a differential clock, rising edges from start to end."""
+    rising = waveform.crossings(time, difference, 0.0, +1)
+    falling = waveform.crossings(time, difference, 0.0, -1)
+    rising = rising[(rising >= start) & (rising <= end)]
+    widths = [falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)]
+    if len(widths) < 4:
+        raise FrontError(f"only {len(widths)} strobe periods lie between {start:.4g} s and {end:.4g} s")
+    return float(np.median(widths)) - ui
+
+
+def strobe_duty(tables, burst, bits=DUTY_BITS):
+    """Duty error of each run at the d2c_dqs output, their mean, and its change per volt of offset.
+
+    tables maps each name of DUTY_RUNS to its waveforms. The first periods
+    after the static preamble are left out, and the last rising edge kept
+    is the one before the final postamble period.
+    """
+    missing = [name for name in DUTY_RUNS if name not in tables]
+    if missing:
+        raise FrontError(f"no strobe duty run {', '.join(missing)}")
+    flight = {}
+    for name in DUTY_RUNS:
+        waves = tables[name]
+        absent = [vector for vector in ("v(pad_t)", "v(pad_c)", "v(cm_p)", "v(cm_n)") if vector not in waves]
+        if absent:
+            raise FrontError(f"the {name} run lacks {', '.join(absent)}")
+        pads = waveform.crossings(waves["time"], waves["v(pad_t)"] - waves["v(pad_c)"], 0.0, +1)
+        pads = pads[pads > burst.first_bit - UI / 2]
+        if pads.size == 0:
+            raise FrontError(f"the {name} run has no rising strobe at the pads")
+        flight[name] = pads[0] - burst.first_bit
+    duty = {}
+    for name in DUTY_RUNS:
+        waves = tables[name]
+        start = burst.first_bit + flight[name] + (2 * DUTY_SKIP - 0.5) * UI
+        end = burst.first_bit + flight[name] + (bits + dram.POSTAMBLE_UI - 2.5) * UI
+        duty[name] = high_time_error(waves["time"], waves["v(cm_p)"] - waves["v(cm_n)"], start, end)
+    span = DUTY_RUNS["plus"] - DUTY_RUNS["minus"]
+    return {"duty": duty, "nominal": (duty["plus"] + duty["minus"]) / 2,
+            "sensitivity": (duty["plus"] - duty["minus"]) / span}
+
+
+def measure_strobe_duty(folder, this):
+    """Strobe duty sensitivity of the DQS receiver at a corner, and ngspice CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (CHANNEL, DRAM):
+        if not path.is_file():
+            raise FrontError(f"{path} is missing")
+    header, cells = spice.prepare(folder, this, cells=DUTY_CELLS)
+    bias = bias_point(folder / "bias", header, cells, this)
+    text, stop, burst = strobe_duty_deck(header, cells, bias)
+    deck = folder / "strobe_duty.cir"
+    deck.write_text(text)
+    for name in DUTY_RUNS:
+        (folder / f"duty_{name}.dat").unlink(missing_ok=True)
+    _, cpu = spice.run_timed(deck, folder)
+    tables = {name: waveform.read_wrdata(folder / f"duty_{name}.dat", stop=stop) for name in DUTY_RUNS}
+    found = strobe_duty(tables, burst)
+    found["cpu"] = cpu
+    return found

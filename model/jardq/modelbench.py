@@ -143,6 +143,7 @@ def measure_corner(folder, this, workers=WORKERS):
         "line":      lambda: blocks.line_delays(folder / "line", this),
         "gate":      lambda: clocking.gate_tap(folder / "gate", this),
         "sampler":   lambda: run_sampler(folder / "sampler", this),
+        "duty":      lambda: front.measure_strobe_duty(folder / "duty", this),
     }
     for name in jobs:
         (folder / name).mkdir(parents=True, exist_ok=True)
@@ -364,14 +365,13 @@ def part_margin(model, dq_offset, dqs_offset):
     """margin_1e12 of one part: its DQ receiver offset and its DQS receiver offset, both signed, volts.
 
     The sign of the DQS offset is kept: a positive offset widens the high
-    phase of clk by dqs_offset over the pad slope, because clk follows DQS_t
-    through the gate, the line and clkbuf. Note that the worst-part lanes at
-    ss and ff moved the duty about three times further than this.
+    phase of clk by the measured duty sensitivity, because clk follows DQS_t
+    through the gate, the line and clkbuf.
     """
     responses, stages = model["responses"], model["stages"]
     reference = eye_reference(responses, responses.time[1] - responses.time[0])
     duty = model["timing"].strobe_duty if model["timing"] is not None else 0.0
-    duty_part = duty + dqs_offset / model["slope_input"]
+    duty_part = duty + strobe_duty_error(model, dqs_offset)
     found_eye, (opening, sigma) = offset_timing(responses, stages, reference, model["lag"], model["slope_input"],
                                                 dq_offset, duty_part)
     margin = timing_margin(opening, model["aperture_window"], model["strobe_step"], model["deskew_step"])
@@ -383,8 +383,19 @@ def part_parameters(model, dq_offset, dqs_offset, bit=link.LANE_BIT):
     """Parameter values of the model with one bit and the strobe carrying a part's receiver offsets."""
     values = parameter_values(model)
     values["pwd_ps"][bit] = link.pulse_width_distortion(-dq_offset, model["slope_input"]) * 1e12
-    values["strobe_duty_ps"] = values["strobe_duty_ps"] + dqs_offset / model["slope_input"] * 1e12
+    values["strobe_duty_ps"] = values["strobe_duty_ps"] + strobe_duty_error(model, dqs_offset) * 1e12
     return values
+
+
+def strobe_duty_error(model, dqs_offset):
+    """Change of the clk high time for a DQS receiver offset (DQS_c - DQS_t at its trip), seconds."""
+    return dqs_offset * model["duty_sensitivity"]
+
+
+def worst_duties(duty, error):
+    """The nominal strobe duty moved away from zero by the offset's duty error, then moved the other way."""
+    away = np.sign(duty) if duty else 1.0
+    return duty + away * abs(error), duty - away * abs(error)
 
 
 def compute(found, this):
@@ -451,14 +462,20 @@ def compute(found, this):
     # width goes to the timing, because the duty error is applied apart from it.
     slope_input = link.crossing_slope(waves["pad"], waves["dt"])
     pwd = [link.pulse_width_distortion(-offset, slope_input) for offset in total_offsets]
-    # The DQS receiver's offset moves the strobe edges apart on a differential slope of twice the pad's
-    duty_worst = duty - np.sign(duty or 1.0) * abs(parts["dqs"]["offset"]) / slope_input
+
+    # The DQS receiver's offset moves the two trips of the strobe apart in time. Both
+    # strobe duties are tried, because an eye that is not symmetric can lose more
+    # on the side that brings a small nominal duty through zero.
+    duty_sensitivity = found["duty"]["sensitivity"]
+    duty_error = abs(parts["dqs"]["offset"]) * duty_sensitivity
+    duty_worst, duty_other = worst_duties(duty, duty_error)
     worst_eyes, worst_tubs = [], []
-    for sign in (+1, -1):
-        found_eye, tub = offset_timing(responses, stages, reference, lag, slope_input,
-                                       sign * abs(total_offsets[worst]), duty_worst)
-        worst_eyes.append(found_eye)
-        worst_tubs.append(tub)
+    for strobe_duty in (duty_worst, duty_other):
+        for sign in (+1, -1):
+            found_eye, tub = offset_timing(responses, stages, reference, lag, slope_input,
+                                           sign * abs(total_offsets[worst]), strobe_duty)
+            worst_eyes.append(found_eye)
+            worst_tubs.append(tub)
     opening, sigma = min(worst_tubs)
     strobe_step = float(np.max(np.diff(line)))
     deskew_step = float(np.max(np.diff(deskew)))
@@ -488,7 +505,8 @@ def compute(found, this):
         "edges": edges, "outside": outside, "predicted": predicted, "line_note": line_note,
         "gate": found["gate"], "vref_error": vref_error, "gain": gain, "noise": noise, "lag": lag,
         "clk_to_q": sampler["clk_to_q"], "dqs_offset": parts["dqs"]["offset"], "responses": responses,
-        "duty_worst": duty_worst, "path_error": path_error, "failed_parts": failed_parts,
+        "duty_worst": duty_worst, "duty_sensitivity": duty_sensitivity, "duty_found": found["duty"],
+        "path_error": path_error, "failed_parts": failed_parts,
         "stuck_parts": stuck_parts, "hysteresis": hysteresis,
     }
 
@@ -692,6 +710,8 @@ def report(model, cpu, this, out=sys.stdout):
         "strobe_insertion_ps": timing.strobe_insertion * 1e12,
         "strobe_duty_ps": timing.strobe_duty * 1e12,
         "strobe_duty_worst_ps": model["duty_worst"] * 1e12,
+        "dqs_duty_ps_per_mv": model["duty_sensitivity"] * 1e9,
+        "dqs_d2c_duty_ps": model["duty_found"]["nominal"] * 1e12,
         "data_insertion_ps": timing.data_insertion * 1e12,
         "spine_far_ps": timing.spine[("left", link.SLICES - 1)] * 1e12,
         "spine_skew_ps": (timing.spine[("left", link.SLICES - 1)] - timing.spine[("left", 0)]) * 1e12,
