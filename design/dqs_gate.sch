@@ -49,16 +49,28 @@ C {lab_pin.sym} 20 190 0 1 {name=l15 lab=edge_ab}
 C {lab_pin.sym} -20 220 0 0 {name=l16 lab=ramp_a}
 C {lab_pin.sym} 20 250 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l18 lab=vss}
-C {pfet.sym} 480 220 0 0 {name=Nsq2p model=pmos_lvt nfin=4}
+C {pfet.sym} 480 220 0 0 {name=Nsq2pa model=pmos_lvt nfin=8}
 C {lab_pin.sym} 500 190 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 460 220 0 0 {name=l20 lab=edge_ab}
-C {lab_pin.sym} 500 250 0 1 {name=l21 lab=edge_a}
+C {lab_pin.sym} 460 220 0 0 {name=l20 lab=gate_en}
+C {lab_pin.sym} 500 250 0 1 {name=l21 lab=sq2_u}
 C {lab_pin.sym} 500 220 0 1 {name=l22 lab=vdd}
-C {nfet.sym} 960 220 0 0 {name=Nsq2n model=nmos_lvt nfin=4}
-C {lab_pin.sym} 980 190 0 1 {name=l23 lab=edge_a}
+T {8 fins: two in series} 550 200 0 0 0.2 0.2 {}
+C {pfet.sym} 960 220 0 0 {name=Nsq2pb model=pmos_lvt nfin=8}
+C {lab_pin.sym} 980 190 0 1 {name=l23 lab=sq2_u}
 C {lab_pin.sym} 940 220 0 0 {name=l24 lab=edge_ab}
-C {lab_pin.sym} 980 250 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 980 220 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 980 250 0 1 {name=l25 lab=edge_a}
+C {lab_pin.sym} 980 220 0 1 {name=l26 lab=vdd}
+C {nfet.sym} 1440 660 0 0 {name=Nsq2na model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1460 630 0 1 {name=l509 lab=edge_a}
+C {lab_pin.sym} 1420 660 0 0 {name=l510 lab=edge_ab}
+C {lab_pin.sym} 1460 690 0 1 {name=l511 lab=vss}
+C {lab_pin.sym} 1460 660 0 1 {name=l512 lab=vss}
+C {nfet.sym} 0 880 0 0 {name=Nsq2nb model=nmos_lvt nfin=4}
+C {lab_pin.sym} 20 850 0 1 {name=l513 lab=edge_a}
+C {lab_pin.sym} -20 880 0 0 {name=l514 lab=gate_en}
+C {lab_pin.sym} 20 910 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 20 880 0 1 {name=l516 lab=vss}
+T {gate_en starts the second ramp at once, the first ramp times only the fall} 70 860 0 0 0.2 0.2 {}
 C {pfet.sym} 1440 220 0 0 {name=Nrbp model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1460 190 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1420 220 0 0 {name=l28 lab=edge_a}

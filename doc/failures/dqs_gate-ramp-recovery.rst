@@ -16,10 +16,15 @@ sooner and starts the second ramp early. In a single-gate run at ss and code 63,
 3861.8 ps after ``gate_en`` following 6.4 ns of low time, 3877.6 ps after 12.8 ns, 3883.8 ps after
 51.2 ns and 3887.5 ps from the idle state, while the fall delay stayed at 3894.4 ps.
 
-The fix is to make the stage after the first ramp's inverter a NOR with ``gate_en``, so that a
-rising ``gate_en`` starts the second ramp at once and the first ramp times only the fall. On a copy
-of the netlist, in the same single-gate runs, the arm delay at code 63 then moved by at most 1.8 ps
-(ss) and 1.5 ps (ss_wire2x) between the idle state and 6.4 ns of low time. The rise delay at
-code 63 fell by 77 ps at ss and the fall delay grew by 12 ps, which moves the delayed fall against
-the strobe. The schematic keeps the inverter until the changed gate has passed the gate bench and
-the gate sweep of ``bench/gate_window.py`` at every corner.
+The stage after the first ramp's inverter is now a NOR of ``edge_ab`` and ``gate_en`` (8-fin
+PMOS in series, 4-fin NMOS), so a rising ``gate_en`` starts the second ramp at once and the first
+ramp times only the fall. The gate bench with every part (``bench/dqs_gate_tb.py``) then passes all
+of its checks at tt, ss, ff and ss_wire2x. At code 63 the second read opens within 0.1 ps of the
+first at every corner, and at codes 0 and 32 within 0.2 ps. The rise delay no longer includes the
+first ramp's fall and its inverter, so the tap at code 0 is 7 ps (ff) to 17 ps (ss_wire2x) shorter
+and the span from code 0 to 63 is 33 ps (ss) to 39 ps (ss_wire2x) shorter, still 1813 ps at ff. The
+fall delay now exceeds the rise by up to 122 ps (ss), which is still small against the four strobe
+cycles in which arm may fall before the close. The figures of the bursts, the clears and the idle
+runs stay within 1 ps of the former netlist. With parameter files made on the changed gate, the
+trained gate code moves up by one at tt, ss and ff, and the gate sweep of ``bench/gate_window.py``
+keeps five (ss, ss_wire2x) to eleven (ff) passing fine taps around it.
