@@ -7,10 +7,16 @@
 Usage: dqs_delay.py [--corner NAME] [--work DIR] [--step PS]
 
 The strobe runs without a break while the code steps through 0 to 127 in one
-transient. A code's delay is the mean of one rising and one falling edge from
-the line input to the line output at vdd/2, both taken after the code has held
-for SETTLE_CYCLES strobe cycles, or for the line's whole delay after a coarse
-change, since the binary coarse stages hold the old code's edges in flight.
+transient. The line is driven by dqs_gate, held open for the whole sweep, whose
+complementary inputs come from a copy of the d2c_dqs output inverters. A
+code's delay is the mean of one rising and one falling edge from the line
+input (the gate output) to the line output at vdd/2, both taken after the
+code has held for SETTLE_CYCLES strobe cycles, or for the line's whole delay
+after a coarse change, since the binary coarse stages hold the old code's
+edges in flight. The gate's own delay, from the strobe crossing at its input
+to the line input, is reported beside the line's. It moves with the state of
+the gate's edge counters, so steps timed on single edges from the strobe
+(strobe_max_step_ps) carry that pattern as well.
 """
 
 import argparse
@@ -32,20 +38,22 @@ from jardq import spice, waveform  # noqa: E402
 PERIOD        = 200e-12     # 5 GHz strobe
 EDGE          = 20e-12      # source edges, 0 to 100 %
 CODE_EDGE     = 20e-12      # code pin edges
-START         = 10e-12      # first source edge
+START         = 410e-12     # first strobe edge, after the gate has opened
 SOURCE_OHMS   = 100
-DRIVER_FINS   = 4           # dqs_gate output inverter, each side
+DRIVER        = "dqs_gate"
+STAGE_FINS    = 2           # d2c_dqs output inverters, each side
+CLEAR_AT      = 20e-12      # gate_clr starts to fall
 SLICE_LOAD    = "6f"        # sampler and demux clock pins of one bit, per line
 SLICES        = 8           # spine slices each way
 STEP          = 1e-12       # 2 ps moves single steps by up to 0.23 ps at tt
 SETTLE_CYCLES = 1           # whole strobe cycles between a code change and its edges
 COARSE_CYCLES = 3           # after a coarse change, longer than the whole line at ss_wire2x
-FIRST_CYCLES  = 4           # before code 0, from the operating point
+FIRST_CYCLES  = 4           # before code 0, from the first strobe edge
 CODES         = 128
 FINE_CODES    = 8
 SPINE         = ROOT / "spice" / "clock_spine.spice"
-SIGNALS       = ("lin", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
-CELLS         = ["dly_coarse", "dly_fine", "clkbuf"]
+SIGNALS       = ("inp", "inn", "open", "lin", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
+CELLS         = ["dqs_gate", "dly_coarse", "dly_fine", "clkbuf"]
 
 
 class DelayError(Exception):
@@ -95,23 +103,39 @@ def spine_lines():
     return lines
 
 
+def strobe_lines():
+    lines = []
+    for side, first, second in (("p", "{vdd}", "0"), ("n", "0", "{vdd}")):
+        lines += [f"Vsrc{side} src{side} 0 pulse({first} {second} {START:g} {EDGE:g} {EDGE:g} "
+                  f"{PERIOD / 2 - EDGE:g} {PERIOD:g})",
+                  f"Rsrc{side} src{side} drive{side} {SOURCE_OHMS}",
+                  f"Nstage{side}p in{side} drive{side} vdd vdd pmos_lvt l=20n nfin={STAGE_FINS}",
+                  f"Nstage{side}n in{side} drive{side} 0 0 nmos_lvt l=20n nfin={STAGE_FINS}"]
+    return lines
+
+
 def deck_text(header, netlist, rows, stop, vdd, step=STEP):
     lines = ["* dqs_delay: every code in one transient",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{SPINE}"',
              # the latches of clkbuf defeat gmin stepping, so go to source stepping at once
              ".option noopiter gminsteps=0",
              "",
-             "* supply and strobe source",
+             "* supply and gate controls",
              "Vdd vdd 0 {vdd}",
-             f"Vsrc src 0 pulse({{vdd}} 0 {START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-             f"Rsrc src drive {SOURCE_OHMS}",
-             f"Ndrvp lin drive vdd vdd pmos_lvt l=20n nfin={DRIVER_FINS}",
-             f"Ndrvn lin drive 0 0 nmos_lvt l=20n nfin={DRIVER_FINS}",
+             "Vpd pd_n 0 {vdd}",
+             "Ven gate_en 0 {vdd}",
+             # gate_clr holds the latches and the arm ramp in a known state through the
+             # operating point. The strobe idles low, as in a preamble, until the gate is open.
+             f"Vclr gate_clr 0 pwl(0 {{vdd}} {CLEAR_AT:g} {{vdd}} {CLEAR_AT + CODE_EDGE:g} 0)",
              "",
-             "* code pins from the logic"]
+             "* complementary strobe through the d2c_dqs output stage"]
+    lines += strobe_lines()
+    lines += ["",
+              "* code pins from the logic"]
     lines += code_sources(rows, vdd)
     lines += ["",
-              "* line, buffer and spine",
+              "* gate at tap 0, line, buffer and spine",
+              "xgate inp inn gate_en 0 0 0 0 0 0 gate_clr pd_n lin open rstn vdd 0 dqs_gate",
               "xcoarse lin c3 c4 c5 c6 mid vdd 0 dly_coarse",
               "xfine mid c0 c1 c2 lout vdd 0 dly_fine",
               "xbuf lout vdd clk clkb vdd 0 clkbuf"]
@@ -131,8 +155,32 @@ def nearest(candidates, guess):
     return candidates[np.argmin(np.abs(candidates - guess))]
 
 
+def strobe_edges(waves):
+    """Rising and falling zero crossings of inp - inn, the strobe at the gate input."""
+    strobe = waves["v(inp)"] - waves["v(inn)"]
+    return {label: waveform.crossings(waves["time"], strobe, 0.0, direction)
+            for direction, label in ((1, "rise"), (-1, "fall"))}
+
+
+def check_gate(waves, strobe, lin, vdd):
+    """Fail unless the gate opened once, ahead of the first strobe edge, and then
+    stayed open and passed every strobe edge."""
+    time, level = waves["time"], vdd / 2
+    opened = waveform.crossings(time, waves["v(open)"], level, 1)
+    closed = waveform.crossings(time, waves["v(open)"], level, -1)
+    if opened.size != 1 or closed.size:
+        raise DelayError(f"open rose {opened.size} and fell {closed.size} times, where it must rise once and never fall")
+    if strobe["rise"].size == 0 or opened[0] > strobe["rise"][0]:
+        raise DelayError(f"the gate opened at {opened[0] * 1e12:.0f} ps, after the first strobe edge")
+    for label in ("rise", "fall"):
+        passed, sent = lin[label].size, strobe[label].size
+        if not sent - 1 <= passed <= sent:
+            raise DelayError(f"the gate passed {passed} of {sent} strobe {label} edges")
+
+
 def code_delays(waves, rows, vdd):
-    """Rise and fall delays of lout and clk, and the far-slice clkb phase, for every code.
+    """Rise and fall delays of lout and clk, the gate delay ahead of the timed line
+    edges, and the far-slice clkb phase, for every code.
 
     An output edge is paired with the input edge that gives the delay nearest
     the previous code's, because one step is far below half a period.
@@ -142,6 +190,8 @@ def code_delays(waves, rows, vdd):
     for name in ("lin", "lout", "clk", f"clk_l{SLICES}", f"clkb_l{SLICES}"):
         for direction, label in ((1, "rise"), (-1, "fall")):
             edges[name, label] = waveform.crossings(time, waves[f"v({name})"], vdd / 2, direction)
+    strobe = strobe_edges(waves)
+    check_gate(waves, strobe, {label: edges["lin", label] for label in ("rise", "fall")}, vdd)
 
     found, previous = [], {}
     for code, _, timed in rows:
@@ -159,12 +209,18 @@ def code_delays(waves, rows, vdd):
                     raise DelayError(f"no line input {label} edge ahead of {name} for code {code}")
                 key = f"{name}_{label}"
                 if key not in previous:
-                    # the line starts at rest, so its first edges pair up without doubt
+                    # the line rests until the gate opens, so its first edges pair up without doubt
                     previous[key] = ends[0] - edges["lin", label][0]
                 delay = end - nearest(starts, end - previous[key])
                 if not 0 < delay < 4 * PERIOD:
                     raise DelayError(f"{key} delay of {delay * 1e12:.4g} ps at code {code} is not credible")
                 row[key] = previous[key] = delay
+                if name == "lout":
+                    gated = end - delay
+                    sources = strobe[label][strobe[label] < gated]
+                    if sources.size == 0 or gated - sources[-1] > PERIOD / 2:
+                        raise DelayError(f"no strobe {label} edge within half a cycle ahead of the line input at code {code}")
+                    row[f"gate_{label}"] = gated - sources[-1]
 
         # both far edges come from line edges that left the fine stage before the next change
         clk_rise = edges[f"clk_l{SLICES}", "rise"]
@@ -208,14 +264,15 @@ def write_table(path, rows):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["code", "coarse", "fine", "delay_ps", "rise_ps", "fall_ps",
-                      "clk_delay_ps", "clk_rise_ps", "clk_fall_ps", "far_phase_ps"])
+                      "clk_delay_ps", "clk_rise_ps", "clk_fall_ps", "far_phase_ps", "gate_ps"])
         for code, row in enumerate(rows):
             line = (row["lout_rise"] + row["lout_fall"]) / 2
             clock = (row["clk_rise"] + row["clk_fall"]) / 2
+            gate = (row["gate_rise"] + row["gate_fall"]) / 2
             out.writerow([code, code // FINE_CODES, code % FINE_CODES] +
                          [f"{value * 1e12:.4f}" for value in
                           (line, row["lout_rise"], row["lout_fall"], clock, row["clk_rise"], row["clk_fall"],
-                           row["far_phase"])])
+                           row["far_phase"], gate)])
 
 
 def main(arguments=None):
@@ -246,10 +303,12 @@ def main(arguments=None):
     clock = np.array([(row["clk_rise"] + row["clk_fall"]) / 2 for row in found])
     skew = np.array([row["lout_rise"] - row["lout_fall"] for row in found])
     phase = np.array([row["far_phase"] for row in found])
+    gate = np.array([(row["gate_rise"] + row["gate_fall"]) / 2 for row in found])
     table = folder / "dqs_delay.csv"
     write_table(table, found)
 
     print(f"dqs_delay at {this.name}: line input to line output, mean of both edges")
+    print(f"{'driver':<20s} = {DRIVER}")
     for name, value in figures(line).items():
         print(f"{name:<20s} = {value:.3f}" if isinstance(value, float) else f"{name:<20s} = {value}")
     print(f"{'rise_fall_ps':<20s} = {skew[np.argmax(np.abs(skew))] * 1e12:.3f}")
@@ -259,6 +318,12 @@ def main(arguments=None):
     print(f"{'far_insertion_ps':<20s} = {far * 1e12:.3f}")
     print(f"{'far_phase_code0_ps':<20s} = {phase[0] * 1e12:.3f}")
     print(f"{'far_phase_worst_ps':<20s} = {phase[np.argmax(np.abs(phase))] * 1e12:.3f}")
+    # strobe at the gate input to line output, single timed edges as they fall
+    strobe_steps = np.diff(line + gate)
+    print(f"{'gate_delay_ps':<20s} = {gate.mean() * 1e12:.3f}")
+    print(f"{'gate_spread_ps':<20s} = {np.ptp(gate) * 1e12:.3f}")
+    print(f"{'strobe_max_step_ps':<20s} = {strobe_steps.max() * 1e12:.3f}")
+    print(f"{'strobe_reversals':<20s} = {int(np.sum(strobe_steps < 0))}")
     print(f"{'codes':<20s} = {len(found)}")
     print(f"{'step_ps':<20s} = {options.step:g}")
     print(f"{'cpu_s':<20s} = {cpu:.1f}")
