@@ -131,14 +131,15 @@ too close to code 0 or code 63 for such a batch first moves by a word
 cycle. ``make gate-sweep`` trains from start codes 0, 16, 32, 48, 60 and 63
 with the gate starting 350 ps before to 1450 ps after the first data edge
 in 50 ps steps, 222 runs a corner. The table gives the runs that ended with
-``train_fail`` and the longest training of the sweep.
+``train_fail`` and the longest training of the sweep, from ``make gate-sweep``
+at commit 2c054e7 on the parameter files of that commit's gate.
 
 ==============================  ======  ======  ======  =========
 Start codes                     tt      ss      ff      ss_wire2x
 ==============================  ======  ======  ======  =========
 16, 32 and 48 (111 runs)        0       0       0       0
 0, 60 and 63 (111 runs)         0       0       0       0
-longest training (cycles)       796     918     904     915
+longest training (cycles)       796     918     789     904
 ==============================  ======  ======  ======  =========
 
 4. Results

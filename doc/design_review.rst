@@ -267,3 +267,56 @@ the block benches, not by a separate review.
      - Costs sampling margin.
      - Each select bit drives local true and complement copies.
      - ``bench/line/strobe_duty.py`` over nine codes at every corner.
+
+1.5 Changes found by the wire-load and worst-part runs
+------------------------------------------------------
+
+The mismatch runs, the worst-part lanes and the gate benches of this release
+found the faults below. Two of them changed the design. The others are open
+and listed in ``signoff/pending`` with their attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 22
+     - Gate training from start code 0, 60 or 63 cut its coarse batch at the
+       end of the code range and never measured a tap, and a placement past
+       code 63 at ff sent the search to a word cycle with one boundary in
+       reach. 43 to 79 of 222 sweep runs a corner ended with ``train_fail``.
+     - Breaks training from a start code near a range end.
+     - ``train_seq`` keeps the first measured tap size, moves a start read
+       with no room by a word cycle, and clamps the top batch tap, fine reads
+       and placement at the range ends.
+     - ``make gate-sweep`` at every corner; the range-end cases of
+       ``tests/test_rtl.py``.
+   * - 23
+     - After the shortest gap between reads (four word cycles), the gate's
+       first ramp had not recharged, so at code 63 the next read opened
+       14.7 ps (tt) to 29.9 ps (ss_wire2x) early.
+     - Costs gate margin at high codes.
+     - The stage after the first ramp is a NOR with ``gate_en``, so a rising
+       ``gate_en`` starts the second ramp at once.
+     - The recovery part of ``bench/dqs_gate_tb.py`` at every corner; the
+       model's gate sweep of ``bench/gate_window.py``.
+   * - 24
+     - The model moved the worst strobe duty toward zero, and it takes a DQS
+       part's duty error from its input offset, while the worst-part lanes
+       show most of it coming from mismatch inside ``d2c_dqs``: 11.81 ps at
+       the spine root for the positive ss part against 5.66 ps predicted.
+     - Hides up to 0.17 UI of a worst part's eye width from the model's
+       1e-12 margin.
+     - The sign is fixed. The duty of mismatched strobe parts is open.
+     - ``bench/worst_part.py`` at ss and ff; ``tests/test_model_duty.py``.
+   * - 25
+     - The binary coarse line of 2-fin devices steps back at carries under
+       mismatch (four of four parts, down to −1.42 ps at ss) and steps
+       5.21 ps at ss_wire2x.
+     - Breaks ``dqs_monotonic`` and ``dqs_step`` on a worst part.
+     - Open.
+     - ``bench/line/line_mismatch.py`` at every corner.
