@@ -260,24 +260,56 @@ followed by a 2:1 clocked-inverter mux whose selects are driven locally in
 both senses. ``dly_fine`` loads the same inverters with switched gate
 capacitance. ``bench/dqs_delay.py`` (the sign-off bench ``dqs_delay``) runs
 all 128 codes in one transient on a running strobe, each code timed on both
-edges at least one strobe cycle after it changes, driven by a 4-fin inverter
-and loaded by ``clkbuf`` on the spine, at a 1 ps step. The table is from
-the clean-clone sign-off run of section 4. T is the coarse tap and F the
-fine step.
+edges at least one strobe cycle after it changes, at a 1 ps step. The line is
+driven by ``dqs_gate`` at gate code 0, held open for the whole sweep
+(``gate_en`` and ``pd_n`` high, ``gate_clr`` released at power-up), and is
+loaded by ``clkbuf`` on the spine. The gate's complementary inputs come from a
+copy of the 2-fin output inverters of ``d2c_dqs``, driven by ideal sources
+with 20 ps edges through 100 Ω. The strobe idles low for two cycles, as in a
+preamble, while the gate opens. Delays are taken from the line input (the gate
+output) to the line output at vdd/2. T is the coarse tap and F the fine step.
+
+The table gives one run at each corner (``--work build/dqs_delay_gate/CORNER``)
+on the netlists of commit af0a090, except that ss, ff and ss_wire2x ran on
+the gate before its NOR stage, whose output stage is the same. At tt the run
+was repeated on the NOR gate with identical figures. The CPU times were
+measured on a shared machine under a load of 6 to 10 and vary with that
+load.
 
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-span (ps)                              144.2    195.4    113.9    248.6
-largest step (ps)                      1.38     1.81     1.13     2.43
+span (ps)                              144.2    195.5    114.0    248.8
+largest step (ps)                      1.39     1.83     1.14     2.32
 reversals                              0        0        0        0
-carry step, least to largest (ps)      0.58 to  0.99 to  0.25 to  1.80 to
-                                       1.16     1.70     0.58     2.43
-coarse tap T (ps)                      9.06     12.29    7.14     15.66
-fine step F (ps)                       1.19     1.59     0.97     1.96
-T − 7F (ps)                            0.75     1.19     0.36     1.98
-CPU of the bench (s)                   246      243      257      251
+carry step, least to largest (ps)      0.54 to  0.93 to  0.23 to  1.80 to
+                                       1.14     1.61     0.56     2.23
+coarse tap T (ps)                      9.06     12.30    7.15     15.68
+fine step F (ps)                       1.19     1.58     0.97     1.95
+T − 7F (ps)                            0.75     1.21     0.36     2.00
+line insertion at code 0 (ps)          94.3     128.6    74.1     155.4
+gate delay, mean (ps)                  8.37     10.93    6.93     12.79
+gate delay spread (ps)                 0.53     0.64     0.35     0.63
+largest step from the strobe (ps)      1.90     2.46     1.48     2.92
+far-slice phase, worst (ps)            +3.6     +7.8     +2.0     +9.4
+CPU of the bench (s)                   536      581      506      484
 =====================================  =======  =======  =======  =========
+
+Against the 4-fin inverter that stood in for the gate before, run on the same
+netlists, the span moves by at most 0.22 ps and the largest step by at most
+0.11 ps at any corner, and the largest carry step at ss_wire2x falls from 2.43
+to 2.23 ps. The gate's output stage (two 6-fin PMOS in series over a 3-fin
+NMOS) rises more slowly than it falls. That adds 0.6 to 2.0 ps of line
+insertion and moves the far-slice clkb phase from −0.8, +3.3, −1.6 and +3.3 ps
+to the values in the table.
+
+The gate's own delay, from the strobe crossing at its input to the line
+input, alternates by the spread given from one timed edge to the next. It
+follows the state of the gate's edge counters, which keep toggling while the
+gate is open. Averaged over two adjacent codes it stays within 0.08 ps over
+the whole sweep, so it does not depend on the code. The largest step timed on
+single edges from the strobe includes that pattern and is under the 3 ps
+limit at every corner.
 
 ``clkbuf`` charges 2 × 128 fF of spine at 5 GHz and draws 0.93 mW at tt
 (``bench/clkbuf_tb.py``), over the plan's 0.40 mW.
@@ -301,18 +333,21 @@ codes.
 
 ``dqs_gate`` delays ``gate_en`` through two RC ramps of opposite sense, each
 with six binary switched capacitors, so that the 6-bit code is one linear
-delay of four fine steps under each coarse tap. The figures were made on the
-netlists of this release, with the balanced ``d2c_dqs``, by
-``bench/dqs_gate_tb.py --corner CORNER`` with every part run, at tt, ss, ff
-and ss_wire2x. Where a figure is measured more than once (both clears, or
+delay of four fine steps under each coarse tap. The stage after the first
+ramp is a NOR with ``gate_en``, so a rising ``gate_en`` starts the second
+ramp at once and the first ramp times only the fall. The figures were made
+on the netlists of commit 7831e4c by ``bench/dqs_gate_tb.py --corner CORNER``
+with every part run, at tt, ss, ff and ss_wire2x, 45 checks at each corner,
+all passed. The tap rows changed with the NOR stage. Every other figure
+stayed within 0.5 ps of the run before it, whose values are given. Where a figure is measured more than once (both clears, or
 the bursts at strobe code 0 and 127), the worse value is given.
 
 ========================================  =======  =======  =======  =========
 Figure                                    tt       ss       ff       ss_wire2x
 ========================================  =======  =======  =======  =========
-gate tap at code 0 (ps)                   110      140      89       160
-largest fine step (ps)                    42.3     60.4     30.1     63.0
-tap span, codes 0 to 63 (ps)              2611     3719     1847     3765
+gate tap at code 0 (ps)                   100      126      82       143
+largest fine step (ps)                    41.9     60.0     29.8     62.5
+tap span, codes 0 to 63 (ps)              2575     3686     1813     3726
 ``gate_clr`` to gate shut (ps)            41       52       34       62
 gate open before edge 0 (ps)              223      219      221      213
 rising edges passed, 32-bit read          19       19       19       19
@@ -341,6 +376,38 @@ nearer threshold, 9 mV offset (mV)        12.2     36.2     7.5      36.8
 delay cost against ``d2c``, rise (ps)     11.1     12.7     9.2      13.7
 duty cost (ps)                            0.7      0.1      0.8      0.05
 ========================================  =======  =======  =======  =========
+
+5.4.1 Gate window
+~~~~~~~~~~~~~~~~~
+
+GATE_WINDOW_TABLE
+
+5.4.2 Recovery between reads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweeps of ``train_seq`` issue a one-word read every five word cycles, so
+``gate_en`` can be low for as little as four word cycles (6.4 ns) between
+reads. The recovery part of ``bench/dqs_gate_tb.py`` runs two such reads
+through the strobe path at strobe code 127, the first from the idle gate and
+the second after 6.4 ns of low ``gate_en``, at gate codes 0, 32 and 63. The
+table gives the second opening less the first, each measured from its rising
+``gate_en``, from the runs of section 5.4.
+
+==============================================  =======  =======  =======  =========
+Figure                                          tt       ss       ff       ss_wire2x
+==============================================  =======  =======  =======  =========
+opening shift at gate code 0 (ps)               +0.08    +0.06    +0.05    +0.16
+opening shift at gate code 32 (ps)              +0.09    −0.06    +0.05    +0.02
+opening shift at gate code 63 (ps)              +0.03    −0.06    +0.04    −0.10
+open before edge 0 at code 63, 2nd read (ps)    220      213      219      207
+first edge passed, both reads, every code       0        0        0        0
+edges passed, both reads, every code            11       11       11       11
+==============================================  =======  =======  =======  =========
+
+Before the NOR stage the second read at code 63 opened 14.7 ps (tt), 23.9 ps
+(ss), 16.2 ps (ff) and 29.9 ps (ss_wire2x) early, because the first ramp and
+its switched capacitors were still charging when the next read began
+(failure note ``dqs_gate-ramp-recovery``).
 
 5.5 Deskew
 ----------
@@ -402,6 +469,68 @@ Cell             before    now
 ``dly_coarse``   226       108
 ``dqs_gate``     230       119
 ===============  ========  ========
+
+5.8 Mismatch of the strobe path and samplers
+--------------------------------------------
+
+``bench/line/line_mismatch.py`` gives every transistor of ``dly_coarse``,
+``dly_fine`` and ``clkbuf`` (seeds from 301) and of ``sampler`` (seeds from
+201) a threshold shift from a Gaussian of 15 mV over the square root of its
+fin count, and measures each part beside the nominal part at the same corner.
+
+The line is timed from rest, input to output and the mean of both edges, at
+every coarse tap and every fine code of tap 0, one deck a code at a 1 ps
+step. Code 8k+f is taken as tap k plus fine step f of tap 0. On the nominal
+part, which is also run at every code 8k+7, the carries formed this way
+agree with the measured ones within 0.015 ps. Timed from rest, the nominal
+largest carry is 0.09 ps (ff) to 0.29 ps (ss_wire2x) larger than in the
+``dqs_delay`` table of section 5.3. ``clkbuf`` is driven by ``dly_fine`` at code 0 and loads the
+whole spine. Its own error is clkb's rise less clk's rise less its input's
+high time, and the total error takes half a period in place of the high
+time. The sampler offset comes from ``blocks.sampler_offsets`` on a 3 mV
+grid. The aperture shift is the move of the decision flip against the
+nominal part, found by a 0.25 ps sweep of the data edge on both data
+directions.
+
+The table gives the worst part of each run. The budgets are the rows
+``dqs_step`` and ``dqs_monotonic`` of the specification, the ``clkbuf``
+share of the strobe duty error in the timing budget of the plan (1 ps) and
+its block limit (2 ps), and the plan's 5 ps for the sampler aperture, half a
+strobe step (1.65 ps) and half a deskew step (1.3 ps), which leaves
+2.05 ps for the aperture. The amplitude budget of the plan has no line of
+its own for the sampler offset, because the samplers see a rail-to-rail
+eye, so the offset enters only the row ``budget_sampler``.
+
+=======================================  =======  =======  =======  =========  ==========  ==========
+Figure                                   tt       ss       ff       ss_wire2x  Budget      Parts
+=======================================  =======  =======  =======  =========  ==========  ==========
+largest carry step, nominal (ps)         1.28     1.85     0.67     2.72       ≤ 3         nominal
+largest carry step (ps)                  2.44     3.66     1.50     5.21       ≤ 3         4 (301–304)
+least carry step (ps)                    −1.10    −1.42    −0.91    −1.07      ≥ 0         4 (301–304)
+largest step of all codes (ps)           2.44     3.66     1.50     5.21       ≤ 3         4 (301–304)
+reversals, worst part (codes)            4        4        4        4          0           4 (301–304)
+``clkbuf`` own duty error, nominal (ps)  0.41     2.62     −0.54    2.81       ≤ 1, ≤ 2    nominal
+``clkbuf`` own duty error (ps)           0.89     3.37     −0.86    3.64       ≤ 1, ≤ 2    16 (301–316)
+``clkbuf`` total duty error (ps)         −0.74    3.47     −1.64    3.71       ≤ 1, ≤ 2    16 (301–316)
+sampler offset (mV)                      22.5     22.5     22.5     22.5       none        24 (201–224)
+sampler aperture, nominal (ps)           7.63     10.04    6.13     11.64      ..          nominal
+sampler aperture shift (ps)              −0.28    0.38     −0.28    −0.27      ≤ 2.05      6 (201–206)
+CPU of the bench (s)                     505      551      495      586        ..          ..
+=======================================  =======  =======  =======  =========  ==========  ==========
+
+The figures are from ``bench/line/line_mismatch.py --corner CORNER`` with
+its default counts, run once at each of the four corners into
+``build/line_mismatch/CORNER``, on the line, ``clkbuf`` and sampler cells of
+commit af0a090. The strobe line misses ``dqs_monotonic`` at
+every corner and ``dqs_step`` at ss and ss_wire2x. Seed 301 steps back at
+the carry 15 to 16 and at the three carries of the same pattern, and seed
+304 makes the largest carry at 63 to 64. The cause is the binary coarse
+line of 2-fin devices (failure note ``dly-coarse-carry-mismatch``).
+``clkbuf`` misses both its limits at ss and ss_wire2x, where the nominal
+part is already at 2.6 and 2.8 ps, and at ff its total error of −1.64 ps
+misses the 1 ps of the timing budget. The sampler stays well within
+its share of the timing budget. The worst offset, 22.5 mV, is the same
+part (seed 212) at every corner.
 
 6. Channel and DRAM model
 =========================
