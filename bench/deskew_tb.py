@@ -25,7 +25,8 @@ from jardq import spice, waveform  # noqa: E402
 # =============================================================================
 UI         = 100e-12
 EDGE       = 15e-12
-START      = 100e-12
+RAMP       = 20e-12       # supply ramp from 0 V, every node starting at 0 V
+START      = 300e-12      # first input edge, after the cell has settled
 PERIODS    = 5            # 1010 periods in the delay run, the last is measured
 STEP       = "1p"
 CODES      = range(16)
@@ -82,10 +83,13 @@ def instance(tag, code):
 
 
 def deck(title, header, cells, sources, body, stop, vectors, table):
+    # The run skips the operating point and starts every node at 0 V on a supply
+    # ramp, because cold ss leaves the MOS-capacitor loads with almost no
+    # conductance and the operating point of the whole deck does not converge.
     return "\n".join([f"* {title}", f".include {header}", f".include {cells}",
-                      "Vdd vdd 0 {vdd}", *sources, *body,
+                      f"Vdd vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})", *sources, *body,
                       ".control", "option klu", waveform.WRDATA_SETUP,
-                      f"tran {STEP} {stop:.6g}",
+                      f"tran {STEP} {stop:.6g} uic",
                       f"wrdata {table} {' '.join(vectors)}",
                       ".endc", ".end", ""])
 
@@ -97,13 +101,15 @@ def edge_delay(time, source, output, level, source_direction, output_direction, 
     """Delay of the output crossing in the window from the input crossing of the same count.
 
     The cell delay is longer than the 1010 period, so edges are paired by their
-    count from the start rather than by the nearest input edge.
+    count from the first input edge rather than by the nearest input edge.
     """
     found = waveform.crossings(time, output, level, output_direction)
+    found = found[found >= START]
     inside = np.flatnonzero((found >= window[0]) & (found < window[1]))
     if inside.size != 1:
         raise BenchError(f"{inside.size} output crossings in the measured period, expected 1")
     before = waveform.crossings(time, source, level, source_direction)
+    before = before[before >= START]
     if before.size <= inside[0]:
         raise BenchError("fewer input crossings than output crossings")
     delay = found[inside[0]] - before[inside[0]]
@@ -180,6 +186,7 @@ def power_run(folder, header, cells, vdd, delay):
 
     sent = waveform.crossings(time, waves["v(src_p)"], level)
     seen = waveform.crossings(time, waves["v(inp_prbs)"], level)
+    seen = seen[seen >= START]
     if sent.size < 10 or seen.size < 10:
         raise BenchError("the PRBS run shows too few edges at the source or the deskew input")
     lag = np.median([edge - sent[sent < edge][-1] for edge in seen if np.any(sent < edge)])

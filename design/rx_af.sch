@@ -32,11 +32,11 @@ C {lab_pin.sym} 1000 190 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 1040 220 0 1 {name=l11 lab=midp}
 C {lab_pin.sym} 1040 190 0 1 {name=l12 lab=vdd}
 T {matches Ninp} 1090 170 0 0 0.2 0.2 {}
-C {res.sym} 1500 190 0 0 {name=R1p value=\{1.45k*rscale\} m=1}
+C {res.sym} 1500 190 0 0 {name=R1p value=\{1.6k*rscale\} m=1}
 C {lab_pin.sym} 1500 160 0 1 {name=l13 lab=midp}
 C {lab_pin.sym} 1500 220 0 1 {name=l14 lab=vss}
 T {first-stage load, common mode near 0.19 V} 1570 170 0 0 0.2 0.2 {}
-C {res.sym} 60 410 0 0 {name=R1n value=\{1.45k*rscale\} m=1}
+C {res.sym} 60 410 0 0 {name=R1n value=\{1.6k*rscale\} m=1}
 C {lab_pin.sym} 60 380 0 1 {name=l15 lab=midn}
 C {lab_pin.sym} 60 440 0 1 {name=l16 lab=vss}
 T {matches R1p} 130 390 0 0 0.2 0.2 {}
@@ -58,11 +58,11 @@ C {lab_pin.sym} 1480 410 0 0 {name=l26 lab=midp}
 C {lab_pin.sym} 1520 440 0 1 {name=l27 lab=outn}
 C {lab_pin.sym} 1520 410 0 1 {name=l28 lab=vdd}
 T {matches Nampp} 1570 390 0 0 0.2 0.2 {}
-C {res.sym} 60 630 0 0 {name=R2p value=\{6k*rscale\} m=1}
+C {res.sym} 60 630 0 0 {name=R2p value=\{6.5k*rscale\} m=1}
 C {lab_pin.sym} 60 600 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 60 660 0 1 {name=l30 lab=vss}
 T {output common mode near 0.2 V} 130 610 0 0 0.2 0.2 {}
-C {res.sym} 540 630 0 0 {name=R2n value=\{6k*rscale\} m=1}
+C {res.sym} 540 630 0 0 {name=R2n value=\{6.5k*rscale\} m=1}
 C {lab_pin.sym} 540 600 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 540 660 0 1 {name=l32 lab=vss}
 T {matches R2p} 610 610 0 0 0.2 0.2 {}

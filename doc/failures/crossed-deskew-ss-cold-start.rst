@@ -2,9 +2,10 @@ Deskew delay deck does not run at ss_cold
 =========================================
 
 At ss_cold (ss models, 0.665 V, 0 C) the delay deck of the deskew bench, sixteen instances at codes
-0 to 15 in one transient, gives no figure. Its operating point converges only by source stepping,
+0 to 15 in one transient, gave no figure. Its operating point converged only by source stepping,
 after singular-matrix warnings at the inner drain nodes of the MOS-capacitor loads (``NLA11``,
-``NCB8``), which carry almost no leakage at cold ss.
+``NCB8``), which carry almost no leakage at cold ss. The same warnings appear at ff (0 C), where
+gmin stepping still finds the point.
 
 On the cell before its fixed section was shortened, the transient stopped at its first picosecond
 with "Timestep too small" at the supply branch of the code 15 instance. With the default solver in
@@ -14,6 +15,24 @@ does switch there. On the cell with the shorter fixed section the transient star
 of 0.1 to 0.2 ps while nothing switches, and it reached 95 ps of its 1.1 ns in 8 CPU minutes, where
 the other corners finish the whole deck in about 2. That run was stopped there.
 
-The fix belongs to the bench: a start that converges for the whole deck (one instance a deck, or a
-transient started with ``uic`` and a settling period ahead of the first measured edge). Until then
-the deskew has no measured figure at ss_cold.
+The fault was in the deck's start. Both decks of the bench now skip the operating point. Their
+transient runs with ``uic`` from every node at 0 V while the supply ramps to vdd in 20 ps, and the
+first input edge comes at 300 ps instead of 100 ps. Edges are paired by their count from the first
+input edge, so the crossings of the start-up are left out. At ss_cold the delay deck ran in 80 CPU
+seconds and the PRBS deck in 39. At tt, ss, ff and ss_wire2x every delay of the bench is within
+0.001 ps of the operating-point start and every power is the same, and the bench's own check that
+the delay moves by less than 0.2 ps between the last two periods passes at every corner. The bench
+at ff also dropped from 160 to 98 CPU seconds, because its gmin stepping is gone.
+
+The figures at ss_cold are given in the table below.
+
+============================  ========  ==========
+Figure                        ss_cold   Limit
+============================  ========  ==========
+range over 15 steps (ps)      39.146    ≥ 37
+largest step (ps)             2.711     ≤ 3
+least step (ps)               2.312     ≥ 2
+reversals                     0         0
+PRBS7 errors in 127 bits      0         0
+code 0 (ps)                   209.413
+============================  ========  ==========
