@@ -120,6 +120,11 @@ strobe cells were netlisted only after their last changes:
 The last two ran side by side, one ngspice process each. The deskew ran
 again because its fixed section changed after the first group.
 
+The deskew at ss_cold ran after its bench moved to a ``uic`` start, as
+``bench/deskew_tb.py --corner ss_cold --work build/crossed_f/deskew_after_ss_cold``
+on the netlists of commit 9a1dc77. The same bench ran at tt, ss, ff and
+ss_wire2x before and after the change, and gave the same figures.
+
 2.2 Netlists
 ------------
 
@@ -193,12 +198,12 @@ runs behind the datasheet, section 5.5, on the earlier fixed section.
 ========================  =====  =====  =====  =========  =======  ==========  ================  ================
 Figure                    tt     ss     ff     ss_wire2x  ss_cold  ff_hot_low  ss_fast_passives  ff_slow_passives
 ========================  =====  =====  =====  =========  =======  ==========  ================  ================
-code 0 (ps)               180.2  242.6  142.1  280.4      stopped  160.6       228.0             133.3
-range over 15 steps (ps)  38.59  42.43  38.04  42.08      stopped  41.11       42.35             37.95
-largest step (ps)         2.68   2.95   2.75   2.94       stopped  2.86        2.95              2.70
-least step (ps)           2.45   2.54   2.39   2.51       stopped  2.43        2.40              2.29
-reversals                 0      0      0      0          stopped  0           0                 0
-PRBS7 errors in 127 bits  0      0      0      0          stopped  0           0                 0
+code 0 (ps)               180.2  242.6  142.1  280.4      209.4    160.6       228.0             133.3
+range over 15 steps (ps)  38.59  42.43  38.04  42.08      39.15    41.11       42.35             37.95
+largest step (ps)         2.68   2.95   2.75   2.94       2.71     2.86        2.95              2.70
+least step (ps)           2.45   2.54   2.39   2.51       2.31     2.43        2.40              2.29
+reversals                 0      0      0      0          0        0           0                 0
+PRBS7 errors in 127 bits  0      0      0      0          0        0           0                 0
 ========================  =====  =====  =====  =========  =======  ==========  ================  ================
 
 On the earlier fixed section the crossed corners gave a range of 41.20, 42.43
@@ -209,13 +214,14 @@ so on the earlier cell ss_fast_passives and ff_slow_passives repeated ss and
 ff exactly. Every measured corner keeps the range over the 37 ps that the
 plan's timing budget needs and the steps between 2 and 3 ps.
 
-ss_cold gives no figure on either cell. Its delay deck, sixteen instances in
-one transient, reaches an operating point only by source stepping. On the
-earlier cell the transient stopped at 1 ps with "Timestep too small" at the
-supply branch of the code 15 instance, and on the current cell it advanced
-95 ps of its 1.1 ns in 8 CPU minutes and was stopped there. The code 15
-instance of the earlier cell, alone in its own deck, ran through at ss_cold,
-so the failure is the deck's and not the cell's switching.
+The ss_cold column comes from the current cell with the bench started from
+0 V. The delay deck of sixteen instances found no operating point at ss_cold,
+because the MOS-capacitor loads carry almost no leakage there, so both decks
+of the bench now run their transient with ``uic`` while the supply ramps up
+in 20 ps, and the first input edge comes after 300 ps of settling. On the
+current cell this start gives the same figures as the operating-point start
+at tt, ss, ff and ss_wire2x to 0.001 ps. At ss_cold the bench took 119 CPU
+seconds.
 
 3.2 Demultiplexer
 -----------------
@@ -296,6 +302,12 @@ resistors more than the constant-gm bias makes up for. Going from rscale
 1.15 to 0.85 takes 2.0 dB off the gain at ss and 1.4 dB at ff. The input
 noise is over the plan's 0.5 mV at every corner but ff_slow_passives, as it
 is at the locked corners.
+
+The table is from the loads of 1.45 k and 6 k. With a first-stage load of
+1.6 k and a second-stage load of 6.5 k, now in the cell, the same bench gave
+12.25 dB at ss_fast_passives and at least 14.11 dB at every other corner,
+with the bandwidth at least 8.0 GHz and 0.9 ps more ``rx_af`` delay at tt.
+The failure note ``crossed-rx_af-gain-fast-passives`` gives these runs.
 
 3.5 Receiver offset
 -------------------
@@ -417,6 +429,11 @@ by the gate's output stage. The datasheet, section 5.3, gives +4.2 to +6.6 ps
 at ss_wire2x for the whole path with the balanced stage, so the crossed
 corners add no new cause.
 
+On the current netlists the same bench gives a far-slice phase of 1.73 to
+2.02 ps at tt, 0.75 to 1.02 ps at ff, 4.19 to 5.00 ps at ss and 4.99 to
+5.97 ps at ss_wire2x over the three codes, so tt and ff meet the 2.6 ps and
+the slow locked corners do not.
+
 4. Misses
 =========
 
@@ -425,17 +442,17 @@ offset is 7.60 mV against 25 mV, and the delay line keeps a span of at least
 113.9 ps, a largest step of at most 1.81 ps and no reversal. The cases
 below stopped or missed a figure of the plan.
 
-- ``deskew`` gives no figure at ss_cold, because its delay deck stops at
-  1 ps ("Timestep too small") on the earlier cell and advances 95 ps of
-  1.1 ns in 8 CPU minutes on the current one.
 - The ``sampler`` clock pin is 1.04 fF at ff_hot_low and 1.07 fF at
   ff_slow_passives, against the plan's 1 fF (ff gives 1.07 fF).
-- The ``rx_af`` gain is 11.48 dB at ss_fast_passives, against the 12 dB of
-  the plan's amplitude budget (ss gives 13.44 dB).
 - The strobe's far-slice phase is 2.83 to 3.14 ps at ss_cold and 3.51 to
   4.32 ps at ss_fast_passives, against the 2.6 ps of the plan's timing
   budget.
 
-The failure notes ``crossed-deskew-ss-cold-start``,
-``crossed-rx_af-gain-fast-passives`` and ``crossed-clkbuf-duty-slow`` give the
-causes.
+The ``rx_af`` gain of 11.48 dB at ss_fast_passives, under the 12 dB of the
+plan's amplitude budget, was met by the loads of section 3.4, and the deskew
+now runs at ss_cold. The failure notes ``crossed-deskew-ss-cold-start``,
+``crossed-rx_af-gain-fast-passives``, ``crossed-sampler-clock-pin`` and
+``crossed-clkbuf-duty-slow`` give the causes, and the last two give the
+cell changes tried against each open miss with their figures. The sampler
+and ``clkbuf`` cuts described there meet the plan figure at the corners that
+missed, but neither is taken.
