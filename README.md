@@ -126,6 +126,11 @@ end.
 | `make dqs_delay CORNER=ss` | the strobe delay line over all 128 codes |
 | `make rx_offset` | the receiver offset over 50 fixed mismatch seeds |
 | `make crossed` | each block's shortest bench at the crossed corners |
+| `make wire2x` | lane, model, `dqs_delay` and `rx_offset` at tt and ss with every wire load doubled, and the table of each row's margin |
+| `make worst-part CORNER=ss` | the lane with both receivers at the worst mismatch seed of each sign, trained on that part |
+| `make gate-step CORNER=ss` | the lane with the gate one fine tap off each way |
+| `make gate-window CORNER=ss` | the model's gate sweep: every gate code's opening against the preamble |
+| `make line-mismatch CORNER=ss` | mismatch of the strobe line, `clkbuf` and the sampler over fixed seeds |
 | `make signoff` | `signoff run` on the whole configuration |
 
 The IP needs `t_wake` = 3 ns from `pd_n` rising to the DRAM's first preamble
