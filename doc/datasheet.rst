@@ -132,7 +132,7 @@ cycle. ``make gate-sweep`` trains from start codes 0, 16, 32, 48, 60 and 63
 with the gate starting 350 ps before to 1450 ps after the first data edge
 in 50 ps steps, 222 runs a corner. The table gives the runs that ended with
 ``train_fail`` and the longest training of the sweep, from ``make gate-sweep``
-at commit 2c054e7 on the parameter files of that commit's gate.
+at commit 7f1e56b on the parameter files of that commit.
 
 ==============================  ======  ======  ======  =========
 Start codes                     tt      ss      ff      ss_wire2x
