@@ -198,6 +198,77 @@ are below.
 
 .. image:: training_trace_tt.png
 
+4.1 Wire loads doubled
+----------------------
+
+Nothing analog is drawn on ASAP7, so every wire load doubled (``wirek`` = 2)
+stands in for layout. ``make wire2x`` (``scripts/wire2x.py``) runs the lane,
+the model, ``dqs_delay`` and ``rx_offset`` at tt and ss with ``wirek`` 1 and
+2, the second of each pair being the locked corner ss_wire2x and the corner
+tt_wire2x of ``bench/wire2x.toml``. The table gives every row of the
+specification that these benches judge, its figure at both wire loads, the
+margin to its limit at both and the change. The lane and model ran at commit
+7f1e56b and ``rx_offset`` at commit 2bc6eb2, on the same circuits. Each lane
+simulated 128 bits, and each offset run 50 DQ and 50 DQS seeds. The twelve
+runs took 5108 CPU seconds.
+
+==================  ====  =========  =========  =========  =========  =========  =========
+Row                 Pair  Limit      wirek 1    wirek 2    Margin 1   Margin 2   Change
+==================  ====  =========  =========  =========  =========  =========  =========
+prbs_tt             tt    ≤ 0        0          0          0          0          0
+prbs_corners        tt    ≤ 0        0          0          0          0          0
+bits_compared       tt    ≥ 127      128        128        1          1          0
+eye_height          tt    ≥ 100      1374.9     1378.0     1274.9     1278.0     3.090
+eye_width           tt    ≥ 0.55     0.8416     0.8382     0.2916     0.2882     -0.0034
+eye_width_stretch   tt    ≥ 0.65     0.8416     0.8382     0.1916     0.1882     -0.0034
+sample_point        tt    ≤ 0.08     0.0184     0.0190     0.0616     0.0610     0.0006
+pd_exit             tt    ≤ 10       3.778      3.817      6.222      6.183      0.0390
+energy              tt    ≤ 0.3      0.0442     0.0485     0.2558     0.2515     0.0043
+model_eye_height    tt    ≤ 20       1.750      1.500      18.25      18.50      -0.2500
+model_eye_width     tt    ≤ 20       2.130      1.780      17.87      18.22      -0.3500
+rx_offset           tt    ≤ 25       6.625      6.608      18.38      18.39      -0.0170
+rx_offset_samples   tt    ≥ 50       50         50         0          0          0
+dqs_span            tt    ≥ 100      144.2      180.9      44.23      80.93      36.70
+dqs_step            tt    ≤ 3        1.388      1.735      1.612      1.265      0.3470
+dqs_monotonic       tt    ≤ 0        0          0          0          0          0
+budget              tt    ≥ 0        141.5      139.5      141.5      139.5      -2.087
+budget_sampler      tt    ≥ 0        665.5      611.6      665.5      611.6      -53.92
+train_time          tt    ≤ 2        1.197      1.197      0.8032     0.8032     0
+train_fail          tt    ≤ 0        0          0          0          0          0
+margin_1e12         tt    ≥ 0.3      0.6173     0.6092     0.3173     0.3092     -0.0081
+prbs_corners        ss    ≤ 0        0          0          0          0          0
+bits_compared       ss    ≥ 127      128        128        1          1          0
+eye_height          ss    ≥ 100      1304.5     1310.7     1204.5     1210.7     6.230
+eye_width           ss    ≥ 0.55     0.7879     0.7656     0.2379     0.2156     -0.0223
+eye_width_stretch   ss    ≥ 0.65     0.7879     0.7656     0.1379     0.1156     -0.0223
+sample_point        ss    ≤ 0.08     0.0192     0.0276     0.0608     0.0524     0.0084
+pd_exit             ss    ≤ 10       3.853      3.909      6.147      6.091      0.0560
+model_eye_height    ss    ≤ 20       1.790      1.140      18.21      18.86      -0.6500
+model_eye_width     ss    ≤ 20       5.620      8.310      14.38      11.69      2.690
+rx_offset           ss    ≤ 25       7.281      7.297      17.72      17.70      0.0160
+rx_offset_samples   ss    ≥ 50       50         50         0          0          0
+dqs_span            ss    ≥ 100      195.5      248.8      95.49      148.8      53.31
+dqs_step            ss    ≤ 3        1.829      2.324      1.171      0.6760     0.4950
+dqs_monotonic       ss    ≤ 0        0          0          0          0          0
+budget              ss    ≥ 0        144.9      141.7      144.9      141.7      -3.236
+budget_sampler      ss    ≥ 0        524.8      353.8      524.8      353.8      -171.0
+train_time          ss    ≤ 2        1.197      1.197      0.8032     0.8032     0
+train_fail          ss    ≤ 0        0          0          0          0          0
+margin_1e12         ss    ≥ 0.3      0.6118     0.5982     0.3118     0.2982     -0.0136
+==================  ====  =========  =========  =========  =========  =========  =========
+
+No row fails with the wire loads doubled. The largest losses of margin are
+``budget_sampler`` at ss (−171 mV of 525 mV), ``dqs_step`` at ss (the
+largest step grows from 1.83 to 2.32 ps, leaving 0.68 ps) and the eye width
+at ss (−0.022 UI). The delay span grows, because the line's stages carry the
+wire load. Four rows have a margin under a tenth of their limit at both
+wire loads: ``bits_compared`` and ``rx_offset_samples`` at tt and ss, whose
+figures are the counts that the benches run (failure note
+``wire2x-count-rows``). The chart gives the margin at ``wirek`` 2 over the
+margin at ``wirek`` 1 for every row with a margin.
+
+.. image:: wire2x_margin.png
+
 5. Blocks
 =========
 
