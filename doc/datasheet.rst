@@ -269,6 +269,89 @@ margin at ``wirek`` 1 for every row with a margin.
 
 .. image:: wire2x_margin.png
 
+4.2 Worst parts
+---------------
+
+``bench/worst_part.py --corner CORNER --sign both`` (``make worst-part``)
+runs the lane with mismatched receivers in bit 0 and in the strobe path. It
+repeats the mismatch run of section 5.2 at its corner (DQ seeds 1 to 50, DQS
+seeds 101 to 150) and pairs, in each sign, the DQ seed of the most positive
+(or most negative) offset with the DQS seed of the most positive (or most
+negative) offset. The seeds' shifts of ``rx_af`` and ``d2c`` are placed in
+bit 0 and those of ``rx_af`` and ``d2c_dqs`` in the strobe path. The lane's
+``bias`` is one shared cell and stays nominal, so each receiver is ramped
+again as placed. The training sees the part through the pulse-width
+distortion of bit 0 and the strobe duty of its parameter file, and the lane
+then runs 128 bits of PRBS7 on the codes it found. The model's 1e-12 margin
+is computed for the placed offsets with the jitter and noise of section 4.
+The runs were made at commit 7f1e56b into ``build/worst_part/CORNER``.
+
+=========================================  =======  =======  =======  =======  =======
+Figure                                     ss +     ss −     ff +     ff −     Limit
+=========================================  =======  =======  =======  =======  =======
+DQ seed                                    20       50       22       50
+DQS seed                                   112      127      112      135
+DQ offset as placed (mV)                   7.29     −6.92    6.24     −6.42
+DQS offset as placed (mV)                  9.08     −8.39    6.02     −6.33
+trained strobe code                        52       54       78       80
+trained deskew code of bit 0               3        2        2        1
+trained gate code                          12       12       25       25
+bits simulated                             128      128      128      128
+PRBS7 errors                               0        0        0        0        0
+eye height at the sampler inputs (mV)      1318     1303     1441     1446     ≥ 100
+eye width at the sampler inputs (UI)       0.617    0.835    0.771    0.722    ≥ 0.55
+sampling point from the eye centre (UI)    0.094    0.027    0.049    0.012    ≤ 0.08
+the same, predicted by the model (UI)      0.062    0.031    0.016    0.026
+model timing margin at 1e-12 (UI)          0.601    0.670    0.647    0.548
+strobe duty at the spine root (ps)         11.96    −2.65    6.61     −2.49
+the same, predicted by the model (ps)      5.48     0.51     1.14     −1.71
+CPU of the lane (s)                        351      320      344      335
+=========================================  =======  =======  =======  =======  =======
+
+Every worst part read its 128 bits without error and kept its eye width,
+but the positive part at ss misses the sampling-point row, 0.094 UI against
+0.08 UI. Its strobe duty is 11.96 ps at the spine root, against 2.89 ps
+that the model's path run gives the nominal part at ss, so the rising and falling samplers' eye centres lie
+far apart and one strobe code cannot serve both. Most of that duty error
+comes from the mismatch of ``d2c_dqs`` itself, not from its input offset,
+and the model predicts less than half of it (failure notes
+``lane-worst-part-sample-point`` and ``model-dqs-offset-duty``). Each bench
+took about 1,100 CPU seconds: the mismatch run (123 s at ss, 160 s at ff),
+the blocks (about 270 s) and two lanes.
+
+4.3 Gate one fine tap off
+-------------------------
+
+``bench/gate_step.py --corner ss --steps=-1,1`` (``make gate-step``) runs
+the lane at ss with the gate code one fine step either side of its trained
+code, 12, at commit 7f1e56b into ``build/gate_step/ss``. All other codes and
+the time of ``gate_en`` stay as trained, so only the gate's opening moves.
+The opening is read from ``gate_open`` against the first strobe rising edge
+at the gate's input, where the static preamble starts 400 ps before that
+edge. The gate must open inside the preamble and at least 100 ps before the
+edge.
+
+==========================================  =======  =======  ==========
+Figure                                      −1       +1       Limit
+==========================================  =======  =======  ==========
+gate code                                   11       13
+model tap shift (ps)                        −65.1    +51.8
+gate open before edge 0 (ps)                221.1    102.0    100 to 400
+bits simulated                              128      128
+PRBS7 errors                                0        0        0
+eye height at the sampler inputs (mV)       1304     1304     ≥ 100
+eye width at the sampler inputs (UI)        0.788    0.788    ≥ 0.55
+sampling point from the eye centre (UI)     0.019    0.019    ≤ 0.08
+CPU of the lane (s)                         239      257
+==========================================  =======  =======  ==========
+
+Both steps read every bit with the same eye, because the gate opens inside
+the preamble either way. The step up leaves only 2 ps to the 100 ps limit,
+while the model's gate sweep of section 5.4.1 puts code 13 at ss about 84 ps
+inside its window at the pads. The two references differ by the receiver's
+delay and by the lag of ``gate_open`` behind the gate itself, and the
+difference has not been traced.
+
 5. Blocks
 =========
 
