@@ -307,8 +307,8 @@ and listed in ``signoff/pending`` with their attempts.
    * - 24
      - The model moved the worst strobe duty toward zero, and it takes a DQS
        part's duty error from its input offset, while the worst-part lanes
-       show most of it coming from mismatch inside ``d2c_dqs``: 11.81 ps at
-       the spine root for the positive ss part against 5.66 ps predicted.
+       show most of it coming from mismatch inside ``d2c_dqs``: 11.96 ps at
+       the spine root for the positive ss part against 5.48 ps predicted.
      - Hides up to 0.17 UI of a worst part's eye width from the model's
        1e-12 margin.
      - The sign is fixed. The duty of mismatched strobe parts is open.
@@ -320,3 +320,11 @@ and listed in ``signoff/pending`` with their attempts.
      - Breaks ``dqs_monotonic`` and ``dqs_step`` on a worst part.
      - Open.
      - ``bench/line/line_mismatch.py`` at every corner.
+   * - 26
+     - The worst positive part at ss (DQ seed 20, DQS seed 112) samples
+       0.094 UI from its eye centre, because its strobe duty error of
+       11.96 ps splits the two samplers' eye centres.
+     - Breaks ``sample_point`` on a worst part at ss.
+     - Open: the duty error of ``d2c_dqs`` under mismatch must be cut, or
+       trimmed by training.
+     - ``bench/worst_part.py`` at ss.
