@@ -45,16 +45,22 @@ def measured_model(folder, this, lane_follows, workers=modelbench.WORKERS):
     print(f"model_cpu_s = {sum(cpu.values()):.1f}")
     if model["path_error"] is not None:
         raise LaneError(f"the path-level transient gave no timing: {model['path_error']}")
-    if model["outside"]:
+    # A closed eye fails its rows through trainable(), with eye_edges_outside
+    # printed, so the edge check stops the bench only where the eye is open.
+    if model["outside"] and eye_open(model):
         raise LaneError(f"{model['outside']} eye edges lie outside strobe codes 0 to 127")
     return model, cpu
+
+
+def eye_open(model):
+    return model["budget_margin"] >= 0 and model["sampler"].every.width_ui > 0
 
 
 def trainable(model):
     """False, with the note and row lines printed, where the model's eye is closed."""
     # A closed eye cannot be trained, so every bit counts as failed and the
     # training time is left unprinted, which fails its row.
-    if model["budget_margin"] < 0 or not model["sampler"].every.width_ui > 0:
+    if not eye_open(model):
         print("note: the model's eye is closed, so training was not run and every bit counts as failed")
         print(f"train_fails = {link.BITS}")
         return False
