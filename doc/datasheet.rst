@@ -146,7 +146,7 @@ longest training (cycles)       796     918     789     904
 ==========
 
 The figures below are from the ``signoff run`` made by ``.ci/run`` on a clean
-clone of commit b6350fc. Each lane is one transient of 128 bits of PRBS7 at
+clone of commit efefd3e. Each lane is one transient of 128 bits of PRBS7 at
 its corner through the coupled channel with both aggressors running, after
 power-down exit, on the codes that the logic trained on the model at that
 corner. Lane and block figures are schematic figures (S), and model figures
@@ -157,42 +157,39 @@ run of 128 bits proves no low error rate.
 Figure                                           Src  tt      ss      ff      ss_wire2x  Limit
 ===============================================  ===  ======  ======  ======  =========  =========
 PRBS7 errors in 128 bits simulated               S    0       0       0       0          0
-eye height at the sampler inputs (mV)            S    1374    1303    1437    1310       ≥ 100
-eye width at the sampler inputs (UI)             S    0.840   0.799   0.766   0.773      ≥ 0.55
-sampling point from the eye centre (UI)          S    0.019   0.024   0.007   0.031      ≤ 0.08
-the same, predicted by the model (UI)            M    0.011   0.019   0.010   0.021
-``rx_af`` output eye height (mV)                 S    604     507     626     497
-model against lane, eye height (%)               M    1.82    1.91    2.22    1.20       ≤ 20
-model against lane, eye width (%)                M    1.92    4.06    0.06    7.34       ≤ 20
+eye height at the sampler inputs (mV)            S    1375    1304    1439    1311       ≥ 100
+eye width at the sampler inputs (UI)             S    0.842   0.788   0.772   0.766      ≥ 0.55
+sampling point from the eye centre (UI)          S    0.018   0.019   0.009   0.028      ≤ 0.08
+the same, predicted by the model (UI)            M    0.003   0.016   0.005   0.019
+``rx_af`` output eye height (mV)                 S    633     527     663     516
+model against lane, eye height (%)               M    1.75    1.79    2.08    1.14       ≤ 20
+model against lane, eye width (%)                M    2.13    5.62    1.19    8.31       ≤ 20
 power-down exit to the first correct bit (ns)    S    3.78    3.85    3.73    3.91       ≤ 10
-receive energy (pJ/bit)                          S    0.044   0.041   0.054   0.044      ≤ 0.3 tt
-budget margin at the ``rx_af`` output (mV)       M    130.2   135.0   45.3    133.7      ≥ 0
+receive energy (pJ/bit)                          S    0.044   0.040   0.054   0.044      ≤ 0.3 tt
+budget margin at the ``rx_af`` output (mV)       M    141.5   144.9   44.4    141.7      ≥ 0
 budget margin at the sampler inputs (mV)         M    665     525     721     354        ≥ 0
-timing margin at 1e-12, estimate (UI)            M    0.627   0.640   0.563   0.629      ≥ 0.3 str.
-training time from cold (µs)                     M    1.20    1.20    0.95    1.21       ≤ 2
+timing margin at 1e-12, estimate (UI)            M    0.617   0.612   0.555   0.598      ≥ 0.3 str.
+training time from cold (µs)                     M    1.20    1.20    0.95    1.20       ≤ 2
 bits failed by training                          M    0       0       0       0          0
-trained strobe code                              M    66      54      81      44
-DQ receiver offset, worst of 50 seeds (mV)       S    6.71    7.83    6.61    7.83       ≤ 25
+trained strobe code                              M    65      53      79      43
+DQ receiver offset, worst of 50 seeds (mV)       S    6.63    7.28    6.50    7.30       ≤ 25
 DQS delay span (ps)                              S    144     195     114     249        ≥ 100
-largest DQS delay step (ps)                      S    1.38    1.81    1.13    2.43       ≤ 3
+largest DQS delay step (ps)                      S    1.39    1.83    1.14    2.32       ≤ 3
 ===============================================  ===  ======  ======  ======  =========  =========
 
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds, Gaussian, over 357 bits of PRBS7 by
-superposition. Training takes 591 (ff) to 756 cycles of the word clock,
-against the plan's 440. The logic bench passed all 18 of its cases on the
-model's parameters of the four corners, and the reset test found no unknown
-output. The whole run took 78.9 CPU-minutes, 12.3 minutes on 8 cores, and
-the lane cost 1.9 to 2.2 CPU seconds a bit. A second clean-clone run, of
-commit e6778b3, gave the same figures and took 100.4 CPU-minutes (lane 2.6
-to 3.0 CPU seconds a bit). The lane costs this little because Newton stops at 0.1 nA and
-10 µV (the ``[spice]`` options of the sign-off configuration) rather than
-at 1 pA and 1 µV. Two runs of the model bench at tt, with and without these
-options, showed a third of the iterations of the path-level transient saved
-and no model figure moved by more than 0.02 mV or 0.12 ps. The
-eye of the lane at tt and the training trace of that corner, from
-``make lane CORNER=tt`` and ``make train CORNER=tt`` on the same circuits,
-are below.
+superposition, with the strobe duty of that part's DQS offset moved away from
+zero. Training takes 591 (ff) to 748 cycles of the word clock, against the
+plan's 440. The logic bench passed all 18 of its cases on the model's
+parameters of the four corners, and the reset test found no unknown output.
+A first clean-clone run of commit 748c6a0, with the same circuits and figures, took 131.6 CPU-minutes and 20.8 minutes on 8 cores, and the lane cost 2.2 to 2.4 CPU seconds a bit. Newton stops at 0.1 nA and 10 µV (the ``[spice]`` options of
+the sign-off configuration) rather than at 1 pA and 1 µV. Two runs of the
+model bench at tt, with and without these options, showed a third of the
+iterations of the path-level transient saved and no model figure moved by
+more than 0.02 mV or 0.12 ps. The eye of the lane at tt and the training
+trace of that corner are below, from the tt lane of ``make wire2x`` at
+commit 7f1e56b (``build/wire2x/tt/lane``), on the same circuits.
 
 .. image:: lane_eye_tt.png
 
@@ -492,7 +489,9 @@ ramp is a NOR with ``gate_en``, so a rising ``gate_en`` starts the second
 ramp at once and the first ramp times only the fall. The figures were made
 on the netlists of commit 7831e4c by ``bench/dqs_gate_tb.py --corner CORNER``
 with every part run, at tt, ss, ff and ss_wire2x, 45 checks at each corner,
-all passed. The tap rows changed with the NOR stage. Every other figure
+all passed. The loads of ``rx_af`` changed after these runs (commit 2bc6eb2),
+which moves the receiver rows of the second table, and the bench was not
+rerun on them. The tap rows changed with the NOR stage. Every other figure
 stayed within 0.5 ps of the run before it, whose values are given. Where a figure is measured more than once (both clears, or
 the bursts at strobe code 0 and 127), the worse value is given.
 
