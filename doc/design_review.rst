@@ -70,7 +70,8 @@ The first review found eight faults.
        for 10 mV. The budget counts the distortion at each corner.
      - ``rx_offset`` prints the DQS receiver's worst offset beside the DQ
        receiver's, and the model's budget counts the distortion of the
-       worst part. The recorded worst-seed lane runs are pending.
+       worst part. ``bench/worst_part.py`` runs the lane at ss and ff with
+       both receivers at the worst seed of each sign (finding 26 is open).
    * - 6
      - ``t_wake`` summed typical-corner steps, while at ss the settling takes
        5.3 to 5.9 ns.
@@ -85,9 +86,9 @@ The first review found eight faults.
      - Costs margin.
      - The gate closes by counting strobe cycles after ``gate_en`` falls, on a
        div4 boundary inside the toggling postamble.
-     - The logic bench's gate-tap cases with the ss and ff parameters. The
-       recorded lane runs with the gate one fine tap off each way are
-       pending.
+     - The logic bench's gate-tap cases with the ss and ff parameters, and
+       ``bench/gate_step.py``, the lane at ss with the gate one fine tap off
+       each way.
    * - 8
      - ``d2c`` limits to CMOS levels, so an amplitude budget at the sampler
        passes by a volt whatever the receiver does.
@@ -199,7 +200,9 @@ that review.
      - ``dqs_gate`` has a fine stage of four steps under each coarse tap, one
        linear 6-bit code, at most 75 ps a step at ss_wire2x.
      - The gate tap at every corner in ``bench/dqs_gate_tb.py``; the logic
-       bench at gate taps 0, 8 and 15 with the ss and ff parameters.
+       bench at gate taps 0, 8 and 15 with the ss and ff parameters; the
+       model's gate sweep of ``bench/gate_window.py``, at least five passing
+       fine taps at every corner.
    * - 16
      - The model sets the codes from block delays of a few hundred
        picoseconds, so a small error moves the sampling point, and no row
