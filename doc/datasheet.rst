@@ -183,7 +183,11 @@ superposition, with the strobe duty of that part's DQS offset moved away from
 zero. Training takes 591 (ff) to 748 cycles of the word clock, against the
 plan's 440. The logic bench passed all 18 of its cases on the model's
 parameters of the four corners, and the reset test found no unknown output.
-A first clean-clone run of commit 748c6a0, with the same circuits and figures, took 131.6 CPU-minutes and 20.8 minutes on 8 cores, and the lane cost 2.2 to 2.4 CPU seconds a bit. Newton stops at 0.1 nA and 10 µV (the ``[spice]`` options of
+The run ended SIGNOFF OPEN with every planted fault caught, and took
+132.3 CPU-minutes and 19.3 minutes on 8 cores, the lane 2.0 to 2.3 CPU
+seconds a bit. A first clean-clone run, of commit 748c6a0, gave the same
+figures of every row but ended SIGNOFF FAIL, because the model bench of the
+d2c fault stopped at ff on its eye-edge check instead of failing its row. Newton stops at 0.1 nA and 10 µV (the ``[spice]`` options of
 the sign-off configuration) rather than at 1 pA and 1 µV. Two runs of the
 model bench at tt, with and without these options, showed a third of the
 iterations of the path-level transient saved and no model figure moved by
@@ -362,27 +366,26 @@ measured, not rows of the specification.
 
 The receiver figures are from ``bench/front_tb.py``: one DQ receiver driven
 from 0.5 V behind 40 Ω with 25 ps edges into the termination, ``d2c`` loaded
-by a deskew input, and the bias also feeding sixteen quiet receivers.
+by a deskew input, and the bias also feeding sixteen quiet receivers. They
+were run at commit 7f1e56b into ``build/front_final/CORNER``, on the loads
+of 1.6 k and 6.5 k that give ``rx_af`` 12 dB at ss with fast passives.
 
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-``rx_af`` gain (dB)                    15.76    13.44    17.36    13.44
-``rx_af`` bandwidth (GHz)              12.9     11.6     17.7     10.7
-``rx_af`` delay (ps)                   14.0     14.7     12.2     15.9
-``rx_af`` power (µW)                   236      223      289      223
-``rx_af`` input noise (µV rms)         672      901      612      865
-``d2c`` delay (ps)                     17.8     22.3     15.0     28.4
-``d2c`` power (µW)                     40.8     33.0     52.5     34.1
+``rx_af`` gain (dB)                    16.50    14.11    18.35    14.11
+``rx_af`` bandwidth (GHz)              10.2     8.5      12.6     8.0
+``rx_af`` delay (ps)                   19.4     21.1     16.9     22.2
+``rx_af`` power (µW)                   235      221      288      222
+``rx_af`` input noise (µV rms)         558      745      501      721
+``d2c`` delay (ps)                     29.8     37.4     24.6     43.8
+``d2c`` power (µW)                     43.4     35.0     55.9     36.2
 bias power, on (µW)                    57.5     57.4     68.7     57.4
 bias power, power-down (µW)            14.8     15.0     17.6     15.0
 =====================================  =======  =======  =======  =========
 
-These receiver figures are from the previous release's cells, before the
-output stage of ``d2c`` was balanced, which added about 4 ps of delay and
-4 µA at tt. They were not rerun. The input noise exceeds the plan's 0.5 mV at
-every corner, and the ``d2c`` delay exceeds its 10 ps. Both enter the link
-budget of the model.
+The input noise exceeds the plan's 0.5 mV at every corner but ff, and the
+``d2c`` delay exceeds its 10 ps. Both enter the link budget of the model.
 
 5.2 Offset
 ----------
@@ -399,8 +402,8 @@ section 4.
 =====================================  =======  =======  =======  =========
 Figure                                 tt       ss       ff       ss_wire2x
 =====================================  =======  =======  =======  =========
-DQ receiver worst (mV)                 6.71     7.83     6.61     7.83
-DQS receiver worst (mV)                6.79     9.40     6.42     9.40
+DQ receiver worst (mV)                 6.63     7.28     6.50     7.30
+DQS receiver worst (mV)                6.60     9.32     6.48     9.32
 =====================================  =======  =======  =======  =========
 
 5.3 Strobe delay line and clock buffer
