@@ -349,9 +349,12 @@ CPU of the lane (s)                         239      257
 Both steps read every bit with the same eye, because the gate opens inside
 the preamble either way. The step up leaves only 2 ps to the 100 ps limit,
 while the model's gate sweep of section 5.4.1 puts code 13 at ss about 84 ps
-inside its window at the pads. The two references differ by the receiver's
-delay and by the lag of ``gate_open`` behind the gate itself, and the
-difference has not been traced.
+inside its window at the pads. Most of the difference is the model's: it
+times the gate at its arm node, 73 ps before the gate's enable falls, so it
+places every opening that much early. Timed at that enable, code 13 opens
+110.9 ps before edge 0 at the gate input, and ``gate_open`` follows 8.8 ps
+later (failure note ``gate-step-reference``). The model is not corrected in
+this release.
 
 5. Blocks
 =========

@@ -331,3 +331,12 @@ and listed in ``signoff/pending`` with their attempts.
      - Open: the duty error of ``d2c_dqs`` under mismatch must be cut, or
        trimmed by training.
      - ``bench/worst_part.py`` at ss.
+   * - 27
+     - The model times the read gate at its arm node, about 73 ps at ss
+       before the enable that passes the strobe, so training places the gate
+       that much later than the model believes. With the gate one fine tap
+       late at ss it opens 110.9 ps before the first edge at its input.
+     - Costs gate margin at the late edge of the window.
+     - Open: the arm run must time the gate's enable, and the gate sweep and
+       training be rerun.
+     - ``bench/gate_step.py`` and ``bench/gate_window.py`` at ss.
