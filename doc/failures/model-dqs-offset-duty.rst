@@ -23,3 +23,38 @@ with a scatter of about 1.5 ps. Most of the duty error of a strobe part therefor
 mismatch of the ``d2c_dqs`` output stage and keepers, which moves the two edges apart without a
 matching input offset. This part of the fault is still open: the model needs the duty of mismatched
 strobe parts in transient, not a series offset.
+
+In a third attempt (copy ``/tmp/duty_i2``, run folders ``build/part_duty`` of that copy) the model
+runs the strobe part itself. The strobe duty bench above is run once more for each DQS seed, with no
+series offset and with the mismatched ``rx_af`` and ``d2c_dqs`` of the seed in place
+(``mismatch.part_cells``, on the nominal bias, started with ``uic`` as before). The duty error of a
+part is its duty at the ``d2c_dqs`` output less the nominal one, and the part's strobe duty at the
+spine root is the nominal path duty plus that error. Given the DQS seed, ``part_margin`` and
+``part_parameters`` run the part once and keep its duty. For its own worst case the model runs DQS
+seeds 101 to 108 at every corner and tries the nominal path duty moved by the largest and by the
+smallest of their errors. The four recorded parts are compared with their lanes below, without a new
+lane run (nominal path duty 2.89 ps at ss and -0.25 ps at ff, nominal ``d2c_dqs`` duty -0.52 ps at ss
+and -0.37 ps at ff).
+
+=========  ========  ==========  =================  ======================
+Part       DQS seed  lane (ps)   offset model (ps)  part in transient (ps)
+=========  ========  ==========  =================  ======================
+ss +       112       11.96       5.48               9.58
+ss -       127       -2.65       0.51               -3.61
+ff +       112       6.61        1.14               4.70
+ff -       135       -2.49       -1.71              -2.94
+=========  ========  ==========  =================  ======================
+
+Every sign is now right, and the largest error falls from 6.5 ps to 2.4 ps. The positive parts are
+still 2.4 ps (ss) and 1.9 ps (ff) short of the lane, and the negative parts 1.0 ps and 0.45 ps too far
+from zero, so the lane sits about 0.5 to 2.4 ps above the bench for every part. That shift lies
+between the ``d2c_dqs`` output and the spine root or in the lane's own strobe, and it is not yet
+explained. The model's worst strobe duty at ss rises from 4.44 ps to 9.11 ps (seed 102), and its
+margin_1e12_ui falls from 0.6118 to 0.5651. At ff the worst duty moves from -1.30 ps to 3.29 ps (seed
+102) and the margin falls from 0.5545 to 0.5358. The worst part of the eight seeds is still 2.9 ps
+below the seed-112 lane, because eight seeds do not reach the tail of the fifty that the mismatch run
+draws. Each seed costs 4.7 to 8.2 ngspice CPU seconds (7.2 s on average in the full ss model), so the
+model's duty job grows from 18 s to about 72 s of CPU, and the whole model took 292 s at ss and 272 s
+at ff. The model is measured 16 times in a CI run, so the CI run gains about 15 CPU minutes. The
+attempt narrows the fault but does not fix it. The lane shift must be explained, and the seed set must
+reach the worst part, before the model's worst duty can be trusted.
