@@ -1,5 +1,5 @@
 Strobe duty of a DQS receiver offset underestimated by the model
-===============================================================
+================================================================
 
 The link model turned the DQS receiver's offset into a strobe duty error of the offset over the DQ
 pad slope (4.46 mV/ps at ss, 3.85 mV/ps at ff). The worst-part lanes (``bench/worst_part.py``, run
