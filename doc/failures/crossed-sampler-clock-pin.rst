@@ -28,3 +28,31 @@ The second cut took the tail from 8 fins to 7 and kept the precharge devices. It
 the pin deck alone, which gave 0.999 fF at ff and ff_slow_passives, 0.972 fF at ff_hot_low and 0.866
 fF at tt. It holds the pin under 1 fF by 0.001 fF only and weakens the tail that sets the clock to
 q, so it was not carried further.
+
+The third attempt looked into the start-up event of the first cut instead of trying another cut. The
+demultiplexer bench was run at ss_wire2x on an unchanged copy of the tree in /tmp/smp_i1_base and
+on a copy with the first cut in /tmp/smp_i1, each with ``PYTHONPATH=model .venv/bin/python
+bench/demux4_tb.py --corner ss_wire2x`` and a run folder of build/demux4_base_ss_wire2x or
+build/demux4_smp1_ss_wire2x. Both runs read every bit and repeated the earlier figures exactly, with a
+divider setup of 18.41 ps on the unchanged cell and 0.78 ps on the cut. The burst deck of each run was
+then run again to 1.5 ns with the divider, its reset and the phase register of the rising
+demultiplexer saved (build/probe_base_ss_wire2x and build/probe_smp1_ss_wire2x in the same copies).
+The event is present on the unchanged cell as well. The divider is released at 0.411 ns, and the
+first strobe edge at 0.606 ns moves ``div2`` and ``div4`` together, which reach the far slice at
+0.7167 ns. The first high phase of the strobe lasts only 75 ps at the drive point, against 95 to 98
+ps later in the burst, because its rising edge is the first to charge the spine. The phase register
+therefore closes at 0.7166 ns, on top of that divider step, while at every later closing the divider
+edges lead by at least 18 ps. On the unchanged cell the select edges arrive 0.1 ps after ``pclkb``
+falls and before ``pclk`` rises at 0.7307 ns, and the bench counts an edge in that interval in
+neither the setup nor the hold, so it reported nothing there. The lighter strobe load of the first
+cut brings them 0.9 ps earlier, just ahead of the fall of ``pclkb``, where the bench counts them as
+0.78 ps of setup. The phase register behaves the same on both cells. At that closing ``div2_m`` is at
+0.21 and 0.22 V and ``div4_mb`` at 0.49 V of the 0.665 V supply, the register keeps the value it held
+before the release and restores ``div4_mb`` by 0.80 ns, and it takes the divider at the next opening
+(``div2_m`` crosses at 0.856 ns on both). Its ``sel``, ``load`` and ``open`` nodes first switch at
+1.195, 1.223 and 1.266 ns on both cells, within 0.4 ps of each other. The 0.78 ps is therefore the
+first strobe cycle of the bench landing on the first divider step, which the unchanged cell has too,
+and not a loss of divider margin from the cut. The figures that compare the two cells are 18.19 ps
+against 18.41 ps over the rest of the burst. The first cut is left with no open finding at
+ss_wire2x, but the bench will report 0.78 ps for it until the first closing after the release is
+left out of its divider margins.
