@@ -8,7 +8,7 @@ Usage: gate_window.py [--corner NAME] [--work DIR] [--params FILE]
                       [--trained-code N --gate-lead-ps PS]
 
 The gate line is measured at the corner with the model's arm runs. The trained
-gate code and the lead of gate_en over the preamble come from one cold
+gate code and how far gate_en runs ahead of the preamble come from one cold
 training of the logic on the corner's parameter file, unless both are given.
 Times are referred to the DQS pads, as in the logic's real-number models.
 """

@@ -226,12 +226,13 @@ def swept_offset(path, strobe):
     return scale * (VREF - (up + down) / 2), scale * abs(up - down), stuck
 
 
-def run_ramp(folder, header, blocks, seed, strobe, name):
+def run_ramp(folder, header, blocks, seed, strobe, name, edit=None):
     """Run the ramp deck of one part and return its log, CPU seconds and table.
 
     The step still collapses now and then where the keeper flips, at a time
     that moves with the maximum step. A run that stops so is repeated at the
-    next step of its list, and only the last failure is raised.
+    next step of its list, and only the last failure is raised. edit, where
+    given, rewrites the deck text before it runs.
     """
     folder = Path(folder)
     table = folder / f"ramp_{name}.dat"
@@ -241,7 +242,7 @@ def run_ramp(folder, header, blocks, seed, strobe, name):
     for step in steps:
         text, count = offset_deck(header, blocks, seed, strobe, table=table.name, step=step)
         deck = folder / f"offset_{name}.cir"
-        deck.write_text(text)
+        deck.write_text(edit(text) if edit else text)
         if table.exists():
             table.unlink()
         try:
@@ -375,24 +376,8 @@ def placed_offset(folder, header, blocks, seed, strobe, name):
 
     The ramp steps are retried as in run_ramp.
     """
-    folder = Path(folder)
-    table = folder / f"ramp_{name}.dat"
-    thread = threading.current_thread().name
-    before = spice.CPU_BY_THREAD.get(thread, 0.0)
-    steps = STROBE_STEPS if strobe else RAMP_STEPS
-    for step in steps:
-        text, _ = offset_deck(header, blocks, seed, strobe, table=table.name, step=step)
-        deck = folder / f"offset_{name}.cir"
-        deck.write_text(without_shifts(text, f"bias_s{seed}"))
-        if table.exists():
-            table.unlink()
-        try:
-            log, _ = spice.run_timed(deck, folder)
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step == steps[-1]:
-                raise
-            continue
-        check_threshold_shift(log)
-        offset, hysteresis, stuck = swept_offset(table, strobe)
-        return {"offset": offset, "hysteresis": hysteresis, "stuck": stuck,
-                "cpu": spice.CPU_BY_THREAD.get(thread, 0.0) - before}
+    log, cpu, table, _ = run_ramp(folder, header, blocks, seed, strobe, name,
+                                  edit=lambda text: without_shifts(text, f"bias_s{seed}"))
+    check_threshold_shift(log)
+    offset, hysteresis, stuck = swept_offset(table, strobe)
+    return {"offset": offset, "hysteresis": hysteresis, "stuck": stuck, "cpu": cpu}
