@@ -75,9 +75,10 @@ def report_step(folder, this, model, trained, step, result):
     print(f"{prefix}model_tap_shift_ps = {(delays[codes['gf']] - delays[trained['gf']]) * 1e12:.1f}")
     misses = []
     try:
-        lead, after = lanebench.gate_opening(waves, this, victim)
-        print(f"{prefix}gate_open_lead_ps = {lead * 1e12:.1f}")
-        print(f"{prefix}gate_open_after_preamble_ps = {after * 1e12:.1f}")
+        lead, after, flag_lead = lanebench.gate_opening(waves, this, victim)
+        print(f"{prefix}gate_enable_lead_ps = {lead * 1e12:.1f}")
+        print(f"{prefix}gate_enable_after_preamble_ps = {after * 1e12:.1f}")
+        print(f"{prefix}gate_open_lead_ps = {flag_lead * 1e12:.1f}")
         if not (lead >= OPEN_LEAD_MIN and after >= 0):
             misses.append(f"the gate opened {lead * 1e12:.1f} ps before the first strobe edge, outside "
                           f"{OPEN_LEAD_MIN * 1e12:.0f} to {dram.PREAMBLE_UI * lanebench.UI * 1e12:.0f} ps")

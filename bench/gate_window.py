@@ -7,7 +7,7 @@
 Usage: gate_window.py [--corner NAME] [--work DIR] [--params FILE]
                       [--trained-code N --gate-lead-ps PS]
 
-The gate line is measured at the corner with the model's arm runs. The trained
+The gate line is measured at the corner with the model's opening runs. The trained
 gate code and how far gate_en runs ahead of the preamble come from one cold
 training of the logic on the corner's parameter file, unless both are given.
 Times are referred to the DQS pads, as in the logic's real-number models.
@@ -107,13 +107,13 @@ def trained_gate(arguments, parameter_file, folder):
 
 
 def measured_line(folder, this):
-    """Arm delay of every gate code in ps, one ngspice run at a time."""
+    """Opening delay of every gate code in ps, one ngspice run at a time."""
     delays, note = clocking.gate_tap(folder / "gate", this, runner=map)
     return np.asarray(delays) * 1e12, note
 
 
 def direct_runs(folder, this, codes):
-    """Arm delay in ps of each code from its own run, against the line's interpolation."""
+    """Opening delay in ps of each code from its own run, against the line's interpolation."""
     place = folder / "direct"
     place.mkdir(exist_ok=True)
     return {code: clocking.gate_arm_run(place, this, code)[0] * 1e12 for code in codes}

@@ -300,7 +300,7 @@ def clock_to_q(folder, this, amplitudes, name, undecided=False):
 
 
 # =============================================================================
-# Read gate: arm delay against the tap code
+# Read gate: opening delay against the tap code
 # =============================================================================
 def gate_nets(code, width):
     """Nets of a dqs_gate block run, by port name, with its code on gf."""
@@ -328,11 +328,15 @@ def gate_codes(width):
 
 
 def gate_arm_run(folder, this, code, tap_allowance=300e-12):
-    """gate_en crossing to arm rising at one code, and the coarse tap nodes if the cell has them."""
+    """gate_en crossing to gateb falling at one code, and the coarse tap nodes if the cell has them.
+
+    gateb enables the gate's output stage, about 70 ps after arm at ss, so the
+    opening is timed there with the strobe input held low.
+    """
     instance, width = gate_instance(code)
     fine_bits = max(0, width - 4)
     coarse = code >> fine_bits
-    lines = deck_start(folder, this, f"dqs_gate arm delay at code {code}", ["dqs_gate"])
+    lines = deck_start(folder, this, f"dqs_gate opening delay at code {code}", ["dqs_gate"])
     rise = 300e-12
     stop = rise + (coarse + 2) * tap_allowance + (1 << fine_bits) * 100e-12 + 300e-12
     # The latches have no operating point that converges, so the run starts from zero
@@ -357,14 +361,17 @@ def gate_arm_run(folder, this, code, tap_allowance=300e-12):
         if missing:
             raise ClockingError(f"dqs_gate has ramp_a but not {', '.join(missing)}")
         lines.append(".ic " + " ".join(f"v(xg.{node})={{vdd}}" for node in idle))
-    saved = ["v(gate_en)", "v(xg.arm)"] + (internal if has_taps and code == 15 << fine_bits else [])
+    if not re.search(r"\bgateb\b", text):
+        raise ClockingError("dqs_gate has no gateb node, which the gate opening is timed at")
+    saved = ["v(gate_en)", "v(xg.gateb)"] + (internal if has_taps and code == 15 << fine_bits else [])
     _, waves = simulate(folder, f"gate_arm_{code}", lines, saved, stop, from_zero=True, step=BLOCK_STEP)
     time, half = waves["time"], this.vdd / 2
     start = waveform.crossings(time, waves["v(gate_en)"], half, +1)
-    armed = waveform.crossings(time, waves["v(xg.arm)"], half, +1)
-    armed = armed[armed > rise - 50e-12]
-    if start.size != 1 or armed.size != 1:
-        raise ClockingError(f"code {code}: gate_en rose {start.size} and arm {armed.size} times, not once each")
+    enabled = waveform.crossings(time, waves["v(xg.gateb)"], half, -1)
+    enabled = enabled[enabled > rise - 50e-12]
+    if start.size != 1 or enabled.size != 1:
+        raise ClockingError(f"code {code}: gate_en rose {start.size} and gateb fell {enabled.size} times, "
+                            "not once each")
     taps = None
     if len(saved) > 2:
         taps = []
@@ -374,11 +381,11 @@ def gate_arm_run(folder, this, code, tap_allowance=300e-12):
                 raise ClockingError(f"{name} rose {up.size} times, not once")
             taps.append(up[0])
         taps = np.array(taps)
-    return float(armed[0] - start[0]), taps
+    return float(enabled[0] - start[0]), taps
 
 
 def gate_tap(folder, this, runner=map):
-    """Arm delay of every gate code, in seconds, and a note on how it was formed.
+    """Opening delay (gate_en to gateb) of every gate code, in seconds, and a note on how it was formed.
 
     Coarse taps 0 and 15 and the fine steps of tap 0 are simulated. Taps in
     between follow the rising edges of the coarse tap nodes where the cell

@@ -190,7 +190,7 @@ def plot_eye(waves, this, victim, sent, found, path, title=None):
 # =============================================================================
 # Strobe and gate on the lane's waveforms
 # =============================================================================
-GATE_SAVES = ["v(pad_t)", "v(pad_c)", "v(xdqs.cm_p)", "v(xdqs.cm_n)", "v(clk)", "v(clkb)"]
+GATE_SAVES = ["v(pad_t)", "v(pad_c)", "v(xdqs.cm_p)", "v(xdqs.cm_n)", "v(xdqs.xgate.gateb)", "v(clk)", "v(clkb)"]
 
 
 def strobe_duty(waves, this, victim):
@@ -208,11 +208,17 @@ def strobe_duty(waves, this, victim):
 def gate_opening(waves, this, victim):
     """Opening of the gate against the preamble, at the gate's own input.
 
-    Returns (lead, after): the time from gate_open rising to the first
-    strobe rising edge at the gate input, and from the start of the static
-    preamble there (that edge less PREAMBLE_UI) to gate_open rising.
+    The gate passes the strobe once gateb falls, so the opening is timed
+    there. Returns (lead, after, flag_lead): the time from gateb falling to
+    the first strobe rising edge at the gate input, from the start of the
+    static preamble there (that edge less PREAMBLE_UI) to gateb falling, and
+    from the gate_open flag rising to that edge.
     """
     time, half = waves["time"], this.vdd / 2
+    enabled = waveform.crossings(time, waves["v(xdqs.xgate.gateb)"], half, -1)
+    enabled = enabled[enabled > victim.start]
+    if enabled.size == 0:
+        raise LaneError("gateb never fell after the burst began")
     opened = waveform.crossings(time, waves["v(gate_open)"], half, +1)
     opened = opened[opened > victim.start]
     if opened.size == 0:
@@ -226,4 +232,5 @@ def gate_opening(waves, this, victim):
     if gate_input.size == 0:
         raise LaneError("the strobe never rose at the gate input after the pads")
     first_edge = gate_input[0]
-    return first_edge - opened[0], opened[0] - (first_edge - dram.PREAMBLE_UI * UI)
+    return (first_edge - enabled[0], enabled[0] - (first_edge - dram.PREAMBLE_UI * UI),
+            first_edge - opened[0])
