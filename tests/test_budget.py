@@ -65,3 +65,23 @@ def test_pulse_width_distortion_of_an_offset():
     assert link.pulse_width_distortion(-15 * MV, 3.3e9) == pytest.approx(-15 / 3.3 * 1e-12)
     with pytest.raises(link.ModelError):
         link.pulse_width_distortion(15 * MV, 0.0)
+
+
+# =============================================================================
+# Front-end budget bench
+# =============================================================================
+def test_front_jobs_are_block_measurements(tmp_path):
+    from jardq import modelbench, spice
+    with pytest.raises(modelbench.BenchError, match="no block measurement is named lane"):
+        modelbench.measure_corner(tmp_path, spice.corner("tt"), only=["front", "lane"])
+
+
+def test_part_offsets_give_a_failed_part_the_worst_offset():
+    from jardq import modelbench
+    part = {"offset": 3 * MV, "rx_offset": 2 * MV, "d2c_offset": 1 * MV, "stuck": False, "hysteresis": 4 * MV}
+    worse = dict(part, offset=-7 * MV, stuck=True, hysteresis=6 * MV)
+    found = modelbench.part_offsets({"dq": [part, worse, RuntimeError("no convergence")]})
+    assert list(found["total"]) == pytest.approx([3 * MV, -7 * MV, -7 * MV])
+    assert found["worst_bit"] == 1
+    assert found["failed"] == [3] and found["stuck"] == [2]
+    assert found["hysteresis"] == pytest.approx(6 * MV)

@@ -127,8 +127,11 @@ def run_sampler(folder, this):
             "offsets": blocks.sampler_offsets(folder, this)}
 
 
-def measure_corner(folder, this, workers=WORKERS):
-    """Every block measurement of the model, at most two ngspice runs at a time.
+FRONT_JOBS = ("channel", "front", "parts")
+
+
+def measure_corner(folder, this, workers=WORKERS, only=None):
+    """Every block measurement of the model (or those named in only), at most two ngspice runs at a time.
 
     Returns {job: result} and {job: ngspice CPU seconds}. The path-level
     transient is the longest run, so it goes first.
@@ -145,10 +148,16 @@ def measure_corner(folder, this, workers=WORKERS):
         "sampler":   lambda: run_sampler(folder / "sampler", this),
         "duty":      lambda: front.measure_strobe_duty(folder / "duty", this),
     }
+    if only is not None:
+        unknown = sorted(set(only) - set(jobs))
+        if unknown:
+            raise BenchError(f"no block measurement is named {', '.join(unknown)}")
+        jobs = {name: job for name, job in jobs.items() if name in only}
     for name in jobs:
         (folder / name).mkdir(parents=True, exist_ok=True)
-    (folder / "line" / "low").mkdir(exist_ok=True)
-    (folder / "line" / "high").mkdir(exist_ok=True)
+    if "line" in jobs:
+        (folder / "line" / "low").mkdir(exist_ok=True)
+        (folder / "line" / "high").mkdir(exist_ok=True)
 
     # A failed path run is kept as its error, so that the amplitude rows,
     # which do not need it, are still computed and printed.
@@ -298,8 +307,8 @@ def patterns(count):
     return (prbs.prbs7(count, dram.VICTIM_SEED),) + tuple(prbs.prbs7(count, seed) for seed in dram.AGGRESSOR_SEEDS)
 
 
-def receiver_waves(responses, stages, offset=0.0, crosstalk=True):
-    """rx_af output and sampler input of a PRBS7 burst, and the pad waveform, on the response grid."""
+def front_waves(responses, stages, offset=0.0, crosstalk=True):
+    """Pad, rx_af output and d2c output of a PRBS7 burst, on the response grid."""
     count = EYE_PERIODS * prbs.PERIOD
     victim_bits, first, second = patterns(count)
     if not crosstalk:
@@ -312,8 +321,14 @@ def receiver_waves(responses, stages, offset=0.0, crosstalk=True):
     amplified = link.compress(linear, stages["saturation"])
     d2c = stages["d2c"]
     limited = link.Limiter(d2c.gain, d2c.swing, d2c.tau, d2c.delay, offset).apply(amplified, dt)
-    sampled = stages["deskew"].apply(limited, dt)
-    return {"pad": pad, "rx": amplified, "sampler": sampled, "bits": victim_bits, "dt": dt}
+    return {"pad": pad, "rx": amplified, "limited": limited, "bits": victim_bits, "dt": dt}
+
+
+def receiver_waves(responses, stages, offset=0.0, crosstalk=True):
+    """The front end's waveforms and the sampler input behind deskew."""
+    waves = front_waves(responses, stages, offset, crosstalk)
+    waves["sampler"] = stages["deskew"].apply(waves.pop("limited"), waves["dt"])
+    return waves
 
 
 def eye_reference(responses, dt):
@@ -436,24 +451,14 @@ def compute(found, this):
     duty = timing_found["duty"] if timing_found else 0.0
     smp_found = sampler_eye(waves, reference, duty, lag)
 
-    # Offsets of the parts
-    measured_parts = [part for part in parts["dq"] if not isinstance(part, Exception)]
-    failed_parts = [seed for seed, part in zip(MODEL_SEEDS, parts["dq"]) if isinstance(part, Exception)]
-    # A part that never switched over its ramp carries the ramp end as an rx_af offset
-    rx_offsets = np.array([part.get("rx_offset", part["offset"]) for part in measured_parts])
-    d2c_offsets = np.array([part.get("d2c_offset", 0.0) for part in measured_parts])
-    stuck_parts = [seed for seed, part in zip(MODEL_SEEDS, parts["dq"]) if isinstance(part, dict) and part["stuck"]]
-    hysteresis = max(part["hysteresis"] for part in measured_parts)
-    worst_total = link.worst([part["offset"] for part in measured_parts])
-    total_offsets = np.array([worst_total if isinstance(part, Exception) else part["offset"] for part in parts["dq"]])
-    worst = int(np.argmax(np.abs(total_offsets)))
+    # Offsets of the parts and the budget at the rx_af output
+    offsets = part_offsets(parts)
+    total_offsets, worst = offsets["total"], offsets["worst_bit"]
     gain = stages["gain"]
-    vref_error = dram.VREF - responses.swing / 2
     noise = front_found["noise_out"]
+    vref_error, lines, margin = rx_budget(responses, stages, parts, offsets, rx_found, rx_quiet)
 
-    # Budgets
-    lines, margin = link.amplitude_budget(rx_quiet.height, rx_found.height, noise, parts["nominal"]["d2c_min_input"],
-                                          link.worst(d2c_offsets), link.worst(rx_offsets), vref_error, gain)
+    # Budget at the sampler inputs
     sampler_noise = noise * limiter_gain_at(stages["d2c"], waves, reference, rx_found.centre)
     sampler_offset = link.worst(sampler["offsets"])
     sampler_margin = link.budget_margin(smp_found.every.height, sampler_noise, sampler["min_input"], [sampler_offset])
@@ -506,12 +511,56 @@ def compute(found, this):
         "gate": found["gate"], "vref_error": vref_error, "gain": gain, "noise": noise, "lag": lag,
         "clk_to_q": sampler["clk_to_q"], "dqs_offset": parts["dqs"]["offset"], "responses": responses,
         "duty_worst": duty_worst, "duty_sensitivity": duty_sensitivity, "duty_found": found["duty"],
-        "path_error": path_error, "failed_parts": failed_parts,
-        "stuck_parts": stuck_parts, "hysteresis": hysteresis,
+        "path_error": path_error, "failed_parts": offsets["failed"],
+        "stuck_parts": offsets["stuck"], "hysteresis": offsets["hysteresis"],
     }
 
 
 DESKEW_GAIN = 4.0     # the inverter chain restores CMOS levels; its gain only sharpens the edge
+
+
+def part_offsets(parts):
+    """Offsets of the DQ receiver parts, volts at the pads, and the parts that failed or stuck.
+
+    A part whose run failed takes the worst offset of the others.
+    """
+    measured = [part for part in parts["dq"] if not isinstance(part, Exception)]
+    worst_total = link.worst([part["offset"] for part in measured])
+    total = np.array([worst_total if isinstance(part, Exception) else part["offset"] for part in parts["dq"]])
+    # A part that never switched over its ramp carries the ramp end as an rx_af offset
+    return {
+        "rx": np.array([part.get("rx_offset", part["offset"]) for part in measured]),
+        "d2c": np.array([part.get("d2c_offset", 0.0) for part in measured]),
+        "total": total,
+        "worst_bit": int(np.argmax(np.abs(total))),
+        "failed": [seed for seed, part in zip(MODEL_SEEDS, parts["dq"]) if isinstance(part, Exception)],
+        "stuck": [seed for seed, part in zip(MODEL_SEEDS, parts["dq"]) if isinstance(part, dict) and part["stuck"]],
+        "hysteresis": max(part["hysteresis"] for part in measured),
+    }
+
+
+def rx_budget(responses, stages, parts, offsets, rx_found, rx_quiet):
+    """VREF error, and the lines and margin of the amplitude budget at the rx_af output."""
+    vref_error = dram.VREF - responses.swing / 2
+    lines, margin = link.amplitude_budget(rx_quiet.height, rx_found.height, stages["front"]["noise_out"],
+                                          parts["nominal"]["d2c_min_input"], link.worst(offsets["d2c"]),
+                                          link.worst(offsets["rx"]), vref_error, stages["gain"])
+    return vref_error, lines, margin
+
+
+def front_budget(found, this):
+    """The budget at the rx_af output from the channel, front-end and receiver-part runs alone."""
+    responses, front_found, parts = found["channel"], found["front"], found["parts"]
+    stages = receiver_stages(front_found, parts, this.vdd)
+    stages["front"] = front_found
+    waves = front_waves(responses, stages)
+    quiet = front_waves(responses, stages, crosstalk=False)
+    reference = eye_reference(responses, waves["dt"])
+    rx_found, rx_quiet = rx_eye(waves, reference), rx_eye(quiet, reference)
+    offsets = part_offsets(parts)
+    vref_error, lines, margin = rx_budget(responses, stages, parts, offsets, rx_found, rx_quiet)
+    return {"lines": lines, "margin": margin, "rx": rx_found, "vref_error": vref_error, "gain": stages["gain"],
+            "failed_parts": offsets["failed"], "stuck_parts": offsets["stuck"]}
 
 
 def limiter_gain_at(stage, waves, reference, centre):
