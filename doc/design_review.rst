@@ -337,6 +337,9 @@ and listed in ``signoff/pending`` with their attempts.
        that much later than the model believes. With the gate one fine tap
        late at ss it opens 110.9 ps before the first edge at its input.
      - Costs gate margin at the late edge of the window.
-     - Open: the arm run must time the gate's enable, and the gate sweep and
-       training be rerun.
-     - ``bench/gate_step.py`` and ``bench/gate_window.py`` at ss.
+     - The opening runs of the model time ``gateb``, and the lane's gate
+       check times ``gateb`` with ``gate_open`` kept as a flag. The model and
+       the lane agree within 10 ps, and one fine tap late clears 100 ps by
+       10.8 ps at ss.
+     - ``make gate-step`` at ss and ``make gate-window`` at every corner, at
+       commit e70cfed.

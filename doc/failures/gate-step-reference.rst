@@ -54,3 +54,34 @@ should come from the direct runs. The lane check should save ``v(xdqs.xgate.gate
 against the first edge at the gate input, with gate_open kept as a flag. The lag was measured at ss
 only, and the retrained codes after the change are not yet known, so both benches must be rerun at
 every corner before the window margin can be taken as passing.
+
+Fix
+---
+
+``clocking.gate_arm_run`` now times ``gateb`` falling, with the strobe input held low, so
+gate_insertion_ps and the gate line of every model include the arm to enable lag. The parameter
+files of the four corners were made again (``make params``) at commit e70cfed, and gate_insertion_ps
+rose by 52.2 ps (tt), 70.3 ps (ss), 41.4 ps (ff) and 88.0 ps (ss_wire2x). The logic bench passed all
+18 cases on them. Cold training keeps gate codes 17 (tt) and 12 (ss) and moves ff from 25 to 24 and
+ss_wire2x from 11 to 10. At ss the first late code is code 16, one fine code past the edge at
+397.1 ps, and the sequencer's whole-code tap count of 3 per strobe period (3.42 measured) places the
+gate four codes earlier. The gate therefore opens 227.8 ps into the preamble, 77.8 ps later than the
+150 ps that the placement aims at, and code 13 is the last code inside the window.
+
+The lane's gate check (``lanebench.gate_opening``) times ``gateb`` against the first strobe edge at
+the gate input and prints ``gate_open`` beside it as a flag. The reruns at commit e70cfed gave the
+figures below.
+
+===============================================  ============  ============
+Run                                              code 11 (−1)  code 13 (+1)
+===============================================  ============  ============
+lane at ss, gateb before edge 0 (ps)             229.9         110.8
+lane at ss, gate_open before edge 0 (ps)         221.1         102.0
+model at the pads, line, before edge 0 (ps)      237.4         120.3
+model at the pads, direct run (ps)               227.6         108.5
+===============================================  ============  ============
+
+The model and the lane now agree within 10 ps at both steps, against 84 ps before, and one fine code
+late clears the 100 ps limit by 10.8 ps in the lane. The lanes (``make gate-step CORNER=ss``, 128 bits
+each) read every bit, with the eye of the trained lane. ``make gate-window`` passed every check at all
+four corners, with 7, 5, 10 and 5 passing codes around the trained code at tt, ss, ff and ss_wire2x.
