@@ -356,6 +356,135 @@ the lane. The training at ss kept code 12 when the model's gate was moved to
 ``gateb``, so these lanes run on the codes and the ``gate_en`` time of the
 lanes of commit 7f1e56b, and their figures are unchanged.
 
+5. Blocks
+=========
+
+The figures below come from the block benches, each run outside CI with its
+script (named in each section) at each corner, on the netlists of this
+release unless a note says otherwise. They are the plan's estimates made
+measured, not rows of the specification.
+
+5.1 Receiver
+------------
+
+The receiver figures are from ``bench/front_tb.py``: one DQ receiver driven
+from 0.5 V behind 40 Ω with 25 ps edges into the termination, ``d2c`` loaded
+by a deskew input, and the bias also feeding sixteen quiet receivers. They
+were run at commit 7f1e56b into ``build/front_final/CORNER``, on the loads
+of 1.6 k and 6.5 k that give ``rx_af`` 12 dB at ss with fast passives.
+
+=====================================  =======  =======  =======  =========
+Figure                                 tt       ss       ff       ss_wire2x
+=====================================  =======  =======  =======  =========
+``rx_af`` gain (dB)                    16.50    14.11    18.35    14.11
+``rx_af`` bandwidth (GHz)              10.2     8.5      12.6     8.0
+``rx_af`` delay (ps)                   19.4     21.1     16.9     22.2
+``rx_af`` power (µW)                   235      221      288      222
+``rx_af`` input noise (µV rms)         558      745      501      721
+``d2c`` delay (ps)                     29.8     37.4     24.6     43.8
+``d2c`` power (µW)                     43.4     35.0     55.9     36.2
+bias power, on (µW)                    57.5     57.4     68.7     57.4
+bias power, power-down (µW)            14.8     15.0     17.6     15.0
+=====================================  =======  =======  =======  =========
+
+The input noise exceeds the plan's 0.5 mV at every corner but ff, and the
+``d2c`` delay exceeds its 10 ps. Both enter the link budget of the model.
+
+5.2 Offset
+----------
+
+``bench/rx_offset.py`` (the sign-off bench ``rx_offset``) draws a threshold
+shift of 15 mV over the square root of the fin count for every transistor of
+``bias``, ``rx_af`` and ``d2c`` (``d2c_dqs`` for the strobe receiver), for
+50 fixed seeds (1 to 50 for DQ, 101 to 150 for DQS). The input is ramped up
+and down in one transient, 5 ns each way, and the offset is the midpoint of the two trip
+points of the ``d2c`` output, because the cross-coupled pair of ``d2c`` gives
+it a small hysteresis. The table is from the clean-clone sign-off run of
+section 4.
+
+=====================================  =======  =======  =======  =========
+Figure                                 tt       ss       ff       ss_wire2x
+=====================================  =======  =======  =======  =========
+DQ receiver worst (mV)                 6.63     7.28     6.50     7.30
+DQS receiver worst (mV)                6.60     9.32     6.48     9.32
+=====================================  =======  =======  =======  =========
+
+5.3 Strobe delay line and clock buffer
+--------------------------------------
+
+``dly_coarse`` is four binary stages of 1, 2, 4 and 8 inverter pairs, each
+followed by a 2:1 clocked-inverter mux whose selects are driven locally in
+both senses. ``dly_fine`` loads the same inverters with switched gate
+capacitance. ``bench/dqs_delay.py`` (the sign-off bench ``dqs_delay``) runs
+all 128 codes in one transient on a running strobe, each code timed on both
+edges at least one strobe cycle after it changes, at a 1 ps step. The line is
+driven by ``dqs_gate`` at gate code 0, held open for the whole sweep
+(``gate_en`` and ``pd_n`` high, ``gate_clr`` released at power-up), and is
+loaded by ``clkbuf`` on the spine. The gate's complementary inputs come from a
+copy of the 2-fin output inverters of ``d2c_dqs``, driven by ideal sources
+with 20 ps edges through 100 Ω. The strobe idles low for two cycles, as in a
+preamble, while the gate opens. Delays are taken from the line input (the gate
+output) to the line output at vdd/2. T is the coarse tap and F the fine step.
+
+The table gives one run at each corner (``--work build/dqs_delay_gate/CORNER``)
+on the netlists of commit af0a090, except that ss, ff and ss_wire2x ran on
+the gate before its NOR stage, whose output stage is the same. At tt the run
+was repeated on the NOR gate with identical figures. The CPU times were
+measured on a shared machine under a load of 6 to 10 and vary with that
+load.
+
+=====================================  =======  =======  =======  =========
+Figure                                 tt       ss       ff       ss_wire2x
+=====================================  =======  =======  =======  =========
+span (ps)                              144.2    195.5    114.0    248.8
+largest step (ps)                      1.39     1.83     1.14     2.32
+reversals                              0        0        0        0
+carry step, least to largest (ps)      0.54 to  0.93 to  0.23 to  1.80 to
+                                       1.14     1.61     0.56     2.23
+coarse tap T (ps)                      9.06     12.30    7.15     15.68
+fine step F (ps)                       1.19     1.58     0.97     1.95
+T − 7F (ps)                            0.75     1.21     0.36     2.00
+line insertion at code 0 (ps)          94.3     128.6    74.1     155.4
+gate delay, mean (ps)                  8.37     10.93    6.93     12.79
+gate delay spread (ps)                 0.53     0.64     0.35     0.63
+largest step from the strobe (ps)      1.90     2.46     1.48     2.92
+far-slice phase, worst (ps)            +3.6     +7.8     +2.0     +9.4
+CPU of the bench (s)                   536      581      506      484
+=====================================  =======  =======  =======  =========
+
+Against the 4-fin inverter that stood in for the gate before, run on the same
+netlists, the span moves by at most 0.22 ps and the largest step by at most
+0.11 ps at any corner, and the largest carry step at ss_wire2x falls from 2.43
+to 2.23 ps. The gate's output stage (two 6-fin PMOS in series over a 3-fin
+NMOS) rises more slowly than it falls. That adds 0.6 to 2.0 ps of line
+insertion and moves the far-slice clkb phase from −0.8, +3.3, −1.6 and +3.3 ps
+to the values in the table.
+
+The gate's own delay, from the strobe crossing at its input to the line
+input, alternates by the spread given from one timed edge to the next. It
+follows the state of the gate's edge counters, which keep toggling while the
+gate is open. Averaged over two adjacent codes it stays within 0.08 ps over
+the whole sweep, so it does not depend on the code. The largest step timed on
+single edges from the strobe includes that pattern and is under the 3 ps
+limit at every corner.
+
+``clkbuf`` charges 2 × 128 fF of spine at 5 GHz and draws 0.93 mW at tt
+(``bench/clkbuf_tb.py``), over the plan's 0.40 mW.
+
+The strobe's duty error was found along its path with
+``bench/line/strobe_duty.py`` (pads through 40 Ω with 25 ps edges, no
+channel). It came mostly from the output inverters of ``d2c``, whose outputs
+stayed high 3.6 ps (tt) to 9.3 ps (ss_wire2x) longer than half a period.
+Their balance and a cross-coupled pair on the outputs bring that to within
+0.9 ps at every corner (``bench/line/d2c_duty.py``), at a cost of 4 ps of
+delay and 4 µA at tt, and the same stage is used in ``d2c_dqs``. The rest of
+the error comes from ``clkbuf`` (2 to 3 ps at ss and ss_wire2x), the gate's
+output stage (about 2 ps at ss) and the coarse line (under 1 ps over the
+codes). The whole path was not rerun with both ``d2c`` cells balanced; a
+run with the balanced stage copied into ``d2c_dqs`` gave a far-slice phase
+error of +1.4 to +2.3 ps at tt and +4.2 to +6.6 ps at ss_wire2x over nine
+codes.
+
 5.4 Read gate
 -------------
 
