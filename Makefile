@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LEAVES   = term bias rx_af d2c d2c_dqs deskew sampler demux4 dqs_gate dly_coarse dly_fine clkbuf clkdiv
 NETLISTS = $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist test lane train wake dqs_delay rx_offset signoff
+.PHONY: all netlist test lane train wake dqs_delay rx_offset front_budget signoff
 
 all: netlist
 
@@ -49,6 +49,9 @@ dqs_delay: $(VENV)/.installed netlist
 
 rx_offset: $(VENV)/.installed netlist
 	$(PYTHON) bench/rx_offset.py --corner $(CORNER)
+
+front_budget: $(VENV)/.installed netlist
+	$(PYTHON) bench/front_budget.py --corner $(CORNER)
 
 # ----------------------------------------------------------------- signoff ----
 signoff: $(VENV)/.installed netlist

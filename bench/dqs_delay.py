@@ -13,7 +13,8 @@ code's delay is the mean of one rising and one falling edge from the line
 input (the gate output) to the line output at vdd/2, both taken after the
 code has held for SETTLE_CYCLES strobe cycles, or for the line's whole delay
 after a coarse change, since the binary coarse stages hold the old code's
-edges in flight. The gate's own delay, from the strobe crossing at its input
+edges in flight. The clk edges of a code are those that follow its timed
+line edges. The gate's own delay, from the strobe crossing at its input
 to the line input, is reported beside the line's. It moves with the state of
 the gate's edge counters, so steps timed on single edges from the strobe
 (strobe_max_step_ps) carry that pattern as well.
@@ -46,7 +47,7 @@ CLEAR_AT      = 20e-12      # gate_clr starts to fall
 SLICE_LOAD    = "6f"        # sampler and demux clock pins of one bit, per line
 SLICES        = 8           # spine slices each way
 STEP          = 1e-12       # 2 ps moves single steps by up to 0.23 ps at tt
-SETTLE_CYCLES = 1           # whole strobe cycles between a code change and its edges
+SETTLE_CYCLES = 0.5         # strobe cycles from a fine change to its timed edges, past the fine stage
 COARSE_CYCLES = 3           # after a coarse change, longer than the whole line at ss_wire2x
 FIRST_CYCLES  = 4           # before code 0, from the first strobe edge
 CODES         = 128
@@ -66,7 +67,7 @@ class DelayError(Exception):
 def schedule():
     """(code, time the code is applied, time its timed edges may start) for every code.
 
-    Codes change a quarter period after a rising input edge. The first rising
+    Codes change a quarter period after an input edge. The first rising
     and falling output edges after the timed instant give the code's delay.
     """
     rows = [(0, 0.0, START + FIRST_CYCLES * PERIOD + PERIOD / 4)]
@@ -183,7 +184,9 @@ def code_delays(waves, rows, vdd):
     edges, and the far-slice clkb phase, for every code.
 
     An output edge is paired with the input edge that gives the delay nearest
-    the previous code's, because one step is far below half a period.
+    the previous code's, because one step is far below half a period. The
+    clk edges taken are the first to follow the timed lout edges, so they
+    come from line edges that passed the fine stage after the code change.
     """
     time = waves["time"]
     edges = {}
@@ -195,11 +198,11 @@ def code_delays(waves, rows, vdd):
 
     found, previous = [], {}
     for code, _, timed in rows:
-        row = {}
+        row, line_end = {}, {}
         for name in ("lout", "clk", f"clk_l{SLICES}"):
             for label in ("rise", "fall"):
                 ends = edges[name, label]
-                later = ends[ends > timed]
+                later = ends[ends > (timed if name == "lout" else line_end[label])]
                 if later.size == 0:
                     raise DelayError(f"{name} made no {label} edge for code {code}")
                 end = later[0]
@@ -216,16 +219,18 @@ def code_delays(waves, rows, vdd):
                     raise DelayError(f"{key} delay of {delay * 1e12:.4g} ps at code {code} is not credible")
                 row[key] = previous[key] = delay
                 if name == "lout":
+                    line_end[label] = end
                     gated = end - delay
                     sources = strobe[label][strobe[label] < gated]
                     if sources.size == 0 or gated - sources[-1] > PERIOD / 2:
                         raise DelayError(f"no strobe {label} edge within half a cycle ahead of the line input at code {code}")
                     row[f"gate_{label}"] = gated - sources[-1]
 
-        # both far edges come from line edges that left the fine stage before the next change
+        # both far edges follow the timed line edges, which left the fine stage before the next change
         clk_rise = edges[f"clk_l{SLICES}", "rise"]
         clkb_rise = edges[f"clkb_l{SLICES}", "rise"]
-        clk_edge, clkb_edge = clk_rise[clk_rise > timed], clkb_rise[clkb_rise > timed]
+        clk_edge = clk_rise[clk_rise > line_end["rise"]]
+        clkb_edge = clkb_rise[clkb_rise > line_end["fall"]]
         if clk_edge.size == 0 or clkb_edge.size == 0:
             raise DelayError(f"the far clk or clkb made no rising edge for code {code}")
         phase = (clkb_edge[0] - clk_edge[0]) % PERIOD - PERIOD / 2

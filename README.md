@@ -126,6 +126,7 @@ end.
 | `make wake CORNER=ss_wire2x` | settling of each block after `pd_n` rises, against `t_wake` |
 | `make dqs_delay CORNER=ss` | the strobe delay line over all 128 codes |
 | `make rx_offset` | the receiver offset over 50 fixed mismatch seeds |
+| `make front_budget CORNER=ff` | the budget at the `rx_af` output from the channel, front-end and receiver-part runs alone |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make wire2x` | lane, model, `dqs_delay` and `rx_offset` at tt and ss with every wire load doubled, and the table of each row's margin |
 | `make worst-part CORNER=ss` | the lane with both receivers at the worst mismatch seed of each sign, trained on that part |
