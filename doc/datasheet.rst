@@ -496,8 +496,8 @@ largest step at ss_wire2x. Single codes move by up to 0.07 ps and their
 steps by up to 0.12 ps in both directions, because the line's delay carries
 the gate's counter pattern, which now falls on other edges. The CPU seconds
 of the runs (1222 s old, 1198 s new at ss_wire2x) do not show the saving,
-because the speed of this shared machine changed between them by more than
-a fifth.
+because the speed of this shared machine changed between them by about a
+fifth (19.5 ms against 23.6 ms of CPU a time point).
 
 ``clkbuf`` charges 2 × 128 fF of spine at 5 GHz and draws 0.93 mW at tt
 (``bench/clkbuf_tb.py``), over the plan's 0.40 mW.
