@@ -275,8 +275,9 @@ the block benches, not by a separate review.
 ------------------------------------------------------
 
 The mismatch runs, the worst-part lanes and the gate benches of this release
-found the faults below. Two of them changed the design. The others are open
-and listed in ``signoff/pending`` with their attempts.
+found the faults below. Entries 22 and 23 changed the design and entry 27
+the model, and entry 24 changed the model in part. The others are open and
+listed in ``signoff/pending`` with their attempts.
 
 .. list-table::
    :header-rows: 1
