@@ -146,7 +146,7 @@ longest training (cycles)       796     918     789     904
 ==========
 
 The figures below are from the ``signoff run`` made by ``.ci/run`` on a clean
-clone of commit efefd3e. Each lane is one transient of 128 bits of PRBS7 at
+clone of commit 5c68ebe. Each lane is one transient of 128 bits of PRBS7 at
 its corner through the coupled channel with both aggressors running, after
 power-down exit, on the codes that the logic trained on the model at that
 corner. Lane and block figures are schematic figures (S), and model figures
@@ -163,37 +163,51 @@ sampling point from the eye centre (UI)          S    0.018   0.019   0.009   0.
 the same, predicted by the model (UI)            M    0.003   0.016   0.005   0.019
 ``rx_af`` output eye height (mV)                 S    633     527     663     516
 model against lane, eye height (%)               M    1.75    1.79    2.08    1.14       ≤ 20
-model against lane, eye width (%)                M    2.13    5.62    1.19    8.31       ≤ 20
+model against lane, eye width (%)                M    2.13    5.61    1.27    8.31       ≤ 20
 power-down exit to the first correct bit (ns)    S    3.78    3.85    3.73    3.91       ≤ 10
 receive energy (pJ/bit)                          S    0.044   0.040   0.054   0.044      ≤ 0.3 tt
 budget margin at the ``rx_af`` output (mV)       M    141.5   144.9   44.4    141.7      ≥ 0
+the same, ``front_budget`` bench (mV)            M    141.5           44.4               ≥ 0
 budget margin at the sampler inputs (mV)         M    665     525     721     354        ≥ 0
-timing margin at 1e-12, estimate (UI)            M    0.617   0.612   0.555   0.598      ≥ 0.3 str.
-training time from cold (µs)                     M    1.20    1.20    0.95    1.20       ≤ 2
+timing margin at 1e-12, estimate (UI)            M    0.617   0.612   0.554   0.598      ≥ 0.3 str.
+training time from cold (µs)                     M    1.21    1.21    0.95    1.21       ≤ 2
 bits failed by training                          M    0       0       0       0          0
 trained strobe code                              M    65      53      79      43
+trained gate code                                M    17      12      24      10
 DQ receiver offset, worst of 50 seeds (mV)       S    6.63    7.28    6.50    7.30       ≤ 25
 DQS delay span (ps)                              S    144     195     114     249        ≥ 100
-largest DQS delay step (ps)                      S    1.39    1.83    1.14    2.32       ≤ 3
+largest DQS delay step (ps)                      S    1.39    1.83    1.14    2.34       ≤ 3
 ===============================================  ===  ======  ======  ======  =========  =========
 
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds, Gaussian, over 357 bits of PRBS7 by
 superposition, with the strobe duty of that part's DQS offset moved away from
-zero. Training takes 591 (ff) to 748 cycles of the word clock, against the
+zero. Training takes 591 (ff) to 756 cycles of the word clock, against the
 plan's 440. The logic bench passed all 18 of its cases on the model's
 parameters of the four corners, and the reset test found no unknown output.
-The run ended SIGNOFF OPEN with every planted fault caught, and took
-132.3 CPU-minutes and 19.3 minutes on 8 cores, the lane 2.0 to 2.3 CPU
-seconds a bit. A first clean-clone run, of commit 748c6a0, gave the same
-figures of every row but ended SIGNOFF FAIL, because the model bench of the
-d2c fault stopped at ff on its eye-edge check instead of failing its row. Newton stops at 0.1 nA and 10 µV (the ``[spice]`` options of
-the sign-off configuration) rather than at 1 pA and 1 µV. Two runs of the
-model bench at tt, with and without these options, showed a third of the
-iterations of the path-level transient saved and no model figure moved by
-more than 0.02 mV or 0.12 ps. The eye of the lane at tt and the training
-trace of that corner are below, from the tt lane of ``make wire2x`` at
-commit 7f1e56b (``build/wire2x/tt/lane``), on the same circuits.
+The run ended SIGNOFF OPEN with every planted fault caught (section 4.4), and
+took 133.2 CPU-minutes and 21.2 minutes on 8 cores, the lane 2.5 to 3.1 CPU
+seconds a bit (section 4.5).
+
+Since commit e70cfed the model times the read gate at ``gateb``, the node
+that enables the gate's output, rather than at its arm node about 70 ps
+earlier (section 4.3). The trained gate code moved from 25 to 24 at ff and
+from 11 to 10 at ss_wire2x, and the training at tt, ss and ss_wire2x takes
+756 cycles instead of 748. Against the run of commit efefd3e, the model's
+eye-width error moved from 1.19 to 1.27 % at ff and from 5.62 to 5.61 % at
+ss, because the path-level run now opens the gate earlier and its strobe
+duty moved by up to 0.06 ps, the 1e-12 margin at ff from 0.555 to 0.554 UI
+and the training time from 1.20 to 1.21 µs. The largest DQS delay step at
+ss_wire2x moved from 2.32 to 2.34 ps with the shorter schedule of
+``dqs_delay`` (section 5.3). Every other figure of the table is unchanged.
+
+Newton stops at 0.1 nA and 10 µV (the ``[spice]`` options of the sign-off
+configuration) rather than at 1 pA and 1 µV. Two runs of the model bench at
+tt, with and without these options, showed a third of the iterations of the
+path-level transient saved and no model figure moved by more than 0.02 mV or
+0.12 ps. The eye of the lane at tt and the training trace of that corner are
+below, from the tt lane of ``make wire2x`` at commit 7f1e56b
+(``build/wire2x/tt/lane``), on the same circuits and codes.
 
 .. image:: lane_eye_tt.png
 
@@ -355,6 +369,71 @@ The model's gate sweep of section 5.4.1 puts the same codes within 10 ps of
 the lane. The training at ss kept code 12 when the model's gate was moved to
 ``gateb``, so these lanes run on the codes and the ``gate_en`` time of the
 lanes of commit 7f1e56b, and their figures are unchanged.
+
+4.4 Planted faults
+------------------
+
+Each planted fault is a patch in ``tests/faults/`` whose first lines say that
+it is a deliberate test bug. signoff applies it to a copy of the project,
+rebuilds what it names and reruns the row of its ``[[fault]]`` entry, which
+must then fail. The two circuit faults rerun ``front_budget``, a bench that
+measures the channel, ``rx_af``, ``d2c`` and the receiver parts and computes
+the model's budget at the ``rx_af`` output from them alone. Its figure is
+the model bench's ``budget_margin_mv``, equal to it at both of its corners
+(tt, ff) in the run below, in a sixth of the CPU. The table gives the
+failing figure of each fault in the clean-clone run of commit 5c68ebe.
+
+==============================  =============  ================  ===============================
+Fault                           Block          Row               Failing figure
+==============================  =============  ================  ===============================
+Gmf pair wired with its gates   ``rx_af``      ``front_budget``  −981.1 mV at tt, −36.5 mV at ff
+swapped (positive feedback)
+keepers drawn at the first      ``d2c``        ``front_budget``  −44.4 mV at ff
+inverter's 3 fins
+codes moved before the gate     ``train_seq``  ``logic_bench``   17 failed checks
+reads closed
+==============================  =============  ================  ===============================
+
+Before commit 33fa1b4 both circuit faults reran the model bench at all four
+corners, about 45 CPU-minutes of a run. No slip of ``d2c`` moves
+``rx_offset`` past its limit (at most ±7.5 mV from 21 slips), so both
+circuit faults are caught through the budget.
+
+4.5 Run cost
+------------
+
+The table gives the ngspice CPU seconds that each bench printed at each
+corner in the clean-clone run of commit 5c68ebe, on 8 cores of a shared
+machine. ``front_budget`` runs at tt and ff only.
+
+==============================  ======  ======  ======  =========  =======
+Bench                           tt      ss      ff      ss_wire2x  Sum
+==============================  ======  ======  ======  =========  =======
+``model``, block runs           428     420     442     405        1695
+``lane``, block runs            278     277     274     274        1103
+``lane``, 128-bit lane          395     374     384     322        1476
+``dqs_delay``                   532     516     574     543        2165
+``rx_offset``                   143     126     158     119        546
+``front_budget``                61              91                 152
+==============================  ======  ======  ======  =========  =======
+
+These come to 119 of the run's 133.2 CPU-minutes. The rest is the three
+faults (two ``front_budget`` runs at two corners and a rebuild and run of
+the logic bench), the tests (138 CPU-s, most of it the synthesis test),
+the netlists, the logic bench's build and the benches' own Python. The
+CPU figures of this machine change with its load: the same commit's model
+block runs took 405 to 442 CPU-s in the model bench and 274 to 278 in the
+lane bench, which ran them at another time of the same run. A run of the
+tree one commit earlier took 161.4 CPU-minutes, and a run of commit f3e2047,
+before the shorter ``dqs_delay`` schedule, took 224.4 CPU-minutes and
+41.2 minutes, with ``dqs_delay`` at 1047 to 1131 CPU-s a corner.
+
+Three changes cut the work of a run in this release. The circuit faults
+rerun ``front_budget`` at two corners instead of the model bench at four.
+The deskew deck of the model finds its operating point by source stepping,
+which gives the same delays within 1e-4 ps and took 18.7 CPU-s at ss
+against 58 s with gmin stepping. ``dqs_delay`` holds a fine code for 1.5
+strobe cycles instead of 2, a fifth less simulated time (section 5.3).
 
 5. Blocks
 =========

@@ -50,7 +50,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives the figures of the `signoff run` made by `.ci/run` on a clean
-clone of commit efefd3e with an empty HOME, copied from the logs of its
+clone of commit 5c68ebe with an empty HOME, copied from the logs of its
 benches. Lane and block figures are from schematics (transistors with
 junction areas and estimated wire loads), marked S; model figures are from
 the link model built on the same run's block simulations at that corner,
@@ -68,21 +68,22 @@ bit with the largest trace skew at the far slice.
 | trained sampling point from the eye centre | UI | S | 0.018 | 0.019 | 0.009 | 0.028 | ≤ 0.08 | `lane` |
 | model's sampling point from the eye centre | UI | M | 0.003 | 0.016 | 0.005 | 0.019 |  | `lane` |
 | model against lane, eye height | % | M | 1.75 | 1.79 | 2.08 | 1.14 | ≤ 20 | `lane` |
-| model against lane, eye width | % | M | 2.13 | 5.62 | 1.19 | 8.31 | ≤ 20 | `lane` |
+| model against lane, eye width | % | M | 2.13 | 5.61 | 1.27 | 8.31 | ≤ 20 | `lane` |
 | power-down exit to the first correct bit | ns | S | 3.78 | 3.85 | 3.73 | 3.91 | ≤ 10 | `lane` |
 | receive energy | pJ/bit | S | 0.044 | 0.040 | 0.054 | 0.044 | ≤ 0.3 at tt | `lane` |
-| trained codes: strobe, gate, deskew of bit 0 |  | M | 65, 17, 2 | 53, 12, 2 | 79, 25, 2 | 43, 11, 3 |  | `lane` |
-| CPU seconds a bit of the lane run | s | S | 2.21 | 2.29 | 2.26 | 1.97 |  | `lane` |
+| trained codes: strobe, gate, deskew of bit 0 |  | M | 65, 17, 2 | 53, 12, 2 | 79, 24, 2 | 43, 10, 3 |  | `lane` |
+| CPU seconds a bit of the lane run | s | S | 3.09 | 2.92 | 3.00 | 2.52 |  | `lane` |
 | budget margin at the `rx_af` output | mV | M | 141.5 | 144.9 | 44.4 | 141.7 | ≥ 0 | `model` |
+| the same, from the front end's own runs | mV | M | 141.5 |  | 44.4 |  | ≥ 0 | `front_budget` |
 | budget margin at the sampler inputs | mV | M | 665 | 525 | 721 | 354 | ≥ 0 | `model` |
-| timing margin at 1e-12, estimate | UI | M | 0.617 | 0.612 | 0.555 | 0.598 | ≥ 0.3 stretch | `model` |
-| training time, 16 bits from cold | µs | M | 1.20 | 1.20 | 0.95 | 1.20 | ≤ 2 | `model` |
+| timing margin at 1e-12, estimate | UI | M | 0.617 | 0.612 | 0.554 | 0.598 | ≥ 0.3 stretch | `model` |
+| training time, 16 bits from cold | µs | M | 1.21 | 1.21 | 0.95 | 1.21 | ≤ 2 | `model` |
 | bits failed by training | bits | M | 0 | 0 | 0 | 0 | 0 | `model` |
 | deskew margin, worst bit and slice | steps | M | 6.1 | 6.9 | 6.0 | 5.5 |  | `model` |
 | DQ receiver offset, worst of 50 seeds | mV | S | 6.63 | 7.28 | 6.50 | 7.30 | ≤ 25 | `rx_offset` |
 | DQS receiver offset, worst of 50 seeds | mV | S | 6.60 | 9.32 | 6.48 | 9.32 |  | `rx_offset` |
 | DQS delay span | ps | S | 144 | 195 | 114 | 249 | ≥ 100 | `dqs_delay` |
-| largest DQS delay step | ps | S | 1.39 | 1.83 | 1.14 | 2.32 | ≤ 3 | `dqs_delay` |
+| largest DQS delay step | ps | S | 1.39 | 1.83 | 1.14 | 2.34 | ≤ 3 | `dqs_delay` |
 | DQS delay reversals | codes | S | 0 | 0 | 0 | 0 | 0 | `dqs_delay` |
 | logic bench failures, of 18 cases | checks | logic | 0 | | | | 0 | `logic` |
 | outputs unknown after reset | bits | logic | 0 | | | | 0 | `reset` |
@@ -90,17 +91,20 @@ bit with the largest trace skew at the far slice.
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds. The logic bench runs once on the four
 corners' parameter files, which the model wrote (`make params`), and every
-case passed. The run ended SIGNOFF OPEN with all three planted faults caught,
-and took 132.3 CPU-minutes and 19.3 minutes on 8 cores. The rows that are not met (the flow), the parts
-not built yet, and the figures of the plan and the model that recorded runs
-found unmet (a worst part's sampling point, the strobe line's carries under
-mismatch, the strobe duty at the slow corners) are listed in
-`signoff/pending` with their reasons. The datasheet, `doc/datasheet.rst`,
-gives the wire-load table of `make wire2x`, the worst-part and gate-step
-lanes, and the block runs. The eye of the lane at tt is in
-`doc/lane_eye_tt.png`, and the training trace of that corner in
-`doc/training_trace_tt.png`, from the tt lane of `make wire2x` on the same
-circuits.
+case passed. The run ended SIGNOFF OPEN with all three planted faults caught
+and took 133.2 CPU-minutes and 21.2 minutes on 8 cores. The same tree, one
+commit earlier and with the front-end row at all four corners, took
+161.4 CPU-minutes in a run made while this shared machine was slower, and
+every figure of the table was the same. The rows that are not met (the
+flow), the parts not built yet, and the figures of the plan and the model
+that recorded runs found unmet (a worst part's sampling point, the strobe
+line's carries under mismatch, the strobe duty at the slow corners) are
+listed in `signoff/pending` with their reasons. The datasheet,
+`doc/datasheet.rst`, gives the wire-load table of `make wire2x`, the
+worst-part and gate-step lanes, the planted faults, the run's cost by bench
+and the block runs. The eye of the lane at tt is in `doc/lane_eye_tt.png`,
+and the training trace of that corner in `doc/training_trace_tt.png`, from
+the tt lane of `make wire2x` on the same circuits.
 
 ## 3. Use
 
