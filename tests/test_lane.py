@@ -130,3 +130,40 @@ def test_lane_codes_take_the_victim_bit_and_refer_the_gate_to_the_dram():
 def test_lane_codes_refuse_a_failed_victim():
     with pytest.raises(lane.LaneError):
         lane.lane_codes({"responses": _Responses()}, _training(bit_fail=1))
+
+
+# ----------------------------------------------------------- gate_opening ----
+def gate_waves(gateb_fall, open_rise, edge_at_pads=1.0e-9, pad_to_gate=75e-12):
+    """Ramps of 10 ps on a 1 ps grid: gateb falls, gate_open rises, one strobe edge at the pads."""
+    time = np.arange(0.0, 1.5e-9, 1e-12)
+
+    def step(at, rising):
+        level = np.clip((time - at) / 10e-12 + 0.5, 0.0, 1.0)
+        return 0.7 * (level if rising else 1.0 - level)
+
+    pad = step(edge_at_pads, True) - 0.35
+    gate_input = step(edge_at_pads + pad_to_gate, True) - 0.35
+    return {"time": time, "v(xdqs.xgate.gateb)": step(gateb_fall, False), "v(gate_open)": step(open_rise, True),
+            "v(pad_t)": pad, "v(pad_c)": -pad, "v(xdqs.cm_p)": gate_input, "v(xdqs.cm_n)": -gate_input}
+
+
+def test_gate_opening_times_gateb_and_keeps_the_flag():
+    from types import SimpleNamespace
+    from jardq import lanebench
+    this = SimpleNamespace(vdd=0.7)
+    victim = SimpleNamespace(start=0.2e-9, first_bit=0.6e-9)
+    waves = gate_waves(gateb_fall=0.90e-9, open_rise=0.91e-9)
+    lead, after, flag = lanebench.gate_opening(waves, this, victim)
+    # first edge at the gate input 1.075 ns, preamble start there 0.675 ns
+    assert lead == pytest.approx(175e-12, abs=0.5e-12)
+    assert after == pytest.approx(225e-12, abs=0.5e-12)
+    assert flag == pytest.approx(165e-12, abs=0.5e-12)
+
+
+def test_gate_opening_fails_without_gateb():
+    from types import SimpleNamespace
+    from jardq import lanebench
+    waves = gate_waves(gateb_fall=0.90e-9, open_rise=0.91e-9)
+    waves["v(xdqs.xgate.gateb)"] = np.full_like(waves["time"], 0.7)
+    with pytest.raises(lanebench.LaneError, match="gateb never fell"):
+        lanebench.gate_opening(waves, SimpleNamespace(vdd=0.7), SimpleNamespace(start=0.2e-9, first_bit=0.6e-9))
