@@ -426,7 +426,9 @@ block runs took 405 to 442 CPU-s in the model bench and 274 to 278 in the
 lane bench, which ran them at another time of the same run. A run of the
 tree one commit earlier took 161.4 CPU-minutes, and a run of commit f3e2047,
 before the shorter ``dqs_delay`` schedule, took 224.4 CPU-minutes and
-41.2 minutes, with ``dqs_delay`` at 1047 to 1131 CPU-s a corner.
+41.2 minutes, with ``dqs_delay`` at 1047 to 1131 CPU-s a corner. A later
+run of commit 154d549, which adds only tests and text to 5c68ebe, gave the
+same figures in 115.1 CPU-minutes and 17.2 minutes.
 
 Three changes cut the work of a run in this release. The circuit faults
 rerun ``front_budget`` at two corners instead of the model bench at four.

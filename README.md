@@ -94,8 +94,10 @@ corners' parameter files, which the model wrote (`make params`), and every
 case passed. The run ended SIGNOFF OPEN with all three planted faults caught
 and took 133.2 CPU-minutes and 21.2 minutes on 8 cores. The same tree, one
 commit earlier and with the front-end row at all four corners, took
-161.4 CPU-minutes in a run made while this shared machine was slower, and
-every figure of the table was the same. The rows that are not met (the
+161.4 CPU-minutes in a run made while this shared machine was slower, and a
+later run of commit 154d549, which adds only tests and text, took
+115.1 CPU-minutes and 17.2 minutes. Every figure of the table was the same in
+all three. The rows that are not met (the
 flow), the parts not built yet, and the figures of the plan and the model
 that recorded runs found unmet (a worst part's sampling point, the strobe
 line's carries under mismatch, the strobe duty at the slow corners) are
