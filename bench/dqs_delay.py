@@ -53,7 +53,7 @@ FIRST_CYCLES  = 4           # before code 0, from the first strobe edge
 CODES         = 128
 FINE_CODES    = 8
 SPINE         = ROOT / "spice" / "clock_spine.spice"
-SIGNALS       = ("inp", "inn", "open", "lin", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
+SIGNALS       = ("inp", "inn", "open", "lin", "mid", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
 CELLS         = ["dqs_gate", "dly_coarse", "dly_fine", "clkbuf"]
 
 
@@ -190,6 +190,7 @@ def code_delays(waves, rows, vdd):
     """
     time = waves["time"]
     edges = {}
+    fine_in = waveform.crossings(time, waves["v(mid)"], vdd / 2)
     for name in ("lin", "lout", "clk", f"clk_l{SLICES}", f"clkb_l{SLICES}"):
         for direction, label in ((1, "rise"), (-1, "fall")):
             edges[name, label] = waveform.crossings(time, waves[f"v({name})"], vdd / 2, direction)
@@ -197,7 +198,7 @@ def code_delays(waves, rows, vdd):
     check_gate(waves, strobe, {label: edges["lin", label] for label in ("rise", "fall")}, vdd)
 
     found, previous = [], {}
-    for code, _, timed in rows:
+    for code, change, timed in rows:
         row, line_end = {}, {}
         for name in ("lout", "clk", f"clk_l{SLICES}"):
             for label in ("rise", "fall"):
@@ -220,6 +221,12 @@ def code_delays(waves, rows, vdd):
                 row[key] = previous[key] = delay
                 if name == "lout":
                     line_end[label] = end
+                    # the timed edge must enter the fine stage after the code pins have settled
+                    entered = fine_in[fine_in < end]
+                    if entered.size == 0 or end - entered[-1] > PERIOD / 2:
+                        raise DelayError(f"no fine-stage input edge within half a cycle ahead of lout at code {code}")
+                    row[f"settle_{label}"] = entered[-1] - (change + CODE_EDGE)
+                    row[f"fine_{label}"] = end - entered[-1]
                     gated = end - delay
                     sources = strobe[label][strobe[label] < gated]
                     if sources.size == 0 or gated - sources[-1] > PERIOD / 2:
@@ -329,6 +336,11 @@ def main(arguments=None):
     print(f"{'gate_spread_ps':<20s} = {np.ptp(gate) * 1e12:.3f}")
     print(f"{'strobe_max_step_ps':<20s} = {strobe_steps.max() * 1e12:.3f}")
     print(f"{'strobe_reversals':<20s} = {int(np.sum(strobe_steps < 0))}")
+    settle = min(min(row["settle_rise"], row["settle_fall"]) for row in found[1:])
+    print(f"{'fine_delay_max_ps':<20s} = {max(max(row['fine_rise'], row['fine_fall']) for row in found) * 1e12:.3f}")
+    print(f"{'settle_margin_ps':<20s} = {settle * 1e12:.3f}")
+    if settle < 0:
+        raise DelayError(f"a timed edge entered the fine stage {-settle * 1e12:.1f} ps before its code had settled")
     print(f"{'codes':<20s} = {len(found)}")
     print(f"{'step_ps':<20s} = {options.step:g}")
     print(f"{'cpu_s':<20s} = {cpu:.1f}")

@@ -380,7 +380,8 @@ must then fail. The two circuit faults rerun ``front_budget``, a bench that
 measures the channel, ``rx_af``, ``d2c`` and the receiver parts and computes
 the model's budget at the ``rx_af`` output from them alone. Its figure is
 the model bench's ``budget_margin_mv``, equal to it at both of its corners
-(tt, ff) in the run below, in a sixth of the CPU. The table gives the
+(tt, ff) in the run below, where it took 61 and 91 CPU-s against 428 and
+442 for the model bench's block runs. The table gives the
 failing figure of each fault in the clean-clone run of commit 5c68ebe.
 
 ==============================  =============  ================  ===============================
@@ -395,9 +396,9 @@ reads closed
 ==============================  =============  ================  ===============================
 
 Before commit 33fa1b4 both circuit faults reran the model bench at all four
-corners, about 45 CPU-minutes of a run. No slip of ``d2c`` moves
-``rx_offset`` past its limit (at most ±7.5 mV from 21 slips), so both
-circuit faults are caught through the budget.
+corners. At the model bench's 405 to 442 CPU-s a corner in the run below,
+that comes to about 56 CPU-minutes, against about 5 for the two faults on
+``front_budget`` at two corners.
 
 4.5 Run cost
 ------------
@@ -433,8 +434,9 @@ same figures in 115.1 CPU-minutes and 17.2 minutes.
 Three changes cut the work of a run in this release. The circuit faults
 rerun ``front_budget`` at two corners instead of the model bench at four.
 The deskew deck of the model finds its operating point by source stepping,
-which gives the same delays within 1e-4 ps and took 18.7 CPU-s at ss
-against 58 s with gmin stepping. ``dqs_delay`` holds a fine code for 1.5
+which gave the same delays within 1e-4 ps in 21.4 CPU-s at ss, against
+65.5 s with gmin stepping, when the two runs of the deck were made side by
+side. ``dqs_delay`` holds a fine code for 1.5
 strobe cycles instead of 2, a fifth less simulated time (section 5.3).
 
 5. Blocks
@@ -556,7 +558,13 @@ Up to commit e17816e a fine code waited a whole strobe cycle before it was
 timed and every clk edge was taken after the timed instant. Half a cycle is
 enough, because a fine change acts only on the last stage of the line, so the
 transient now runs 47.2 ns instead of 58.4 ns and writes 50,745 time points
-instead of 62,617, a fifth less work at the same step. Both schedules were
+instead of 62,617, a fifth less work at the same step. The bench checks this
+for every code: the line edge that each timed output edge comes from must
+enter ``dly_fine`` after the code pins have settled, or the bench fails. It
+prints the least such margin (``settle_margin_ps``) and the largest delay of
+the fine stage, 37.8 and 50.1 ps at ss_wire2x and 58.0 and 26.1 ps at ff
+(``--work /tmp/dqsd/guard_CORNER``, with every delay as in the run without
+the check). Both schedules were
 run side by side at ss_wire2x, where ``dqs_step`` has the least margin, and at
 tt (``--work /tmp/dqsd``, this machine, 1 ps). The table gives the rows'
 figures and the largest change of any one code.

@@ -65,7 +65,8 @@ rose by 52.2 ps (tt), 70.3 ps (ss), 41.4 ps (ff) and 88.0 ps (ss_wire2x). The lo
 18 cases on them. Cold training keeps gate codes 17 (tt) and 12 (ss) and moves ff from 25 to 24 and
 ss_wire2x from 11 to 10. At ss the first late code is code 16, one fine code past the edge at
 397.1 ps, and the sequencer's whole-code tap count of 3 per strobe period (3.42 measured) places the
-gate four codes earlier. The gate therefore opens 227.8 ps into the preamble, 77.8 ps later than the
+gate four codes earlier. The training trace of the gate-step run (``build/gate_step/ss/trace.csv``)
+shows the fine reads late by one edge from code 16 and by two from code 19. The gate therefore opens 227.8 ps into the preamble, 77.8 ps later than the
 150 ps that the placement aims at, and code 13 is the last code inside the window.
 
 The lane's gate check (``lanebench.gate_opening``) times ``gateb`` against the first strobe edge at
