@@ -7,7 +7,11 @@ module jardq_ctrl #(
 ) (
   // core side, word clock
   input  logic               clk,
+  // The word clock runs during reset, so its registers reset synchronously;
+  // the clk_div4 side resets asynchronously because its clock stops between reads.
+  /* verilator lint_off SYNCASYNCNET */
   input  logic               rst_n,
+  /* verilator lint_on SYNCASYNCNET */
   input  logic               reg_we,
   input  logic [7:0]         reg_addr,
   input  logic [31:0]        reg_wdata,
@@ -53,7 +57,7 @@ module jardq_ctrl #(
   logic gate_closed;
   logic close_event;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       gate_meta_q <= 1'b0;
       gate_sync_q <= 1'b0;
@@ -235,7 +239,7 @@ module jardq_ctrl #(
   assign issue_words = train_rd ? (train_two ? 3'd2 : 3'd1) : rd_words;
   assign gate_len    = train_rd ? 3'd1 : rd_words;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       dram_rd    <= 1'b0;
       dram_words <= '0;
@@ -248,7 +252,7 @@ module jardq_ctrl #(
   end
 
   // gate_en rises gate_cycle word cycles after the command leaves the logic
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       sched_q    <= '0;
       gap_q      <= '1;
@@ -265,7 +269,7 @@ module jardq_ctrl #(
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) gate_en <= 1'b0;
     else        gate_en <= sched_q[0] && pd_n;
   end
@@ -282,7 +286,7 @@ module jardq_ctrl #(
 
   assign clear_wait = 4'd4 + {2'b00, gate_code[5:4]};
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       low_count_q <= '0;
       gate_clr    <= 1'b0;
@@ -316,7 +320,7 @@ module jardq_ctrl #(
   // Core words
   // ==========================================================================
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       rx_word  <= '0;
       rx_valid <= 1'b0;

@@ -38,7 +38,7 @@ module pd_ctrl #(
   // Idle counter
   // --------------------------------------------------------------------------
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       idle_q <= '0;
     end else if (read_issued_i || busy_i || state_q == StDown || state_q == StWake) begin
@@ -94,7 +94,7 @@ module pd_ctrl #(
     endcase
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       state_q <= StOn;
       count_q <= '0;
@@ -108,7 +108,7 @@ module pd_ctrl #(
   // Outputs
   // --------------------------------------------------------------------------
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       pd_n_o <= 1'b1;
     end else begin

@@ -63,7 +63,7 @@ module prbs7 #(
 
   assign gen_next = run16(gen_state_q);
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       gen_state_q <= Seed;
       gen_word_o  <= '0;
@@ -94,7 +94,7 @@ module prbs7 #(
     assign expected = next16(history_q);
     assign sum      = {1'b0, count_q} + {{(CountW-4){1'b0}}, popcount16(expected[15:0] ^ word)};
 
-    always_ff @(posedge clk_i or negedge rst_ni) begin
+    always_ff @(posedge clk_i) begin
       if (!rst_ni) begin
         history_q <= '0;
         locked_q  <= 1'b0;

@@ -79,7 +79,7 @@ module regs #(
   // Control
   // --------------------------------------------------------------------------
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       train_start_o <= 1'b0;
       prbs_clear_o  <= 1'b0;
@@ -97,7 +97,7 @@ module regs #(
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       start_gate_code_o  <= 6'd32;
       start_gate_cycle_o <= 5'd17;
@@ -117,7 +117,7 @@ module regs #(
   // Code overrides
   // --------------------------------------------------------------------------
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       ovr_codes_we_o   <= 1'b0;
       ovr_dsk_we_o     <= '0;
@@ -167,7 +167,7 @@ module regs #(
     endcase
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) reg_rdata_o <= '0;
     else         reg_rdata_o <= read_value;
   end

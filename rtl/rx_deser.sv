@@ -110,7 +110,7 @@ module rx_deser #(
   logic [PtrW-1:0] wr_gray_meta_q;
   logic [PtrW-1:0] wr_gray_sync_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       wr_gray_meta_q <= '0;
       wr_gray_sync_q <= '0;
@@ -125,7 +125,7 @@ module rx_deser #(
 
   assign not_empty = to_gray(rd_bin_q) != wr_gray_sync_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       rd_bin_q <= '0;
     end else if (not_empty) begin
@@ -134,7 +134,7 @@ module rx_deser #(
   end
 
   // Output stays zero when idle so that nothing unknown leaves the block
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       word_o  <= '0;
       valid_o <= 1'b0;

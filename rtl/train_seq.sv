@@ -58,21 +58,25 @@ module train_seq #(
     PhDone   = 3'd5
   } phase_e;
 
-  typedef enum logic [3:0] {
-    StIdle         = 4'd0,
-    StGateStart    = 4'd1,
-    StGateCoarse   = 4'd2,
-    StGateFine     = 4'd3,
-    StGatePlace    = 4'd4,
-    StStrobeCoarse = 4'd5,
-    StStrobeMid    = 4'd6,
-    StStrobeFine   = 4'd7,
-    StStrobeCalc   = 4'd8,
-    StDeskew       = 4'd9,
-    StDeskewCalc   = 4'd10,
-    StVerify       = 4'd11,
-    StVerifyCheck  = 4'd12,
-    StDone         = 4'd13
+  typedef enum logic [4:0] {
+    StIdle         = 5'd0,
+    StGateStart    = 5'd1,
+    StGateCoarse   = 5'd2,
+    StGateFine     = 5'd3,
+    StGateSpan     = 5'd4,
+    StGateBack     = 5'd5,
+    StGatePlace    = 5'd6,
+    StStrobeCoarse = 5'd7,
+    StStrobeMid    = 5'd8,
+    StStrobeMax    = 5'd9,
+    StStrobeFine   = 5'd10,
+    StStrobeCalc   = 5'd11,
+    StStrobeEdges  = 5'd12,
+    StDeskew       = 5'd13,
+    StDeskewCalc   = 5'd14,
+    StVerify       = 5'd15,
+    StVerifyCheck  = 5'd16,
+    StDone         = 5'd17
   } step_e;
 
   // Read spacing in word cycles. Gate points change the gate code, which must
@@ -111,6 +115,9 @@ module train_seq #(
   // Start reads, moves and placements of one gate search
   localparam logic [2:0]  GatePasses  = 3'd5;
 
+  // Levels of the trees that take a maximum over the bits, a power of two
+  localparam int Levels = $clog2(Bits);
+
   // ==========================================================================
   // Result pipeline
   // ==========================================================================
@@ -122,7 +129,7 @@ module train_seq #(
   logic [Bits-1:0]   r1_found_q;
   logic [4:0]        r1_shift_q [Bits];
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       r1_valid_q <= 1'b0;
       r1_pass_q  <= '0;
@@ -152,7 +159,7 @@ module train_seq #(
   logic [4:0]      r2_shift_q [Bits];
   logic [4:0]      r2_votes_q [Bits];
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       r2_valid_q <= 1'b0;
       r2_pass_q  <= '0;
@@ -177,23 +184,33 @@ module train_seq #(
     end
   end
 
-  // Stage 3: the shift most bits agree on; two bits at least
+  // Stage 3: the shift most bits agree on; two bits at least. A tree of pairs
+  // that keeps the lower bit on a tie picks what a scan from bit 0 would.
   logic [3:0] late_cycles;
   logic       late_ok;
 
   always_comb begin
-    logic [4:0] best_votes;
-    logic [4:0] best_shift;
-    best_votes = '0;
-    best_shift = '0;
+    logic [4:0] votes [Bits];
+    logic [4:0] shift [Bits];
     for (int i = 0; i < int'(Bits); i++) begin
-      if (r2_votes_q[i] > best_votes) begin
-        best_votes = r2_votes_q[i];
-        best_shift = r2_shift_q[i];
+      votes[i] = r2_votes_q[i];
+      shift[i] = r2_shift_q[i];
+    end
+    for (int level = 1; level <= Levels; level++) begin
+      for (int i = 0; i < int'(Bits) / 2; i++) begin
+        if (i < (int'(Bits) >> level)) begin
+          if (votes[2*i+1] > votes[2*i]) begin
+            votes[i] = votes[2*i+1];
+            shift[i] = shift[2*i+1];
+          end else begin
+            votes[i] = votes[2*i];
+            shift[i] = shift[2*i];
+          end
+        end
       end
     end
-    late_cycles = 4'(best_shift >> 1);
-    late_ok     = best_votes >= 5'd2;
+    late_cycles = 4'(shift[0] >> 1);
+    late_ok     = votes[0] >= 5'd2;
   end
 
   // ==========================================================================
@@ -256,10 +273,14 @@ module train_seq #(
   logic [6:0] coarse_right_q, coarse_right_d;
   logic [6:0] edge_left_q, edge_left_d;
   logic [6:0] edge_right_q, edge_right_d;
-  logic [6:0] coarse_left_bit_q [Bits];
   logic [6:0] coarse_left_bit_d [Bits];
-  logic [6:0] coarse_right_bit_q [Bits];
   logic [6:0] coarse_right_bit_d [Bits];
+  logic [6:0] fine_left_bit_d [Bits];
+  logic [6:0] fine_right_bit_d [Bits];
+  logic [6:0] left_bit_q [Bits];
+  logic [6:0] right_bit_q [Bits];
+  logic [6:0] left_max;
+  logic [6:0] right_max;
   logic [3:0] dsk_trained_q [Bits];
   logic [3:0] dsk_trained_d [Bits];
 
@@ -291,7 +312,7 @@ module train_seq #(
   assign result_valid = sw_active_q && r2_valid_q && (sw_results_q < sw_total_q);
   assign sw_done    = sw_active_q && (sw_results_q == sw_total_q) && (sw_closed_q == sw_total_q);
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       sw_active_q  <= 1'b0;
       sw_total_q   <= '0;
@@ -405,7 +426,7 @@ module train_seq #(
   // Codes
   // ==========================================================================
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       dqs_code_q   <= 7'd44;
       gate_code_q  <= 6'd32;
@@ -431,7 +452,7 @@ module train_seq #(
   end
 
   // Register writes wait for a closed gate and an idle sequencer
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       ovr_codes_pending_q <= 1'b0;
       ovr_dsk_pending_q   <= '0;
@@ -472,7 +493,7 @@ module train_seq #(
   // Results
   // ==========================================================================
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       for (int k = 0; k < 32; k++) pass_q[k] <= '0;
       for (int k = 0; k < 6; k++)  late_q[k] <= '0;
@@ -581,25 +602,25 @@ module train_seq #(
     bracket_high = batch_low_q + {1'b0, (f3 ? k3 : k2) - 3'd1, 2'b00};
   end
 
-  // Placement in the middle of the preamble, 250 ps before the first edge
-  logic              place_ok;
-  logic              place_done;
-  logic [5:0]        place_span;
-  logic signed [9:0] place_code;
-  logic signed [9:0] place_next;
-  logic [4:0]        place_cycle;
+  // Placement in the middle of the preamble, 250 ps before the first edge. It
+  // takes three word cycles, with the boundary edges and the distance back from
+  // them registered in turn, to keep the multiply out of the decision's path.
+  logic       span_ok;
+  logic [5:0] span_edge;
+  logic [5:0] span_codes;
+  logic       span_two;
+  logic [9:0] span_back;
+  logic       place_fine_ok_q;
+  logic [5:0] place_edge_q;
+  logic [5:0] place_span_q;
+  logic       place_two_q;
+  logic [9:0] place_back_q;
 
   always_comb begin
-    logic [1:0]  first_low;
-    logic [1:0]  first_high;
-    logic [5:0]  edge_j;
-    logic [5:0]  edge_j2;
-    logic [3:0]  boundary_j2;
-    logic [12:0] numerator;
-    logic [9:0]  codes_per_word;
-    logic [9:0]  back;
-    logic        fine_ok;
-    logic        two;
+    logic [1:0] first_low;
+    logic [1:0] first_high;
+    logic [5:0] edge_j2;
+    logic [3:0] boundary_j2;
 
     boundary_j2 = boundary_q + (span_two_q ? 4'd2 : 4'd1);
     first_low  = 2'd3;
@@ -608,31 +629,61 @@ module train_seq #(
       if (late_q[k] >= boundary_q + 4'd1)  first_low  = 2'(k);
       if (late_q[k+3] >= boundary_j2 + 4'd1) first_high = 2'(k);
     end
-    edge_j  = fine_low_q  + {4'd0, first_low}  + 6'd1;
-    edge_j2 = fine_high_q + {4'd0, first_high} + 6'd1;
+    span_edge = fine_low_q  + {4'd0, first_low}  + 6'd1;
+    edge_j2   = fine_high_q + {4'd0, first_high} + 6'd1;
 
     // tap size from an earlier pass
     if (slope_kept_q) begin
-      fine_ok    = &late_ok_q[2:0];
-      place_span = slope_q;
-      two        = slope_two_q;
+      span_ok    = &late_ok_q[2:0];
+      span_codes = slope_q;
+      span_two   = slope_two_q;
     end else begin
-      fine_ok    = &late_ok_q && (edge_j2 > edge_j);
-      place_span = edge_j2 - edge_j;
-      two        = span_two_q;
+      span_ok    = &late_ok_q && (edge_j2 > span_edge);
+      span_codes = edge_j2 - span_edge;
+      span_two   = span_two_q;
     end
+  end
 
-    numerator      = 13'({4'd0, boundary_q, 2'b00} + 10'd5) * 13'({7'd0, place_span});
-    back           = two ? 10'((numerator + 13'd7) >> 3) : 10'((numerator + 13'd3) >> 2);
-    codes_per_word = two ? {2'b00, place_span, 2'b00} : {1'b0, place_span, 3'b000};
+  always_comb begin
+    logic [12:0] numerator;
+    numerator = 13'({4'd0, boundary_q, 2'b00} + 10'd5) * 13'({7'd0, place_span_q});
+    span_back = place_two_q ? 10'((numerator + 13'd7) >> 3) : 10'((numerator + 13'd3) >> 2);
+  end
 
-    place_code  = $signed({4'd0, edge_j}) - $signed(back);
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      place_fine_ok_q <= 1'b0;
+      place_edge_q    <= '0;
+      place_span_q    <= '0;
+      place_two_q     <= 1'b0;
+      place_back_q    <= '0;
+    end else begin
+      if (step_q == StGateSpan) begin
+        place_fine_ok_q <= span_ok;
+        place_edge_q    <= span_edge;
+        place_span_q    <= span_codes;
+        place_two_q     <= span_two;
+      end
+      if (step_q == StGateBack) place_back_q <= span_back;
+    end
+  end
+
+  logic              place_ok;
+  logic              place_done;
+  logic signed [9:0] place_code;
+  logic signed [9:0] place_next;
+  logic [4:0]        place_cycle;
+
+  always_comb begin
+    logic [9:0] codes_per_word;
+    codes_per_word = place_two_q ? {2'b00, place_span_q, 2'b00} : {1'b0, place_span_q, 3'b000};
+    place_code     = $signed({4'd0, place_edge_q}) - $signed(place_back_q);
 
     // A code one past either end is taken at that end, at most 60 ps off,
     // because the word cycle beside it may have no room for the boundary.
     if (place_code == -10'sd1)  place_code = 10'sd0;
     if (place_code == 10'sd64)  place_code = 10'sd63;
-    place_ok    = fine_ok && (back < 10'd256);
+    place_ok    = place_fine_ok_q && (place_back_q < 10'd256);
     place_done  = place_ok && boundary_q == '0 && place_code >= 0 && place_code <= 10'sd63;
     place_cycle = gate_cycle_try_q;
     place_next  = place_code + 10'sd4;
@@ -655,14 +706,10 @@ module train_seq #(
   // Strobe and deskew arithmetic
   // ==========================================================================
 
-  // Coarse sweep at codes 8k+4
+  // Coarse sweep at codes 8k+4, each bit's first and last pass
   logic [Bits-1:0] coarse_found;
-  logic [6:0]      coarse_left_max;
-  logic [6:0]      coarse_right_max;
 
   always_comb begin
-    coarse_left_max  = '0;
-    coarse_right_max = '0;
     for (int i = 0; i < int'(Bits); i++) begin
       logic [6:0] left;
       logic [6:0] right;
@@ -680,22 +727,14 @@ module train_seq #(
       end
       coarse_left_bit_d[i]  = left;
       coarse_right_bit_d[i] = right;
-      if (coarse_found[i] && !bit_fail_q[i]) begin
-        if (left > coarse_left_max)   coarse_left_max  = left;
-        if (right > coarse_right_max) coarse_right_max = right;
-      end
     end
   end
 
   // Fine sweeps around the latest coarse edges. A left edge is the code after
   // the last fail and a right edge the code before the first fail, which keeps
-  // a lucky pass inside the undecided zone from moving either edge outward.
-  logic [6:0] fine_left_max;
-  logic [6:0] fine_right_max;
-
+  // a lucky pass inside the undecided zone from moving either edge outward. A
+  // bit whose coarse left edge is not the latest gives 0, which no maximum takes.
   always_comb begin
-    fine_left_max  = '0;
-    fine_right_max = '0;
     for (int i = 0; i < int'(Bits); i++) begin
       logic signed [8:0] left;
       logic [6:0]        right;
@@ -704,21 +743,38 @@ module train_seq #(
       for (int k = 0; k < 8; k++) begin
         if (!pass_q[k][i]) left = $signed({2'b00, coarse_left_q}) - 9'sd6 + 9'(k);
       end
-      right = coarse_right_bit_q[i];
+      right = right_bit_q[i];
       stop  = 1'b0;
-      if (coarse_right_bit_q[i] == coarse_right_q) begin
+      if (right_bit_q[i] == coarse_right_q) begin
         for (int k = 8; k < 16; k++) begin
           if (!stop && pass_q[k][i]) right = clip_code($signed({2'b00, coarse_right_q}) - 9'sd7 + 9'(k));
           if (!pass_q[k][i]) stop = 1'b1;
         end
       end
-      if (!bit_fail_q[i]) begin
-        if (coarse_left_bit_q[i] == coarse_left_q && clip_code(left) > fine_left_max) begin
-          fine_left_max = clip_code(left);
+      fine_left_bit_d[i]  = (left_bit_q[i] == coarse_left_q) ? clip_code(left) : 7'd0;
+      fine_right_bit_d[i] = right;
+    end
+  end
+
+  // Latest edges over the bits still in training, a cycle after the per-bit
+  // edges are registered. The tree keeps the path within one word cycle.
+  always_comb begin
+    logic [6:0] left [Bits];
+    logic [6:0] right [Bits];
+    for (int i = 0; i < int'(Bits); i++) begin
+      left[i]  = bit_fail_q[i] ? 7'd0 : left_bit_q[i];
+      right[i] = bit_fail_q[i] ? 7'd0 : right_bit_q[i];
+    end
+    for (int level = 1; level <= Levels; level++) begin
+      for (int i = 0; i < int'(Bits) / 2; i++) begin
+        if (i < (int'(Bits) >> level)) begin
+          left[i]  = (left[2*i+1] > left[2*i])   ? left[2*i+1]  : left[2*i];
+          right[i] = (right[2*i+1] > right[2*i]) ? right[2*i+1] : right[2*i];
         end
-        if (right > fine_right_max)         fine_right_max = right;
       end
     end
+    left_max  = left[0];
+    right_max = right[0];
   end
 
   // Deskew from the dsk codes at which each bit's left edge crosses the
@@ -762,8 +818,10 @@ module train_seq #(
 
   always_comb begin
     unique case (step_q)
-      StGateStart, StGateCoarse, StGateFine, StGatePlace:              phase = PhGate;
-      StStrobeCoarse, StStrobeMid, StStrobeFine, StStrobeCalc:         phase = PhStrobe;
+      StGateStart, StGateCoarse, StGateFine, StGateSpan, StGateBack,
+      StGatePlace:                                                     phase = PhGate;
+      StStrobeCoarse, StStrobeMid, StStrobeMax, StStrobeFine,
+      StStrobeCalc, StStrobeEdges:                                     phase = PhStrobe;
       StDeskew, StDeskewCalc:                                          phase = PhDeskew;
       StVerify, StVerifyCheck:                                         phase = PhVerify;
       StDone:                                                          phase = PhDone;
@@ -885,13 +943,16 @@ module train_seq #(
       end
 
       StGateFine: begin
-        if (sw_done) step_d = StGatePlace;
+        if (sw_done) step_d = StGateSpan;
       end
+
+      StGateSpan: step_d = StGateBack;
+      StGateBack: step_d = StGatePlace;
 
       StGatePlace: begin
         if (place_ok && !slope_kept_q) begin
-          slope_d       = place_span;
-          slope_two_d   = span_two_q;
+          slope_d       = place_span_q;
+          slope_two_d   = place_two_q;
           slope_known_d = 1'b1;
         end
         if (!place_ok || (!place_done && gate_pass_q == GatePasses - 3'd1)) begin
@@ -923,25 +984,28 @@ module train_seq #(
 
       StStrobeMid: begin
         bit_fail_d = bit_fail_q | ~coarse_found;
-        if (&(bit_fail_q | ~coarse_found)) begin
-          step_d = StDone;
-        end else begin
-          step_d         = StStrobeFine;
-          coarse_left_d  = coarse_left_max;
-          coarse_right_d = coarse_right_max;
-          sweep_start    = 1'b1;
-          sweep_points   = 6'd16;
-        end
+        if (&(bit_fail_q | ~coarse_found)) step_d = StDone;
+        else                               step_d = StStrobeMax;
+      end
+
+      StStrobeMax: begin
+        step_d         = StStrobeFine;
+        coarse_left_d  = left_max;
+        coarse_right_d = right_max;
+        sweep_start    = 1'b1;
+        sweep_points   = 6'd16;
       end
 
       StStrobeFine: begin
         if (sw_done) step_d = StStrobeCalc;
       end
 
-      StStrobeCalc: begin
+      StStrobeCalc: step_d = StStrobeEdges;
+
+      StStrobeEdges: begin
         step_d       = StDeskew;
-        edge_left_d  = fine_left_max;
-        edge_right_d = fine_right_max;
+        edge_left_d  = left_max;
+        edge_right_d = right_max;
         sweep_start  = 1'b1;
         sweep_points = 6'd32;
       end
@@ -988,7 +1052,7 @@ module train_seq #(
   // Registers
   // ==========================================================================
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       step_q      <= StIdle;
       gate_fail_q <= 1'b0;
@@ -1002,7 +1066,7 @@ module train_seq #(
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       gate_pass_q          <= '0;
       retry_q              <= '0;
@@ -1040,7 +1104,7 @@ module train_seq #(
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       start_dqs_q    <= 7'd44;
       coarse_left_q  <= '0;
@@ -1048,9 +1112,9 @@ module train_seq #(
       edge_left_q    <= '0;
       edge_right_q   <= '0;
       for (int i = 0; i < int'(Bits); i++) begin
-        coarse_left_bit_q[i]  <= '0;
-        coarse_right_bit_q[i] <= '0;
-        dsk_trained_q[i]      <= '0;
+        left_bit_q[i]    <= '0;
+        right_bit_q[i]   <= '0;
+        dsk_trained_q[i] <= '0;
       end
     end else begin
       if (start_i && (step_q == StIdle || step_q == StDone)) start_dqs_q <= start_dqs_code_i;
@@ -1060,8 +1124,14 @@ module train_seq #(
       edge_right_q   <= edge_right_d;
       if (step_q == StStrobeMid) begin
         for (int i = 0; i < int'(Bits); i++) begin
-          coarse_left_bit_q[i]  <= coarse_left_bit_d[i];
-          coarse_right_bit_q[i] <= coarse_right_bit_d[i];
+          left_bit_q[i]  <= coarse_left_bit_d[i];
+          right_bit_q[i] <= coarse_right_bit_d[i];
+        end
+      end
+      if (step_q == StStrobeCalc) begin
+        for (int i = 0; i < int'(Bits); i++) begin
+          left_bit_q[i]  <= fine_left_bit_d[i];
+          right_bit_q[i] <= fine_right_bit_d[i];
         end
       end
       if (step_q == StDeskewCalc) begin
@@ -1072,7 +1142,7 @@ module train_seq #(
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       phase_timer_q <= '0;
       cycles_q      <= '0;
@@ -1091,7 +1161,7 @@ module train_seq #(
   // Status
   // ==========================================================================
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_i) begin
     if (!rst_ni) phase_q <= PhIdle;
     else         phase_q <= phase;
   end
