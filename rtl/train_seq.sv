@@ -68,15 +68,13 @@ module train_seq #(
     StGatePlace    = 5'd6,
     StStrobeCoarse = 5'd7,
     StStrobeMid    = 5'd8,
-    StStrobeMax    = 5'd9,
-    StStrobeFine   = 5'd10,
-    StStrobeCalc   = 5'd11,
-    StStrobeEdges  = 5'd12,
-    StDeskew       = 5'd13,
-    StDeskewCalc   = 5'd14,
-    StVerify       = 5'd15,
-    StVerifyCheck  = 5'd16,
-    StDone         = 5'd17
+    StStrobeFine   = 5'd9,
+    StStrobeCalc   = 5'd10,
+    StDeskew       = 5'd11,
+    StDeskewCalc   = 5'd12,
+    StVerify       = 5'd13,
+    StVerifyCheck  = 5'd14,
+    StDone         = 5'd15
   } step_e;
 
   // Read spacing in word cycles. Gate points change the gate code, which must
@@ -273,16 +271,17 @@ module train_seq #(
   logic [6:0] coarse_right_q, coarse_right_d;
   logic [6:0] edge_left_q, edge_left_d;
   logic [6:0] edge_right_q, edge_right_d;
-  logic [6:0] coarse_left_bit_d [Bits];
-  logic [6:0] coarse_right_bit_d [Bits];
-  logic [6:0] fine_left_bit_d [Bits];
-  logic [6:0] fine_right_bit_d [Bits];
-  logic [6:0] left_bit_q [Bits];
-  logic [6:0] right_bit_q [Bits];
-  logic [6:0] left_max;
-  logic [6:0] right_max;
+  logic [6:0] coarse_left_bit_q [Bits];
+  logic [6:0] coarse_right_bit_q [Bits];
   logic [3:0] dsk_trained_q [Bits];
-  logic [3:0] dsk_trained_d [Bits];
+
+  // bit scans
+  logic [$clog2(Bits):0]   scan_q;
+  logic [$clog2(Bits)-1:0] scan_bit;
+  logic                    scan_done;
+  logic [31:0]             scan_pass;
+  logic [6:0]              scan_left_q, scan_left_d;
+  logic [6:0]              scan_right_q, scan_right_d;
 
   // codes
   logic              ovr_codes_pending_q;
@@ -706,27 +705,35 @@ module train_seq #(
   // Strobe and deskew arithmetic
   // ==========================================================================
 
-  // Coarse sweep at codes 8k+4, each bit's first and last pass
-  logic [Bits-1:0] coarse_found;
+  // The edge and deskew arithmetic takes one bit a word cycle, in a scan of
+  // all the bits that keeps the latest edges as running maxima, and the step
+  // decides in one more cycle from the registered results. One copy of the
+  // arithmetic is a fraction of the logic that sixteen would be, and the
+  // scans add three times Bits cycles to the training.
+  assign scan_bit  = scan_q[$clog2(Bits)-1:0];
+  assign scan_done = scan_q[$clog2(Bits)];
 
   always_comb begin
-    for (int i = 0; i < int'(Bits); i++) begin
-      logic [6:0] left;
-      logic [6:0] right;
-      left  = '0;
-      right = '0;
-      coarse_found[i] = 1'b0;
-      for (int k = 15; k >= 0; k--) begin
-        if (pass_q[k][i]) left = 7'(8*k + 4);
+    for (int k = 0; k < 32; k++) scan_pass[k] = pass_q[k][scan_bit];
+  end
+
+  // Coarse sweep at codes 8k+4: the bit's first and last pass
+  logic       coarse_found;
+  logic [6:0] coarse_left;
+  logic [6:0] coarse_right;
+
+  always_comb begin
+    coarse_left  = '0;
+    coarse_right = '0;
+    coarse_found = 1'b0;
+    for (int k = 15; k >= 0; k--) begin
+      if (scan_pass[k]) coarse_left = 7'(8*k + 4);
+    end
+    for (int k = 0; k < 16; k++) begin
+      if (scan_pass[k]) begin
+        coarse_right = 7'(8*k + 4);
+        coarse_found = 1'b1;
       end
-      for (int k = 0; k < 16; k++) begin
-        if (pass_q[k][i]) begin
-          right = 7'(8*k + 4);
-          coarse_found[i] = 1'b1;
-        end
-      end
-      coarse_left_bit_d[i]  = left;
-      coarse_right_bit_d[i] = right;
     end
   end
 
@@ -734,78 +741,74 @@ module train_seq #(
   // the last fail and a right edge the code before the first fail, which keeps
   // a lucky pass inside the undecided zone from moving either edge outward. A
   // bit whose coarse left edge is not the latest gives 0, which no maximum takes.
+  logic [6:0] fine_left;
+  logic [6:0] fine_right;
+
   always_comb begin
-    for (int i = 0; i < int'(Bits); i++) begin
-      logic signed [8:0] left;
-      logic [6:0]        right;
-      logic              stop;
-      left = $signed({2'b00, coarse_left_q}) - 9'sd7;
-      for (int k = 0; k < 8; k++) begin
-        if (!pass_q[k][i]) left = $signed({2'b00, coarse_left_q}) - 9'sd6 + 9'(k);
+    logic signed [8:0] left;
+    logic              stop;
+    left = $signed({2'b00, coarse_left_q}) - 9'sd7;
+    for (int k = 0; k < 8; k++) begin
+      if (!scan_pass[k]) left = $signed({2'b00, coarse_left_q}) - 9'sd6 + 9'(k);
+    end
+    fine_left  = (coarse_left_bit_q[scan_bit] == coarse_left_q) ? clip_code(left) : 7'd0;
+    fine_right = coarse_right_bit_q[scan_bit];
+    stop       = 1'b0;
+    if (coarse_right_bit_q[scan_bit] == coarse_right_q) begin
+      for (int k = 8; k < 16; k++) begin
+        if (!stop && scan_pass[k]) fine_right = clip_code($signed({2'b00, coarse_right_q}) - 9'sd7 + 9'(k));
+        if (!scan_pass[k]) stop = 1'b1;
       end
-      right = right_bit_q[i];
-      stop  = 1'b0;
-      if (right_bit_q[i] == coarse_right_q) begin
-        for (int k = 8; k < 16; k++) begin
-          if (!stop && pass_q[k][i]) right = clip_code($signed({2'b00, coarse_right_q}) - 9'sd7 + 9'(k));
-          if (!pass_q[k][i]) stop = 1'b1;
-        end
-      end
-      fine_left_bit_d[i]  = (left_bit_q[i] == coarse_left_q) ? clip_code(left) : 7'd0;
-      fine_right_bit_d[i] = right;
     end
   end
 
-  // Latest edges over the bits still in training, a cycle after the per-bit
-  // edges are registered. The tree keeps the path within one word cycle.
-  always_comb begin
-    logic [6:0] left [Bits];
-    logic [6:0] right [Bits];
-    for (int i = 0; i < int'(Bits); i++) begin
-      left[i]  = bit_fail_q[i] ? 7'd0 : left_bit_q[i];
-      right[i] = bit_fail_q[i] ? 7'd0 : right_bit_q[i];
-    end
-    for (int level = 1; level <= Levels; level++) begin
-      for (int i = 0; i < int'(Bits) / 2; i++) begin
-        if (i < (int'(Bits) >> level)) begin
-          left[i]  = (left[2*i+1] > left[2*i])   ? left[2*i+1]  : left[2*i];
-          right[i] = (right[2*i+1] > right[2*i]) ? right[2*i+1] : right[2*i];
-        end
-      end
-    end
-    left_max  = left[0];
-    right_max = right[0];
-  end
-
-  // Deskew from the dsk codes at which each bit's left edge crosses the
+  // Deskew from the dsk codes at which the bit's left edge crosses the
   // latest left edge and its right edge the latest right edge
-  logic [Bits-1:0] dsk_range_fail;
+  logic [3:0] dsk_trained;
+  logic       dsk_range_fail;
 
   always_comb begin
-    for (int i = 0; i < int'(Bits); i++) begin
-      logic [4:0] first_fail;
-      logic [4:0] last_fail;
-      logic       left_fail_seen;
-      logic       right_fail_seen;
-      logic [4:0] left_code;
-      logic [4:0] right_code;
-      logic [5:0] sum;
-      first_fail      = '0;
-      last_fail       = '0;
-      left_fail_seen  = 1'b0;
-      right_fail_seen = 1'b0;
-      for (int k = 15; k >= 0; k--) begin
-        if (!pass_q[k][i]) begin first_fail = 5'(k); left_fail_seen = 1'b1; end
-      end
-      for (int k = 0; k < 16; k++) begin
-        if (!pass_q[16+k][i]) begin last_fail = 5'(k); right_fail_seen = 1'b1; end
-      end
-      left_code  = (first_fail == '0) ? 5'd0 : first_fail - 5'd1;
-      right_code = right_fail_seen ? last_fail + 5'd1 : 5'd0;
-      sum        = {1'b0, left_code} + {1'b0, right_code} + 6'd1;
-      dsk_trained_d[i]  = 4'(sum >> 1);
-      dsk_range_fail[i] = !left_fail_seen || right_code > 5'd15;
+    logic [4:0] first_fail;
+    logic [4:0] last_fail;
+    logic       left_fail_seen;
+    logic       right_fail_seen;
+    logic [4:0] left_code;
+    logic [4:0] right_code;
+    logic [5:0] sum;
+    first_fail      = '0;
+    last_fail       = '0;
+    left_fail_seen  = 1'b0;
+    right_fail_seen = 1'b0;
+    for (int k = 15; k >= 0; k--) begin
+      if (!scan_pass[k]) begin first_fail = 5'(k); left_fail_seen = 1'b1; end
     end
+    for (int k = 0; k < 16; k++) begin
+      if (!scan_pass[16+k]) begin last_fail = 5'(k); right_fail_seen = 1'b1; end
+    end
+    left_code      = (first_fail == '0) ? 5'd0 : first_fail - 5'd1;
+    right_code     = right_fail_seen ? last_fail + 5'd1 : 5'd0;
+    sum            = {1'b0, left_code} + {1'b0, right_code} + 6'd1;
+    dsk_trained    = 4'(sum >> 1);
+    dsk_range_fail = !left_fail_seen || right_code > 5'd15;
+  end
+
+  // Running maxima over the bits still in training
+  always_comb begin
+    logic       keep;
+    logic [6:0] left;
+    logic [6:0] right;
+    keep  = 1'b0;
+    left  = coarse_left;
+    right = coarse_right;
+    if (step_q == StStrobeMid) begin
+      keep = !scan_done && !bit_fail_q[scan_bit] && coarse_found;
+    end else if (step_q == StStrobeCalc) begin
+      keep  = !scan_done && !bit_fail_q[scan_bit];
+      left  = fine_left;
+      right = fine_right;
+    end
+    scan_left_d  = (keep && left > scan_left_q)   ? left  : scan_left_q;
+    scan_right_d = (keep && right > scan_right_q) ? right : scan_right_q;
   end
 
   // ==========================================================================
@@ -820,8 +823,7 @@ module train_seq #(
     unique case (step_q)
       StGateStart, StGateCoarse, StGateFine, StGateSpan, StGateBack,
       StGatePlace:                                                     phase = PhGate;
-      StStrobeCoarse, StStrobeMid, StStrobeMax, StStrobeFine,
-      StStrobeCalc, StStrobeEdges:                                     phase = PhStrobe;
+      StStrobeCoarse, StStrobeMid, StStrobeFine, StStrobeCalc:         phase = PhStrobe;
       StDeskew, StDeskewCalc:                                          phase = PhDeskew;
       StVerify, StVerifyCheck:                                         phase = PhVerify;
       StDone:                                                          phase = PhDone;
@@ -983,31 +985,31 @@ module train_seq #(
       end
 
       StStrobeMid: begin
-        bit_fail_d = bit_fail_q | ~coarse_found;
-        if (&(bit_fail_q | ~coarse_found)) step_d = StDone;
-        else                               step_d = StStrobeMax;
-      end
-
-      StStrobeMax: begin
-        step_d         = StStrobeFine;
-        coarse_left_d  = left_max;
-        coarse_right_d = right_max;
-        sweep_start    = 1'b1;
-        sweep_points   = 6'd16;
+        if (!scan_done) begin
+          bit_fail_d[scan_bit] = bit_fail_q[scan_bit] | !coarse_found;
+        end else if (&bit_fail_q) begin
+          step_d = StDone;
+        end else begin
+          step_d         = StStrobeFine;
+          coarse_left_d  = scan_left_q;
+          coarse_right_d = scan_right_q;
+          sweep_start    = 1'b1;
+          sweep_points   = 6'd16;
+        end
       end
 
       StStrobeFine: begin
         if (sw_done) step_d = StStrobeCalc;
       end
 
-      StStrobeCalc: step_d = StStrobeEdges;
-
-      StStrobeEdges: begin
-        step_d       = StDeskew;
-        edge_left_d  = left_max;
-        edge_right_d = right_max;
-        sweep_start  = 1'b1;
-        sweep_points = 6'd32;
+      StStrobeCalc: begin
+        if (scan_done) begin
+          step_d       = StDeskew;
+          edge_left_d  = scan_left_q;
+          edge_right_d = scan_right_q;
+          sweep_start  = 1'b1;
+          sweep_points = 6'd32;
+        end
       end
 
       // ------------------------------------------------------------ deskew ---
@@ -1016,8 +1018,9 @@ module train_seq #(
       end
 
       StDeskewCalc: begin
-        bit_fail_d = bit_fail_q | dsk_range_fail;
-        if (&(bit_fail_q | dsk_range_fail)) begin
+        if (!scan_done) begin
+          bit_fail_d[scan_bit] = bit_fail_q[scan_bit] | dsk_range_fail;
+        end else if (&bit_fail_q) begin
           step_d = StDone;
         end else begin
           step_d       = StVerify;
@@ -1112,9 +1115,9 @@ module train_seq #(
       edge_left_q    <= '0;
       edge_right_q   <= '0;
       for (int i = 0; i < int'(Bits); i++) begin
-        left_bit_q[i]    <= '0;
-        right_bit_q[i]   <= '0;
-        dsk_trained_q[i] <= '0;
+        coarse_left_bit_q[i]  <= '0;
+        coarse_right_bit_q[i] <= '0;
+        dsk_trained_q[i]      <= '0;
       end
     end else begin
       if (start_i && (step_q == StIdle || step_q == StDone)) start_dqs_q <= start_dqs_code_i;
@@ -1122,23 +1125,28 @@ module train_seq #(
       coarse_right_q <= coarse_right_d;
       edge_left_q    <= edge_left_d;
       edge_right_q   <= edge_right_d;
-      if (step_q == StStrobeMid) begin
-        for (int i = 0; i < int'(Bits); i++) begin
-          left_bit_q[i]  <= coarse_left_bit_d[i];
-          right_bit_q[i] <= coarse_right_bit_d[i];
-        end
+      if (step_q == StStrobeMid && !scan_done) begin
+        coarse_left_bit_q[scan_bit]  <= coarse_left;
+        coarse_right_bit_q[scan_bit] <= coarse_right;
       end
-      if (step_q == StStrobeCalc) begin
-        for (int i = 0; i < int'(Bits); i++) begin
-          left_bit_q[i]  <= fine_left_bit_d[i];
-          right_bit_q[i] <= fine_right_bit_d[i];
-        end
-      end
-      if (step_q == StDeskewCalc) begin
-        for (int i = 0; i < int'(Bits); i++) begin
-          dsk_trained_q[i] <= dsk_range_fail[i] ? 4'd0 : dsk_trained_d[i];
-        end
-      end
+      if (step_q == StDeskewCalc && !scan_done) dsk_trained_q[scan_bit] <= dsk_range_fail ? 4'd0 : dsk_trained;
+    end
+  end
+
+  // Bit scans restart on entry to each scanning step
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      scan_q       <= '0;
+      scan_left_q  <= '0;
+      scan_right_q <= '0;
+    end else if (step_q == StStrobeMid || step_q == StStrobeCalc || step_q == StDeskewCalc) begin
+      scan_q       <= scan_q + 1'b1;
+      scan_left_q  <= scan_left_d;
+      scan_right_q <= scan_right_d;
+    end else begin
+      scan_q       <= '0;
+      scan_left_q  <= '0;
+      scan_right_q <= '0;
     end
   end
 
