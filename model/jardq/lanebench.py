@@ -45,6 +45,7 @@ def measured_model(folder, this, lane_follows, workers=modelbench.WORKERS):
     print(f"model_cpu_s = {sum(cpu.values()):.1f}")
     if model["path_error"] is not None:
         raise LaneError(f"the path-level transient gave no timing: {model['path_error']}")
+    modelbench.q_window_verdict(model, this)
     # A closed eye fails its rows through trainable(), with eye_edges_outside
     # printed, so the edge check stops the bench only where the eye is open.
     if model["outside"] and eye_open(model):

@@ -25,6 +25,7 @@ from . import blocks, channel, clocking, dram, eye, front, lanedeck, link, misma
 ROOT = Path(__file__).resolve().parents[2]
 UI = link.UI
 WORKERS = 2
+SDC_FILE = ROOT / "flow" / "constraint.sdc"
 
 # =============================================================================
 # Run settings
@@ -43,6 +44,10 @@ TARGET_RATE    = 1e-12
 APERTURE_SPAN  = 15e-12
 APERTURE_COARSE = 3e-12
 APERTURE_FINE  = 0.75e-12
+
+# The logic's clk_div4 leaves the byte at the spine root, not at a slice
+LOGIC_CLOCK    = "v(div4)"
+DEMUXES        = {"rising": range(0, 4), "falling": range(4, 8)}
 
 
 class BenchError(Exception):
@@ -283,9 +288,9 @@ def path_timing(waves, victim, sent, this, line, deskew, aperture):
         raise BenchError(f"arm fell {arm_fall.size} times in the path run, not once")
     close_edges = int(np.sum(gated > arm_fall[0]))
 
-    # q against div4 at the far slice. The demux hands a group on about 0.2 ns after div4
-    # falls, before the div4 rising edge at which the real-number model hands it on, so the
-    # delay is taken from div4 falling. The deserializer then takes the group at the same
+    # q against div4 at the far slice. The demuxes hand a group on 0.2 to 0.35 ns after
+    # div4 falls, before the div4 rising edge at which the real-number model hands it on, so
+    # the delay is taken from div4 falling. The deserializer then takes the group at the same
     # div4 falling edge in both. The two demuxes hand on about 0.1 ns apart, and the later
     # one is kept because it sets the deserializer's setup.
     div4 = waveform.crossings(time_axis, waves["v(div4_a8)"], half, -1)
@@ -294,9 +299,98 @@ def path_timing(waves, victim, sent, this, line, deskew, aperture):
     if not q_delays:
         raise BenchError("no q edge follows a div4 falling edge in the path run")
 
+    # q window at the logic's clk_div4
+    skew = spine[("left", link.SLICES - 1)] - spine[("left", 0)]
+    window = q_window(waves, half, opened, skew)
+
     return {"eye": found, "strobe_insertion": strobe_insertion, "duty": duty, "spine": spine,
             "data_insertion": data_insertion, "close_edges": close_edges, "q_delay": float(np.max(q_delays)),
-            "strobe_delay": strobe_delay, "pad_to_gate": float(np.median(pad_to_gate))}
+            "strobe_delay": strobe_delay, "pad_to_gate": float(np.median(pad_to_gate)), "q_window": window}
+
+
+def q_window(waves, level, start, skew):
+    """Earliest and latest q edge of each demux after the preceding clk_div4 falling edge, seconds.
+
+    Edges before the first clk_div4 falling edge after start (power-up) are
+    left out. The demuxes are those of the far slice, the only slice that
+    carries a bit in the path deck. The near slice takes its strobe earlier
+    by the spine skew and hands q on that much sooner, so the byte's earliest
+    edge is the far slice's less skew. The far slice sets the latest.
+    """
+    time_axis = waves["time"]
+    clock = waveform.crossings(time_axis, waves[LOGIC_CLOCK], level, -1)
+    clock = clock[clock > start]
+    if clock.size == 0:
+        raise BenchError(f"clk_div4 ({LOGIC_CLOCK}) does not fall after the gate opens in the path run")
+    window = {}
+    for name, bits in DEMUXES.items():
+        edges = np.concatenate([waveform.crossings(time_axis, waves[f"v(q{bit})"], level) for bit in bits])
+        edges = edges[edges > clock[0]]
+        if edges.size == 0:
+            raise BenchError(f"the {name} demux hands on no q edge after a clk_div4 falling edge in the path run")
+        delays = [edge - clock[clock < edge][-1] for edge in edges]
+        window[name] = (float(min(delays)), float(max(delays)))
+    window["early"] = min(window[name][0] for name in DEMUXES) - skew
+    window["late"] = max(window[name][1] for name in DEMUXES)
+    return window
+
+
+# =============================================================================
+# q input delays of the logic
+# =============================================================================
+Q_DELAY_COMMAND = re.compile(r"set_input_delay\s+-clock\s+clk_div4\s+-clock_fall\s+-(min|max)\s+(\S+)"
+                             r"\s+\[get_ports\s+\{q\[\*\]\}\]")
+
+
+def q_input_delays(path=SDC_FILE):
+    """The -min and -max input delays of q after the clk_div4 falling edge in the logic's constraints, ps.
+
+    Exactly one command of each is read. Any other set_input_delay that names
+    clk_div4 or q fails, so that a bound written in another form is never
+    left out of the check.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    bounds = {}
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line.startswith("set_input_delay") or not ("clk_div4" in line or "q[" in line):
+            continue
+        match = Q_DELAY_COMMAND.fullmatch(line)
+        if match is None:
+            raise BenchError(f"{path}:{number}: unparsed input delay of q in {line!r}")
+        bound, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            value = None
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"{path}:{number}: unparsed -{bound} value {text!r}")
+        if bound in bounds:
+            raise BenchError(f"{path}:{number}: the -{bound} input delay of q is given twice")
+        bounds[bound] = value
+    missing = [f"-{bound}" for bound in ("min", "max") if bound not in bounds]
+    if missing:
+        raise BenchError(f"{path} lacks the {' and '.join(missing)} input delay of q against clk_div4 falling")
+    if bounds["min"] > bounds["max"]:
+        raise BenchError(f"{path}: the -min input delay of q, {bounds['min']:g} ps, exceeds its -max, "
+                         f"{bounds['max']:g} ps")
+    return bounds
+
+
+def check_q_window(window, bounds, corner, source=SDC_FILE):
+    """BenchError unless the byte's q edges lie within the input delays of q."""
+    early, late = window["early"] * 1e12, window["late"] * 1e12
+    if not (np.isfinite(early) and np.isfinite(late)):
+        raise BenchError(f"corner {corner}: the q window was not measured ({early} to {late} ps)")
+    faults = []
+    if early < bounds["min"]:
+        faults.append(f"the earliest q edge, {early:.2f} ps, lies below the -min of {bounds['min']:g} ps")
+    if late > bounds["max"]:
+        faults.append(f"the latest q edge, {late:.2f} ps, lies above the -max of {bounds['max']:g} ps")
+    if faults:
+        raise BenchError(f"corner {corner}: {' and '.join(faults)} after the clk_div4 falling edge ({source})")
 
 
 # =============================================================================
@@ -772,6 +866,12 @@ def report(model, cpu, this, out=sys.stdout):
         "aperture_ps": timing.aperture * 1e12,
         "clk_to_q_ps": model["clk_to_q"] * 1e12,
         "q_delay_ps": found["q_delay"] * 1e12,
+        "q_early_ps": found["q_window"]["early"] * 1e12,
+        "q_late_ps": found["q_window"]["late"] * 1e12,
+        "q_rising_early_ps": found["q_window"]["rising"][0] * 1e12,
+        "q_rising_late_ps": found["q_window"]["rising"][1] * 1e12,
+        "q_falling_early_ps": found["q_window"]["falling"][0] * 1e12,
+        "q_falling_late_ps": found["q_window"]["falling"][1] * 1e12,
         "pad_to_gate_ps": found["pad_to_gate"] * 1e12,
         "gate_insertion_ps": (model["gate"][0][0] - found["pad_to_gate"]) * 1e12,
         "gate_close_edges": found["close_edges"],
@@ -789,6 +889,21 @@ def report(model, cpu, this, out=sys.stdout):
         print(f"cpu_{name}_s = {seconds:.1f}", file=out)
     for name, value in figures(model, cpu).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", file=out)
+
+
+
+def q_window_verdict(model, this, out=sys.stdout):
+    """BenchError when the measured q edges leave the logic's q input delays, which are printed first.
+
+    Called after the figures are written, so that a failing corner still
+    prints them.
+    """
+    bounds = q_input_delays()
+    print("note: q edges are timed from clk_div4 at the spine root, and q_early_ps takes the near slice "
+          "as the far slice's earliest edge less the spine skew", file=out)
+    print(f"note: the logic's constraints allow q from {bounds['min']:g} to {bounds['max']:g} ps after "
+          f"clk_div4 falls", file=out)
+    check_q_window(model["timing_found"]["q_window"], bounds, this.name)
 
 
 # =============================================================================
@@ -814,6 +929,8 @@ def main(argv=None):
         print(f"cpu_s = {sum(cpu.values()):.1f}")
     else:
         report(model, cpu, this)
+    if model["path_error"] is None:
+        q_window_verdict(model, this)
     if model["failed_parts"]:
         print(f"modelbench: the mismatch run of seeds {model['failed_parts']} did not converge; "
               f"those bits took the worst offset of the others", file=sys.stderr)
