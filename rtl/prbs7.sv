@@ -81,36 +81,53 @@ module prbs7 #(
   // --------------------------------------------------------------------------
 
   // Each checker seeds itself from its first word and then runs free, so a
-  // single flipped bit counts once.
+  // single flipped bit counts once. A word's errors are counted in one word
+  // cycle and added to the total in the next, to keep the popcount and the
+  // saturating add out of one path.
   for (genvar i = 0; i < int'(Bits); i++) begin : g_check
     logic [15:0]       word;
     logic [6:0]        history_q;
     logic              locked_q;
+    logic [4:0]        miss_q;
+    logic              miss_valid_q;
     logic [CountW-1:0] count_q;
     logic [22:0]       expected;
     logic [CountW:0]   sum;
 
     assign word     = word_i[16*i +: 16];
     assign expected = next16(history_q);
-    assign sum      = {1'b0, count_q} + {{(CountW-4){1'b0}}, popcount16(expected[15:0] ^ word)};
+    assign sum      = {1'b0, count_q} + {{(CountW-4){1'b0}}, miss_q};
 
     always_ff @(posedge clk_i) begin
       if (!rst_ni) begin
         history_q <= '0;
         locked_q  <= 1'b0;
-        count_q   <= '0;
       end else if (clear_i) begin
         history_q <= '0;
         locked_q  <= 1'b0;
-        count_q   <= '0;
       end else if (check_i) begin
         if (!locked_q) begin
           history_q <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
           locked_q  <= 1'b1;
         end else begin
           history_q <= expected[22:16];
-          count_q   <= sum[CountW] ? '1 : sum[CountW-1:0];
         end
+      end
+    end
+
+    always_ff @(posedge clk_i) begin
+      if (!rst_ni) begin
+        miss_q       <= '0;
+        miss_valid_q <= 1'b0;
+        count_q      <= '0;
+      end else if (clear_i) begin
+        miss_q       <= '0;
+        miss_valid_q <= 1'b0;
+        count_q      <= '0;
+      end else begin
+        miss_valid_q <= check_i && locked_q;
+        if (check_i && locked_q) miss_q <= popcount16(expected[15:0] ^ word);
+        if (miss_valid_q)        count_q <= sum[CountW] ? '1 : sum[CountW-1:0];
       end
     end
 
