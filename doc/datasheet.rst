@@ -132,15 +132,23 @@ cycle. ``make gate-sweep`` trains from start codes 0, 16, 32, 48, 60 and 63
 with the gate starting 350 ps before to 1450 ps after the first data edge
 in 50 ps steps, 222 runs a corner. The table gives the runs that ended with
 ``train_fail`` and the longest training of the sweep, from ``make gate-sweep``
-at commit 7f1e56b on the parameter files of that commit.
+at commit 63d1436 on the parameter files of commit 65aa2ad.
 
 ==============================  ======  ======  ======  =========
 Start codes                     tt      ss      ff      ss_wire2x
 ==============================  ======  ======  ======  =========
 16, 32 and 48 (111 runs)        0       0       0       0
 0, 60 and 63 (111 runs)         0       0       0       0
-longest training (cycles)       796     918     789     904
+longest training (cycles)       848     974     841     961
 ==============================  ======  ======  ======  =========
+
+The edge and deskew arithmetic scans the bits one a word cycle with running
+maxima, and the gate placement takes three word cycles, so that every path
+of ``train_seq`` fits one word cycle at the slow corner (section 4.6). This
+adds 49 cycles to a training from cold against the single-cycle arithmetic
+of commit 65aa2ad. Every code trained in the 18 cases of the logic bench is
+the same, and the sweep above still ends without ``train_fail``. Its trained
+codes were not compared with the earlier sweep.
 
 4. Results
 ==========

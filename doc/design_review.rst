@@ -344,3 +344,74 @@ listed in ``signoff/pending`` with their attempts.
        10.8 ps at ss.
      - ``make gate-step`` at ss and ``make gate-window`` at every corner, at
        commit e70cfed.
+
+1.6 Findings of the review of the logic's layout
+------------------------------------------------
+
+A review of the plan for the logic's layout, made before any of it was
+built, found the faults below. Each entry gives the test or run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 28
+     - The benches cost 120 to 136 CPU-minutes at four corners before the
+       flow, both circuit faults reran the model bench at four corners, and
+       the flow of a logic of this size logs about 84 CPU-minutes, most of
+       it detailed routing.
+     - Every landing on a 2-core machine is at risk.
+     - The circuit faults rerun ``front_budget`` at two corners,
+       ``dqs_delay`` simulates a fifth less time, the logic maps to 21.5k
+       cells with no tie cells and no repair of re-timed paths, and CI runs
+       the flow to global routing (failure note
+       flow-detailed-route-cost). ``flow_violations`` stays pending with
+       the recorded whole flow.
+     - ``.ci/run`` prints its CPU-minutes and the flow's share; datasheet
+       4.5 and 4.6.
+   * - 29
+     - The flow's Makefile does not list the design's settings, so a
+       changed setting rebuilds nothing and report dates stay fresh.
+     - A settings change is signed off on old results.
+     - The flow stamps the hash of every input it was built from (the RTL,
+       the settings, the constraints and every script under ``flow/``),
+       and the flow bench fails its rows when any of them differs or a file
+       was added. The bench takes its figures from its own OpenROAD
+       sessions on the database, and the layout fault edits only that
+       database.
+     - ``tests/test_flow.py``; the planted run of datasheet 4.6.
+   * - 30
+     - Clock groups or a clock-to-clock false path take priority over the
+       ``set_max_delay`` on the Gray pointer, so the crossing has no path
+       end, and synthesis merges the Gray and binary top bits.
+     - ``flow_setup`` and ``flow_hold`` pass with the crossing untimed.
+     - No clock groups and no clock-to-clock false path. The bound is set
+       into the D pins of the first synchroniser stage, and the flow bench
+       fails unless each of the pointer's three bits has one timed end
+       under it at both corners.
+     - The flow bench at every run; the planted run of datasheet 4.6.
+   * - 31
+     - The model kept only the later demux's ``q`` edge, so a minimum input
+       delay taken from it would let the capture tree's latency grow past
+       the earlier demux's edge.
+     - ``flow_hold`` passes on a part that stores the next group's bits.
+     - The model bench measures the earliest and latest ``q`` edge of both
+       demuxes against ``clk_div4`` at the spine root, with the near
+       slice's spine skew, and fails at any corner where they leave the
+       window of the constraints (205 to 340 ps).
+     - The model bench at every corner; ``tests/test_qwindow.py``; the
+       planted run of datasheet 4.6.
+   * - 32
+     - ``.ci/run`` stops on a flow that exits with an error, so no row is
+       judged and the run's CPU is never printed.
+     - A landing fails outright where only the flow rows should.
+     - The flow keeps its status and log without stopping the run, and
+       the flow bench fails its rows with the flow's own error when the
+       flow did not finish.
+     - ``tests/test_flow.py``; the planted run of datasheet 4.6.
