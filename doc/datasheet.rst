@@ -447,6 +447,56 @@ which gave the same delays within 1e-4 ps in 21.4 CPU-s at ss, against
 side. ``dqs_delay`` holds a fine code for 1.5
 strobe cycles instead of 2, a fifth less simulated time (section 5.3).
 
+4.6 Logic layout
+----------------
+
+``jardq_ctrl`` is taken through the stock ASAP7 flow of OpenROAD-flow-scripts
+by ``flow/flow.sh`` with the settings of ``flow/config.mk`` and the
+constraints of ``flow/constraint.sdc``, on the kit's LVT cells. Synthesis maps
+to the slow corner's Liberty, and placement, the clock tree and global
+routing repair setup and hold at the slow and fast corners together. The
+table gives the settings that a review of the flow needs.
+
+==================================  ============================================
+Setting                             Value
+==================================  ============================================
+word clock, ``clk_div4``            1600 ps, 800 ps, 20 ps uncertainty
+derate                              0.95 early, 1.05 late
+``q`` input delay                   205 ps to 340 ps after ``clk_div4`` falls
+Gray write pointer                  ``set_max_delay 800``, clock latency ignored
+utilisation, placement density      45 %, 0.65, one site of padding
+global routing capacity held back   M2 60 %, M3 35 %, M4 to M7 25 %
+hold margin                         25 ps
+==================================  ============================================
+
+The ``q`` window covers the earliest and latest edges of both demuxes that
+the model bench measured at the four corners on the circuits of commit
+65aa2ad (209.7 to 334.2 ps, run folders ``build/qwindow``), and the model
+bench fails at any corner where they leave it. The detailed router's first pass costs 42 to 64 CPU-minutes
+on this logic, so CI ends the flow at global routing and the flow bench
+times that database on the global route's wire estimate (failure note
+flow-detailed-route-cost). ``make flow`` runs the whole flow for a designer.
+
+The flow bench (``bench/flow.py``) fails its rows with the flow's own error
+when the flow did not finish, and when any input that the flow stamped (the
+RTL, the settings, the constraints and every script under ``flow/``) has
+changed since. Each check of the review's findings 29 to 32 was planted in a
+copy of the project and failed as the table shows. The copies of entries 29,
+30 and 32 hold the flow database of commit 63d1436 ended at global routing.
+
+=====  ==========================================  ==============================================
+No.    Planted case                                Result
+=====  ==========================================  ==============================================
+29     utilisation 45 to 50 % in ``config.mk``,    the flow bench fails: the database is older
+       the flow not run again                      than ``flow/config.mk``
+30     ``set_clock_groups -asynchronous`` added,   the flow bench fails: 0 of 3 first-stage
+       the stamp rewritten by hand                 pointer bits have one timed end at slow
+31     ``q`` ``-max`` of 300 ps, model bench at    the model bench fails: the latest ``q`` edge,
+       tt                                          320.76 ps, lies above the ``-max``
+32     a typo in ``rtl/pd_ctrl.sv``, then          the flow bench fails: synth failed with
+       ``make flow FLOW_LAST=grt``                 status 2, design elaboration failed
+=====  ==========================================  ==============================================
+
 5. Blocks
 =========
 

@@ -53,4 +53,6 @@ export SKIP_REPORT_METRICS  = 1
 export PRE_FINAL_REPORT_TCL = $(JARDQ_FLOW)/final_report.tcl
 
 # ---------------------------------------------------------------- machine ----
-export NUM_CORES         ?= $(shell nproc)
+# At most four threads: eight on this 8-core machine doubled the CPU of
+# global placement (448 s against 174 to 203 s) for little wall time.
+export NUM_CORES         ?= $(shell nproc | awk '{ print ($$1 < 4 ? $$1 : 4) }')

@@ -115,9 +115,10 @@ virtual environment, netlists every leaf from its schematic with xschem and
 runs the tests (pytest, including Verilator lint and a Yosys synthesis of the
 logic to ASAP7 cells). `make lane CORNER=tt` measures the blocks, trains the
 logic on the model and runs the transistor lane on the trained codes.
-`.ci/run` calls `make test`, builds the logic bench and then runs
-`signoff run signoff/jardq.toml`, and prints its CPU and wall minutes at the
-end.
+`.ci/run` calls `make test`, builds the logic bench, runs the flow of the
+logic to global routing (`make flow FLOW_LAST=grt`, whose status and log are
+kept without stopping the run) and then runs `signoff run signoff/jardq.toml`.
+It prints its CPU and wall minutes at the end, with the flow's share.
 
 | Command | What it does |
 |---|---|
@@ -129,6 +130,8 @@ end.
 | `make logic` | the self-checking logic bench on the four corners' parameters |
 | `make gate-sweep` | training from six gate start codes over the strobe phases, at each corner |
 | `make reset` | the Icarus reset test of `jardq_ctrl` |
+| `make flow` | `jardq_ctrl` through the stock ASAP7 flow of OpenROAD-flow-scripts to a routed layout in `build/flow` |
+| `make flow FLOW_LAST=grt` | the same flow ended at global routing, as CI runs it |
 | `make wake CORNER=ss_wire2x` | settling of each block after `pd_n` rises, against `t_wake` |
 | `make dqs_delay CORNER=ss` | the strobe delay line over all 128 codes |
 | `make rx_offset` | the receiver offset over 50 fixed mismatch seeds |
@@ -148,8 +151,10 @@ edge. The lane uses it at every corner.
 
 The project needs the machine's `signoff` command, ngspice 45 with the
 BSIM-CMG OSDI model, xschem, Verilator 5, Icarus Verilog, Yosys with
-`read_slang`, Python 3.11, the ASAP7 kit under `PDK_ROOT` and the ASAP7
-Liberty files of OpenROAD-flow-scripts under `FLOW_HOME`.
+`read_slang`, Python 3.11, the ASAP7 kit under `PDK_ROOT`, and
+OpenROAD-flow-scripts with its ASAP7 platform under `FLOW_HOME` (OpenROAD,
+its Yosys and KLayout). The flow's `make lvs` fails as installed, so no LVS
+of the logic's layout is claimed.
 `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every item that failed is listed in
 `signoff/pending`, which CI prints.
