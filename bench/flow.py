@@ -178,8 +178,13 @@ def worst_slack(text, kind):
 
 
 def unconstrained(text):
+    """Endpoints without a timing check, from OpenSTA's check_setup and its warning."""
+    if figure(text, "unconstrained_clean", r"([01])") == "1":
+        return 0
     match = re.search(r"There (?:are|is) (\d+) unconstrained endpoints?", text)
-    return int(match.group(1)) if match else 0
+    if not match:
+        raise FlowError("check_setup found a problem but printed no count of unconstrained endpoints")
+    return int(match.group(1))
 
 
 # =============================================================================

@@ -84,7 +84,7 @@ report_worst_slack -max -digits 2
 report_worst_slack -min -digits 2
 report_checks -path_delay max -group_path_count 3 -format end
 report_checks -path_delay min -group_path_count 3 -format end
-check_setup -verbose -unconstrained_endpoints
+puts "unconstrained_clean = [check_setup -verbose -unconstrained_endpoints]"
 
 # One timed end under the pointer bound for every first-stage bit
 set stage [get_cells -hierarchical [need JARDQ_SYNC]]

@@ -154,7 +154,7 @@ codes were not compared with the earlier sweep.
 ==========
 
 The figures below are from the ``signoff run`` made by ``.ci/run`` on a clean
-clone of commit 5c68ebe. Each lane is one transient of 128 bits of PRBS7 at
+clone of commit d55247b. Each lane is one transient of 128 bits of PRBS7 at
 its corner through the coupled channel with both aggressors running, after
 power-down exit, on the codes that the logic trained on the model at that
 corner. Lane and block figures are schematic figures (S), and model figures
@@ -178,7 +178,7 @@ budget margin at the ``rx_af`` output (mV)       M    141.5   144.9   44.4    14
 the same, ``front_budget`` bench (mV)            M    141.5           44.4               ≥ 0
 budget margin at the sampler inputs (mV)         M    665     525     721     354        ≥ 0
 timing margin at 1e-12, estimate (UI)            M    0.617   0.612   0.554   0.598      ≥ 0.3 str.
-training time from cold (µs)                     M    1.21    1.21    0.95    1.21       ≤ 2
+training time from cold (µs)                     M    1.29    1.29    1.03    1.29       ≤ 2
 bits failed by training                          M    0       0       0       0          0
 trained strobe code                              M    65      53      79      43
 trained gate code                                M    17      12      24      10
@@ -190,12 +190,16 @@ largest DQS delay step (ps)                      S    1.39    1.83    1.14    2.
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds, Gaussian, over 357 bits of PRBS7 by
 superposition, with the strobe duty of that part's DQS offset moved away from
-zero. Training takes 591 (ff) to 756 cycles of the word clock, against the
+zero. Training takes 641 (ff) to 808 cycles of the word clock, against the
 plan's 440. The logic bench passed all 18 of its cases on the model's
 parameters of the four corners, and the reset test found no unknown output.
 The run ended SIGNOFF OPEN with every planted fault caught (section 4.4), and
-took 133.2 CPU-minutes and 21.2 minutes on 8 cores, the lane 2.5 to 3.1 CPU
-seconds a bit (section 4.5).
+took 160.6 CPU-minutes, 12.8 of them in the flow, and 29.8 minutes on 8
+cores, the lane 3.4 to 3.8 CPU seconds a bit (section 4.5). Every schematic
+figure of the table is the same as in the run of commit 5c68ebe, and so are
+the model's figures but the training time: ``train_seq`` re-timed for the
+word clock at the slow corner (section 4.6) takes 49 more cycles from cold
+and trains every code as before.
 
 Since commit e70cfed the model times the read gate at ``gateb``, the node
 that enables the gate's output, rather than at its arm node about 70 ps
@@ -388,9 +392,9 @@ must then fail. The two circuit faults rerun ``front_budget``, a bench that
 measures the channel, ``rx_af``, ``d2c`` and the receiver parts and computes
 the model's budget at the ``rx_af`` output from them alone. Its figure is
 the model bench's ``budget_margin_mv``, equal to it at both of its corners
-(tt, ff) in the run below, where it took 61 and 91 CPU-s against 428 and
-442 for the model bench's block runs. The table gives the
-failing figure of each fault in the clean-clone run of commit 5c68ebe.
+(tt, ff). The layout fault is an OpenROAD script in ``tests/faults/`` that
+edits the flow's database in the copy and rebuilds nothing. The table gives
+the failing figure of each fault in the clean-clone run of commit d55247b.
 
 ==============================  =============  ================  ===============================
 Fault                           Block          Row               Failing figure
@@ -401,43 +405,47 @@ keepers drawn at the first      ``d2c``        ``front_budget``  −44.4 mV at f
 inverter's 3 fins
 codes moved before the gate     ``train_seq``  ``logic_bench``   17 failed checks
 reads closed
+gates of the worst setup path   logic layout   ``flow_setup``    −373.8 ps, from +58.9 ps
+downsized by an ECO
 ==============================  =============  ================  ===============================
 
 Before commit 33fa1b4 both circuit faults reran the model bench at all four
-corners. At the model bench's 405 to 442 CPU-s a corner in the run below,
-that comes to about 56 CPU-minutes, against about 5 for the two faults on
-``front_budget`` at two corners.
+corners, about 56 CPU-minutes in the run of commit 5c68ebe, against about 5
+for the two faults on ``front_budget`` at two corners. The four faults took
+86 s of the run's wall time in the run of commit d55247b.
 
 4.5 Run cost
 ------------
 
-The table gives the ngspice CPU seconds that each bench printed at each
-corner in the clean-clone run of commit 5c68ebe, on 8 cores of a shared
-machine. ``front_budget`` runs at tt and ff only.
+The table gives the CPU seconds that each bench printed at each corner in
+the clean-clone run of commit d55247b on 8 cores, with the flow's own stages
+as ``flow/flow.sh`` timed them (4 threads). ``front_budget`` runs at tt and
+ff only.
 
 ==============================  ======  ======  ======  =========  =======
 Bench                           tt      ss      ff      ss_wire2x  Sum
 ==============================  ======  ======  ======  =========  =======
-``model``, block runs           428     420     442     405        1695
-``lane``, block runs            278     277     274     274        1103
-``lane``, 128-bit lane          395     374     384     322        1476
-``dqs_delay``                   532     516     574     543        2165
-``rx_offset``                   143     126     158     119        546
-``front_budget``                61              91                 152
+``model``, block runs           324     328     332     318        1302
+``lane``, block runs            397     396     400     392        1584
+``lane``, 128-bit lane          477     453     486     433        1849
+``dqs_delay``                   643     600     661     605        2510
+``rx_offset``                   207     182     229     182        799
+``front_budget``                52              60                 112
+flow, synthesis to global route                                    764
 ==============================  ======  ======  ======  =========  =======
 
-These come to 119 of the run's 133.2 CPU-minutes. The rest is the three
-faults (two ``front_budget`` runs at two corners and a rebuild and run of
-the logic bench), the tests (138 CPU-s, most of it the synthesis test),
-the netlists, the logic bench's build and the benches' own Python. The
-CPU figures of this machine change with its load: the same commit's model
-block runs took 405 to 442 CPU-s in the model bench and 274 to 278 in the
-lane bench, which ran them at another time of the same run. A run of the
-tree one commit earlier took 161.4 CPU-minutes, and a run of commit f3e2047,
-before the shorter ``dqs_delay`` schedule, took 224.4 CPU-minutes and
-41.2 minutes, with ``dqs_delay`` at 1047 to 1131 CPU-s a corner. A later
-run of commit 154d549, which adds only tests and text to 5c68ebe, gave the
-same figures in 115.1 CPU-minutes and 17.2 minutes.
+These come to 149 of the run's 160.6 CPU-minutes. The rest is the four
+faults (two ``front_budget`` runs at two corners, a rebuild and run of the
+logic bench, and the layout ECO with a flow bench run), the flow bench, the
+tests, the netlists, the logic bench's build and the benches' own Python.
+The flow's stages took 109 s (synthesis), 54 s (floorplan), 179 s
+(placement), 173 s (clock tree and its repair) and 248 s (global routing and
+its repair). The run is over the 150 CPU-minutes that a run on 2 cores can
+afford. The machine was slow in that hour: the same benches took 18 to 30 %
+less CPU in the run of commit 5c68ebe (``dqs_delay`` 516 to 574 s a corner,
+the lane 322 to 395 s), which came to 133.2 CPU-minutes without the flow. An
+earlier run of this release, made while the whole flow ran beside it, took
+165.3 CPU-minutes.
 
 Three changes cut the work of a run in this release. The circuit faults
 rerun ``front_budget`` at two corners instead of the model bench at four.
@@ -476,6 +484,45 @@ bench fails at any corner where they leave it. The detailed router's first pass 
 on this logic, so CI ends the flow at global routing and the flow bench
 times that database on the global route's wire estimate (failure note
 flow-detailed-route-cost). ``make flow`` runs the whole flow for a designer.
+
+The table gives the flow bench's figures in the clean-clone run of commit
+d55247b, on the database ended at global routing, with each corner loaded
+alone.
+
+========================================  =========  =========
+Figure                                    slow       fast
+========================================  =========  =========
+worst setup slack (ps)                    +58.9      +463.1
+worst hold slack (ps)                     +60.2      +25.0
+Gray pointer slack under its bound (ps)   +685.8     +742.5
+unconstrained endpoints                   0          0
+========================================  =========  =========
+
+The database holds 27,095 cells with no placement violation. At commit
+63d1436 the same flow left −24.8 ps of setup slack at the slow corner on
+``prbs7``'s error count, from the checker's history through the popcount
+and the saturating add. That count is now registered before the add.
+
+The whole flow of commit a395b3e (``make flow``, 4 threads, run folder
+``build/flow``) routed the logic with no design-rule marker after five
+passes of the detailed router, and the flow bench timed it on wires
+extracted from that route. The table gives its figures. That run shared the
+machine with a clean-clone run of the project, so its CPU is high by about a
+third, as the benches of the clean-clone run were.
+
+========================================  ===============
+Figure                                    Whole flow
+========================================  ===============
+instances, with fillers and taps          72,649
+placement and design-rule violations      0
+unrouted nets                             0
+worst setup slack, slow corner            +140.5 ps
+worst hold slack, fast corner             +22.5 ps
+Gray pointer slack, slow corner           +690.0 ps
+unconstrained endpoints                   0
+CPU, detailed router                      7,472 s
+CPU, whole flow                           8,386 s
+========================================  ===============
 
 The flow bench (``bench/flow.py``) fails its rows with the flow's own error
 when the flow did not finish, and when any input that the flow stamped (the

@@ -111,3 +111,11 @@ def test_worst_slack_needs_one_line():
 def test_figure_printed_twice_fails():
     with pytest.raises(flow.FlowError, match="2 times"):
         flow.figure("route_markers = 0\nroute_markers = 1\n", "route_markers")
+
+
+def test_unconstrained_endpoints_are_counted():
+    assert flow.unconstrained("unconstrained_clean = 1\n") == 0
+    text = "Warning: There is 1 unconstrained endpoint.\n  gate_meta_q/D\nunconstrained_clean = 0\n"
+    assert flow.unconstrained(text) == 1
+    with pytest.raises(flow.FlowError, match="no count"):
+        flow.unconstrained("unconstrained_clean = 0\n")

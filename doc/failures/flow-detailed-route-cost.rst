@@ -21,6 +21,23 @@ as above, router's via generation off                         same pace   (stopp
 utilisation 45 %, density 0.65, M2 held back 60 % in GRT      41.6 min    4,431     build/flow
 ============================================================  ==========  ========  ==============
 
+A site of padding between cells was already in every run of the table. Without it the router's pin
+access alone cost 1,251 CPU-s in global routing and 1,604 CPU-s in detailed routing, against about
+60 and 55 with it. The last settings of the table are those of the release. Their whole flow at
+commit a395b3e (``make flow``, run folder ``build/flow``) finished with no marker, in the passes
+below. It shared the machine with a clean-clone run of the project, so its CPU is high by up to a
+third.
+
+======  ===========  ==============
+Pass    CPU          Markers left
+======  ===========  ==============
+0       41.7 min     4,131
+1       56.1 min     374
+2       17.8 min     200
+3       5.8 min      8
+4       0.2 min      0
+======  ===========  ==============
+
 The global router saw M2 at 32 to 58 % of its capacity in these runs, with no overflow, so the
 markers come from pin access and the end-of-line rules of M2 inside the cell rows (2,559 to 3,903
 of them are M2 end-of-line keep-outs), not from a lack of tracks. Lower density cut the markers by

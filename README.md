@@ -50,7 +50,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives the figures of the `signoff run` made by `.ci/run` on a clean
-clone of commit 5c68ebe with an empty HOME, copied from the logs of its
+clone of commit d55247b with an empty HOME, copied from the logs of its
 benches. Lane and block figures are from schematics (transistors with
 junction areas and estimated wire loads), marked S; model figures are from
 the link model built on the same run's block simulations at that corner,
@@ -77,7 +77,7 @@ bit with the largest trace skew at the far slice.
 | the same, from the front end's own runs | mV | M | 141.5 |  | 44.4 |  | ≥ 0 | `front_budget` |
 | budget margin at the sampler inputs | mV | M | 665 | 525 | 721 | 354 | ≥ 0 | `model` |
 | timing margin at 1e-12, estimate | UI | M | 0.617 | 0.612 | 0.554 | 0.598 | ≥ 0.3 stretch | `model` |
-| training time, 16 bits from cold | µs | M | 1.21 | 1.21 | 0.95 | 1.21 | ≤ 2 | `model` |
+| training time, 16 bits from cold | µs | M | 1.29 | 1.29 | 1.03 | 1.29 | ≤ 2 | `model` |
 | bits failed by training | bits | M | 0 | 0 | 0 | 0 | 0 | `model` |
 | deskew margin, worst bit and slice | steps | M | 6.1 | 6.9 | 6.0 | 5.5 |  | `model` |
 | DQ receiver offset, worst of 50 seeds | mV | S | 6.63 | 7.28 | 6.50 | 7.30 | ≤ 25 | `rx_offset` |
@@ -87,21 +87,33 @@ bit with the largest trace skew at the far slice.
 | DQS delay reversals | codes | S | 0 | 0 | 0 | 0 | 0 | `dqs_delay` |
 | logic bench failures, of 18 cases | checks | logic | 0 | | | | 0 | `logic` |
 | outputs unknown after reset | bits | logic | 0 | | | | 0 | `reset` |
+| `q` edges after `clk_div4` falls, earliest and latest | ps | M | 210.8, 320.8 | 214.4, 330.3 | 209.7, 316.4 | 211.0, 334.2 | 205 to 340 | `model` |
+| worst setup slack of the logic, slow and fast corners | ps | flow | 58.9 | | | | ≥ 0 | `flow` |
+| worst hold slack of the logic, slow and fast corners | ps | flow | 25.0 | | | | ≥ 0 | `flow` |
+| routing and design-rule violations of the logic | markers | flow | not judged in CI | | | | 0 | `flow` |
 
 The 1e-12 margin assumes 1 ps rms random jitter and 1 mV rms input noise on
 the worst-offset part of 16 seeds. The logic bench runs once on the four
 corners' parameter files, which the model wrote (`make params`), and every
-case passed. The run ended SIGNOFF OPEN with all three planted faults caught
-and took 133.2 CPU-minutes and 21.2 minutes on 8 cores. The same tree, one
-commit earlier and with the front-end row at all four corners, took
-161.4 CPU-minutes in a run made while this shared machine was slower, and a
-later run of commit 154d549, which adds only tests and text, took
-115.1 CPU-minutes and 17.2 minutes. Every figure of the table was the same in
-all three. The rows that are not met (the
-flow), the parts not built yet, and the figures of the plan and the model
-that recorded runs found unmet (a worst part's sampling point, the strobe
-line's carries under mismatch, the strobe duty at the slow corners) are
-listed in `signoff/pending` with their reasons. The datasheet,
+case passed. The flow rows (marked flow) come from the flow bench on the
+database of the flow that `.ci/run` ran to global routing, timed on the
+global route's wire estimate with each corner loaded alone. The run ended
+SIGNOFF OPEN, 25 of 26 rows met and all four planted faults caught. It took
+160.6 CPU-minutes, 12.8 of them in the flow, and 29.8 minutes on 8 cores,
+which is over the 150 CPU-minutes that a run on 2 cores can afford. In that
+hour this machine ran the same benches 18 to 30 % slower than in the run of
+commit 5c68ebe (133.2 CPU-minutes without the flow), and every transistor
+figure of the table is the same as in that run.
+
+The whole flow (`make flow`) of commit a395b3e routed the logic with no
+design-rule marker and timed it at +140.5 ps of setup slack (slow corner)
+and +22.5 ps of hold slack (fast corner) on extracted wires, but its
+detailed router took 124.5 CPU-minutes, so CI stops the flow before it
+(datasheet 4.6). `flow_violations` therefore stays in `signoff/pending`.
+The parts not built yet and the figures of the plan and the model that
+recorded runs found unmet (a worst part's sampling point, the strobe line's
+carries under mismatch, the strobe duty at the slow corners) are listed
+there too with their reasons. The datasheet,
 `doc/datasheet.rst`, gives the wire-load table of `make wire2x`, the
 worst-part and gate-step lanes, the planted faults, the run's cost by bench
 and the block runs. The eye of the lane at tt is in `doc/lane_eye_tt.png`,
