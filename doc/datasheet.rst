@@ -154,7 +154,7 @@ codes were not compared with the earlier sweep.
 ==========
 
 The figures below are from the ``signoff run`` made by ``.ci/run`` on a clean
-clone of commit d55247b. Each lane is one transient of 128 bits of PRBS7 at
+clone of commit 9498510. Each lane is one transient of 128 bits of PRBS7 at
 its corner through the coupled channel with both aggressors running, after
 power-down exit, on the codes that the logic trained on the model at that
 corner. Lane and block figures are schematic figures (S), and model figures
@@ -194,8 +194,8 @@ zero. Training takes 641 (ff) to 808 cycles of the word clock, against the
 plan's 440. The logic bench passed all 18 of its cases on the model's
 parameters of the four corners, and the reset test found no unknown output.
 The run ended SIGNOFF OPEN with every planted fault caught (section 4.4), and
-took 160.6 CPU-minutes, 12.8 of them in the flow, and 29.8 minutes on 8
-cores, the lane 3.4 to 3.8 CPU seconds a bit (section 4.5). Every schematic
+took 125.0 CPU-minutes, 11.6 of them in the flow, and 24.6 minutes on 8
+cores, the lane 2.6 to 2.8 CPU seconds a bit (section 4.5). Every schematic
 figure of the table is the same as in the run of commit 5c68ebe, and so are
 the model's figures but the training time: ``train_seq`` re-timed for the
 word clock at the slow corner (section 4.6) takes 49 more cycles from cold
@@ -394,7 +394,7 @@ the model's budget at the ``rx_af`` output from them alone. Its figure is
 the model bench's ``budget_margin_mv``, equal to it at both of its corners
 (tt, ff). The layout fault is an OpenROAD script in ``tests/faults/`` that
 edits the flow's database in the copy and rebuilds nothing. The table gives
-the failing figure of each fault in the clean-clone run of commit d55247b.
+the failing figure of each fault in the clean-clone run of commit 9498510.
 
 ==============================  =============  ================  ===============================
 Fault                           Block          Row               Failing figure
@@ -412,40 +412,39 @@ downsized by an ECO
 Before commit 33fa1b4 both circuit faults reran the model bench at all four
 corners, about 56 CPU-minutes in the run of commit 5c68ebe, against about 5
 for the two faults on ``front_budget`` at two corners. The four faults took
-86 s of the run's wall time in the run of commit d55247b.
+86 s of the run's wall time in the run of commit 9498510.
 
 4.5 Run cost
 ------------
 
 The table gives the CPU seconds that each bench printed at each corner in
-the clean-clone run of commit d55247b on 8 cores, with the flow's own stages
+the clean-clone run of commit 9498510 on 8 cores, with the flow's own stages
 as ``flow/flow.sh`` timed them (4 threads). ``front_budget`` runs at tt and
 ff only.
 
 ==============================  ======  ======  ======  =========  =======
 Bench                           tt      ss      ff      ss_wire2x  Sum
 ==============================  ======  ======  ======  =========  =======
-``model``, block runs           324     328     332     318        1302
-``lane``, block runs            397     396     400     392        1584
-``lane``, 128-bit lane          477     453     486     433        1849
-``dqs_delay``                   643     600     661     605        2510
-``rx_offset``                   207     182     229     182        799
-``front_budget``                52              60                 112
-flow, synthesis to global route                                    764
+``model``, block runs           268     279     283     272        1102
+``lane``, block runs            288     292     287     290        1157
+``lane``, 128-bit lane          351     347     357     328        1383
+``dqs_delay``                   451     428     466     418        1763
+``rx_offset``                   154     134     175     128        591
+``front_budget``                61              68                 129
+flow, synthesis to global route                                    693
 ==============================  ======  ======  ======  =========  =======
 
-These come to 149 of the run's 160.6 CPU-minutes. The rest is the four
+These come to 114 of the run's 125.0 CPU-minutes. The rest is the four
 faults (two ``front_budget`` runs at two corners, a rebuild and run of the
 logic bench, and the layout ECO with a flow bench run), the flow bench, the
 tests, the netlists, the logic bench's build and the benches' own Python.
-The flow's stages took 109 s (synthesis), 54 s (floorplan), 179 s
-(placement), 173 s (clock tree and its repair) and 248 s (global routing and
-its repair). The run is over the 150 CPU-minutes that a run on 2 cores can
-afford. The machine was slow in that hour: the same benches took 18 to 30 %
-less CPU in the run of commit 5c68ebe (``dqs_delay`` 516 to 574 s a corner,
-the lane 322 to 395 s), which came to 133.2 CPU-minutes without the flow. An
-earlier run of this release, made while the whole flow ran beside it, took
-165.3 CPU-minutes.
+The flow's stages took 112 s (synthesis), 50 s (floorplan), 161 s
+(placement), 155 s (clock tree and its repair) and 215 s (global routing and
+its repair). The CPU of this machine changes with the hour: the run of
+commit d55247b, an hour earlier and with the same figures, took 160.6
+CPU-minutes (``dqs_delay`` 600 to 661 s a corner, the lane 433 to 486 s),
+over the 150 that a run on 2 cores can afford, and a run of commit c9d134a,
+made while the whole flow ran beside it, took 165.3.
 
 Three changes cut the work of a run in this release. The circuit faults
 rerun ``front_budget`` at two corners instead of the model bench at four.
@@ -485,9 +484,9 @@ on this logic, so CI ends the flow at global routing and the flow bench
 times that database on the global route's wire estimate (failure note
 flow-detailed-route-cost). ``make flow`` runs the whole flow for a designer.
 
-The table gives the flow bench's figures in the clean-clone run of commit
-d55247b, on the database ended at global routing, with each corner loaded
-alone.
+The table gives the flow bench's figures in the clean-clone runs of commits
+d55247b and 9498510 (the same in both), on the database ended at global
+routing, with each corner loaded alone.
 
 ========================================  =========  =========
 Figure                                    slow       fast

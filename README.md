@@ -50,7 +50,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives the figures of the `signoff run` made by `.ci/run` on a clean
-clone of commit d55247b with an empty HOME, copied from the logs of its
+clone of commit 9498510 with an empty HOME, copied from the logs of its
 benches. Lane and block figures are from schematics (transistors with
 junction areas and estimated wire loads), marked S; model figures are from
 the link model built on the same run's block simulations at that corner,
@@ -99,11 +99,12 @@ case passed. The flow rows (marked flow) come from the flow bench on the
 database of the flow that `.ci/run` ran to global routing, timed on the
 global route's wire estimate with each corner loaded alone. The run ended
 SIGNOFF OPEN, 25 of 26 rows met and all four planted faults caught. It took
-160.6 CPU-minutes, 12.8 of them in the flow, and 29.8 minutes on 8 cores,
-which is over the 150 CPU-minutes that a run on 2 cores can afford. In that
-hour this machine ran the same benches 18 to 30 % slower than in the run of
-commit 5c68ebe (133.2 CPU-minutes without the flow), and every transistor
-figure of the table is the same as in that run.
+125.0 CPU-minutes, 11.6 of them in the flow, and 24.6 minutes on 8 cores.
+The same tree one commit earlier (d55247b) gave every figure of the table
+unchanged in 160.6 CPU-minutes and 29.8 minutes an hour before, when this
+shared machine ran the same benches 18 to 30 % slower, so a slow hour can
+still take a run over the 150 CPU-minutes that 2 cores can afford. Every
+transistor figure of the table is the same as in the run of commit 5c68ebe.
 
 The whole flow (`make flow`) of commit a395b3e routed the logic with no
 design-rule marker and timed it at +140.5 ps of setup slack (slow corner)
