@@ -369,7 +369,7 @@ covers it.
      - Every landing on a 2-core machine is at risk.
      - The circuit faults rerun ``front_budget`` at two corners,
        ``dqs_delay`` simulates a fifth less time, the logic maps to 21.5k
-       cells with no tie cells and no repair of re-timed paths, and CI runs
+       cells with no tie cells and no multicycle path, and CI runs
        the flow to global routing (failure note
        flow-detailed-route-cost). ``flow_violations`` stays pending with
        the recorded whole flow.

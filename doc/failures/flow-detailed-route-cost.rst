@@ -4,9 +4,9 @@ Detailed routing of the logic costs more than a whole run
 ``jardq_ctrl`` re-timed (commit 63d1436) goes through synthesis, floorplan, placement, the clock
 tree and global routing of the stock ASAP7 flow in about 15 CPU-minutes, with every path of both
 clocks met at the slow and fast corners on the global route's wire estimate. The detailed router then
-spends 40 to 64 CPU-minutes on its first pass alone and leaves 4,400 to 8,300 design-rule markers for
-the passes after it, each of which costs about as much again. A whole run of the project without
-the flow already takes 115 to 160 CPU-minutes on this machine, against the 150 that a run on two
+spends 42 to 64 CPU-minutes on its first pass alone and leaves 4,100 to 8,300 design-rule markers for
+the passes after it, and the whole router took 124.5 CPU-minutes in the one complete run. A whole run
+of the project without the flow took 115 to 161 CPU-minutes on this machine in earlier recorded runs, against the 150 that a run on two
 cores can afford, so no setting tried brings a routed layout into CI.
 
 The table gives the first pass of the detailed router in each recorded attempt. Every run used 4
