@@ -102,7 +102,8 @@ SIGNOFF OPEN, 25 of 26 rows met and all four planted faults caught. It took
 125.0 CPU-minutes, 11.6 of them in the flow, and 24.6 minutes on 8 cores.
 The same tree one commit earlier (d55247b) gave every figure of the table
 unchanged in 160.6 CPU-minutes and 29.8 minutes an hour before, when this
-shared machine spent 17 to 44 % more CPU on each bench, so a slow hour can
+shared machine spent 17 to 44 % more CPU on every bench but the short
+front_budget, so a slow hour can
 still take a run over the 150 CPU-minutes that 2 cores can afford. Every
 transistor figure of the table is the same as in the run of commit 5c68ebe.
 
