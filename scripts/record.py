@@ -35,11 +35,11 @@ def git(*words):
     done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise RecordError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+    return done.stdout
 
 
 def header(name, command, status, suffix):
-    commit = git("rev-parse", "--short=7", "HEAD")
+    commit = git("rev-parse", "--short=7", "HEAD").strip()
     changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
     tree = f"with uncommitted changes to {', '.join(changed)}" if changed else "clean tree"
     return [
