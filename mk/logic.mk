@@ -35,12 +35,12 @@ train-run: $(LOGIC_BENCH)
 # ------------------------------------------------------ gate start sweep ----
 # Training from six start codes against gate start phases of -350 to 1450 ps
 # in 50 ps steps, at each corner's parameters. It gates nothing and prints
-# each corner's failures out of its cases.
+# each corner's failures, cases and longest training.
 .PHONY: gate-sweep
 gate-sweep: $(LOGIC_BENCH)
 	@for corner in tt ss ff ss_wire2x; do \
 	    $(LOGIC_BENCH) +verilator+quiet +dir=tb/params +sweep=$$corner > build/tb/sweep_$$corner.log || exit 1; \
-	    echo "$$corner: $$(grep -E '^(failures|cases) = ' build/tb/sweep_$$corner.log | tr '\n' ' ')"; \
+	    python3 tb/sweep_summary.py $$corner build/tb/sweep_$$corner.log || exit 1; \
 	done
 
 # ------------------------------------------------------------ reset test ----
