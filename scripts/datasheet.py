@@ -44,6 +44,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -52,6 +53,7 @@ SOURCE_FILE = ROOT / "doc" / "datasheet.rst.in"
 OUT_FILE = ROOT / "doc" / "datasheet.rst"
 RECORDS = ROOT / "doc" / "runs"
 BUILD = ROOT / "build"
+LIMITS = [ROOT / "signoff" / "jardq.limits.toml", ROOT / "signoff" / "jardq.toml"]
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.\-\[\]]*)\s+=\s+(.*?)\s*$")
 PLACEHOLDER = re.compile(r"\{\{([^{}]+)\}\}")
@@ -172,8 +174,6 @@ class Store:
             for entry in csv.DictReader(handle):
                 if entry.get("row") == row:
                     figures[entry["where"]] = entry["value"]
-        if not figures:
-            raise DatasheetError(f"{path} has no row {row!r}")
         return Source(name, f"the sign-off run of commit {self.run_commit()}", figures)
 
     def load_csv(self, name, path):
@@ -334,7 +334,14 @@ def cell(store, reference, form, column, default, used):
     return resolve(store, f"{reference}|{form}" if form not in ("", "-") else reference, default, used)
 
 
+MARKDOWN = {"on": False}
+
+
 def simple_table(header, rows):
+    if MARKDOWN["on"]:
+        lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        lines += ["| " + " | ".join(text.replace("``", "`") for text in row) + " |" for row in rows]
+        return lines
     widths = [max(len(line[index]) for line in [header] + rows) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
@@ -422,7 +429,72 @@ def records_table(store, options, body, where):
     return simple_table([field[0] for field in fields], lines) + ["", provenance([source])]
 
 
-DIRECTIVES = {"figures": figures_table, "records": records_table}
+def signoff_status(store):
+    """Status of each row by its text, as the sign-off run's spec/table.md gives it."""
+    path = store.run / "spec" / "table.md"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    header = [text.strip() for text in lines[0].strip("|").split("|")] if lines else []
+    if "Row" not in header or "Status" not in header:
+        raise DatasheetError(f"{path} has no Row and Status columns")
+    status = {}
+    for line in lines[2:]:
+        cells = [text.strip() for text in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: cannot read {line!r}")
+        status[cells[header.index("Row")]] = cells[header.index("Status")]
+    return status
+
+
+def spec_table(store, options, body, where):
+    """Every row of the specification, its figure at each corner, limit and status."""
+    columns = options.get("columns", "").split()
+    if not columns:
+        raise DatasheetError(f"{where}: the table needs :columns:")
+    rows = []
+    for limits in LIMITS:
+        if not limits.is_file():
+            raise DatasheetError(f"{where}: {limits} is missing")
+        rows += tomllib.loads(limits.read_text()).get("spec", [])
+    marks = {}
+    for line in body:
+        cells = [text.strip() for text in COLUMN_BAR.split(line)]
+        if len(cells) != 2:
+            raise DatasheetError(f"{where}: a row is 'name | mark': {line!r}")
+        marks[cells[0]] = cells[1]
+    names = [row["name"] for row in rows]
+    if sorted(marks) != sorted(names):
+        missing = sorted(set(names) - set(marks))
+        extra = sorted(set(marks) - set(names))
+        raise DatasheetError(f"{where}: the table must list every [[spec]] row of the configuration; "
+                             f"missing {missing}, unknown {extra}")
+    status = signoff_status(store)
+    used = []
+    lines = []
+    for row in rows:
+        values = store.source(f"spec/{row['name']}")
+        used.append(values)
+        texts = [row["about"], marks[row["name"]]]
+        for column in columns:
+            if column in values.figures:
+                value = number(values.get(column), f"spec/{row['name']}:{column}")
+                texts.append(format(value, ".4g").replace("-", MINUS))
+            elif not values.figures and column == columns[0]:
+                texts.append("not measured")
+            else:
+                texts.append("")
+        bound = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
+        texts.append(f"{bound} {row.get('unit', '')}".strip())
+        if row["about"] not in status:
+            raise DatasheetError(f"{where}: spec/table.md has no row {row['about']!r}")
+        texts.append(status[row["about"]])
+        lines.append(texts)
+    header = ["Row", "Src"] + columns + ["Limit", "Status"]
+    return simple_table(header, lines) + ["", provenance(used)]
+
+
+DIRECTIVES = {"figures": figures_table, "records": records_table, "spec-rows": spec_table}
 
 
 # =============================================================================
@@ -434,7 +506,7 @@ def render(text, store):
     index = 0
     while index < len(lines):
         line = lines[index]
-        directive = re.match(r"^\.\. (figures|records)::\s*(.*)$", line)
+        directive = re.match(r"^\.\. (figures|records|spec-rows)::\s*(.*)$", line)
         if not directive:
             out.append(PLACEHOLDER.sub(lambda found: resolve(store, found.group(1)), line))
             index += 1
@@ -463,7 +535,7 @@ def render(text, store):
                 raise
             raise DatasheetError(f"{where}: {error}") from error
     rendered = "\n".join(out) + "\n"
-    left = re.search(r"\{\{|\}\}|^\.\. (figures|records)::", rendered, re.M)
+    left = re.search(r"\{\{|\}\}|^\.\. (figures|records|spec-rows)::", rendered, re.M)
     if left:
         raise DatasheetError(f"an unread placeholder is left: {left.group(0)!r}")
     return rendered
@@ -479,13 +551,22 @@ BANNER = """\
 """
 
 
+MARKDOWN_BANNER = """\
+<!-- Generated by scripts/datasheet.py (make datasheet) from {source} and the
+     sign-off run it names. Do not edit; edit {source}. -->
+
+"""
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--build", default=str(BUILD), help="folder of the sign-off run (default build)")
     parser.add_argument("--source", default=str(SOURCE_FILE), help="the hand-written part")
     parser.add_argument("--records", default=str(RECORDS), help="folder of the recorded runs")
     parser.add_argument("--out", default=str(OUT_FILE))
+    parser.add_argument("--markdown", action="store_true", help="write Markdown tables, as for the README")
     options = parser.parse_args(arguments)
+    MARKDOWN["on"] = options.markdown
 
     source = Path(options.source)
     if not Path(options.build, "signoff", "jardq", "report.json").is_file():
@@ -494,7 +575,10 @@ def main(arguments):
         raise DatasheetError(f"{source} is missing")
     store = Store(options.build, options.records)
     text = render(source.read_text(), store)
-    Path(options.out).write_text(BANNER + text)
+    if options.markdown:
+        text = text.replace("``", "`")
+    banner = MARKDOWN_BANNER.format(source=source.name) if options.markdown else BANNER
+    Path(options.out).write_text(banner + text)
     print(f"datasheet: {options.out} from {options.build}, {len(store.loaded)} sources")
     return 0
 
