@@ -12,6 +12,10 @@ so each block's settling can be read: bias within 5 mV, the rx_af output
 within 5 mV, the d2c output at its rail, and the strobe at the samplers
 within 2 ps of its final delay from the pad. The slowest of them is held
 against t_wake of the lane.
+
+The bias is read against its own operating point. Every other final value
+is read at the end of the run and must agree with the same stretch 1 ns
+earlier to a tenth of its tolerance, or the bench fails.
 """
 
 import argparse
@@ -27,10 +31,14 @@ sys.path.insert(0, str(ROOT / "model"))
 from jardq import clocking, spice, waveform  # noqa: E402
 from jardq import lanedeck as lane           # noqa: E402
 
-BITS          = 40
+# The bias recovers with a time constant of about 1.4 ns at ss_wire2x and
+# rx_af follows it, so DQ is held high for 10 ns to reach their final values.
+BITS          = 100
 DQS_CODE      = 64
 SETTLE_V      = 5e-3
 SETTLE_T      = 2e-12
+STEADY_SPAN   = 1e-9
+STEADY_PART   = 0.1
 BURST_START   = lane.T_PD_RISE - 1.0e-9    # the strobe runs before pd_n rises
 
 
@@ -38,21 +46,40 @@ class WakeError(Exception):
     pass
 
 
-def settle_time(time, values, after, tolerance, until=None):
-    """Last time after `after` that values lie outside tolerance of their final value."""
+def settle_time(time, values, after, tolerance, until=None, final=None):
+    """Last time after `after` that values lie outside tolerance of their final value.
+
+    Without a given final value it is read at the end of the window, which
+    must then be steady. None where the values never settle.
+    """
     window = time >= after
     if until is not None:
         window &= time <= until
     if window.sum() < 10:
         raise WakeError("too few points to judge settling")
     span_time, span = time[window], values[window]
-    final = np.median(span[-max(10, span.size // 50):])
+    if final is None:
+        final = steady_final(span_time, span, tolerance)
     outside = np.nonzero(np.abs(span - final) > tolerance)[0]
     if not outside.size:
         return after
     if outside[-1] + 1 >= span.size:
         return None
     return span_time[outside[-1] + 1]
+
+
+def steady_final(time, values, tolerance):
+    """Median of the last 2 % of values, which must agree with the same stretch STEADY_SPAN earlier."""
+    tail = max(10, values.size // 50)
+    final = np.median(values[-tail:])
+    earlier = time <= time[-tail] - STEADY_SPAN
+    if earlier.sum() < tail:
+        raise WakeError(f"the run ends less than {STEADY_SPAN * 1e9:g} ns after pd_n, too short to judge settling")
+    before = np.median(values[earlier][-tail:])
+    if abs(final - before) > STEADY_PART * tolerance:
+        raise WakeError(f"the final value still moved by {abs(final - before) * 1e3:.2f} mV in the last "
+                        f"{STEADY_SPAN * 1e9:g} ns of the run")
+    return final
 
 
 def strobe_settle(time, pad_diff, clk, vdd, after, until):
@@ -66,6 +93,13 @@ def strobe_settle(time, pad_diff, clk, vdd, after, until):
     valid = index >= 0
     delays = clk_edges[valid] - pad_edges[index[valid]]
     final = np.median(delays[-8:])
+    earlier = clk_edges[valid] <= clk_edges[valid][-8] - STEADY_SPAN
+    if earlier.sum() < 8:
+        raise WakeError("the strobe runs for too few edges to judge its final delay")
+    before = np.median(delays[earlier][-8:])
+    if abs(final - before) > STEADY_PART * SETTLE_T:
+        raise WakeError(f"the strobe delay still moved by {abs(final - before) * 1e12:.2f} ps in the last "
+                        f"{STEADY_SPAN * 1e9:g} ns of the run")
     bad = np.nonzero(np.abs(delays - final) > SETTLE_T)[0]
     first_good = bad[-1] + 1 if bad.size else 0
     if first_good >= delays.size - 4:
@@ -83,6 +117,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "wake" / this.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = spice.prepare(folder, this)
+    bias = dict(zip(("bias_vbp", "bias_vbn"), lane.bias_point(folder / "bias", header, cells, this)))
 
     gate_folder = folder / "gate_tap"
     gate_folder.mkdir(exist_ok=True)
@@ -106,7 +141,7 @@ def main(argv=None):
     found = {}
     for name, values in (("bias_vbp", waves["v(vbp)"]), ("bias_vbn", waves["v(vbn)"]),
                          ("rx_af", waves["v(xbit.rx_p)"] - waves["v(xbit.rx_n)"])):
-        settled = settle_time(time, values, pd_time, SETTLE_V, data_end)
+        settled = settle_time(time, values, pd_time, SETTLE_V, data_end, bias.get(name))
         if settled is None:
             raise WakeError(f"{name} never settles within {SETTLE_V * 1e3:g} mV")
         found[name] = settled - pd_time
@@ -130,6 +165,7 @@ def main(argv=None):
     print(f"wake_ns = {wake * 1e9:.3f}")
     print(f"t_wake_ns = {lane.T_WAKE * 1e9:.2f}")
     print(f"wake_margin_ns = {(lane.T_WAKE - wake) * 1e9:.3f}")
+    print(f"wake_cpu_s = {sum(spice.CPU_BY_THREAD.values()):.1f}")
     return 0
 
 
