@@ -43,6 +43,7 @@ import csv
 import json
 import math
 import re
+import shlex
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -109,10 +110,27 @@ def read_figures(path, name):
 
 
 def record_origin(header, path):
+    """The run of a record: its script or make target without timer, interpreter or run folder."""
     for label in ("command", "commit", "exit status"):
         if label not in header:
             raise DatasheetError(f"{path} has no '# {label}:' line, so it is not a record of record.py")
-    return f"``{header['command']}`` at commit {header['commit'].split(',')[0]}"
+    words = shlex.split(header["command"])
+    scripts = [index for index, word in enumerate(words) if word.endswith(".py") or word == "make"]
+    if scripts:
+        words = words[scripts[0]:]
+    corner = ""
+    kept = []
+    index = 0
+    while index < len(words):
+        if words[index] in ("--work", "--corner") and index + 1 < len(words):
+            corner = words[index + 1] if words[index] == "--corner" else corner
+            index += 2
+            continue
+        kept.append(words[index])
+        index += 1
+    commit = header["commit"].split(",")[0]
+    run = f"``{' '.join(kept)}`` at commit {commit}"
+    return f"{run}, corner {corner}" if corner else run
 
 
 class Store:
@@ -356,6 +374,8 @@ def provenance(used):
     runs = {}
     for source in used:
         run, _, detail = source.origin.partition(", bench ")
+        if not detail:
+            run, _, detail = source.origin.partition(", corner ")
         details = runs.setdefault(run, [])
         if detail and detail not in details:
             details.append(detail)
