@@ -514,7 +514,32 @@ def spec_table(store, options, body, where):
     return simple_table(header, lines) + ["", provenance(used)]
 
 
-DIRECTIVES = {"figures": figures_table, "records": records_table, "spec-rows": spec_table}
+PENDING = ROOT / "signoff" / "pending"
+
+
+def pending_table(store, options, body, where):
+    """The open items of signoff/pending, one line each."""
+    if not PENDING.is_file():
+        raise DatasheetError(f"{where}: {PENDING} is missing")
+    rows = []
+    for line in PENDING.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{PENDING}: {key} has no reason")
+        rows.append([f"``{key}``", reason.strip()])
+    if not rows:
+        return ["``signoff/pending`` holds no item."]
+    if MARKDOWN["on"]:
+        return simple_table(["Item", "Reason"], rows)
+    return [".. list-table::", "   :header-rows: 1", "   :widths: 20 80", "",
+            "   * - Item", "     - Reason"] + [line for key, reason in rows
+                                               for line in (f"   * - {key}", f"     - {reason}")]
+
+
+DIRECTIVES = {"figures": figures_table, "records": records_table, "spec-rows": spec_table,
+              "pending": pending_table}
 
 
 # =============================================================================
@@ -526,7 +551,7 @@ def render(text, store):
     index = 0
     while index < len(lines):
         line = lines[index]
-        directive = re.match(r"^\.\. (figures|records|spec-rows)::\s*(.*)$", line)
+        directive = re.match(r"^\.\. (figures|records|spec-rows|pending)::\s*(.*)$", line)
         if not directive:
             out.append(PLACEHOLDER.sub(lambda found: resolve(store, found.group(1)), line))
             index += 1
@@ -555,7 +580,7 @@ def render(text, store):
                 raise
             raise DatasheetError(f"{where}: {error}") from error
     rendered = "\n".join(out) + "\n"
-    left = re.search(r"\{\{|\}\}|^\.\. (figures|records|spec-rows)::", rendered, re.M)
+    left = re.search(r"\{\{|\}\}|^\.\. (figures|records|spec-rows|pending)::", rendered, re.M)
     if left:
         raise DatasheetError(f"an unread placeholder is left: {left.group(0)!r}")
     return rendered
