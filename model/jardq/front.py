@@ -81,10 +81,10 @@ def quiet_cells(cells):
     return lines
 
 
-def receiver_lines():
+def receiver_lines(supply="{vdd}"):
     """Bias, the receiver under test, its load and the quiet receivers."""
-    lines = ["Vbias vdd_bias 0 {vdd}", "Vrx vdd_rx 0 {vdd}", "Vd2c vdd_d2c 0 {vdd}",
-             "Vload vdd_load 0 {vdd}", "Vquiet vdd_quiet 0 {vdd}",
+    lines = [f"Vbias vdd_bias 0 {supply}", f"Vrx vdd_rx 0 {supply}", f"Vd2c vdd_d2c 0 {supply}",
+             f"Vload vdd_load 0 {supply}", f"Vquiet vdd_quiet 0 {supply}",
              "Vvref vref_src 0 {:g}".format(VREF), "Rvref vref_src vref 50", "Cvref vref 0 {1p*cscale}",
              "xterm pad 0 term",
              "xbias pd_n vbp vbn vdd_bias 0 bias",
@@ -326,14 +326,41 @@ def measure_tran(folder, stop, vdd):
 # =============================================================================
 # Short transient for the link model
 # =============================================================================
-MODEL_START = 0.3e-9
+MODEL_START   = 0.3e-9
+MODEL_POWER   = 100e-12         # supply ramp of the power-up run
+MODEL_SETTLE  = 3e-9            # power-up run length
 
 
-def model_tran_deck(header, cells, bits=None):
+def model_powerup_deck(header, cells):
+    """The deck's circuit powered up from zero with the pad idle low."""
+    ramp = f"pwl(0 0 {MODEL_POWER:g} {{vdd}})"
+    lines = ["* front end power-up for the link model", f'.include "{header}"', f'.include "{cells}"']
+    lines += quiet_cells(cells) + [f"Vpd pd_n 0 {ramp}", "Vdrv drive 0 0", "Rdrv drive pad 40"]
+    lines += receiver_lines(ramp)
+    lines += [".control", waveform.WRDATA_SETUP,
+              f"tran 0.5p {MODEL_SETTLE:.3e} {MODEL_SETTLE - 20 * STEP:.3e} {STEP:.1e} uic",
+              "wrdata model_start.dat all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_nodeset(path, held=("drive", "pd_n")):
+    """.nodeset lines for every circuit node at the end of the power-up run."""
+    waves = waveform.read_wrdata(path, stop=MODEL_SETTLE)
+    fixed = set(held) | {line.split()[1].lower() for line in receiver_lines() if line.startswith("V")}
+    values = {name: wave[-1] for name, wave in waves.items()
+              if name != "time" and "#" not in name and name not in fixed}
+    if "vbp" not in values or "vbn" not in values:
+        raise FrontError(f"{path} holds no bias lines")
+    return [f".nodeset v({name})={value:.6g}" for name, value in sorted(values.items())]
+
+
+def model_tran_deck(header, cells, bits=None, start=()):
     """rx_af into d2c on a PRBS7 pattern, powered from the operating point.
 
-    The ac deck shows that this operating point converges with pd_n high, so
-    no wake is simulated and the data starts at MODEL_START.
+    No wake is simulated and the data starts at MODEL_START. The operating
+    point is searched from the .nodeset lines in start, taken from the
+    power-up run, because from all nodes at zero ngspice does not find it at
+    ff_slow_passives.
     """
     from .prbs import prbs7
     pattern = list(bits) if bits is not None else prbs7(40, 0x15)
@@ -347,7 +374,7 @@ def model_tran_deck(header, cells, bits=None):
     drive = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
     lines = ["* front end for the link model", f'.include "{header}"', f'.include "{cells}"'] + quiet_cells(cells) + [
              "Vpd pd_n 0 {vdd}", f"Vdrv drive 0 pwl({drive})", "Rdrv drive pad 40"]
-    lines += receiver_lines()
+    lines += receiver_lines() + list(start)
     lines += [".control", waveform.WRDATA_SETUP, f"tran 0.5p {stop:.6e} 0 {STEP:.1e}",
               "wrdata model_tran.dat v(pad) v(vref) v(rxp) v(rxn) v(outp) v(outn)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

@@ -113,7 +113,9 @@ def run_front(folder, this):
     if noise is None or not noise > 0:
         raise BenchError("the noise run printed no output noise")
     found["noise_out"] = noise
-    text, stop = front.model_tran_deck(header, cells)
+    (folder / "front_powerup.cir").write_text(front.model_powerup_deck(header, cells))
+    spice.run(folder / "front_powerup.cir", folder)
+    text, stop = front.model_tran_deck(header, cells, start=front.model_nodeset(folder / "model_start.dat"))
     (folder / "front_model.cir").write_text(text)
     spice.run(folder / "front_model.cir", folder)
     found["waves"] = waveform.read_wrdata(folder / "model_tran.dat", stop=stop)
