@@ -343,7 +343,8 @@ listed in ``signoff/pending`` with their attempts.
        the lane agree within 10 ps, and one fine tap late clears 100 ps by
        10.8 ps at ss.
      - ``make gate-step`` at ss and ``make gate-window`` at every corner, at
-       commit e70cfed.
+       commit e70cfed, and again on this release at ss (gate step) and at
+       ss and ff (gate window), datasheet 4.3 and 5.4.1.
 
 1.6 Findings of the review of the logic's layout
 ------------------------------------------------
@@ -415,3 +416,78 @@ covers it.
        the flow bench fails its rows with the flow's own error when the
        flow did not finish.
      - ``tests/test_flow.py``; the planted run of datasheet 4.6.
+
+1.7 Findings of the review of the wire-load work
+------------------------------------------------
+
+A review of the wire-load work and the runs of this release found the faults
+below, besides entry 27, whose runs were made again on this release. Each
+entry gives the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 33
+     - The model's front-end deck searched its operating point from every
+       node at 0 V. Newton failed there at every corner and gmin stepping
+       rescued it at some corners only, so at ff_slow_passives, inside the
+       specification's range, the deck stopped with "Transient op failed"
+       and the lane bench could not start.
+     - A locked corner there would stop CI.
+     - The deck takes a nodeset from a power-up run of the same circuit
+       (supplies and ``pd_n`` ramped in 100 ps, 3 ns at a 1 ps step), and
+       its operating point converges without stepping at every locked and
+       crossed corner (failure note ``crossed-lane-start``). The figures
+       at tt are unchanged.
+     - The lane bench at the four crossed corners (datasheet 7) and the
+       model and lane benches of every CI run.
+   * - 34
+     - With the flow beside the benches a run took 125 to 165
+       CPU-minutes on the same figures, because the machine's speed
+       changes with the hour, against 150 for a run on 2 cores.
+     - A landing on 2 cores can run out of time.
+     - CI ends the flow at global routing (entry 28). Each run writes its
+       CPU, the flow's and its wall time to ``build/ci_run.txt``, and the
+       datasheet's cost table is generated from that run's bench logs, so
+       each landing shows where its minutes went.
+     - ``.ci/run`` and datasheet 4.5 at every run.
+   * - 35
+     - The wake bench read each final value from the end of a 40-bit run,
+       3.4 ns after ``pd_n``, while the bias was still moving, so it gave
+       1.85 ns at ss_wire2x where the bias takes 2.65 ns to come within
+       5 mV of its operating point, and ``rx_af`` at ff takes 3.27 ns.
+       ``t_wake`` of 3 ns left 0.35 ns and −0.27 ns against the 1 ns
+       required.
+     - The first bits after power-down exit can see an unsettled receiver.
+     - The bench reads the bias against its operating point and fails when
+       a final value still moves in the last 1 ns (failure note
+       ``wake-final-value``). ``t_wake`` is 4.5 ns, the slowest step at ff
+       and 1 ns. The bias's own tail is open (``bias-wake-tail`` in
+       ``signoff/pending``).
+     - ``make wake`` at ss_wire2x and ff (datasheet 3.2); the lane of every
+       CI run starts its burst ``t_wake`` after ``pd_n``.
+   * - 36
+     - The datasheet's figures were copied by hand from runs of several
+       commits, so a figure could outlive the circuit that made it.
+     - A datasheet figure can be stale.
+     - ``make datasheet`` writes the datasheet and the README from the
+       sign-off run and the records under ``doc/runs``, which
+       ``scripts/record.py`` keeps with their command and commit, and fails
+       on a missing or unparsed figure. CI generates both again from its
+       own run.
+     - ``.ci/run``; ``tests/test_datasheet.py``.
+   * - 37
+     - The front-end deck writes the 16 quiet receivers as one copy with
+       ``nfin`` multiplied, but leaves each device's junction areas at one
+       copy's, so they carry a sixteenth of their junction capacitance.
+     - The model's front end loads its shared bias with quiet receivers
+       lighter than the lane's.
+     - Open (``quiet-receiver-junctions`` in ``signoff/pending``).
+     - The model bench at every corner.
+

@@ -168,7 +168,9 @@ class Store:
         if kind == "rec":
             path = self.records / f"{rest}.txt"
             figures, header = read_figures(path, name)
-            return Source(name, record_origin(header, path), figures)
+            origin = record_origin(header, path)
+            figures.setdefault("exit_status", header["exit status"])
+            return Source(name, origin, figures)
         if kind == "csv":
             return self.load_csv(name, self.records / f"{rest}.csv")
         if kind == "fault":
@@ -444,6 +446,7 @@ def records_table(store, options, body, where):
             if column not in entry:
                 raise DatasheetError(f"{name} has no column {column!r}")
             text = entry[column]
+            text = text.replace("<=", "≤").replace(">=", "≥")
             texts.append(formatted(text, "" if form == "-" else form, f"{name}:{column}"))
         lines.append(texts)
     return simple_table([field[0] for field in fields], lines) + ["", provenance([source])]
