@@ -768,6 +768,45 @@ def judge(results):
 
 
 # =============================================================================
+# Worse of repeated figures
+# =============================================================================
+BURSTS = ("ontime", "short")      # strobe codes 127 and 0
+READS  = [f"rec{code}_read{read}" for code in RECOVERY_CODES for read in (1, 2)]
+
+
+def worse_figures(results):
+    """The worse value of every figure that the runs measure more than once."""
+    worse = {}
+
+    def pick(name, keys, choose):
+        if not all(key in results for key in keys):
+            return
+        values = [results[key] for key in keys]
+        if any(isinstance(value, float) and np.isnan(value) for value in values):
+            worse[name] = float("nan")
+        else:
+            worse[name] = choose(values)
+
+    def farthest(target):
+        return lambda values: max(values, key=lambda value: abs(value - target))
+
+    pick("gate_clr_shut_worst_ps", ["powerup_clear_ps", "late_close_after_clear_ps"], max)
+    pick("open_lead_worst_ps", [f"{tag}_open_lead_ps" for tag in BURSTS], min)
+    pick("edges_passed_worst", [f"{tag}_edges_passed" for tag in BURSTS], farthest(PASSED))
+    pick("close_to_next_edge_worst_ps", [f"{tag}_close_to_next_edge_ps" for tag in BURSTS], min)
+    pick("rstn_after_close_worst_ps", [f"{tag}_rstn_after_close_ps" for tag in BURSTS], max)
+    pick("div2_least_pulse_worst_ps", [f"{tag}_div2_least_pulse_ps" for tag in BURSTS], min)
+
+    # The upper and lower thresholds form the one "±" figure, given by the nearer of the two
+    pick("rx_zero_threshold_nearer_mv", ["rx_zero_upper_mv", "rx_zero_lower_mv"],
+         lambda values: min(values[0], -values[1]))
+
+    pick("rec_first_edge_worst", [f"{read}_first_edge" for read in READS], farthest(0))
+    pick("rec_edges_passed_worst", [f"{read}_edges_passed" for read in READS], farthest(RECOVERY_BITS // 2 + 3))
+    return worse
+
+
+# =============================================================================
 # Entry
 # =============================================================================
 PARTS = ["noise", "receiver", "tap", "clear", "close", "idle", "recovery"]
@@ -834,7 +873,7 @@ def main(arguments):
 
     verdicts = judge(results)
     print(f"corner = {this.name}")
-    for name, value in results.items():
+    for name, value in {**results, **worse_figures(results)}.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
