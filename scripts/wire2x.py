@@ -169,16 +169,16 @@ def table(pairs, runs, rows, results):
             one, why_one = figure(results, runs, single, row)
             two, why_two = figure(results, runs, double, row)
             line = {"row": row.name, "figure": f"{row.bench}.{row.figure}", "unit": row.unit, "pair": single,
-                    "limit": row.bound(), "wirek1": one, "wirek2": two, "margin1": None, "margin2": None,
-                    "change": None, "verdict": ""}
+                    "limit": row.bound(), "value_wirek1": one, "value_wirek2": two, "margin_wirek1": None,
+                    "margin_wirek2": None, "change": None, "verdict": ""}
             if one is None or two is None:
                 line["verdict"] = f"missing: {why_one or why_two}"
             else:
-                line.update(margin1=row.margin(one), margin2=row.margin(two), change=two - one)
+                line.update(margin_wirek1=row.margin(one), margin_wirek2=row.margin(two), change=two - one)
                 tenth = abs(row.limit()) / 10
-                if line["margin1"] < 0 or line["margin2"] < 0:
+                if line["margin_wirek1"] < 0 or line["margin_wirek2"] < 0:
                     line["verdict"] = "fails"
-                elif line["margin2"] < tenth:
+                elif line["margin_wirek2"] < tenth:
                     line["verdict"] = "margin under a tenth of the limit"
                 else:
                     line["verdict"] = "ok"
@@ -195,8 +195,8 @@ def print_table(lines, results, pairs):
     print(f"{'row':<18s} {'pair':<4s} {'limit':>9s} {'wirek 1':>9s} {'wirek 2':>9s} {'margin 1':>9s} "
           f"{'margin 2':>9s} {'change':>9s}  verdict")
     for line in lines:
-        print(f"{line['row']:<18s} {line['pair']:<4s} {line['limit']:>9s} {number(line['wirek1'])} "
-              f"{number(line['wirek2'])} {number(line['margin1'])} {number(line['margin2'])} "
+        print(f"{line['row']:<18s} {line['pair']:<4s} {line['limit']:>9s} {number(line['value_wirek1'])} "
+              f"{number(line['value_wirek2'])} {number(line['margin_wirek1'])} {number(line['margin_wirek2'])} "
               f"{number(line['change'])}  {line['verdict']}")
 
     print("\n=== simulated")
@@ -224,15 +224,16 @@ def plot(lines, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    shown = [line for line in lines if line["margin1"] not in (None, 0) and line["margin2"] is not None]
+    shown = [line for line in lines if line["margin_wirek1"] not in (None, 0) and line["margin_wirek2"] is not None]
     labels = [f"{line['row']} ({line['pair']})" for line in shown]
-    ratios = [line["margin2"] / line["margin1"] for line in shown]
+    ratios = [line["margin_wirek2"] / line["margin_wirek1"] for line in shown]
     figure_, axis = plt.subplots(figsize=(7.0, 0.22 * len(shown) + 1.0), dpi=90)
     axis.barh(range(len(shown)), ratios, color=["tab:red" if ratio < 1 else "tab:blue" for ratio in ratios])
     axis.axvline(1.0, color="k", lw=0.6)
     axis.set_yticks(range(len(shown)), labels, fontsize=7)
     axis.invert_yaxis()
-    axis.set_xlabel("margin at wirek 2 / margin at wirek 1", fontsize=8)
+    axis.set_xlabel("margin at wirek 2 / margin at wirek 1 (ratio, no unit)", fontsize=8)
+    axis.set_ylabel("specification row (pair)", fontsize=8)
     axis.tick_params(axis="x", labelsize=7)
     figure_.suptitle("margin to each row's limit with every wire load doubled", fontsize=9)
     figure_.tight_layout()
