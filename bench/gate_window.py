@@ -163,6 +163,14 @@ def report(this, line, parameters, code, lead, source, note, direct):
     print(f"margin_first_edge_ps = {late:.1f}")
     print(f"largest_step_ps = {float(np.max(np.diff(line))):.1f}")
 
+    # One fine tap off each way, named as in the gate step bench
+    for step in (-1, 1):
+        if 0 <= code + step < line.size:
+            prefix = f"step_{'minus' if step < 0 else 'plus'}_1."
+            print(f"{prefix}gate_code = {code + step}")
+            print(f"{prefix}open_ps = {opening[code + step]:.1f}")
+            print(f"{prefix}first_edge_lead_ps = {PREAMBLE_PS - opening[code + step]:.1f}")
+
     # Codes near the window from their own runs
     direct_line = line.copy()
     for index, value in direct.items():

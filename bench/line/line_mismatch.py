@@ -218,7 +218,12 @@ def main(arguments=None):
         "aperture_nominal_rise_ps": nominal[0] * PS, "aperture_nominal_fall_ps": nominal[1] * PS,
         "line_samples": len(line_seeds), "duty_samples": len(duty_seeds),
         "offset_samples": len(offset_seeds), "aperture_samples": len(aperture_seeds),
+        "nominal_carry_max_ps": line_rows[None]["carry_max"] * PS, "nominal_carry_check_ps": check[0] * PS,
+        "nominal_clkbuf_duty_ps": duty[None][0] * PS, "nominal_clkbuf_duty_total_ps": duty[None][1] * PS,
     }
+    figures.update({f"worst_seed_{name}": int(seed) for name, seed in (
+        ("carry_max", rows[0][3]), ("carry_min", rows[1][3]), ("max_step", rows[2][3]), ("reversals", rows[3][3]),
+        ("clkbuf_duty", rows[4][3]), ("sampler_offset", rows[5][3]), ("aperture_shift", rows[6][3]))})
     for name, value in figures.items():
         print(f"{name:<26s} = {value:.3f}" if isinstance(value, float) else f"{name:<26s} = {value}")
     print(f"{'line_seeds':<26s} = {seed_range(line_seeds)}")
