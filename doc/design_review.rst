@@ -468,8 +468,10 @@ entry gives the run that now covers it.
      - The bench reads the bias against its operating point and fails when
        a final value still moves in the last 1 ns (failure note
        ``wake-final-value``). ``t_wake`` is 4.5 ns, the slowest step at ff
-       and 1 ns. The bias's own tail is open (``bias-wake-tail`` in
-       ``signoff/pending``).
+       and 1 ns. The bench raises ``pd_n`` 1.4 ns after the supplies ramp,
+       so its figures include the start-up of the bias core, which a part
+       leaving a long power-down does not see. The bias's own tail is open
+       (``bias-wake-tail`` in ``signoff/pending``, with three attempts).
      - ``make wake`` at ss_wire2x and ff (datasheet 3.2); the lane of every
        CI run starts its burst ``t_wake`` after ``pd_n``.
    * - 36
