@@ -452,11 +452,15 @@ entry gives the run that now covers it.
        CPU-minutes on the same figures, because the machine's speed
        changes with the hour, against 150 for a run on 2 cores.
      - A landing on 2 cores can run out of time.
-     - CI ends the flow at global routing (entry 28). Each run writes its
-       CPU, the flow's and its wall time to ``build/ci_run.txt``, and the
-       datasheet's cost table is generated from that run's bench logs, so
-       each landing shows where its minutes went.
-     - ``.ci/run`` and datasheet 4.5 at every run.
+     - CI ends the flow at global routing (entry 28). The model and lane
+       benches measured the same blocks at each corner twice; a deck whose
+       text and included files equal one already run is now copied from a
+       cache keyed by their content (``spice.shared_runs``), which halves
+       that cost and gives the same figures. Each run writes its CPU, the
+       flow's and its wall time to ``build/ci_run.txt``, and the
+       datasheet's cost table is generated from that run's bench logs.
+     - ``.ci/run`` and datasheet 4.5 at every run;
+       ``tests/test_shared_runs.py``.
    * - 35
      - The wake bench read each final value from the end of a 40-bit run,
        3.4 ns after ``pd_n``, while the bias was still moving, so it gave
