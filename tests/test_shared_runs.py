@@ -60,3 +60,9 @@ def test_outside_shared_runs_nothing_is_cached(tmp_path):
     deck = write(folder, ".param rtop=3k\n")
     spice.run_timed(deck, folder)
     assert not (tmp_path / "cache").exists()
+
+
+def test_comment_lines_do_not_change_the_key(tmp_path):
+    run(tmp_path, "a", "* values of bench model\n.param rtop=3k\n")
+    _, record = run(tmp_path, "b", "* values of bench lane\n.param rtop=3k\n")
+    assert "shared" in record

@@ -216,7 +216,8 @@ def file_digest(path, seen, folder=None):
         parts.append(digest)
         return f".include <{digest}>"
 
-    body = INCLUDE.sub(included, text)
+    # Comment lines change nothing that ngspice computes, and signoff names the bench in one
+    body = "\n".join(line for line in INCLUDE.sub(included, text).splitlines() if not line.lstrip().startswith("*"))
     if folder is not None:
         body = body.replace(str(Path(folder).resolve()), "<folder>")
     digest = None if None in parts else hashlib.sha256(body.encode()).hexdigest()
