@@ -455,8 +455,11 @@ entry gives the run that now covers it.
      - CI ends the flow at global routing (entry 28). The model and lane
        benches measured the same blocks at each corner twice; a deck whose
        text and included files equal one already run is now copied from a
-       cache keyed by their content (``spice.shared_runs``), which halves
-       that cost and gives the same figures. Each run writes its CPU, the
+       cache keyed by their content (``spice.shared_runs``). In the
+       clean-clone run of commit b243eeb the model bench's block runs took
+       10 CPU-s over four corners, against 1,480 in that of commit 3681239
+       before the key left out comment lines, every figure was the same,
+       and the run took 132.4 CPU-minutes against 174.9. Each run writes its CPU, the
        flow's and its wall time to ``build/ci_run.txt``, and the
        datasheet's cost table is generated from that run's bench logs.
      - ``.ci/run`` and datasheet 4.5 at every run;
