@@ -459,7 +459,9 @@ entry gives the run that now covers it.
        clean-clone run of commit b243eeb the model bench's block runs took
        10 CPU-s over four corners, against 1,480 in that of commit 3681239
        before the key left out comment lines, every figure was the same,
-       and the run took 132.4 CPU-minutes against 174.9. Each run writes its CPU, the
+       and the run took 132.4 CPU-minutes against 174.9, part of which is
+       the machine's hour (``dqs_delay``, unchanged, took 572 to 597 CPU-s
+       a corner against 681 to 723). Each run writes its CPU, the
        flow's and its wall time to ``build/ci_run.txt``, and the
        datasheet's cost table is generated from that run's bench logs.
      - ``.ci/run`` and datasheet 4.5 at every run;
