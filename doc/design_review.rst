@@ -501,4 +501,12 @@ entry gives the run that now covers it.
        lighter than the lane's.
      - Open (``quiet-receiver-junctions`` in ``signoff/pending``).
      - The model bench at every corner.
+   * - 38
+     - The release check on the database of the whole flow meets every row,
+       but the planted layout fault's ECO leaves that routed database with
+       an extracted SPEF that the flow bench cannot read, so the fault
+       gives no value there.
+     - The layout fault guards only the global-route database of CI.
+     - Open (``fault-layout-routed`` in ``signoff/pending``).
+     - The release check of commit 5b59b38 with the whole flow's database.
 

@@ -117,9 +117,21 @@ and 0 unrouted nets, at
 and +22.5 ps of hold slack (fast corner)
 on extracted wires (`bench/flow.py` at commit a710969). The row therefore stays in
 `signoff/pending`, with the figures of the plan and the model that recorded
-runs found unmet, each with its three recorded attempts.
+runs found unmet. Each of those has three recorded attempts in a failure
+note, except `quiet-receiver-junctions`, found in this release and not yet
+attempted.
 
-@RELEASE@
+The release check, `signoff run signoff/jardq.toml --release`, was run on
+the final tree in two builds, and neither is signed off:
+
+| Build | Last line | What failed |
+|---|---|---|
+| the `.ci/run` build of commit ef83a94, flow ended at global routing | `SIGNOFF FAIL jardq (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` | `flow_violations` gave no value, as in CI; 25 of 26 rows met, 4 of 4 faults caught |
+| the same build of commit 5b59b38 with the database of the whole flow of this release | `SIGNOFF FAIL jardq (not signed off): 0 passed; failed: spec, faults; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` | all 26 rows met (`flow_violations` 0 markers), but the pending row of `flow_violations`, which CI needs, must then be removed, and the layout fault's ECO made the flow bench's session fail on the routed database (a SPEF it could not read), so that fault gave no value |
+
+The second build shows that every row of the specification is met on the
+routed logic. The layout fault on a routed database is open in
+`signoff/pending` (`fault-layout-routed`).
 
 The datasheet, `doc/datasheet.rst`, gives every figure with the run that
 made it: the wake table, the gate sweep, the wire-load table of
