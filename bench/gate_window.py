@@ -103,7 +103,8 @@ def trained_gate(arguments, parameter_file, folder):
     codes = training["codes"]
     if codes["gate"] < 0 or not math.isfinite(codes["gate_lead_ps"]) or codes["gate_lead_ps"] < 0:
         raise WindowError(f"{folder / 'codes.txt'} holds no gate_code or gate_lead_ps")
-    return codes["gate"], codes["gate_lead_ps"], f"cold training on {parameter_file}"
+    shown = parameter_file.relative_to(ROOT) if parameter_file.is_relative_to(ROOT) else parameter_file.name
+    return codes["gate"], codes["gate_lead_ps"], f"cold training on {shown}"
 
 
 def measured_line(folder, this):

@@ -45,9 +45,9 @@ every attempt at both corners.
 2. Attempts
 -----------
 
-Each attempt was made in ``design/bias.sch`` of the copy ``/tmp/biaswake`` and netlisted with
-``make netlist``. The schematics and netlists of the attempts are kept in ``attempts/a1`` to
-``attempts/a3`` of the copy.
+Each attempt was made in ``design/bias.sch`` of a scratch clone of the tree and netlisted with
+``make netlist``. The clone is not part of the project, so the device changes of each attempt are
+the ones listed here.
 
 1. Small core (a1). Nref, Nmirp, Nmirn, Nisop and Nisnp are 8 fins and Nbeta is 64, with all
    resistors unchanged. This removes three quarters of the core's device capacitance at about the
@@ -100,8 +100,8 @@ the pad after DQ went high shortly before pd_n, and the bias plays no part in it
 3. Runs
 -------
 
-Every run was made in ``/tmp/biaswake`` at commit 2413ec5 with ``design/bias.sch`` as each attempt
-had it, through ``scripts/record.py``, and its record is kept under ``doc/runs`` of the copy as
+Every run was made in that clone at commit 2413ec5 with ``design/bias.sch`` as each attempt
+had it, through ``scripts/record.py``, and its record was written under ``doc/runs`` of the clone as
 ``biaswake_<attempt>_<run>``. The attempt is ``base``, ``a1``, ``a2`` or ``a3``. Every script ran
 under ``.venv/bin/python``, and the wake and front-end runs also under ``/usr/bin/time``. The runs
 are listed in the following table.
