@@ -33,9 +33,7 @@ def measured_model(folder, this, lane_follows, workers=modelbench.WORKERS):
     Ahead of the lane, the model's sampler eye is printed under model_ names,
     so that lane.eye_height_mv and lane.eye_width_ui hold the transistors alone.
     """
-    # The model bench and the lane bench measure the same blocks at a corner
-    with spice.shared_runs(spice.ROOT / "build" / "spice_cache"):
-        found, cpu = modelbench.measure_corner(folder / "model", this, workers)
+    found, cpu = modelbench.measure_corner(folder / "model", this, workers)
     model = modelbench.compute(found, this)
     text = io.StringIO()
     modelbench.report(model, cpu, this, out=text)

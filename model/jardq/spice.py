@@ -8,12 +8,8 @@ $SIGNOFF_NETLIST. Run by hand (make lane, make dqs_delay ...) the same text is
 made here from signoff/jardq.limits.toml and build/netlist.
 """
 
-import contextlib
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import threading
 import time
@@ -173,106 +169,13 @@ def run(deck, folder, timeout_minutes=60):
     return run_timed(deck, folder, timeout_minutes)[0]
 
 
-# =============================================================================
-# Runs shared between benches
-# =============================================================================
-# The model and lane benches measure the same blocks at the same corner. Inside
-# shared_runs() a deck whose text and included files equal one already run is
-# not simulated again: its outputs are copied from the cache. A deck that
-# reads any file other than through .include is always simulated.
-SHARED = {"cache": None}
-INCLUDE = re.compile(r'^[ \t]*\.inc(?:lude)?[ \t]+"?([^"\s]+)"?[ \t]*$', re.I | re.M)
-OTHER_INPUT = re.compile(r"file\s*=|filesource|^[ \t]*\.lib\b|^[ \t]*(?:source|load)\b", re.I | re.M)
-
-
-@contextlib.contextmanager
-def shared_runs(cache):
-    SHARED["cache"] = Path(cache)
-    SHARED["cache"].mkdir(parents=True, exist_ok=True)
-    try:
-        yield
-    finally:
-        SHARED["cache"] = None
-
-
-def file_digest(path, seen, folder=None):
-    """Digest of a deck file with every .include replaced by its own digest; None if it reads other files.
-
-    The run folder's own path, where the deck names it for its outputs, is left out.
-    """
-    path = Path(path).resolve()
-    if path in seen:
-        return seen[path]
-    text = path.read_text(errors="replace")
-    if OTHER_INPUT.search(text):
-        seen[path] = None
-        return None
-    parts = []
-
-    def included(match):
-        target = Path(match.group(1))
-        target = target if target.is_absolute() else path.parent / target
-        digest = file_digest(target, seen) if target.is_file() else None
-        parts.append(digest)
-        return f".include <{digest}>"
-
-    # Comment lines change nothing that ngspice computes, and signoff names the bench in one
-    body = "\n".join(line for line in INCLUDE.sub(included, text).splitlines() if not line.lstrip().startswith("*"))
-    if folder is not None:
-        body = body.replace(str(Path(folder).resolve()), "<folder>")
-    digest = None if None in parts else hashlib.sha256(body.encode()).hexdigest()
-    seen[path] = digest
-    return digest
-
-
-def run_key(deck, folder):
-    digest = file_digest(deck, {}, folder)
-    if digest is None:
-        return None
-    ngspice = shutil.which("ngspice")
-    stat = os.stat(ngspice) if ngspice else None
-    init = [Path(place, ".spiceinit") for place in (folder, os.environ.get("SPICE_USERINIT_DIR") or folder)]
-    material = [digest, f"{ngspice} {stat.st_size if stat else 0} {stat.st_mtime_ns if stat else 0}"]
-    material += [candidate.read_text() if candidate.is_file() else "" for candidate in init]
-    return hashlib.sha256("\n".join(material).encode()).hexdigest()
-
-
-def snapshot(folder):
-    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size) for path in folder.iterdir() if path.is_file()}
-
-
 def run_timed(deck, folder, timeout_minutes=60):
-    """Run a deck in batch mode and return its log and ngspice's CPU seconds.
-
-    Inside shared_runs() a deck run before is copied from the cache, with 0 s.
-    """
+    """Run a deck in batch mode and return its log and ngspice's CPU seconds."""
     folder = Path(folder)
     deck = Path(deck)
     if not deck.is_file():
         raise SimulationError(f"deck {deck} is missing")
-    key = run_key(deck, folder) if SHARED["cache"] is not None else None
-    if key is None:
-        return simulate(deck, folder, timeout_minutes)
-
-    stored = SHARED["cache"] / key
-    with open(SHARED["cache"] / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (stored / "done").is_file():
-            for path in stored.iterdir():
-                if path.name != "done":
-                    shutil.copyfile(path, folder / path.name)
-            with open(folder / "cpu.txt", "a") as record:
-                record.write(f"{deck.name} 0.00 shared {key[:12]}\n")
-            return (folder / (deck.stem + ".log")).read_text(errors="replace"), 0.0
-        before = snapshot(folder)
-        text, cpu = simulate(deck, folder, timeout_minutes)
-        after = snapshot(folder)
-        stored.mkdir(exist_ok=True)
-        for name, state in after.items():
-            if before.get(name) != state and name not in (deck.name, "cpu.txt"):
-                shutil.copyfile(folder / name, stored / name)
-        (stored / "done").write_text(f"{deck.name}\n")
-        return text, cpu
+    return simulate(deck, folder, timeout_minutes)
 
 
 def simulate(deck, folder, timeout_minutes):
