@@ -104,3 +104,25 @@ def test_command_line_reports_error(tmp_path):
                            "--build", str(tmp_path / "absent")], capture_output=True, text=True)
     assert done.returncode != 0
     assert "holds no sign-off run" in done.stderr
+
+
+def test_markdown_keeps_fenced_block(tmp_path):
+    make_run(tmp_path)
+    source = tmp_path / "README.md.in"
+    source.write_text("Run ``lane`` at {{ci:commit}}.\n\n```\n a ``b`` -[c]-\n```\n\nAfter ``x``.\n")
+    out = tmp_path / "README.md"
+    datasheet.main(["--build", str(tmp_path / "build"), "--source", str(source),
+                    "--records", str(tmp_path / "runs"), "--out", str(out), "--markdown"])
+    text = out.read_text()
+    assert "Run `lane` at abc1234." in text
+    assert "\n```\n a ``b`` -[c]-\n```\n" in text
+    assert "After `x`." in text
+
+
+def test_markdown_unclosed_fence_fails(tmp_path):
+    make_run(tmp_path)
+    source = tmp_path / "README.md.in"
+    source.write_text("```\nopen block\n")
+    with pytest.raises(datasheet.DatasheetError, match="not closed"):
+        datasheet.main(["--build", str(tmp_path / "build"), "--source", str(source),
+                        "--records", str(tmp_path / "runs"), "--out", str(tmp_path / "out.md"), "--markdown"])

@@ -20,14 +20,14 @@ StrongARM samplers, one on each strobe edge, each followed by a 1:4 demux. The
 strobe is received by the same `rx_af` cell, gated, delayed by a coarse and
 fine delay line and buffered onto a spine driven from its middle.
 
-``
+```
  DRAM -ch- DQ[i] -[term]-[rx_af]=[d2c]=[deskew]=+=[sampler rise]-[demux4]- q[i][3:0]
                           VREF                  +=[sampler fall]-[demux4]- q[i][7:4]
                                                      clk, clkb, div2, div4
  DRAM -ch- DQS_t/c -[term]-[rx_af]=[d2c]-[dqs_gate]-[dly_coarse]-[dly_fine]-[clkbuf]-[clkdiv]
                                           gate_en    dqs_code[6:3]  [2:0]     spine   div4 to RTL
  [bias] feeds every rx_af and d2c; pd_n reaches bias, rx_af, d2c, clkbuf and dqs_gate.
-``
+```
 
 | Block | Function | Source |
 |---|---|---|
