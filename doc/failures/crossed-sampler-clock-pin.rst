@@ -30,8 +30,8 @@ fF at tt. It holds the pin under 1 fF by 0.001 fF only and weakens the tail that
 q, so it was not carried further.
 
 The third attempt looked into the start-up event of the first cut instead of trying another cut. The
-demultiplexer bench was run at ss_wire2x on an unchanged copy of the tree in /tmp/smp_i1_base and
-on a copy with the first cut in /tmp/smp_i1, each with ``PYTHONPATH=model .venv/bin/python
+demultiplexer bench was run at ss_wire2x on an unchanged scratch clone of the tree and on a clone
+with the first cut, both recorded with commit 37ac045, each with ``PYTHONPATH=model .venv/bin/python
 bench/demux4_tb.py --corner ss_wire2x`` and a run folder of build/demux4_base_ss_wire2x or
 build/demux4_smp1_ss_wire2x. Both runs read every bit and repeated the earlier figures exactly, with a
 divider setup of 18.41 ps on the unchanged cell and 0.78 ps on the cut. The burst deck of each run was

@@ -13,13 +13,16 @@ The table gives the first pass of the detailed router in each recorded attempt. 
 threads on the same RTL and constraints, in its own work folder.
 
 ============================================================  ==========  ========  ==============
-Settings                                                      First pass  Markers   Run folder
+Settings                                                      First pass  Markers   RTL commit
 ============================================================  ==========  ========  ==============
-utilisation 45 %, density 0.65, no routability placement      63.5 min    8,310     /tmp/jq/p2
-utilisation 30 %, density 0.40, routability placement         51.6 min    4,972     /tmp/exp1
-as above, router's via generation off                         same pace   (stopped) /tmp/exp1
-utilisation 45 %, density 0.65, M2 held back 60 % in GRT      41.6 min    4,431     build/flow
+utilisation 45 %, density 0.65, no routability placement      63.5 min    8,310     63d1436
+utilisation 30 %, density 0.40, routability placement         51.6 min    4,972     63d1436
+as above, router's via generation off                         same pace   (stopped) 63d1436
+utilisation 45 %, density 0.65, M2 held back 60 % in GRT      41.6 min    4,431     a395b3e
 ============================================================  ==========  ========  ==============
+
+Each run is named by its settings and the commit of its RTL and constraints. The first three ran in
+flow folders of their own that the project does not keep.
 
 A site of padding between cells was already in every run of the table. Without it the router's pin
 access alone cost 1,251 CPU-s in global routing and 1,604 CPU-s in detailed routing, against about

@@ -36,7 +36,7 @@ DRAM driver, the termination, the mismatched ``rx_af`` and ``d2c_dqs`` of each s
 bias, loaded by ``dqs_gate``, for 4.4 ns of a 5 GHz strobe. The duty is the mean width of the last
 six high pulses of the ``d2c_dqs`` output less 100 ps. The transient starts with ``uic``, because
 the operating point fails for seeds 102, 104, 105, 107 and 110, and the duty moves by less than
-0.2 ps over the last six pulses. On the unchanged cells (copy ``/tmp/dqs_h/attempt0``) the nominal
+0.2 ps over the last six pulses. On the unchanged cells (the base clone, recorded with commit 942e09b) the nominal
 part gives -0.35 ps and the twelve seeds scatter with 2.96 ps standard deviation, worst 6.35 ps
 (seed 112), 5.94 ps (seed 102) and -4.02 ps (seed 111).
 
@@ -75,19 +75,19 @@ mirrors as 2-fin stacks of two      -0.21    2.94   6.05   4.23     52.0 / 51.7
 tail 32 fins                        -0.27    2.65   5.41   5.41     44.7 / 44.4
 ==================================  =======  =====  =====  =======  ===========
 
-Mirrors of 6 fins in place of 2 (copy ``/tmp/dqs_h/attempt1``) cut the threshold spread of each
+Mirrors of 6 fins in place of 2 (attempt 1, a scratch clone recorded with commit 942e09b) cut the threshold spread of each
 mirror device by the square root of 3, yet the duty spread rose to 3.11 ps and seed 112 stayed at
 6.51 ps. The wider mirror probably runs deeper in weak inversion, where its current error per
 millivolt is larger, and its capacitance slows xp and xn by 3.5 ps, so a given current error costs
 more time.
 
-Each mirror device as a stack of two 2-fin devices (copy ``/tmp/dqs_h/attempt2``) doubles the
+Each mirror device as a stack of two 2-fin devices (attempt 2, a scratch clone recorded with commit 942e09b) doubles the
 length, so the mirror runs at a higher overdrive with twice the gate area. The four added devices
 draw shifts of their own, so each seed is a slightly different part. Seed 112 fell from 6.35 to
 4.23 ps, but the spread stayed at 2.94 ps and the worst part (seed 102) at 6.05 ps. The delay grew
 by 2.7 ps.
 
-A 32-fin tail in place of 16 fins (copy ``/tmp/dqs_h/attempt3``) doubles the current of both halves,
+A 32-fin tail in place of 16 fins (attempt 3, a scratch clone recorded with commit 942e09b) doubles the current of both halves,
 so xp and xn slew faster and a given current error should cost less time. The spread fell to
 2.65 ps and the worst part to 5.41 ps, and the delay fell by 4.6 ps. The read gate runs of that copy
 at ss (parts ``receiver`` and ``idle_zero`` of ``bench/dqs_gate_tb.py``) are compared with the
@@ -109,7 +109,7 @@ The idle checks pass, but the nominal duty cost of the hysteresis rose to 1.36 p
 4. Lane with the 32-fin tail
 ----------------------------
 
-The worst-part lane was run again in copy ``/tmp/dqs_h/attempt3`` (``bench/worst_part.py --corner
+The worst-part lane was run again in the clone of attempt 3 (``bench/worst_part.py --corner
 ss --sign positive --workers 2``, run folder ``build/worst_part/ss`` of that copy). Its mismatch
 sweep picked the same seeds (DQ 20, DQS 112), and the DQS part now has an offset of 8.75 mV. The
 figures of the positive part are compared below with the run of section 1.

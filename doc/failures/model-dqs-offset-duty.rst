@@ -24,7 +24,7 @@ mismatch of the ``d2c_dqs`` output stage and keepers, which moves the two edges 
 matching input offset. This part of the fault is still open: the model needs the duty of mismatched
 strobe parts in transient, not a series offset.
 
-In a third attempt (copy ``/tmp/duty_i2``, run folders ``build/part_duty`` of that copy) the model
+In a third attempt (a scratch clone of the tree, recorded with commit 45b038e, run folders ``build/part_duty``) the model
 runs the strobe part itself. The strobe duty bench above is run once more for each DQS seed, with no
 series offset and with the mismatched ``rx_af`` and ``d2c_dqs`` of the seed in place
 (``mismatch.part_cells``, on the nominal bias, started with ``uic`` as before). The duty error of a
