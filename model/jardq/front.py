@@ -44,11 +44,35 @@ class FrontError(Exception):
 # =============================================================================
 # Decks
 # =============================================================================
+SCALED_TERMS = ("nfin", "asej", "adej", "psej", "pdej")
+
+
+def scaled_device(line, count):
+    """A transistor line with its fins and junction areas and perimeters multiplied by count."""
+    for term in SCALED_TERMS:
+        pattern = rf"(?i)(?<!\S)({term}=)(\S+)"
+        found = re.findall(pattern, line)
+        if len(found) != 1:
+            raise FrontError(f"{line.split()[0]}: {len(found)} {term} terms, not one to scale")
+        if term == "nfin":
+            if not re.fullmatch(r"\d+", found[0][1]):
+                raise FrontError(f"{line.split()[0]}: nfin={found[0][1]} is not a whole number")
+            line = re.sub(pattern, lambda match: f"{match[1]}{int(match[2]) * count}", line)
+        else:
+            try:
+                value = float(found[0][1])
+            except ValueError:
+                raise FrontError(f"{line.split()[0]}: {term}={found[0][1]} is not a number") from None
+            line = re.sub(pattern, lambda match: f"{match[1]}{value * count:.10g}", line)
+    return line
+
+
 def parallel_copy(lines, count):
     """A subcircuit standing for count identical copies of itself in parallel.
 
-    Fins and capacitors are multiplied and resistors divided, so the quiet
-    receivers on the bias lines cost one instance instead of count.
+    Fins, junction areas and perimeters and capacitors are multiplied and
+    resistors divided, so the quiet receivers on the bias lines cost one
+    instance instead of count.
     """
     out = []
     for line in lines:
@@ -58,10 +82,7 @@ def parallel_copy(lines, count):
         elif words[0].lower() == ".subckt":
             out.append(" ".join([words[0], f"{words[1]}_x{count}"] + words[2:]))
         elif words[0][0] in "Nn":
-            scaled, changed = re.subn(r"\bnfin=(\d+)", lambda found: f"nfin={int(found[1]) * count}", line)
-            if changed != 1:
-                raise FrontError(f"{words[0]}: no nfin to scale")
-            out.append(scaled)
+            out.append(scaled_device(line, count))
         elif words[0][0] in "RrCc":
             value = words[3].strip("{}")
             operator = "/" if words[0][0] in "Rr" else "*"
