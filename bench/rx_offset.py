@@ -45,6 +45,13 @@ def main(argv=None):
     dqs = mismatch.run_group(folder, header, blocks, mismatch.DQS_SEEDS[:arguments.seeds], True)
     offsets = dq["offsets"]
 
+    # per-seed table
+    rows = [f"{'part':<6s} {'seed':>5s} {'offset_mv':>10s} {'hysteresis_mv':>14s}"]
+    for name, group, seeds in (("dq", dq, mismatch.DQ_SEEDS), ("dqs", dqs, mismatch.DQS_SEEDS)):
+        for seed, offset, hysteresis in zip(seeds, group["offsets"], group["hysteresis"]):
+            rows.append(f"{name:<6s} {seed:>5d} {offset * 1e3:>10.4f} {hysteresis * 1e3:>14.4f}")
+    (folder / "offsets.txt").write_text("\n".join(rows) + "\n")
+
     print(f"delvtrand_check_mv = {dq['shift'] * 1e3:.3f}")
     print(f"devices_per_receiver = {dq['devices']}")
     print(f"worst_mv = {np.abs(offsets).max() * 1e3:.3f}")

@@ -1,6 +1,8 @@
 # =============================================================================
 # test_model_mismatch.py : trip points of the offset ramp
 # =============================================================================
+import re
+
 import numpy as np
 import pytest
 
@@ -11,13 +13,11 @@ HALF = mismatch.SWEEP_SPAN
 
 def ramp_table(path, up_trip, down_trip, strobe=False):
     """A ramp table whose output switches at up_trip going up and down_trip going down."""
-    half = HALF / 2 if strobe else HALF
-    low, high = mismatch.VREF - half, mismatch.VREF + half
-    settle, ramp, hold = mismatch.RAMP_SETTLE, mismatch.RAMP_TIME, mismatch.RAMP_HOLD
-    time = np.linspace(0.0, settle + 2 * ramp + hold, 4201)
-    level = np.interp(time, [0, settle, settle + ramp, settle + ramp + hold, settle + 2 * ramp + hold],
-                      [low, low, high, high, low])
-    rising = time < settle + ramp + hold / 2
+    points = mismatch.ramp_points(strobe)
+    turn, stop = mismatch.ramp_turn(strobe)
+    time = np.linspace(0.0, stop, 4201)
+    level = np.interp(time, [when for when, _ in points], [volts for _, volts in points])
+    rising = time < turn
     output = np.where(rising, np.tanh((level - up_trip) / 1e-4), np.tanh((level - down_trip) / 1e-4)) * 0.7
     lines = ["time v(inp) rxdiff difference"]
     lines += [f"{t:.6e} {v:.6e} {4 * (v - mismatch.VREF):.6e} {o:.6e}" for t, v, o in zip(time, level, output)]
@@ -53,6 +53,26 @@ def test_a_part_that_never_switches_down_is_flagged(tmp_path):
     assert hysteresis > HALF
 
 
+@pytest.mark.parametrize("strobe", [False, True])
+def test_ramp_spans_the_sweep_and_crosses_the_window_at_its_slope(strobe):
+    points = mismatch.ramp_points(strobe)
+    times, levels = np.array(points).T
+    half = HALF / 2 if strobe else HALF
+    assert levels[0] == levels[-1] == pytest.approx(mismatch.VREF - half)
+    assert levels.max() == pytest.approx(mismatch.VREF + half)
+    assert np.all(np.diff(times) > 0)
+    turn, stop = mismatch.ramp_turn(strobe)
+    assert stop == times[-1] and times[0] < turn < stop
+    assert np.interp(turn, times, levels) == pytest.approx(mismatch.VREF + half)
+    slopes = np.abs(np.diff(levels) / np.diff(times))
+    inside = np.abs((levels[:-1] + levels[1:]) / 2 - mismatch.VREF) < 1e-9
+    if strobe:
+        assert slopes[slopes > 0] == pytest.approx(mismatch.STROBE_SLOPE / 2)
+    else:
+        assert slopes[inside] == pytest.approx(mismatch.RAMP_SLOPE)
+        assert np.all(slopes[~inside & (slopes > 0)] >= mismatch.RAMP_SLOPE)
+
+
 def test_missing_or_garbled_table_fails(tmp_path):
     with pytest.raises(mismatch.OffsetError):
         mismatch.swept_offset(tmp_path / "none.dat", strobe=False)
@@ -60,3 +80,57 @@ def test_missing_or_garbled_table_fails(tmp_path):
     garbled.write_text("time v(inp) rxdiff difference\n0 0.1 x 0\n1e-9 0.1 0 0\n2e-9 0.1 0 0\n")
     with pytest.raises(mismatch.OffsetError):
         mismatch.swept_offset(garbled, strobe=False)
+
+
+# =============================================================================
+# Ramp deck and its retry
+# =============================================================================
+BLOCKS = {
+    "bias": [".subckt bias pd_n vbp vbn vdd vss", "Nb vbp vbp vdd vdd pmos_lvt l=20n nfin=4", ".ends"],
+    "rx_af": [".subckt rx_af inp inn outp outn vbp vbn pd_n vdd vss",
+              "Na outp inp vdd vdd pmos_lvt l=20n nfin=16", ".ends"],
+    "d2c": [".subckt d2c inp inn outp outn vbp vbn pd_n vdd vss", "Nd outp inp 0 0 nmos_lvt l=20n nfin=2", ".ends"],
+}
+
+
+def test_ramp_deck_solves_one_operating_point_and_reads_the_check_after_it():
+    text, count = mismatch.offset_deck("header.spice", BLOCKS, 3, False)
+    control = text.split(".control")[1]
+    commands = [line.split()[0] for line in control.splitlines() if line.strip()]
+    assert "op" not in commands and commands.count("tran") == 1
+    assert commands.index("print") > commands.index("tran")
+    assert count == 3
+
+
+def test_ramp_retries_a_collapsed_step_at_the_next_step(tmp_path, monkeypatch):
+    steps = []
+
+    def fake_run(deck, folder, timeout_minutes=60):
+        steps.append(float(re.search(r"(?m)^tran (\S+)", deck.read_text())[1]))
+        if len(steps) == 1:
+            raise mismatch.spice.SimulationError("offset_dq_3.cir failed (exit 1): Timestep too small")
+        return "@ncheck0[vth] = 0.3\n", 1.0
+
+    monkeypatch.setattr(mismatch.spice, "run_timed", fake_run)
+    mismatch.run_ramp(tmp_path, "header.spice", BLOCKS, 3, False, "dq_3")
+    assert steps == pytest.approx(mismatch.RAMP_STEPS[:2])
+
+
+def test_ramp_raises_other_errors_and_the_last_collapse(tmp_path, monkeypatch):
+    def other(deck, folder, timeout_minutes=60):
+        raise mismatch.spice.SimulationError("offset_dq_3.cir failed (exit 1): Error: unknown model")
+
+    monkeypatch.setattr(mismatch.spice, "run_timed", other)
+    with pytest.raises(mismatch.spice.SimulationError, match="unknown model"):
+        mismatch.run_ramp(tmp_path, "header.spice", BLOCKS, 3, False, "dq_3")
+
+    calls = []
+
+    def always(deck, folder, timeout_minutes=60):
+        calls.append(deck)
+        raise mismatch.spice.SimulationError("offset_dqs_101.cir failed (exit 1): Timestep too small")
+
+    monkeypatch.setattr(mismatch.spice, "run_timed", always)
+    with pytest.raises(mismatch.spice.SimulationError, match="Timestep too small"):
+        mismatch.run_ramp(tmp_path, "header.spice", BLOCKS, 101, True, "dqs_101")
+    assert len(calls) == len(mismatch.STROBE_STEPS)

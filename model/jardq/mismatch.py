@@ -26,12 +26,15 @@ DQS_SEEDS     = range(101, 151)
 VREF          = 0.125
 CHECK_SHIFT   = 0.020
 SWEEP_SPAN    = 0.040           # DQ ramp each way from VREF
-RAMP_SETTLE   = 0.5e-9
-RAMP_TIME     = 5e-9            # 16 mV/ns: the two trips' midpoint within 0.15 mV of a 10 ns ramp
-RAMP_HOLD     = 0.5e-9
+RAMP_SETTLE   = 0.1e-9          # the transient starts from the operating point at the low end
+RAMP_HOLD     = 0.2e-9
+RAMP_SLOPE    = 20e6            # V/s, DQ inside RAMP_WINDOW
+RAMP_WINDOW   = 0.025           # DQ each way from VREF, the row's limit
+RAMP_FAST     = 100e6           # V/s, DQ outside the window
+STROBE_SLOPE  = 20e6            # V/s, DQS_t - DQS_c over the whole span
 RAMP_STEPS    = (20e-12, 10e-12, 25e-12, 15e-12, 8e-12, 12e-12)   # 50 ps stopped 17 parts of 20
 STROBE_STEPS  = (10e-12, 15e-12, 8e-12, 20e-12, 12e-12)           # 20 ps stopped 9 strobe parts of 12 at ff
-RAMP_OPTIONS  = "reltol=1e-4"
+RAMP_OPTIONS  = "reltol=1e-3"
 CELLS         = ["bias", "rx_af", "d2c"]
 STROBE_CELL   = "d2c_dqs"
 DEVICE        = re.compile(r"^(N\S+)\s.*\bnfin=(\d+)", re.I)
@@ -112,25 +115,56 @@ def receiver_blocks(netlist):
 # =============================================================================
 # Deck
 # =============================================================================
-def ramp_source(low, high):
-    """PWL of the swept input: settle low, ramp up, hold, ramp down. Returns text and stop time."""
-    settle, ramp, hold = RAMP_SETTLE, RAMP_TIME, RAMP_HOLD
-    points = [(0.0, low), (settle, low), (settle + ramp, high), (settle + ramp + hold, high),
-              (settle + 2 * ramp + hold, low)]
-    text = " ".join(f"{time:.4g} {level:.6f}" for time, level in points)
+def ramp_points(strobe):
+    """(time, volts) of the swept input: settle low, ramp up, hold, ramp down.
+
+    The DQ input crosses the window about VREF at RAMP_SLOPE and the rest of
+    its span at RAMP_FAST. The hysteresis read from the trips grows with the
+    slope at them, so a trip outside the window, which only a part beyond the
+    row's limit has, reads both trips wider and its offset larger.
+    """
+    if strobe:
+        half = SWEEP_SPAN / 2
+        levels = [VREF - half, VREF + half]
+        times = [2 * half / (STROBE_SLOPE / 2)]
+    else:
+        levels = [VREF - SWEEP_SPAN, VREF - RAMP_WINDOW, VREF + RAMP_WINDOW, VREF + SWEEP_SPAN]
+        outer = (SWEEP_SPAN - RAMP_WINDOW) / RAMP_FAST
+        times = [outer, 2 * RAMP_WINDOW / RAMP_SLOPE, outer]
+    points = [(0.0, levels[0]), (RAMP_SETTLE, levels[0])]
+    for level, span in zip(levels[1:], times):
+        points.append((points[-1][0] + span, level))
+    points.append((points[-1][0] + RAMP_HOLD, levels[-1]))
+    for level, span in zip(levels[-2::-1], times[::-1]):
+        points.append((points[-1][0] + span, level))
+    return points
+
+
+def ramp_turn(strobe):
+    """Middle of the hold at the top of the ramp, and the ramp's end."""
+    points = ramp_points(strobe)
+    top = (len(points) - 1) // 2
+    return (points[top][0] + points[top + 1][0]) / 2, points[-1][0]
+
+
+def ramp_source(strobe):
+    """PWL text of the swept input and its stop time."""
+    points = ramp_points(strobe)
+    text = " ".join(f"{time:.6g} {level:.6f}" for time, level in points)
     return f"pwl({text})", points[-1][0]
 
 
-def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS[0]):
+def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS[0], start=()):
     """One receiver with the mismatch of seed, its input ramped up and back down.
 
     DQ moves against a fixed VREF. For the strobe, DQS_t and DQS_c move
-    apart about VREF, so their ramp is half as wide.
+    apart about VREF, so their ramp is half as wide. start holds .nodeset
+    lines for the operating point search.
     """
     tag = f"s{seed}" if seed is not None else "nominal"
     copy, count = mismatched(blocks, seed, tag)
     half = SWEEP_SPAN / 2 if strobe else SWEEP_SPAN
-    source, stop = ramp_source(VREF - half, VREF + half)
+    source, stop = ramp_source(strobe)
     lines = [f"* rx_offset {'dqs' if strobe else 'dq'} seed {seed}", f'.include "{header}"'] + copy
     lines += ["Vdd vdd 0 {vdd}", "Vpd pd_n 0 {vdd}", f"Vsweep inp 0 dc {VREF - half:.6f} {source}"]
     if strobe:
@@ -149,10 +183,12 @@ def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS
     # A DC sweep stalls at the fold of the d2c keeper's hysteresis, so the input
     # is ramped slowly in a transient instead and both trips are read from it.
     # The flip can still stop the transient, which run_ramp handles.
-    lines += [f".option {RAMP_OPTIONS}", ".control", waveform.WRDATA_SETUP, "op", "print @ncheck0[vth] @ncheck1[vth]",
+    # The check pair is read after the transient, whose operating point is the only one solved
+    lines += list(start)
+    lines += [f".option {RAMP_OPTIONS}", ".control", waveform.WRDATA_SETUP,
               f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               "let difference = v(outp) - v(outn)", "let rxdiff = v(rxp) - v(rxn)",
-              f"wrdata {table} v(inp) rxdiff difference", ".endc", ".end"]
+              f"wrdata {table} v(inp) rxdiff difference", "print @ncheck0[vth] @ncheck1[vth]", ".endc", ".end"]
     return "\n".join(lines) + "\n", count
 
 
@@ -169,16 +205,16 @@ def check_threshold_shift(log):
     return shift
 
 
-def ramp_halves(path):
+def ramp_halves(path, strobe):
     """The up and down ramps of a table as (input, rxdiff, difference) arrays, each in rising input."""
+    turn, stop = ramp_turn(strobe)
     try:
-        waves = waveform.read_wrdata(path, stop=RAMP_SETTLE + 2 * RAMP_TIME + RAMP_HOLD)
+        waves = waveform.read_wrdata(path, stop=stop)
     except waveform.WaveformError as error:
         raise OffsetError(str(error)) from None
     if set(waves) != {"time", "v(inp)", "rxdiff", "difference"}:
         raise OffsetError(f"{path}: expected time, v(inp), rxdiff and difference")
     time = waves["time"]
-    turn = RAMP_SETTLE + RAMP_TIME + RAMP_HOLD / 2
     halves = []
     for keep in ((time >= RAMP_SETTLE) & (time <= turn), time > turn):
         order = np.argsort(waves["v(inp)"][keep], kind="stable")
@@ -200,13 +236,13 @@ def trip(level, output, direction):
     return float(found[-1] if direction > 0 else found[0])
 
 
-def swept_trips(path):
+def swept_trips(path, strobe):
     """The two input levels at which outp - outn changes sign, up ramp first.
 
     A receiver that never switches over a ramp (latched, or an offset wider
     than the ramp) trips beyond its end, and the ramp's end stands for it.
     """
-    (up_level, _, up_out), (down_level, _, down_out) = ramp_halves(path)
+    (up_level, _, up_out), (down_level, _, down_out) = ramp_halves(path, strobe)
     up = trip(up_level, up_out, +1)
     down = trip(down_level, down_out, -1)
     stuck = []
@@ -221,12 +257,37 @@ def swept_trips(path):
 
 def swept_offset(path, strobe):
     """VREF - DQ (or DQS_c - DQS_t) at the middle of the two trips, the hysteresis, and ramps that never tripped."""
-    up, down, stuck = swept_trips(path)
+    up, down, stuck = swept_trips(path, strobe)
     scale = 2 if strobe else 1
     return scale * (VREF - (up + down) / 2), scale * abs(up - down), stuck
 
 
-def run_ramp(folder, header, blocks, seed, strobe, name, edit=None):
+def start_point(folder, header, blocks, strobe):
+    """.nodeset lines of every node of the nominal part at the foot of its ramp, and CPU seconds.
+
+    From every node at zero the operating point needs gmin stepping, about a
+    fifth of a ramp run, so each part's search starts from this one.
+    """
+    folder = Path(folder)
+    name = "dqs" if strobe else "dq"
+    text, _ = offset_deck(header, blocks, None, strobe)
+    text = text[:text.index(".control")] + "\n".join(
+        [".control", waveform.WRDATA_SETUP, "op", f"wrdata start_{name}.dat all", ".endc", ".end"]) + "\n"
+    deck, table = folder / f"start_{name}.cir", folder / f"start_{name}.dat"
+    deck.write_text(text)
+    table.unlink(missing_ok=True)
+    _, cpu = spice.run_timed(deck, folder)
+    rows = table.read_text().split("\n") if table.is_file() else []
+    names, values = (rows[0].split(), rows[1].split()) if len(rows) > 1 else ([], [])
+    if not names or len(names) != len(values):
+        raise OffsetError(f"{table} holds no operating point")
+    nodes = {key.lower(): float(value) for key, value in zip(names, values) if "#" not in key}
+    if "vbp" not in nodes:
+        raise OffsetError(f"{table} holds no bias line")
+    return [f".nodeset v({key})={value:.6g}" for key, value in sorted(nodes.items())], cpu
+
+
+def run_ramp(folder, header, blocks, seed, strobe, name, edit=None, start=()):
     """Run the ramp deck of one part and return its log, CPU seconds and table.
 
     The step still collapses now and then where the keeper flips, at a time
@@ -240,7 +301,7 @@ def run_ramp(folder, header, blocks, seed, strobe, name, edit=None):
     before = spice.CPU_BY_THREAD.get(thread, 0.0)
     steps = STROBE_STEPS if strobe else RAMP_STEPS
     for step in steps:
-        text, count = offset_deck(header, blocks, seed, strobe, table=table.name, step=step)
+        text, count = offset_deck(header, blocks, seed, strobe, table=table.name, step=step, start=start)
         deck = folder / f"offset_{name}.cir"
         deck.write_text(edit(text) if edit else text)
         if table.exists():
@@ -256,9 +317,10 @@ def run_ramp(folder, header, blocks, seed, strobe, name, edit=None):
 
 def run_group(folder, header, blocks, seeds, strobe):
     name = "dqs" if strobe else "dq"
-    offsets, hystereses, shifts, devices, cpu, stuck = [], [], [], 0, 0.0, []
+    offsets, hystereses, shifts, devices, stuck = [], [], [], 0, []
+    start, cpu = start_point(folder, header, blocks, strobe)
     for seed in seeds:
-        log, seconds, table, devices = run_ramp(folder, header, blocks, seed, strobe, f"{name}_{seed}")
+        log, seconds, table, devices = run_ramp(folder, header, blocks, seed, strobe, f"{name}_{seed}", start=start)
         cpu += seconds
         shifts.append(check_threshold_shift(log))
         offset, hysteresis, never = swept_offset(table, strobe)
@@ -282,7 +344,7 @@ def coarse_transfer(path, strobe, vdd):
     figures are read against rxp - rxn: the input where its outputs cross,
     and half the input span that takes them from -0.8 vdd to +0.8 vdd.
     """
-    (sweep, amplified, limited), _ = ramp_halves(path)
+    (sweep, amplified, limited), _ = ramp_halves(path, strobe)
     zero = waveform.crossings(sweep, amplified, 0.0)
     if zero.size == 0:
         raise OffsetError(f"{path}: rxp - rxn never crosses zero on the up ramp")
@@ -305,10 +367,10 @@ def coarse_transfer(path, strobe, vdd):
     return {"rx_offset": rx_offset, "d2c_offset": d2c_offset, "d2c_min_input": min_input, "rx_dc_gain": gain}
 
 
-def receiver_part(folder, header, blocks, seed, strobe, vdd):
+def receiver_part(folder, header, blocks, seed, strobe, vdd, start=()):
     """Offset, hysteresis and, for DQ, the stage figures of one receiver part, seed None for the nominal one."""
     name = f"{'dqs' if strobe else 'dq'}_{seed if seed is not None else 'nominal'}"
-    log, cpu, table, _ = run_ramp(folder, header, blocks, seed, strobe, name)
+    log, cpu, table, _ = run_ramp(folder, header, blocks, seed, strobe, name, start=start)
     if seed is not None:
         check_threshold_shift(log)
     offset, hysteresis, stuck = swept_offset(table, strobe)

@@ -88,18 +88,19 @@ def run_parts(folder, this):
     cells_used = mismatch.CELLS + [cell for cell in [mismatch.STROBE_CELL] if cell in spice.LEAVES]
     header, cells = spice.prepare(folder, this, cells=cells_used)
     parts = mismatch.receiver_blocks(cells)
+    start = {strobe: mismatch.start_point(folder, header, parts, strobe)[0] for strobe in (False, True)}
     # A part whose DC sweep does not converge (at the fold of a hysteresis) is kept as its
     # error; the model then gives that bit the worst offset of the others and fails at the end.
     found = {"dq": []}
     for seed in MODEL_SEEDS:
         try:
-            found["dq"].append(mismatch.receiver_part(folder, header, parts, seed, False, this.vdd))
+            found["dq"].append(mismatch.receiver_part(folder, header, parts, seed, False, this.vdd, start[False]))
         except (spice.SimulationError, mismatch.OffsetError) as error:
             found["dq"].append(error)
     if sum(isinstance(part, Exception) for part in found["dq"]) > len(MODEL_SEEDS) // 4:
         raise BenchError(f"more than a quarter of the receiver parts failed: {found['dq']}")
-    found["nominal"] = mismatch.receiver_part(folder, header, parts, None, False, this.vdd)
-    found["dqs"] = mismatch.receiver_part(folder, header, parts, DQS_SEED, True, this.vdd)
+    found["nominal"] = mismatch.receiver_part(folder, header, parts, None, False, this.vdd, start[False])
+    found["dqs"] = mismatch.receiver_part(folder, header, parts, DQS_SEED, True, this.vdd, start[True])
     return found
 
 
