@@ -28,6 +28,9 @@ CHECK_SHIFT   = 0.020
 SWEEP_SPAN    = 0.040           # DQ ramp each way from VREF
 RAMP_SETTLE   = 0.1e-9          # the transient starts from the operating point at the low end
 RAMP_HOLD     = 0.2e-9
+# The trips lag the ramp, so the hysteresis read grows by about 0.2 mV (DQ) and
+# 0.27 mV (DQS) per mV/ns of slope while the offsets hardly move. Against 16 mV/ns,
+# 20 mV/ns moved no seed's offset by more than 0.24 mV at ss and ff.
 RAMP_SLOPE    = 20e6            # V/s, DQ inside RAMP_WINDOW
 RAMP_WINDOW   = 0.025           # DQ each way from VREF, the row's limit
 RAMP_FAST     = 100e6           # V/s, DQ outside the window
