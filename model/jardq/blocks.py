@@ -30,6 +30,7 @@ SPINE_C     = 2e-15         # each slice of spine
 SAMPLER_SEEDS = range(201, 209)
 OFFSET_SPAN = 0.030         # sampler offset ramp, each way
 OFFSET_CYCLES = 21
+DESKEW_STEP = 5e-12         # moves no deskew step by more than 0.05 ps against 2.5 ps
 
 
 class BlockError(Exception):
@@ -58,6 +59,17 @@ def toggles():
     return [(0.0, 0), (FIRST_EDGE, 1), (FIRST_EDGE + UI, 0)]
 
 
+def pulse_through(outputs, vdd):
+    """Stop conditions of a run that ends once each output has risen and then fallen.
+
+    The outputs are given fastest first. One met out of that order leaves the
+    run at its full length, never short.
+    """
+    rises = [(output, ">", 0.9 * vdd, 0.0) for output in outputs]
+    falls = [(output, "<", 0.1 * vdd, FIRST_EDGE + UI) for output in outputs]
+    return rises + falls
+
+
 # =============================================================================
 # Deskew
 # =============================================================================
@@ -82,9 +94,11 @@ def deskew_delays(folder, this, codes=range(DESKEW_CODES)):
         for side in ("outp", "outn"):
             lines += [f"Nload{load}_{side}{code} 0 {side}{code} 0 0 nmos_lvt l=20n nfin=4" for load in range(2)]
         saved += [f"v(inp{code})", f"v(outp{code})"]
-    # One run long enough for the slow corners, because a short run retried cost more there
+    # One run long enough for the slow corners, because a short run retried cost more there.
+    # It ends once every output has risen and fallen.
     for stop in (FIRST_EDGE + UI + 520e-12,):
-        _, waves = simulate(folder, "deskew_codes", lines, saved, stop, step=BLOCK_STEP)
+        _, waves = simulate(folder, "deskew_codes", lines, saved, stop, step=DESKEW_STEP,
+                            until=pulse_through([f"v(outp{code})" for code in codes], this.vdd))
         time, half = waves["time"], this.vdd / 2
         try:
             delays, rise_times = [], []
@@ -158,7 +172,8 @@ def line_group(folder, this, name, stop=None, allowance=40e-12):
     taps = max(codes) // 8 + 1
     first_stop = stop or FIRST_EDGE + UI + 120e-12 + taps * allowance
     for run_stop in (first_stop, 2 * first_stop):
-        _, waves = simulate(folder, f"line_{name}", lines, saved, run_stop, step=BLOCK_STEP)
+        _, waves = simulate(folder, f"line_{name}", lines, saved, run_stop, step=BLOCK_STEP,
+                            until=pulse_through([f"v(clk_k{code})" for code in codes], this.vdd))
         try:
             found = {}
             for code in codes:
@@ -198,7 +213,7 @@ def line_table(measured):
 # =============================================================================
 # Sampler offset
 # =============================================================================
-def sampler_offsets(folder, this, seeds=SAMPLER_SEEDS):
+def sampler_offsets(folder, this, seeds=SAMPLER_SEEDS, step=BLOCK_STEP):
     """Input offset of the sampler for each mismatch seed, in volts.
 
     The differential input ramps by one step a clock cycle about vdd/2, and
@@ -232,7 +247,7 @@ def sampler_offsets(folder, this, seeds=SAMPLER_SEEDS):
         lines += copy + [f"xs{seed} clk inp inn q{seed} qb{seed} vdd 0 sampler_s{seed}",
                          f"Cq{seed} q{seed} 0 {{1f*cscale}}", f"Cqb{seed} qb{seed} 0 {{1f*cscale}}"]
     saved = ["v(clk)"] + [f"v(q{seed})" for seed in seeds]
-    _, waves = simulate(folder, "sampler_offset", lines, saved, stop, step=BLOCK_STEP)
+    _, waves = simulate(folder, "sampler_offset", lines, saved, stop, step=step)
     time, half = waves["time"], this.vdd / 2
     edges = waveform.crossings(time, waves["v(clk)"], half, +1)
     if edges.size != OFFSET_CYCLES:

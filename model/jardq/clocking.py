@@ -39,6 +39,7 @@ FINE_UNDECIDED = 12             # and in the fine sweep of 31 points round the f
 MIN_INPUT_CM  = 0.5             # common mode of the minimum-input test, times vdd
 DECISION_TIME = 50e-12          # clk to q allowed at the minimum input
 MIN_INPUT_MV  = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100, 200]
+GATE_TAIL     = 300e-12         # gate runs go on after gateb falls
 
 BENCH_CELLS = """
 .subckt binv a y vdd vss n=2 p=3
@@ -83,18 +84,43 @@ def deck_start(folder, this, title, cells):
             BENCH_CELLS, "Vdd vdd 0 {vdd}"]
 
 
-def simulate(folder, name, lines, saved, stop, from_zero=False, step=STEP):
-    """Run a deck with a transient to stop and return its log and waveforms."""
+def simulate(folder, name, lines, saved, stop, from_zero=False, step=STEP, until=(), tail=0.0):
+    """Run a deck with a transient to stop and return its log and waveforms.
+
+    until holds conditions (vector, relation, level, after) met one after the
+    other; the run then goes on for tail and ends there instead of at stop.
+    A run that meets them all ends before stop, and the table is read to that
+    end. One that does not runs to stop.
+    """
     table = folder / f"{name}_wave.txt"
     # The transient is started from the control block alone: ngspice -b runs a .tran card
     # as well as the control block, which would simulate everything twice.
     start = " uic" if from_zero else ""
-    lines = lines + [".control", waveform.WRDATA_SETUP, f"tran {step:g} {stop:.6e} 0 {step:g}{start}",
-                     f"wrdata {table} " + " ".join(saved), ".endc", ".end", ""]
+    control = [".control", waveform.WRDATA_SETUP]
+    if until:
+        control.append(f"stop when {condition(*until[0])}")
+    control.append(f"tran {step:g} {stop:.6e} 0 {step:g}{start}")
+    later = [f"stop when {condition(*stage)}" for stage in until[1:]]
+    if until:
+        later.append(f"stop when time > $&run_end")
+    for index, breakpoint in enumerate(later):
+        # Each halt is checked before the next, so that a condition never met leaves the run at stop
+        control += ["let run_end = time[length(time)-1]", f"if run_end < {stop * (1 - 1e-9):.9e}"]
+        if index == len(later) - 1:
+            control.append(f"  let run_end = run_end + {tail:.6e}")
+        control += ["  delete all", f"  {breakpoint}", "  resume", "end"]
+    control += [f"wrdata {table} " + " ".join(saved), ".endc", ".end", ""]
     deck = folder / f"{name}.cir"
-    deck.write_text("\n".join(lines))
+    deck.write_text("\n".join(lines + control))
     log = spice.run(deck, folder)
-    return log, waveform.read_wrdata(table, stop=stop)
+    return log, waveform.read_wrdata(table, stop=None if until else stop)
+
+
+def condition(vector, relation, level, after=0.0):
+    """An ngspice breakpoint condition: vector against level, once time has passed after."""
+    if relation not in ("<", ">"):
+        raise ClockingError(f"unknown relation {relation!r} in a stop condition")
+    return f"time > {after:.6e} when {vector} {relation} {level:.6e}"
 
 
 def first_after(times, start, name):
@@ -139,7 +165,7 @@ def pin_capacitance(folder, this):
 # =============================================================================
 # Sampler: aperture and clock to q
 # =============================================================================
-def aperture_sweep(folder, this, offsets, rising, name):
+def aperture_sweep(folder, this, offsets, rising, name, step=STEP):
     """Data edges moved across the clock edge, one offset a pair of cycles.
 
     The first cycle of each pair samples the old level, so q always starts from
@@ -162,7 +188,7 @@ def aperture_sweep(folder, this, offsets, rising, name):
     lines += [driven("ck", "clk", clock, n=4, p=6),
               driven("dp", "inp", data), driven("dn", "inn", [(t, 1 - v) for t, v in data]),
               "xs clk inp inn q qb vdd 0 sampler", "Cq q 0 {1f*cscale}", "Cqb qb 0 {1f*cscale}"]
-    _, waves = simulate(folder, name, lines, ["v(clk)", "v(inp)", "v(inn)", "v(q)"], stop)
+    _, waves = simulate(folder, name, lines, ["v(clk)", "v(inp)", "v(inn)", "v(q)"], stop, step=step)
     time, half = waves["time"], this.vdd / 2
     clock_edges = waveform.crossings(time, waves["v(clk)"], half, +1)[1::2]
     data_edges = waveform.crossings(time, waves["v(inp)"] - waves["v(inn)"], 0.0)[0::2]
@@ -195,7 +221,8 @@ def flip_point(skew, took_new, rising, undecided_allowed=MAX_UNDECIDED):
     return 0.5 * (skew[change[0]] + skew[change[0] + 1])
 
 
-def aperture(folder, this, span=APERTURE_SPAN, coarse_step=APERTURE_STEP, fine_step=FINE_STEP):
+def aperture(folder, this, span=APERTURE_SPAN, coarse_step=APERTURE_STEP, fine_step=FINE_STEP, coarse_time_step=STEP,
+             time_step=STEP):
     """Sampling instant after the clock crossing, for rising and falling data, in seconds.
 
     A coarse sweep of the data edge finds each flip, and a fine sweep round it
@@ -205,13 +232,14 @@ def aperture(folder, this, span=APERTURE_SPAN, coarse_step=APERTURE_STEP, fine_s
     flips = []
     for rising in (True, False):
         direction = "rise" if rising else "fall"
-        skew, took_new = aperture_sweep(folder, this, coarse, rising, f"aperture_{direction}_coarse")
+        skew, took_new = aperture_sweep(folder, this, coarse, rising, f"aperture_{direction}_coarse",
+                                        step=coarse_time_step)
         flip = flip_point(skew, took_new, rising)
         reach = 1.5 * coarse_step
         fine = np.arange(-reach, reach + fine_step / 2, fine_step) + flip - (skew - coarse).mean()
         # The fine sweep straddles the flip, where a slow corner leaves several
         # decisions balanced past 90 ps; they lie at the flip and are left out.
-        skew, took_new = aperture_sweep(folder, this, fine, rising, f"aperture_{direction}_fine")
+        skew, took_new = aperture_sweep(folder, this, fine, rising, f"aperture_{direction}_fine", step=time_step)
         flips.append(flip_point(skew, took_new, rising, undecided_allowed=FINE_UNDECIDED))
     return flips[0], flips[1]
 
@@ -243,7 +271,7 @@ def minimum_input(worst, full=None):
     return float(np.exp(np.log(low) + weight * (np.log(high) - np.log(low))))
 
 
-def clock_to_q(folder, this, amplitudes, name, undecided=False):
+def clock_to_q(folder, this, amplitudes, name, undecided=False, step=STEP):
     """Clock to q of successive decisions of alternating sign.
 
     None stands for full CMOS inputs; a number for a static input of that
@@ -276,7 +304,7 @@ def clock_to_q(folder, this, amplitudes, name, undecided=False):
 
     lines += [driven("ck", "clk", clock, n=4, p=6), source("inp", points_p), source("inn", points_n),
               "xs clk inp inn q qb vdd 0 sampler", "Cq q 0 {1f*cscale}", "Cqb qb 0 {1f*cscale}"]
-    _, waves = simulate(folder, name, lines, ["v(clk)", "v(q)"], stop)
+    _, waves = simulate(folder, name, lines, ["v(clk)", "v(q)"], stop, step=step)
     time, half = waves["time"], this.vdd / 2
     edges = waveform.crossings(time, waves["v(clk)"], half, +1)
     q_edges = waveform.crossings(time, waves["v(q)"], half)
@@ -327,7 +355,7 @@ def gate_codes(width):
     return sorted({0, coarse_top} | set(range(1, 1 << fine_bits)))
 
 
-def gate_arm_run(folder, this, code, tap_allowance=300e-12):
+def gate_arm_run(folder, this, code, tap_allowance=300e-12, step=BLOCK_STEP):
     """gate_en crossing to gateb falling at one code, and the coarse tap nodes if the cell has them.
 
     gateb enables the gate's output stage, about 70 ps after arm at ss, so the
@@ -364,7 +392,10 @@ def gate_arm_run(folder, this, code, tap_allowance=300e-12):
     if not re.search(r"\bgateb\b", text):
         raise ClockingError("dqs_gate has no gateb node, which the gate opening is timed at")
     saved = ["v(gate_en)", "v(xg.gateb)"] + (internal if has_taps and code == 15 << fine_bits else [])
-    _, waves = simulate(folder, f"gate_arm_{code}", lines, saved, stop, from_zero=True, step=BLOCK_STEP)
+    # The run ends GATE_TAIL after gateb has fallen, rather than at the allowance of the code
+    until = [("v(xg.gateb)", ">", 0.9 * this.vdd, 0.0), ("v(xg.gateb)", "<", 0.1 * this.vdd, rise)]
+    _, waves = simulate(folder, f"gate_arm_{code}", lines, saved, stop, from_zero=True, step=step,
+                        until=until, tail=GATE_TAIL)
     time, half = waves["time"], this.vdd / 2
     start = waveform.crossings(time, waves["v(gate_en)"], half, +1)
     enabled = waveform.crossings(time, waves["v(xg.gateb)"], half, -1)
@@ -384,18 +415,21 @@ def gate_arm_run(folder, this, code, tap_allowance=300e-12):
     return float(enabled[0] - start[0]), taps
 
 
-def gate_tap(folder, this, runner=map):
+def gate_tap(folder, this, runner=map, known=None, step=BLOCK_STEP):
     """Opening delay (gate_en to gateb) of every gate code, in seconds, and a note on how it was formed.
 
     Coarse taps 0 and 15 and the fine steps of tap 0 are simulated. Taps in
     between follow the rising edges of the coarse tap nodes where the cell
     names them (tap0 to tap15), and a straight line otherwise. Every other
-    code adds its fine step to its coarse tap.
+    code adds its fine step to its coarse tap. Codes in known, with the
+    result of gate_arm_run, are taken as they are and not run again.
     """
     width = gate_code_width()
     fine_bits = max(0, width - 4)
     codes = gate_codes(width)
-    found = dict(zip(codes, runner(lambda code: gate_arm_run(folder, this, code), codes)))
+    known = dict(known or {})
+    missing = [code for code in codes if code not in known]
+    found = {**known, **dict(zip(missing, runner(lambda code: gate_arm_run(folder, this, code, step=step), missing)))}
     top = 15 << fine_bits
     first, last = found[0][0], found[top][0]
     taps = found[top][1]

@@ -387,7 +387,7 @@ DUTY_OFFSET   = 5e-3            # in series with DQS_t, each sign
 DUTY_BITS     = 16
 DUTY_SKIP     = 2               # strobe periods left out after the preamble
 DUTY_TAIL     = 0.3e-9
-DUTY_STEP     = 2.5e-12         # the lane's step, which moves no edge by 0.1 ps
+DUTY_STEP     = 5e-12           # moves each run's duty by under 0.05 ps against 2.5 ps
 DUTY_CELLS    = ["term", "bias", "rx_af", "d2c_dqs", "dqs_gate"]
 DUTY_RUNS     = {"plus": DUTY_OFFSET, "minus": -DUTY_OFFSET}
 DUTY_SAVES    = ["v(pad_t)", "v(pad_c)", "v(rx_p)", "v(rx_n)", "v(cm_p)", "v(cm_n)"]
@@ -476,14 +476,18 @@ def strobe_duty(tables, burst, bits=DUTY_BITS):
             "sensitivity": (duty["plus"] - duty["minus"]) / span}
 
 
-def measure_strobe_duty(folder, this):
-    """Strobe duty sensitivity of the DQS receiver at a corner, and ngspice CPU seconds."""
+def measure_strobe_duty(folder, this, bias=None):
+    """Strobe duty sensitivity of the DQS receiver at a corner, and ngspice CPU seconds.
+
+    bias, the (vbp, vbn) operating point, is solved here unless it is given.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for path in (CHANNEL, DRAM):
         if not path.is_file():
             raise FrontError(f"{path} is missing")
     header, cells = spice.prepare(folder, this, cells=DUTY_CELLS)
-    bias = bias_point(folder / "bias", header, cells, this)
+    if bias is None:
+        bias = bias_point(folder / "bias", header, cells, this)
     text, stop, burst = strobe_duty_deck(header, cells, bias)
     deck = folder / "strobe_duty.cir"
     deck.write_text(text)
