@@ -44,6 +44,10 @@ TARGET_RATE    = 1e-12
 APERTURE_SPAN  = 15e-12
 APERTURE_COARSE = 3e-12
 APERTURE_FINE  = 0.75e-12
+APERTURE_TIME_STEP = 2.5e-12  # coarse sweep, which only places the fine one
+SAMPLER_STEP   = 1e-12       # fine sweep, clock to q and minimum input
+OFFSET_STEP    = 5e-12       # sampler offset, read from decisions 2 UI after the clock
+GATE_STEP      = 5e-12       # gate opening, a slow ramp
 
 # The logic's clk_div4 leaves the byte at the spine root, not at a slice
 LOGIC_CLOCK    = "v(div4)"
@@ -57,12 +61,9 @@ class BenchError(Exception):
 # =============================================================================
 # Measurements
 # =============================================================================
-def run_path(folder, this):
+def run_path(folder, this, bias, gate_delay):
     """The lane deck at 16 bits with its bias settled, one strobe code."""
     header, cells = spice.prepare(folder, this)
-    bias = lanedeck.bias_point(folder / "bias", header, cells, this)
-    (folder / "gate").mkdir(exist_ok=True)
-    gate_delay = clocking.gate_arm_run(folder / "gate", this, 0)[0]
     codes = {"dqs": PATH_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
     sent = prbs.prbs7(PATH_BITS)
     saves = lanedeck.spine_saves() + ["v(xdqs.xgate.arm)", "v(xdqs.gated)", "v(div4)", "v(xdqs.cm_p)",
@@ -124,64 +125,88 @@ def run_front(folder, this):
 
 def run_sampler(folder, this):
     rise, fall = clocking.aperture(folder, this, span=APERTURE_SPAN, coarse_step=APERTURE_COARSE,
-                                   fine_step=APERTURE_FINE)
-    to_q = clocking.clock_to_q(folder, this, [None] * 4, "clock_to_q")
+                                   fine_step=APERTURE_FINE, coarse_time_step=APERTURE_TIME_STEP,
+                                   time_step=SAMPLER_STEP)
+    to_q = clocking.clock_to_q(folder, this, [None] * 4, "clock_to_q", step=SAMPLER_STEP)
     amplitudes = [value * 1e-3 for value in clocking.MIN_INPUT_MV for _ in (0, 1)]
-    times = clocking.clock_to_q(folder, this, amplitudes, "min_input", undecided=True)
+    times = clocking.clock_to_q(folder, this, amplitudes, "min_input", undecided=True, step=SAMPLER_STEP)
     worst = [max(times[2 * index], times[2 * index + 1]) for index in range(len(clocking.MIN_INPUT_MV))]
     return {"aperture_rise": rise, "aperture_fall": fall, "clk_to_q": max(to_q),
             "min_input": clocking.minimum_input(worst, full=(max(to_q), this.vdd)),
-            "offsets": blocks.sampler_offsets(folder, this)}
+            "offsets": blocks.sampler_offsets(folder, this, step=OFFSET_STEP)}
 
 
 FRONT_JOBS = ("channel", "front", "parts")
+
+# Block runs that more than one job needs, and the jobs that need them
+SHARED_RUNS = {"bias": ("path", "duty"), "gate_arm_0": ("path", "gate")}
+
+
+def shared_runs(folder, this, name):
+    if name == "bias":
+        header, cells = spice.prepare(folder / "bias", this, cells=["bias"])
+        return lanedeck.bias_point(folder / "bias", header, cells, this)
+    return clocking.gate_arm_run(folder / "gate", this, 0, step=GATE_STEP)
 
 
 def measure_corner(folder, this, workers=WORKERS, only=None):
     """Every block measurement of the model (or those named in only), at most two ngspice runs at a time.
 
-    Returns {job: result} and {job: ngspice CPU seconds}. The path-level
-    transient is the longest run, so it goes first.
+    Returns {job: result} and {job: ngspice CPU seconds}. The runs that
+    several jobs need go first and are passed to each of them. The
+    path-level transient is the longest run, so it goes first of the jobs.
     """
     folder = Path(folder)
-    jobs = {
-        "path":      lambda: run_path(folder / "path", this),
-        "channel":   lambda: channel.measure_responses(folder / "channel", this)[0],
-        "front":     lambda: run_front(folder / "front", this),
-        "parts":     lambda: run_parts(folder / "parts", this),
-        "deskew":    lambda: blocks.deskew_delays(folder / "deskew", this),
-        "line":      lambda: blocks.line_delays(folder / "line", this),
-        "gate":      lambda: clocking.gate_tap(folder / "gate", this),
-        "sampler":   lambda: run_sampler(folder / "sampler", this),
-        "duty":      lambda: front.measure_strobe_duty(folder / "duty", this),
-    }
+    names = ["path", "channel", "front", "parts", "deskew", "line", "gate", "sampler", "duty"]
     if only is not None:
-        unknown = sorted(set(only) - set(jobs))
+        unknown = sorted(set(only) - set(names))
         if unknown:
             raise BenchError(f"no block measurement is named {', '.join(unknown)}")
-        jobs = {name: job for name, job in jobs.items() if name in only}
-    for name in jobs:
+        names = [name for name in names if name in only]
+    for name in names:
         (folder / name).mkdir(parents=True, exist_ok=True)
-    if "line" in jobs:
+    if "line" in names:
         (folder / "line" / "low").mkdir(exist_ok=True)
         (folder / "line" / "high").mkdir(exist_ok=True)
+    shared_names = [name for name, users in SHARED_RUNS.items() if set(users) & set(names)]
 
-    # A failed path run is kept as its error, so that the amplitude rows,
-    # which do not need it, are still computed and printed.
-    def run(name):
+    def shared_run(name):
         thread = threading.current_thread().name
         before = spice.CPU_BY_THREAD.get(thread, 0.0)
-        try:
-            result = jobs[name]()
-        except ERRORS as error:
-            if name != "path":
-                raise
-            result = error
+        result = shared_runs(folder, this, name)
         return name, result, spice.CPU_BY_THREAD.get(thread, 0.0) - before
 
-    found, cpu = {}, {}
+    found, cpu, shared = {}, {}, {}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        for name, result, seconds in pool.map(run, list(jobs)):
+        for name, result, seconds in pool.map(shared_run, shared_names):
+            shared[name], cpu[f"shared_{name}"] = result, seconds
+        jobs = {
+            "path":    lambda: run_path(folder / "path", this, shared["bias"], shared["gate_arm_0"][0]),
+            "channel": lambda: channel.measure_responses(folder / "channel", this)[0],
+            "front":   lambda: run_front(folder / "front", this),
+            "parts":   lambda: run_parts(folder / "parts", this),
+            "deskew":  lambda: blocks.deskew_delays(folder / "deskew", this),
+            "line":    lambda: blocks.line_delays(folder / "line", this),
+            "gate":    lambda: clocking.gate_tap(folder / "gate", this, known={0: shared["gate_arm_0"]},
+                                                         step=GATE_STEP),
+            "sampler": lambda: run_sampler(folder / "sampler", this),
+            "duty":    lambda: front.measure_strobe_duty(folder / "duty", this, bias=shared["bias"]),
+        }
+
+        # A failed path run is kept as its error, so that the amplitude rows,
+        # which do not need it, are still computed and printed.
+        def run(name):
+            thread = threading.current_thread().name
+            before = spice.CPU_BY_THREAD.get(thread, 0.0)
+            try:
+                result = jobs[name]()
+            except ERRORS as error:
+                if name != "path":
+                    raise
+                result = error
+            return name, result, spice.CPU_BY_THREAD.get(thread, 0.0) - before
+
+        for name, result, seconds in pool.map(run, names):
             found[name], cpu[name] = result, seconds
     return found, cpu
 
