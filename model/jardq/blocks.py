@@ -30,7 +30,7 @@ SPINE_C     = 2e-15         # each slice of spine
 SAMPLER_SEEDS = range(201, 209)
 OFFSET_SPAN = 0.030         # sampler offset ramp, each way
 OFFSET_CYCLES = 21
-DESKEW_STEP = 5e-12         # moves no deskew step by more than 0.05 ps against 2.5 ps
+DESKEW_STEP = 5e-12         # moves a deskew step by under 0.35 ps against 2.5 ps
 
 
 class BlockError(Exception):

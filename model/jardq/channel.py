@@ -25,7 +25,7 @@ DRAM = ROOT / "bench" / "dram.spice"
 
 PULSE_AT  = 0.3e-9          # middle of the pulse's rising ramp
 WINDOW    = 1.6e-9          # response kept after the pulse
-STEP      = 2.5e-12         # moves the pulse peak by under 1 mV and the flights by under 0.2 ps against 1 ps
+STEP      = 2.5e-12         # moves a response by under 1 mV and a flight by under 0.2 ps against 1 ps
 CELLS     = ["term", "bias", "rx_af"]
 
 
