@@ -23,7 +23,7 @@ STEP        = 1e-12
 DESKEW_CODES = 16
 LINE_FINE   = 8
 LINE_TAPS   = 16
-FINE_TAP    = 8             # coarse tap whose eight fine codes are run
+FINE_TAP    = 0             # coarse tap whose eight fine codes are run, the shortest
 SLICE_LOAD  = 6e-15         # clock pins of one bit, sampler and demux
 SLICES      = 16
 SPINE_C     = 2e-15         # each slice of spine
@@ -173,7 +173,7 @@ def line_group(folder, this, name, stop=None, allowance=40e-12):
     first_stop = stop or FIRST_EDGE + UI + 120e-12 + taps * allowance
     for run_stop in (first_stop, 2 * first_stop):
         _, waves = simulate(folder, f"line_{name}", lines, saved, run_stop, step=BLOCK_STEP,
-                            until=pulse_through([f"v(clk_k{code})" for code in codes], this.vdd))
+                            until=pulse_through([f"v(clk_k{code})" for code in sorted(codes)], this.vdd))
         try:
             found = {}
             for code in codes:
@@ -218,15 +218,15 @@ def sampler_offsets(folder, this, seeds=SAMPLER_SEEDS, step=BLOCK_STEP):
 
     The differential input ramps by one step a clock cycle about vdd/2, and
     the offset is the middle of the levels where the decision changes. The
-    clock runs at a quarter of the strobe rate, because a near-balanced
-    decision at the slow corners takes longer than one UI. Every seed is a
-    renamed copy on the same inputs and clock.
+    clock is high for two UI, because a near-balanced decision at the slow
+    corners takes longer than one UI, and low for one UI, in which the input
+    steps. Every seed is a renamed copy on the same inputs and clock.
     """
     folder = Path(folder)
     lines = deck_start(folder, this, "sampler offset over mismatch seeds", ["sampler"])
     _, netlist = spice.prepare(folder, this, cells=["sampler"])
     blocks = mismatch.subcircuits(mismatch.flatten(netlist), ["sampler"])
-    period, high = 4 * UI, 2 * UI
+    period, high = 3 * UI, 2 * UI
     start = 200e-12
     levels = np.linspace(-OFFSET_SPAN, OFFSET_SPAN, OFFSET_CYCLES)
     clock = [(0.0, 0)]
