@@ -218,15 +218,15 @@ def sampler_offsets(folder, this, seeds=SAMPLER_SEEDS, step=BLOCK_STEP):
 
     The differential input ramps by one step a clock cycle about vdd/2, and
     the offset is the middle of the levels where the decision changes. The
-    clock is high for two UI, because a near-balanced decision at the slow
-    corners takes longer than one UI, and low for one UI, in which the input
-    steps. Every seed is a renamed copy on the same inputs and clock.
+    clock runs at a quarter of the strobe rate, because a near-balanced
+    decision at the slow corners takes longer than one UI. Every seed is a
+    renamed copy on the same inputs and clock.
     """
     folder = Path(folder)
     lines = deck_start(folder, this, "sampler offset over mismatch seeds", ["sampler"])
     _, netlist = spice.prepare(folder, this, cells=["sampler"])
     blocks = mismatch.subcircuits(mismatch.flatten(netlist), ["sampler"])
-    period, high = 3 * UI, 2 * UI
+    period, high = 4 * UI, 2 * UI
     start = 200e-12
     levels = np.linspace(-OFFSET_SPAN, OFFSET_SPAN, OFFSET_CYCLES)
     clock = [(0.0, 0)]
