@@ -72,14 +72,14 @@ def test_gate_tap_takes_known_codes_without_running_them(tmp_path, monkeypatch):
     assert delays[0] == pytest.approx(100 * PS)
 
 
-def test_shared_runs_are_made_once_and_passed_to_each_job(tmp_path, monkeypatch):
+def test_common_runs_are_made_once_and_passed_to_each_job(tmp_path, monkeypatch):
     made, given = [], {}
 
-    def shared(folder, this, name):
+    def common(folder, this, name):
         made.append(name)
         return (0.3, 0.35) if name == "bias" else (150 * PS, None)
 
-    monkeypatch.setattr(modelbench, "shared_runs", shared)
+    monkeypatch.setattr(modelbench, "common_run", common)
     monkeypatch.setattr(modelbench, "run_path",
                         lambda folder, this, bias, gate_delay: given.setdefault("path", (bias, gate_delay)))
     monkeypatch.setattr(clocking, "gate_tap",
@@ -91,11 +91,11 @@ def test_shared_runs_are_made_once_and_passed_to_each_job(tmp_path, monkeypatch)
     assert given["path"] == ((0.3, 0.35), 150 * PS)
     assert given["gate"] == {0: (150 * PS, None)}
     assert given["duty"] == (0.3, 0.35)
-    assert {"shared_bias", "shared_gate_arm_0"} <= set(cpu)
+    assert {"common_bias", "common_gate_arm_0"} <= set(cpu)
 
 
-def test_front_jobs_need_no_shared_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(modelbench, "shared_runs", lambda *arguments: pytest.fail("a shared run was made"))
+def test_front_jobs_need_no_common_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelbench, "common_run", lambda *arguments: pytest.fail("a common run was made"))
     monkeypatch.setattr(modelbench, "run_parts", lambda folder, this: "parts")
     found, _ = modelbench.measure_corner(tmp_path, None, only=["parts"])
     assert found == {"parts": "parts"}

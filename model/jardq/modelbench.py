@@ -140,10 +140,10 @@ def run_sampler(folder, this):
 FRONT_JOBS = ("channel", "front", "parts")
 
 # Block runs that more than one job needs, and the jobs that need them
-SHARED_RUNS = {"bias": ("path", "duty"), "gate_arm_0": ("path", "gate")}
+COMMON_RUNS = {"bias": ("path", "duty"), "gate_arm_0": ("path", "gate")}
 
 
-def shared_runs(folder, this, name):
+def common_run(folder, this, name):
     if name == "bias":
         header, cells = spice.prepare(folder / "bias", this, cells=["bias"])
         return lanedeck.bias_point(folder / "bias", header, cells, this)
@@ -169,29 +169,29 @@ def measure_corner(folder, this, workers=WORKERS, only=None):
     if "line" in names:
         (folder / "line" / "low").mkdir(exist_ok=True)
         (folder / "line" / "high").mkdir(exist_ok=True)
-    shared_names = [name for name, users in SHARED_RUNS.items() if set(users) & set(names)]
+    common_names = [name for name, users in COMMON_RUNS.items() if set(users) & set(names)]
 
-    def shared_run(name):
+    def common_job(name):
         thread = threading.current_thread().name
         before = spice.CPU_BY_THREAD.get(thread, 0.0)
-        result = shared_runs(folder, this, name)
+        result = common_run(folder, this, name)
         return name, result, spice.CPU_BY_THREAD.get(thread, 0.0) - before
 
-    found, cpu, shared = {}, {}, {}
+    found, cpu, common = {}, {}, {}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        for name, result, seconds in pool.map(shared_run, shared_names):
-            shared[name], cpu[f"shared_{name}"] = result, seconds
+        for name, result, seconds in pool.map(common_job, common_names):
+            common[name], cpu[f"common_{name}"] = result, seconds
         jobs = {
-            "path":    lambda: run_path(folder / "path", this, shared["bias"], shared["gate_arm_0"][0]),
+            "path":    lambda: run_path(folder / "path", this, common["bias"], common["gate_arm_0"][0]),
             "channel": lambda: channel.measure_responses(folder / "channel", this)[0],
             "front":   lambda: run_front(folder / "front", this),
             "parts":   lambda: run_parts(folder / "parts", this),
             "deskew":  lambda: blocks.deskew_delays(folder / "deskew", this),
             "line":    lambda: blocks.line_delays(folder / "line", this),
-            "gate":    lambda: clocking.gate_tap(folder / "gate", this, known={0: shared["gate_arm_0"]},
+            "gate":    lambda: clocking.gate_tap(folder / "gate", this, known={0: common["gate_arm_0"]},
                                                          step=GATE_STEP),
             "sampler": lambda: run_sampler(folder / "sampler", this),
-            "duty":    lambda: front.measure_strobe_duty(folder / "duty", this, bias=shared["bias"]),
+            "duty":    lambda: front.measure_strobe_duty(folder / "duty", this, bias=common["bias"]),
         }
 
         # A failed path run is kept as its error, so that the amplitude rows,
