@@ -167,3 +167,40 @@ def test_gate_opening_fails_without_gateb():
     waves["v(xdqs.xgate.gateb)"] = np.full_like(waves["time"], 0.7)
     with pytest.raises(lanebench.LaneError, match="gateb never fell"):
         lanebench.gate_opening(waves, SimpleNamespace(vdd=0.7), SimpleNamespace(start=0.2e-9, first_bit=0.6e-9))
+
+
+# -------------------------------------------------------- check_path_end ----
+def path_end_waves(close_at, last_input_at, stop=1.5e-9, last_pad_at=1.0e-9):
+    """The gate flag opens at 0.2 ns and falls at close_at; one strobe edge at the pads and at the gate input."""
+    time = np.arange(0.0, stop, 1e-12)
+
+    def level(at):
+        return np.clip((time - at) / 10e-12 + 0.5, 0.0, 1.0)
+
+    pad = 0.7 * level(last_pad_at) - 0.35
+    gate_input = 0.7 * level(last_input_at) - 0.35
+    return {"time": time, "v(gate_open)": 0.7 * (level(0.2e-9) - level(close_at)),
+            "v(pad_t)": pad, "v(pad_c)": -pad, "v(xdqs.cm_p)": gate_input, "v(xdqs.cm_n)": -gate_input}
+
+
+def test_path_end_passes_a_complete_postamble():
+    from types import SimpleNamespace
+    from jardq import modelbench
+    modelbench.check_path_end(path_end_waves(close_at=1.2e-9, last_input_at=1.08e-9),
+                              SimpleNamespace(vdd=0.7), SimpleNamespace(first_bit=0.6e-9))
+
+
+def test_path_end_refuses_an_open_gate():
+    from types import SimpleNamespace
+    from jardq import modelbench
+    with pytest.raises(modelbench.BenchError, match="had not closed"):
+        modelbench.check_path_end(path_end_waves(close_at=1.6e-9, last_input_at=1.08e-9),
+                                  SimpleNamespace(vdd=0.7), SimpleNamespace(first_bit=0.6e-9))
+
+
+def test_path_end_refuses_a_strobe_edge_cut_off():
+    from types import SimpleNamespace
+    from jardq import modelbench
+    with pytest.raises(modelbench.BenchError, match="gate input"):
+        modelbench.check_path_end(path_end_waves(close_at=1.2e-9, last_input_at=0.9e-9, last_pad_at=1.0e-9),
+                                  SimpleNamespace(vdd=0.7), SimpleNamespace(first_bit=0.6e-9))

@@ -32,7 +32,7 @@ SDC_FILE = ROOT / "flow" / "constraint.sdc"
 # =============================================================================
 PATH_BITS      = 16
 PATH_CODE      = 64          # strobe code of the path-level transient
-PATH_TAIL      = 0.3e-9
+PATH_TAIL      = 0.0         # the run ends with the burst, once the gate has closed
 PATH_STEP      = 2.5e-12     # moves the sampling point by under 0.1 ps against 1 ps
 MODEL_SEEDS    = range(1, 17)     # the DQ receiver of bit i carries seed i + 1
 DQS_SEED       = 101
@@ -72,7 +72,26 @@ def run_path(folder, this):
     deck = folder / "path.sp"
     deck.write_text(longer_step(text, PATH_STEP))
     _, cpu = spice.run_timed(deck, folder, timeout_minutes=120)
-    return waveform.read_wrdata(table, stop=stop), victim, sent, cpu
+    waves = waveform.read_wrdata(table, stop=stop)
+    check_path_end(waves, this, victim)
+    return waves, victim, sent, cpu
+
+
+def check_path_end(waves, this, victim):
+    """BenchError unless the gate closed and the last strobe edge at the pads reached its input within the run.
+
+    The gate's close count and the pad-to-gate delay read the postamble, so a
+    run that ends before either is complete would give them short.
+    """
+    time, half = waves["time"], this.vdd / 2
+    closed = waveform.crossings(time, waves["v(gate_open)"], half, -1)
+    if not np.any(closed > victim.first_bit):
+        raise BenchError(f"the gate had not closed when the path run ended at {time[-1] * 1e9:.3f} ns")
+    pads = waveform.crossings(time, waves["v(pad_t)"] - waves["v(pad_c)"], 0.0)
+    inputs = waveform.crossings(time, waves["v(xdqs.cm_p)"] - waves["v(xdqs.cm_n)"], 0.0)
+    if pads.size == 0 or inputs.size == 0 or inputs[-1] < pads[-1]:
+        raise BenchError(f"the last strobe edge at the pads had not reached the gate input when the path run "
+                         f"ended at {time[-1] * 1e9:.3f} ns")
 
 
 def longer_step(text, step):
