@@ -1,0 +1,160 @@
+Path run cost and the bias it runs on
+=====================================
+
+The model's path-level transient (``path.sp``) is the lane deck at 16 bits on strobe code 64. Its
+supplies ramp from zero under uic, pd_n rises at 0.2 ns and the burst starts at 0.6 ns. It ran
+3.9 ns at a 2.5 ps maximum step and cost 71 to 107 CPU-s a corner, depending on the machine's hour.
+A cut of 40 % at every corner was sought without moving anything that ``modelbench.compute`` takes
+from it. Only an exact cut of the run's end was found, and the search showed that the bias is still
+settling while the 16 bits are read. A larger maximum step for the lane deck was measured as well and
+was not taken.
+
+1. Where the CPU goes
+---------------------
+
+The deck of dd144cc at tt, run alone with ``rusage all``, spent 71.8 of its 85.9 s of analysis in
+device evaluation, 6.4 s in factoring and 2.6 s each in solving and truncation error. It took 6,020
+Newton iterations on 1,737 accepted points, 3.45 a point. The points lie 2.0 to 2.4 ps apart over the
+whole run, so the maximum step sets them, not the signals. The 1.0 ns up to the first bit took 1,347
+iterations (22 %). The saved vectors, the wrdata table and the set-up fall in the remaining 3 % of
+the time, and the 15 replica loads are 60 of the deck's roughly 1,000 transistors. It is the lane's
+own deck, so a nanosecond costs about the same in both. In the dd144cc lane bench at ss_wire2x the
+path took 23.1 CPU-s a nanosecond and the lane 20.1.
+
+2. Attempts on the path run
+---------------------------
+
+Each attempt below is the dd144cc deck at tt with one change. The moves are in ps against the
+unchanged deck, for the figures from which the model takes its data-to-strobe offset.
+
+===========================  ==========  ============  ==============  =====  =================
+Change                       Iterations  Strobe delay  Data insertion  Duty   Rising eye centre
+===========================  ==========  ============  ==============  =====  =================
+none                         6,020       277.48        219.40          0.37   3.63
+maximum step 4 ps            4,624       +2.72         +1.06           −0.63  −1.71
+maximum step 5 ps            4,172       +4.73         +0.56           −1.92  −4.41
+trtol 2, maximum step 5 ps   4,987       +2.36         +0.97           −0.57  −1.50
+trtol 1, maximum step 10 ps  5,890       +0.49         +0.42           −0.12  −0.12
+===========================  ==========  ============  ==============  =====  =================
+
+A larger step moves the strobe delay through the 64 line stages by more than half a deskew step, so
+the trained codes could change. With the step left to the truncation error, the points stay about as
+dense, because some part of the deck is always switching. An operating point in place of uic does
+not converge, with pd_n high or low, in gmin stepping, source stepping or the transient start, as the
+lane's own note on its operating point records.
+
+3. End of the run
+-----------------
+
+Nothing that the model reads happens after the toggling postamble. At tt and ss_wire2x the last
+strobe edge reaches the gate input 3.44 and 3.46 ns into the run, the gate flag falls at 3.29 and
+3.34 ns, and the DQS pads do not cross zero after 3.38 ns. The run now ends with the burst, at
+3.6 ns, and every figure of ``path_timing`` comes out identical to the last digit at both corners. The
+model bench fails when the gate has not closed, or when the last strobe edge at the pads has not
+reached the gate input, before the run ends. Side by side at ss_wire2x, the deck of dd144cc took
+5,414 iterations and 94.4 CPU-s, and the new one 5,108 and 90.8 CPU-s (3.8 % less CPU). The lane
+bench at ss_wire2x and at tt printed the same 97 figures, other than CPU, on dd144cc and on 2c83f3f.
+
+4. The bias during the burst
+----------------------------
+
+The settled branch of the lane deck sets vbp and vbn with ``.ic``, but the values do not hold. Under
+uic the supplies start at zero, so the 105 fF from vbp to the strobe supply lifts vbp with the ramp.
+pd_n then stays low for 0.2 ns, which drives vbp to vdd and vbn to ground, and the bias core starts
+from zero as well. The following table gives the bias lines of the dd144cc deck, run to 3.6 ns with
+vbp and vbn saved. The 16 bits arrive between 1.0 and 2.6 ns.
+
+===============  ============  ============  ===================  ===================
+Time (ns)        vbp, tt (mV)  vbn, tt (mV)  vbp, ss_wire2x (mV)  vbn, ss_wire2x (mV)
+===============  ============  ============  ===================  ===================
+operating point  351.3         298.8         312.9                302.3
+0.7              361.2         333.5         460.4                316.8
+1.0              316.8         330.8         344.8                328.4
+1.5              320.5         321.2         296.2                324.1
+2.0              329.7         313.9         294.4                318.6
+2.5              336.7         309.0         298.4                314.0
+===============  ============  ============  ===================  ===================
+
+The data-to-strobe offset, the strobe duty and the q window are therefore read on a bias 10 to 35 mV
+from its operating point and still moving, so any earlier start of the burst would move them. At
+ss_wire2x the DQ receiver's output at bit 0 is also 57 mV short of its settled level. The following
+table gives the same deck at ss_wire2x with vbp and vbn held at the operating point by ideal sources
+in place of the bias cell.
+
+==========================  =========  ==========  =====
+Figure                      Bias cell  Ideal bias  Move
+==========================  =========  ==========  =====
+strobe delay (ps)           433.59     434.38      +0.79
+strobe duty (ps)            2.95       3.52        +0.57
+data insertion (ps)         341.01     342.85      +1.83
+pad to gate (ps)            84.10      85.08       +0.98
+q delay (ps)                324.03     324.67      +0.64
+rising eye centre (ps)      −36.84     −35.81      +1.03
+far slice spine delay (ps)  14.25      14.27       +0.02
+gate close edges            4          4           0
+==========================  =========  ==========  =====
+
+With the bias held, the receivers settle within 0.3 ns, so the burst could start earlier. This is
+not changed here, because it moves the model's inputs by up to 1.8 ps and drops the bias cell's own
+output from the run.
+
+5. Lane step
+------------
+
+The lane deck of the dd144cc lane bench was run again with its step and maximum step set to 3 and to
+4 ps, on the same trained codes, and measured with the lane bench's own code. The following tables
+give the moves against 2.5 ps and a tenth of each figure's margin, at ss_wire2x and at tt.
+
+==========================  =======  =============  =============  ===============
+Figure                      2.5 ps   3 ps           4 ps           Tenth of margin
+==========================  =======  =============  =============  ===============
+errors of 128 bits          0        0              0              0
+eye_height_mv               1310.71  +0.01          −0.34          121
+eye_width_ui                0.7660   +0.0002        +0.0028        0.0116
+center_error_ui             0.0277   −0.0030        −0.0032        0.0052
+pd_exit_ns                  5.409    +0.000         +0.001         0.459
+energy_pj_bit               0.0439   0.0000         0.0000         0.0256
+model_eh_error_pct          1.14     −0.00          +0.03          1.89
+model_ew_error_pct          8.25     −0.04          −0.40          1.18
+rising eye centre (ps)      14.53    −0.30          −0.84
+falling eye centre (ps)     9.85     −0.26          −0.54
+Newton iterations                    25,675         21,971
+CPU-s, beside a 2.5 ps run           368.4 / 417.8  314.7 / 388.4
+==========================  =======  =============  =============  ===============
+
+==========================  =======  =======  =============  ===============
+Figure                      2.5 ps   3 ps     4 ps           Tenth of margin
+==========================  =======  =======  =============  ===============
+errors of 128 bits          0        0        0              0
+eye_height_mv               1374.82  −3.07    −2.89          127
+eye_width_ui                0.8414   +0.0012  −0.0065        0.0191
+center_error_ui             0.0184   −0.0070  −0.0171        0.0062
+pd_exit_ns                  5.278    +0.001   +0.002         0.472
+energy_pj_bit               0.0441   0.0000   +0.0001        0.0256
+model_eh_error_pct          1.76     +0.23    +0.21          1.82
+model_ew_error_pct          2.10     +0.14    −0.76          1.79
+rising eye centre (ps)      9.27     −0.70    −1.71
+falling eye centre (ps)     8.35     −0.57    −0.82
+Newton iterations                    26,793   23,722
+CPU-s, beside a 2.5 ps run                    321.0 / 448.7
+==========================  =======  =======  =============  ===============
+
+Every figure stays inside a tenth of its margin at ss_wire2x, but at tt the sampling point moves by
+0.0070 UI at 3 ps and 0.0171 UI at 4 ps, against a tenth of 0.0062 UI. The lane therefore keeps its
+2.5 ps step. A move of 0.7 ps between 2.5 and 3 ps at tt puts in doubt the deck's note that 2.5 ps
+lies within 0.1 ps of a 1 ps run. A 1 ps run was not made.
+
+6. Runs
+-------
+
+The runs are listed in the following table. The first lane bench at ss_wire2x on dd144cc ran under a
+python3 without matplotlib, and stopped at the eye plot after it had printed every figure.
+
+=======================  ==================================================================================================================================
+Run                      Settings
+=======================  ==================================================================================================================================
+lane bench at ss_wire2x  ``signoff sim signoff/jardq.toml lane --corner ss_wire2x`` on dd144cc (twice) and on 2c83f3f
+lane bench at tt         the same at tt on dd144cc and on 2c83f3f
+path deck alone          the ``path.sp`` that the dd144cc model bench wrote at tt or ss_wire2x, run by ngspice with ``rusage all`` and the one change named
+lane deck alone          the ``lane.sp`` of the dd144cc lane bench at ss_wire2x or tt, with the step and maximum step of ``.tran`` set to 3 or 4 ps
+=======================  ==================================================================================================================================
