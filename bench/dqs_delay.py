@@ -10,18 +10,14 @@ The strobe runs without a break while the code steps through 0 to 127 in one
 transient. The line is driven by dqs_gate, held open for the whole sweep, whose
 complementary inputs come from a copy of the d2c_dqs output inverters. A
 code's delay is the mean of one rising and one falling edge from the line
-input (the gate output) to the line output at vdd/2. Each code is timed on
-the two line edges that follow its change, so a fine code holds for one
-strobe cycle. A fine change falls between the previous code's second timed
-edge leaving the line and the next edge entering the fine stage. After a
-coarse change the timed edges, and one edge ahead of them, enter the line
-after the code has settled, because the binary coarse stages corrupt the
-edges in flight. Two short runs from rest at codes 0 and 127 give the edge
-times that place the changes. The clk edges of a code are those that follow
-its timed line edges. The gate's own delay, from the strobe crossing at its
-input to the line input, is reported beside the line's. It moves with the
-state of the gate's edge counters, so steps timed on single edges from the
-strobe (strobe_max_step_ps) carry that pattern as well.
+input (the gate output) to the line output at vdd/2, both taken after the
+code has held for SETTLE_CYCLES strobe cycles, or for the line's whole delay
+after a coarse change, since the binary coarse stages hold the old code's
+edges in flight. The clk edges of a code are those that follow its timed
+line edges. The gate's own delay, from the strobe crossing at its input
+to the line input, is reported beside the line's. It moves with the state of
+the gate's edge counters, so steps timed on single edges from the strobe
+(strobe_max_step_ps) carry that pattern as well.
 """
 
 import argparse
@@ -51,21 +47,13 @@ CLEAR_AT      = 20e-12      # gate_clr starts to fall
 SLICE_LOAD    = "6f"        # sampler and demux clock pins of one bit, per line
 SLICES        = 8           # spine slices each way
 STEP          = 1e-12       # 2 ps moves single steps by up to 0.23 ps at tt
-CAL_STEP      = 2e-12       # the runs from rest only place the code changes
-FIRST_EDGE    = 4           # line edge that times code 0, counted from the first strobe edge
-EXIT_GUARD    = 8e-12       # timed edge at the line output to the next code change
-ENTRY_GUARD   = 18e-12      # settled code to the next timed edge entering the stage it changes
-LEAD_EDGES    = 1           # edges of a new coarse code ahead of its timed pair
-TIMED_GUARD   = 30e-12      # predicted output edge to the instant the timed edges follow
-CAL_LIMITS    = {0: 1.5, 127: 3}   # line delay bound at the calibration codes, in strobe cycles
+SETTLE_CYCLES = 0.5         # strobe cycles from a fine change to its timed edges, past the fine stage
+COARSE_CYCLES = 3           # after a coarse change, longer than the whole line at ss_wire2x
+FIRST_CYCLES  = 4           # before code 0, from the first strobe edge
 CODES         = 128
 FINE_CODES    = 8
 SPINE         = ROOT / "spice" / "clock_spine.spice"
-SIGNALS       = ("inp", "inn", "open", "lin", "xcoarse.x1", "xcoarse.x2", "xcoarse.x3", "mid", "lout", "clk",
-                 f"clk_l{SLICES}", f"clkb_l{SLICES}")
-STAGES        = ("lin", "xcoarse.x1", "xcoarse.x2", "xcoarse.x3", "mid")   # coarse stage inputs, then its output
-CHAINS        = ("xcoarse.s0_1", "xcoarse.s1_3", "xcoarse.s2_7", "xcoarse.s3_15")
-REST_SIGNALS  = STAGES + CHAINS + ("lout",)
+SIGNALS       = ("inp", "inn", "open", "lin", "mid", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
 CELLS         = ["dqs_gate", "dly_coarse", "dly_fine", "clkbuf"]
 
 
@@ -76,162 +64,27 @@ class DelayError(Exception):
 # =============================================================================
 # Code schedule
 # =============================================================================
-def rest_edges(waves, code, vdd):
-    """Line edge times, delay and fine-stage delay per edge parity, from a run at one code from rest.
+def schedule():
+    """(code, time the code is applied, time its timed edges may start) for every code.
 
-    The line rests until the strobe starts, so the k-th output edge of a
-    direction comes from the k-th input edge of that direction. Parity 0 is
-    the direction of the first strobe edge.
+    Codes change a quarter period after an input edge. The first rising
+    and falling output edges after the timed instant give the code's delay.
     """
-    time, level = waves["time"], vdd / 2
-    lin = {label: waveform.crossings(time, waves["v(lin)"], level, direction)
-           for direction, label in ((1, "rise"), (-1, "fall"))}
-    lout = {label: waveform.crossings(time, waves["v(lout)"], level, direction)
-            for direction, label in ((1, "rise"), (-1, "fall"))}
-    fine_in = waveform.crossings(time, waves["v(mid)"], level)
-    if lin["rise"].size == 0 or lin["fall"].size == 0:
-        raise DelayError(f"the line input made no edge in the run at code {code}")
-    first = "rise" if lin["rise"][0] < lin["fall"][0] else "fall"
-    order = (first, "fall" if first == "rise" else "rise")
-    for label in order:
-        if lout[label].size and lout[label][0] < lin[label][0]:
-            raise DelayError(f"the line output made a {label} edge ahead of its input at code {code}")
-
-    found = {"order": order, "lin": {}, "delay": {}, "fine": {}, "stage": {}, "chain": {}}
-    # every node toggles once for each line edge from rest, in either direction
-    toggles = {name: waveform.crossings(time, waves[f"v({name})"], level) for name in STAGES + CHAINS}
-    for parity in (0, 1):
-        edge = FIRST_EDGE + parity
-        for name in STAGES + CHAINS:
-            if toggles[name].size <= edge:
-                raise DelayError(f"{name} made too few edges in the run at code {code}")
-        found["stage"][parity] = [toggles[name][edge] - toggles["lin"][edge] for name in STAGES]
-        found["chain"][parity] = [toggles[chain][edge] - toggles[stage][edge] for stage, chain in zip(STAGES, CHAINS)]
-    for parity in (0, 1):
-        label, index = order[parity], (FIRST_EDGE + parity) // 2
-        if lin[label].size <= index:
-            raise DelayError(f"the line input made too few {label} edges in the run at code {code}")
-        if lout[label].size <= index:
-            raise DelayError(f"the line output made too few {label} edges at code {code}: "
-                             f"its delay is above {CAL_LIMITS[code]:g} strobe cycles")
-        end = lout[label][index]
-        entered = fine_in[fine_in < end]
-        if entered.size == 0:
-            raise DelayError(f"no fine-stage input edge ahead of the line output at code {code}")
-        found["lin"][parity] = lin[label][index]
-        found["delay"][parity] = end - lin[label][index]
-        found["fine"][parity] = end - entered[-1]
-    return found
-
-
-class EdgeModel:
-    """Predicted times of line edge n at a code, from the runs at codes 0 and 127.
-
-    The delay is taken linear in the code and the fine-stage delay linear in
-    the fine code, both well inside the guards.
-    """
-
-    def __init__(self, low, high):
-        self.low, self.high = low, high
-
-    def parity(self, edge):
-        return (edge - FIRST_EDGE) % 2
-
-    def entry(self, edge):
-        parity = self.parity(edge)
-        return self.low["lin"][parity] + (edge - FIRST_EDGE - parity) / 2 * PERIOD
-
-    def exit(self, edge, code):
-        parity = self.parity(edge)
-        low, high = self.low["delay"][parity], self.high["delay"][parity]
-        return self.entry(edge) + low + (high - low) * code / (CODES - 1)
-
-    def stage_entry(self, edge, code, stage):
-        """Arrival at the input of coarse stage 0 to 3, or at the coarse output for 4."""
-        parity, time = self.parity(edge), self.entry(edge)
-        for index in range(stage):
-            run = self.high if (code >> (3 + index)) & 1 else self.low
-            time += run["stage"][parity][index + 1] - run["stage"][parity][index]
-        return time
-
-    def chain(self, stage):
-        return max(run["chain"][parity][stage] for run in (self.low, self.high) for parity in (0, 1))
-
-    def fine_entry(self, edge, code):
-        parity = self.parity(edge)
-        low, high = self.low["fine"][parity], self.high["fine"][parity]
-        return self.exit(edge, code) - low - (high - low) * (code % FINE_CODES) / (FINE_CODES - 1)
-
-
-def stage_changes(model, last, code):
-    """Switch times of the coarse stages that change, between edges last and last + 1, or None.
-
-    A stage switches only while its chain holds no edge, after edge last
-    has left it on the old code and before edge last + 1 arrives.
-    """
-    changes = {}
-    for stage in range(4):
-        bit = 3 + stage
-        if (code >> bit) & 1 == ((code - 1) >> bit) & 1:
-            continue
-        left = max(model.stage_entry(last, code - 1, stage) + model.chain(stage),
-                   model.stage_entry(last, code - 1, stage + 1))
-        arrives = model.stage_entry(last + 1, code, stage)
-        if left + EXIT_GUARD + CODE_EDGE + ENTRY_GUARD > arrives:
-            return None
-        changes[bit] = left + EXIT_GUARD
-    return changes
-
-
-def schedule(model):
-    """(code, switch time of each code pin, time its timed edges may start, whole-line flush) for every code,
-    and the stop time.
-
-    A code changes just after the previous code's second timed edge leaves
-    the stage it changes. Its timed pair are the next edges that reach that
-    stage with the code settled. A coarse change that cannot fall between
-    two edges in every stage it changes is made at once, and the line is
-    refilled with LEAD_EDGES more edges ahead of the timed pair.
-    """
-    edge = FIRST_EDGE
-    rows = [(0, [0.0] * 7, model.exit(edge, 0) - TIMED_GUARD, False)]
+    rows = [(0, 0.0, START + FIRST_CYCLES * PERIOD + PERIOD / 4)]
     for code in range(1, CODES):
-        last = edge + 1
-        change = model.exit(last, code - 1) + EXIT_GUARD
-        ready = change + CODE_EDGE + ENTRY_GUARD
-        edge = last + 1
-        changes = [change] * 7
-        flush = False
-        if code % FINE_CODES == 0:
-            stages = stage_changes(model, last, code)
-            flush = stages is None or model.fine_entry(edge, code) < ready
-            if flush:
-                edge += LEAD_EDGES
-                while model.entry(edge - LEAD_EDGES) < ready:
-                    edge += 1
-            else:
-                for bit, time in stages.items():
-                    changes[bit] = time
-        else:
-            while model.fine_entry(edge, code) < ready:
-                edge += 1
-        rows.append((code, changes, model.exit(edge, code) - TIMED_GUARD, flush))
-    return rows, model.exit(edge + 1, CODES - 1) + PERIOD
-
-
-def rest_stop(code):
-    return START + (FIRST_EDGE + 1) * PERIOD / 2 + CAL_LIMITS[code] * PERIOD
+        change = rows[-1][2] + PERIOD
+        wait = COARSE_CYCLES if code % FINE_CODES == 0 else SETTLE_CYCLES
+        rows.append((code, change, change + wait * PERIOD))
+    return rows, rows[-1][2] + 1.5 * PERIOD
 
 
 def code_sources(rows, vdd):
     lines = []
     for bit in range(7):
-        level = (rows[0][0] >> bit) & 1
-        points = [f"0 {level * vdd:g}"]
-        for code, changes, *_ in rows[1:]:
+        level, points = 0, ["0 0"]
+        for code, change, _ in rows:
             new = (code >> bit) & 1
             if new != level:
-                change = changes[bit]
                 points.append(f"{change:.6g} {level * vdd:g} {change + CODE_EDGE:.6g} {new * vdd:g}")
                 level = new
         lines.append(f"Vc{bit} c{bit} 0 pwl({' '.join(points)})")
@@ -262,9 +115,8 @@ def strobe_lines():
     return lines
 
 
-def deck_text(header, netlist, rows, stop, vdd, step=STEP, name="dqs_delay", signals=SIGNALS):
-    title = "every code in one transient" if len(rows) > 1 else f"code {rows[0][0]} from rest"
-    lines = [f"* {name}: {title}",
+def deck_text(header, netlist, rows, stop, vdd, step=STEP):
+    lines = ["* dqs_delay: every code in one transient",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{SPINE}"',
              # the latches of clkbuf defeat gmin stepping, so go to source stepping at once
              ".option noopiter gminsteps=0",
@@ -289,10 +141,10 @@ def deck_text(header, netlist, rows, stop, vdd, step=STEP, name="dqs_delay", sig
               "xfine mid c0 c1 c2 lout vdd 0 dly_fine",
               "xbuf lout vdd clk clkb vdd 0 clkbuf"]
     lines += spine_lines()
-    vectors = " ".join(f"v({signal})" for signal in signals)
+    vectors = " ".join(f"v({name})" for name in SIGNALS)
     lines += ["", ".control", waveform.WRDATA_SETUP, f"save {vectors}",
               f"tran {step:g} {stop:g} 0 {step:g}",
-              f"wrdata {name}.txt {vectors}",
+              f"wrdata dqs_delay.txt {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -327,7 +179,7 @@ def check_gate(waves, strobe, lin, vdd):
             raise DelayError(f"the gate passed {passed} of {sent} strobe {label} edges")
 
 
-def code_delays(waves, rows, vdd, chains):
+def code_delays(waves, rows, vdd):
     """Rise and fall delays of lout and clk, the gate delay ahead of the timed line
     edges, and the far-slice clkb phase, for every code.
 
@@ -335,14 +187,10 @@ def code_delays(waves, rows, vdd, chains):
     the previous code's, because one step is far below half a period. The
     clk edges taken are the first to follow the timed lout edges, so they
     come from line edges that passed the fine stage after the code change.
-    A coarse stage switched between two edges must have held no edge in its
-    chain while its select pin moved, given the chain delays of the runs
-    from rest.
     """
     time = waves["time"]
     edges = {}
     fine_in = waveform.crossings(time, waves["v(mid)"], vdd / 2)
-    stage_in = [waveform.crossings(time, waves[f"v({name})"], vdd / 2) for name in STAGES[:4]]
     for name in ("lin", "lout", "clk", f"clk_l{SLICES}", f"clkb_l{SLICES}"):
         for direction, label in ((1, "rise"), (-1, "fall")):
             edges[name, label] = waveform.crossings(time, waves[f"v({name})"], vdd / 2, direction)
@@ -350,16 +198,8 @@ def code_delays(waves, rows, vdd, chains):
     check_gate(waves, strobe, {label: edges["lin", label] for label in ("rise", "fall")}, vdd)
 
     found, previous = [], {}
-    for code, changes, timed, flush in rows:
+    for code, change, timed in rows:
         row, line_end = {}, {}
-        change = changes[0]
-        if code % FINE_CODES == 0 and code and not flush:
-            for stage, entered in enumerate(stage_in):
-                switch = changes[3 + stage]
-                if switch != change:
-                    busy = entered[(entered > switch - chains[stage]) & (entered < switch + CODE_EDGE)]
-                    if busy.size:
-                        raise DelayError(f"coarse stage {stage} held an edge while it switched to code {code}")
         for name in ("lout", "clk", f"clk_l{SLICES}"):
             for label in ("rise", "fall"):
                 ends = edges[name, label]
@@ -388,8 +228,6 @@ def code_delays(waves, rows, vdd, chains):
                     row[f"settle_{label}"] = entered[-1] - (change + CODE_EDGE)
                     row[f"fine_{label}"] = end - entered[-1]
                     gated = end - delay
-                    if flush and gated < max(changes) + CODE_EDGE:
-                        raise DelayError(f"the timed {label} edge of code {code} entered the line before its coarse code had settled")
                     sources = strobe[label][strobe[label] < gated]
                     if sources.size == 0 or gated - sources[-1] > PERIOD / 2:
                         raise DelayError(f"no strobe {label} edge within half a cycle ahead of the line input at code {code}")
@@ -466,26 +304,12 @@ def main(arguments=None):
         raise DelayError(f"{SPINE} is missing")
     header, netlist = spice.prepare(folder, this, cells=CELLS)
 
-    cpu = 0.0
-    rest = {}
-    for code in CAL_LIMITS:
-        name = f"dqs_delay_rest{code}"
-        deck = folder / f"{name}.cir"
-        deck.write_text(deck_text(header, netlist, [(code, [0.0] * 7, 0.0, False)], rest_stop(code), this.vdd, CAL_STEP,
-                                  name, REST_SIGNALS))
-        cpu += spice.run_timed(deck, folder)[1]
-        waves = waveform.read_wrdata(folder / f"{name}.txt", stop=rest_stop(code))
-        rest[code] = rest_edges(waves, code, this.vdd)
-    if rest[0]["order"] != rest[CODES - 1]["order"]:
-        raise DelayError("the strobe started with opposite edges in the runs at codes 0 and 127")
-
-    model = EdgeModel(rest[0], rest[CODES - 1])
-    rows, stop = schedule(model)
+    rows, stop = schedule()
     deck = folder / "dqs_delay.cir"
     deck.write_text(deck_text(header, netlist, rows, stop, this.vdd, options.step * 1e-12))
-    cpu += spice.run_timed(deck, folder)[1]
+    _, cpu = spice.run_timed(deck, folder)
     waves = waveform.read_wrdata(folder / "dqs_delay.txt", stop=stop)
-    found = code_delays(waves, rows, this.vdd, [model.chain(stage) for stage in range(4)])
+    found = code_delays(waves, rows, this.vdd)
 
     line = np.array([(row["lout_rise"] + row["lout_fall"]) / 2 for row in found])
     clock = np.array([(row["clk_rise"] + row["clk_fall"]) / 2 for row in found])
