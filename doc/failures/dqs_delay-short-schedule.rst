@@ -11,15 +11,15 @@ timed on the fifth line edge instead of the ninth.
 Two settings were run at 1 ps beside the schedule of dd144cc, which gives the same figures in every run.
 
 =====================================  ============  =================  =================
-Figure at ss_wire2x                     dd144cc       coarse at once   coarse by stage
+Figure at ss_wire2x                    dd144cc       coarse at once     coarse by stage
 =====================================  ============  =================  =================
-``max_step_ps``                         2.336         2.416            2.991
-``fine_min_ps``                         1.474         1.211            1.001
-``carry_max_ps``                        2.232         2.416            2.410
-``tap_min_ps`` / ``tap_max_ps``         15.43/15.91   15.33/16.12      14.64/16.49
-``rise_fall_ps``                        −1.656        −1.644           2.640
-``settle_margin_ps``                    37.8          19.5             19.6
-ngspice CPU-s, same hour                572.4         not side by side  390.2
+``max_step_ps``                        2.336         2.416              2.991
+``fine_min_ps``                        1.474         1.211              1.001
+``carry_max_ps``                       2.232         2.416              2.410
+``tap_min_ps`` / ``tap_max_ps``        15.43/15.91   15.33/16.12        14.64/16.49
+``rise_fall_ps``                       −1.656        −1.644             2.640
+``settle_margin_ps``                   37.8          19.5               19.6
+ngspice CPU-s, same hour               572.4         not side by side   390.2
 =====================================  ============  =================  =================
 
 In the first setting every coarse change was made at once with one clean edge ahead of the timed pair,
