@@ -454,8 +454,8 @@ entry gives the run that now covers it.
      - A landing on 2 cores can run out of time.
      - CI ends the flow at global routing (entry 28). The model and lane
        benches measured the same blocks at each corner twice; a deck whose
-       text and included files equal one already run is now copied from a
-       cache keyed by their content (``spice.shared_runs``). In the
+       text and included files equal one already run was copied from a
+       cache keyed by their content (commit 3681239, removed by entry 42). In the
        clean-clone run of commit b243eeb the model bench's block runs took
        10 CPU-s over four corners, against 1,480 in that of commit 3681239
        before the key left out comment lines, every figure was the same,
@@ -464,8 +464,7 @@ entry gives the run that now covers it.
        a corner against 681 to 723). Each run writes its CPU, the
        flow's and its wall time to ``build/ci_run.txt``, and the
        datasheet's cost table is generated from that run's bench logs.
-     - ``.ci/run`` and datasheet 4.5 at every run;
-       ``tests/test_shared_runs.py``.
+     - ``.ci/run`` and datasheet 4.5 at every run.
    * - 35
      - The wake bench read each final value from the end of a 40-bit run,
        3.4 ns after ``pd_n``, while the bias was still moving, so it gave
@@ -499,8 +498,11 @@ entry gives the run that now covers it.
        copy's, so they carry a sixteenth of their junction capacitance.
      - The model's front end loads its shared bias with quiet receivers
        lighter than the lane's.
-     - Open (``quiet-receiver-junctions`` in ``signoff/pending``).
-     - The model bench at every corner.
+     - Every junction area and perimeter of the parallel copy is scaled
+       with its fin count (failure note ``model-quiet-receiver-junctions``).
+       The model and ``front_budget`` figures moved by under 0.001 mV at
+       every corner.
+     - ``tests/test_model_front.py``; the model bench at every corner.
    * - 38
      - The release check on the database of the whole flow meets every row,
        but the planted layout fault's ECO leaves that routed database with
