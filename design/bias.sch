@@ -10,23 +10,23 @@ C {opin.sym} -160 -150 0 0 {name=p2 lab=vbp}
 C {opin.sym} -160 -120 0 0 {name=p3 lab=vbn}
 C {iopin.sym} -160 -90 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -160 -60 0 0 {name=p5 lab=vss}
-C {nfet.sym} 60 70 0 0 {name=Nref model=nmos_lvt nfin=32}
+C {nfet.sym} 60 70 0 0 {name=Nref model=nmos_lvt nfin=16}
 C {lab_pin.sym} 80 40 0 1 {name=l1 lab=vnc}
 C {lab_pin.sym} 40 70 0 0 {name=l2 lab=vnc}
 C {lab_pin.sym} 80 100 0 1 {name=l3 lab=srcref}
 C {lab_pin.sym} 80 70 0 1 {name=l4 lab=vss}
-T {32 fins: core mismatch moves every receiver} 130 50 0 0 0.2 0.2 {}
-C {res.sym} 540 70 0 0 {name=Rref value=\{20k*rscale\} m=1}
+T {16 fins: a lighter vnc for a fast core} 130 50 0 0 0.2 0.2 {}
+C {res.sym} 540 70 0 0 {name=Rref value=\{2k*rscale\} m=1}
 C {lab_pin.sym} 540 40 0 1 {name=l5 lab=srcref}
 C {lab_pin.sym} 540 100 0 1 {name=l6 lab=vss}
-T {100 mV degeneration cuts mirror mismatch} 610 50 0 0 0.2 0.2 {}
-C {nfet.sym} 1020 70 0 0 {name=Nbeta model=nmos_lvt nfin=256}
+T {light degeneration: loop gain 0.4 settles fast} 610 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1020 70 0 0 {name=Nbeta model=nmos_lvt nfin=128}
 C {lab_pin.sym} 1040 40 0 1 {name=l7 lab=vpc}
 C {lab_pin.sym} 1000 70 0 0 {name=l8 lab=vnc}
 C {lab_pin.sym} 1040 100 0 1 {name=l9 lab=degen}
 C {lab_pin.sym} 1040 70 0 1 {name=l10 lab=vss}
 T {8 times Nref: 70 mV across the beta resistor} 1090 50 0 0 0.2 0.2 {}
-C {res.sym} 1500 70 0 0 {name=Rbeta value=\{32k*rscale\} m=1}
+C {res.sym} 1500 70 0 0 {name=Rbeta value=\{14k*rscale\} m=1}
 C {lab_pin.sym} 1500 40 0 1 {name=l11 lab=degen}
 C {lab_pin.sym} 1500 100 0 1 {name=l12 lab=vss}
 T {Rref plus 12k: sets 5 uA a branch} 1570 50 0 0 0.2 0.2 {}
@@ -34,17 +34,17 @@ C {res.sym} 60 290 0 0 {name=Rmirp value=\{20k*rscale\} m=1}
 C {lab_pin.sym} 60 260 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 60 320 0 1 {name=l14 lab=topp}
 T {100 mV degeneration} 130 270 0 0 0.2 0.2 {}
-C {pfet.sym} 540 290 0 0 {name=Nmirp model=pmos_lvt nfin=32}
+C {pfet.sym} 540 290 0 0 {name=Nmirp model=pmos_lvt nfin=16}
 C {lab_pin.sym} 560 260 0 1 {name=l15 lab=topp}
 C {lab_pin.sym} 520 290 0 0 {name=l16 lab=vpc}
 C {lab_pin.sym} 560 320 0 1 {name=l17 lab=vpc}
 C {lab_pin.sym} 560 290 0 1 {name=l18 lab=vdd}
-T {core PMOS mirror, 32 fins for matching} 610 270 0 0 0.2 0.2 {}
+T {core PMOS mirror} 610 270 0 0 0.2 0.2 {}
 C {res.sym} 1020 290 0 0 {name=Rmirn value=\{20k*rscale\} m=1}
 C {lab_pin.sym} 1020 260 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1020 320 0 1 {name=l20 lab=topn}
 T {matches Rmirp} 1090 270 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 290 0 0 {name=Nmirn model=pmos_lvt nfin=32}
+C {pfet.sym} 1500 290 0 0 {name=Nmirn model=pmos_lvt nfin=16}
 C {lab_pin.sym} 1520 260 0 1 {name=l21 lab=topn}
 C {lab_pin.sym} 1480 290 0 0 {name=l22 lab=vpc}
 C {lab_pin.sym} 1520 320 0 1 {name=l23 lab=vnc}
@@ -70,7 +70,7 @@ C {res.sym} 1500 510 0 0 {name=Risop value=\{20k*rscale\} m=1}
 C {lab_pin.sym} 1500 480 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1500 540 0 1 {name=l36 lab=topisop}
 T {matches Rmirp} 1570 490 0 0 0.2 0.2 {}
-C {pfet.sym} 60 730 0 0 {name=Nisop model=pmos_lvt nfin=32}
+C {pfet.sym} 60 730 0 0 {name=Nisop model=pmos_lvt nfin=16}
 C {lab_pin.sym} 80 700 0 1 {name=l37 lab=topisop}
 C {lab_pin.sym} 40 730 0 0 {name=l38 lab=vpc}
 C {lab_pin.sym} 80 760 0 1 {name=l39 lab=vni}
@@ -86,16 +86,16 @@ C {res.sym} 1020 730 0 0 {name=Rison value=\{20k*rscale\} m=1}
 C {lab_pin.sym} 1020 700 0 1 {name=l45 lab=srcison}
 C {lab_pin.sym} 1020 760 0 1 {name=l46 lab=vss}
 T {100 mV degeneration} 1090 710 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 730 0 0 {name=Nisnp model=nmos_lvt nfin=32}
+C {nfet.sym} 1500 730 0 0 {name=Nisnp model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1520 700 0 1 {name=l47 lab=vpi}
 C {lab_pin.sym} 1480 730 0 0 {name=l48 lab=vnc}
 C {lab_pin.sym} 1520 760 0 1 {name=l49 lab=srcisnp}
 C {lab_pin.sym} 1520 730 0 1 {name=l50 lab=vss}
 T {always-on buffer branch, 5 uA} 1570 710 0 0 0.2 0.2 {}
-C {res.sym} 60 950 0 0 {name=Risnp value=\{20k*rscale\} m=1}
+C {res.sym} 60 950 0 0 {name=Risnp value=\{2.7k*rscale\} m=1}
 C {lab_pin.sym} 60 920 0 1 {name=l51 lab=srcisnp}
 C {lab_pin.sym} 60 980 0 1 {name=l52 lab=vss}
-T {matches Rref} 130 930 0 0 0.2 0.2 {}
+T {keeps vpi at 5 uA on the lighter core} 130 930 0 0 0.2 0.2 {}
 C {pfet.sym} 540 950 0 0 {name=Nisnn model=pmos_lvt nfin=16}
 C {lab_pin.sym} 560 920 0 1 {name=l53 lab=topisnn}
 C {lab_pin.sym} 520 950 0 0 {name=l54 lab=vpi}
@@ -106,23 +106,23 @@ C {res.sym} 1020 950 0 0 {name=Risnn value=\{20k*rscale\} m=1}
 C {lab_pin.sym} 1020 920 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1020 980 0 1 {name=l58 lab=topisnn}
 T {100 mV degeneration} 1090 930 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 950 0 0 {name=Nsrcp model=nmos_lvt nfin=80}
+C {nfet.sym} 1500 950 0 0 {name=Nsrcp model=nmos_lvt nfin=160}
 C {lab_pin.sym} 1520 920 0 1 {name=l59 lab=mirp}
 C {lab_pin.sym} 1480 950 0 0 {name=l60 lab=vni}
 C {lab_pin.sym} 1520 980 0 1 {name=l61 lab=srcp}
 C {lab_pin.sym} 1520 950 0 1 {name=l62 lab=vss}
-T {10 times Nison: 50 uA into the vbp diode} 1570 930 0 0 0.2 0.2 {}
-C {res.sym} 60 1170 0 0 {name=Rsrcp value=\{2k*rscale\} m=1}
+T {20 times Nison: 100 uA slews vbp from vdd in under 1 ns} 1570 930 0 0 0.2 0.2 {}
+C {res.sym} 60 1170 0 0 {name=Rsrcp value=\{1k*rscale\} m=1}
 C {lab_pin.sym} 60 1140 0 1 {name=l63 lab=srcp}
 C {lab_pin.sym} 60 1200 0 1 {name=l64 lab=vss}
-T {Rison over 10} 130 1150 0 0 0.2 0.2 {}
-C {nfet.sym} 540 1170 0 0 {name=Nenp model=nmos_lvt nfin=8}
+T {Rison over 20} 130 1150 0 0 0.2 0.2 {}
+C {nfet.sym} 540 1170 0 0 {name=Nenp model=nmos_lvt nfin=16}
 C {lab_pin.sym} 560 1140 0 1 {name=l65 lab=vbp}
 C {lab_pin.sym} 520 1170 0 0 {name=l66 lab=pd_n}
 C {lab_pin.sym} 560 1200 0 1 {name=l67 lab=mirp}
 C {lab_pin.sym} 560 1170 0 1 {name=l68 lab=vss}
 T {series switch, small drop} 610 1150 0 0 0.2 0.2 {}
-C {pfet.sym} 1020 1170 0 0 {name=Ndiop model=pmos_lvt nfin=12}
+C {pfet.sym} 1020 1170 0 0 {name=Ndiop model=pmos_lvt nfin=24}
 C {lab_pin.sym} 1040 1140 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1000 1170 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 1040 1200 0 1 {name=l71 lab=vbp}
