@@ -4,23 +4,32 @@
 # =============================================================================
 """The wake bench: the lane deck with the strobe running through the wake.
 
-Usage: wake.py [--corner NAME] [--work DIR]
+Usage: wake.py [--corner NAME] [--work DIR] [--bias-only]
 
-pd_n rises at 1.5 ns while the DRAM already drives DQ high, holds the
-aggressors low and toggles DQS,
-so each block's settling can be read: bias within 5 mV, the rx_af output
-within 5 mV, the d2c output at its rail, and the strobe at the samplers
-within 2 ps of its final delay from the pad. The slowest of them is held
-against t_wake of the lane.
+The timed case leaves power-down as a part does: the supplies come up with
+pd_n low, and pd_n rises 5 ns later, with the bias core settled. The DRAM
+drives DQ high 2.1 ns before pd_n, so that the pad has left most of its
+step behind, holds the aggressors low and toggles DQS. Each block's
+settling is then read: bias within 5 mV, the rx_af output within 5 mV, the
+d2c output at its rail, and the strobe at the samplers within 2 ps of its
+final delay from the pad. The slowest of them is held against t_wake of
+the lane.
+
+The second case is power-up, with pd_n rising 1.5 ns after the supplies
+while the core is still starting. It is printed under powerup_ names and
+is not held against t_wake.
 
 The bias is read against its own operating point. Every other final value
 is read at the end of the run and must agree with the same stretch 1 ns
-earlier to a tenth of its tolerance, or the bench fails.
+earlier to a tenth of its tolerance, or the bench fails. --bias-only
+prints the bias cell's operating point and power, pd_n high and low, and
+the time its core takes to settle in power-down from zero supply.
 """
 
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,15 +40,21 @@ sys.path.insert(0, str(ROOT / "model"))
 from jardq import clocking, spice, waveform  # noqa: E402
 from jardq import lanedeck as lane           # noqa: E402
 
-# The bias recovers with a time constant of about 1.4 ns at ss_wire2x and
-# rx_af follows it, so DQ is held high for 10 ns to reach their final values.
+# On power-up the core recovers with a time constant of about 1.4 ns at
+# ss_wire2x and rx_af follows it, so DQ is held high for 10 ns to reach
+# their final values.
 BITS          = 100
 DQS_CODE      = 64
 SETTLE_V      = 5e-3
 SETTLE_T      = 2e-12
 STEADY_SPAN   = 1e-9
 STEADY_PART   = 0.1
-BURST_START   = lane.T_PD_RISE - 1.0e-9    # the strobe runs before pd_n rises
+EXIT_PD_RISE  = 5.0e-9                   # power-down time of the timed case
+EXIT_START    = EXIT_PD_RISE - 2.5e-9    # DQ high 2.1 ns before pd_n
+UP_PD_RISE    = 1.5e-9                   # pd_n of the power-up case
+UP_START      = UP_PD_RISE - 1.0e-9      # the strobe runs before pd_n rises
+CORE_STOP     = 8e-9
+SAVES         = ("v(vbp)", "v(vbn)", "v(pad_t)", "v(pad_c)", "v(xbit.cm_p)")
 
 
 class WakeError(Exception):
@@ -107,31 +122,9 @@ def strobe_settle(time, pad_diff, clk, vdd, after, until):
     return clk_edges[valid][first_good], final
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner")
-    parser.add_argument("--work")
-    arguments = parser.parse_args(argv)
-
-    this = spice.corner(arguments.corner)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "wake" / this.name).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, cells = spice.prepare(folder, this)
-    bias = dict(zip(("bias_vbp", "bias_vbn"), lane.bias_point(folder / "bias", header, cells, this)))
-
-    gate_folder = folder / "gate_tap"
-    gate_folder.mkdir(exist_ok=True)
-    gate_delay = clocking.gate_arm_run(gate_folder, this, 0)[0]
-    codes = {"dqs": DQS_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
-    text, table, burst, stop = lane.lane_deck(folder, header, cells, this, codes, [1] * BITS, False,
-                                              start=BURST_START, extra_saves=("v(vbp)", "v(vbn)", "v(pad_t)",
-                                                                              "v(pad_c)", "v(xbit.cm_p)"), quiet=True)
-    deck = folder / "wake.sp"
-    deck.write_text(text)
-    spice.run(deck, folder, timeout_minutes=120)
-    waves = waveform.read_wrdata(table, stop=stop)
+def settling(waves, this, burst, bias):
+    """Settling of every block after pd_n rises, in seconds, and the strobe's final delay."""
     time = waves["time"]
-
     pd_cross = waveform.crossings(time, waves["v(pd_n)"], this.vdd / 2, +1)
     if pd_cross.size != 1:
         raise WakeError(f"pd_n crossed vdd/2 upwards {pd_cross.size} times, not once")
@@ -155,7 +148,88 @@ def main(argv=None):
     strobe_time, strobe_delay = strobe_settle(time, waves["v(pad_t)"] - waves["v(pad_c)"], waves["v(clk_a8)"],
                                               this.vdd, pd_time, data_end)
     found["strobe"] = strobe_time - pd_time
+    return found, strobe_delay
 
+
+def run_case(folder, header, cells, this, codes, case):
+    """One wake run in its own folder: "exit" from a settled power-down, or "power_up"."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pd_rise, start = (EXIT_PD_RISE, EXIT_START) if case == "exit" else (UP_PD_RISE, UP_START)
+    text, table, burst, stop = lane.lane_deck(folder, header, cells, this, codes, [1] * BITS, False, start=start,
+                                              extra_saves=SAVES, quiet=True, pd_rise=pd_rise)
+    deck = folder / "wake.sp"
+    deck.write_text(text)
+    spice.run(deck, folder, timeout_minutes=120)
+    waves = waveform.read_wrdata(table, stop=stop)
+    if case == "exit":
+        lane.check_start(waves, lane.bias_state(folder, header, cells, this, False)["vnc"], pd_rise)
+    return waves, burst
+
+
+def core_settle(folder, header, cells, this, core):
+    """Time from zero supply until the core node vnc stays within CORE_MATCH of core, pd_n low."""
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "core_wave.txt"
+    deck = folder / "core_start.cir"
+    deck.write_text("\n".join([f"* bias core start-up in power-down at {this.name}", f'.include "{header}"',
+                                f'.include "{cells}"', f"Vdd vdd 0 pwl(0 0 {lane.T_POWER:g} {{vdd}})", "Vpd pd_n 0 0",
+                                "xbias pd_n vbp vbn vdd 0 bias", ".control", waveform.WRDATA_SETUP,
+                                f"tran 1p {CORE_STOP:g} 0 {lane.STEP:g} uic", f"wrdata {table} {lane.CORE_NODE}",
+                                ".endc", ".end", ""]))
+    spice.run(deck, folder)
+    waves = waveform.read_wrdata(table, stop=CORE_STOP)
+    settled = settle_time(waves["time"], waves[lane.CORE_NODE], 0.0, lane.CORE_MATCH, final=core)
+    if settled is None:
+        raise WakeError(f"the core does not settle within {lane.CORE_MATCH * 1e3:g} mV of vnc "
+                        f"in {CORE_STOP * 1e9:g} ns of power-down")
+    return settled
+
+
+def bias_figures(folder, header, cells, this):
+    """Print the bias cell's operating point and power; return (vbp, vbn) with pd_n high."""
+    on = lane.bias_state(folder, header, cells, this, True)
+    off = lane.bias_state(folder, header, cells, this, False)
+    print(f"bias_vbp_mv = {on['vbp'] * 1e3:.2f}")
+    print(f"bias_vbn_mv = {on['vbn'] * 1e3:.2f}")
+    print(f"bias_vnc_mv = {on['vnc'] * 1e3:.2f}")
+    print(f"bias_vnc_pd_mv = {off['vnc'] * 1e3:.2f}")
+    print(f"bias_power_uw = {on['power'] * 1e6:.2f}")
+    print(f"bias_power_pd_uw = {off['power'] * 1e6:.2f}")
+    settled = core_settle(folder, header, cells, this, off["vnc"])
+    print(f"core_settle_pd_ns = {settled * 1e9:.3f}")
+    if settled > lane.T_PD_RISE - lane.EDGE:
+        raise WakeError(f"the core settles {settled * 1e9:.3f} ns after the supplies, later than the lane "
+                        f"raises pd_n ({lane.T_PD_RISE * 1e9:g} ns)")
+    return on["vbp"], on["vbn"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner")
+    parser.add_argument("--work")
+    parser.add_argument("--bias-only", action="store_true")
+    arguments = parser.parse_args(argv)
+
+    this = spice.corner(arguments.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.work or ROOT / "build" / "wake" / this.name).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = spice.prepare(folder, this)
+    bias = dict(zip(("bias_vbp", "bias_vbn"), bias_figures(folder / "bias", header, cells, this)))
+    if arguments.bias_only:
+        return 0
+
+    gate_folder = folder / "gate_tap"
+    gate_folder.mkdir(exist_ok=True)
+    gate_delay = clocking.gate_arm_run(gate_folder, this, 0)[0]
+    codes = {"dqs": DQS_CODE, "dsk": 0, "gf": 0, "gate_delay": gate_delay}
+
+    # the two cases side by side, one ngspice each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {case: pool.submit(run_case, folder / case, header, cells, this, codes, case)
+                for case in ("exit", "power_up")}
+        results = {case: future.result() for case, future in runs.items()}
+
+    found, strobe_delay = settling(*results["exit"], this, bias)
     wake = max(found.values())
     print(f"bias_settle_ns = {max(found['bias_vbp'], found['bias_vbn']) * 1e9:.3f}")
     print(f"rx_af_settle_ns = {found['rx_af'] * 1e9:.3f}")
@@ -165,6 +239,14 @@ def main(argv=None):
     print(f"wake_ns = {wake * 1e9:.3f}")
     print(f"t_wake_ns = {lane.T_WAKE * 1e9:.2f}")
     print(f"wake_margin_ns = {(lane.T_WAKE - wake) * 1e9:.3f}")
+
+    found, strobe_delay = settling(*results["power_up"], this, bias)
+    print(f"powerup_bias_settle_ns = {max(found['bias_vbp'], found['bias_vbn']) * 1e9:.3f}")
+    print(f"powerup_rx_af_settle_ns = {found['rx_af'] * 1e9:.3f}")
+    print(f"powerup_d2c_settle_ns = {found['d2c'] * 1e9:.3f}")
+    print(f"powerup_strobe_settle_ns = {found['strobe'] * 1e9:.3f}")
+    print(f"powerup_strobe_delay_ps = {strobe_delay * 1e12:.2f}")
+    print(f"powerup_wake_ns = {max(found.values()) * 1e9:.3f}")
     print(f"wake_cpu_s = {sum(spice.CPU_BY_THREAD.values()):.1f}")
     return 0
 

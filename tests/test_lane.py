@@ -167,3 +167,56 @@ def test_gate_opening_fails_without_gateb():
     waves["v(xdqs.xgate.gateb)"] = np.full_like(waves["time"], 0.7)
     with pytest.raises(lanebench.LaneError, match="gateb never fell"):
         lanebench.gate_opening(waves, SimpleNamespace(vdd=0.7), SimpleNamespace(start=0.2e-9, first_bit=0.6e-9))
+
+
+# ---------------------------------------------------------- lane starts ----
+def _deck(tmp_path, **options):
+    from types import SimpleNamespace
+    (tmp_path / "leaf.spice").write_text(CELLS)
+    (tmp_path / "cells.spice").write_text('.include "leaf.spice"\n')
+    this = SimpleNamespace(name="tt", vdd=0.7)
+    codes = {"dqs": 64, "dsk": 0, "gf": 0, "gate_delay": 0.2e-9}
+    return lanedeck.lane_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", this, codes, [1, 0] * 4,
+                              False, **options)[0]
+
+
+def test_exit_deck_leaves_power_down_with_the_core_saved(tmp_path):
+    text = _deck(tmp_path)
+    assert f"{lanedeck.T_PD_RISE + lanedeck.EDGE / 2:.6e} {{1*vdd}}" in text
+    assert lanedeck.CORE_NODE in text.split("\nsave ")[1]
+    text = _deck(tmp_path, pd_rise=1.5e-9)
+    assert f"{1.5e-9 + lanedeck.EDGE / 2:.6e} {{1*vdd}}" in text
+    with pytest.raises(lanedeck.LaneError, match="before the supplies are up"):
+        _deck(tmp_path, pd_rise=0.0)
+
+
+def test_check_start_reads_the_core_before_pd_n():
+    time = np.linspace(0, 3e-9, 301)
+    vnc = 0.25 + 0.05 * np.exp(-time / 0.2e-9)
+    waves = {"time": time, "v(xbias.vnc)": vnc}
+    lanedeck.check_start(waves, 0.25, 2.5e-9)
+    with pytest.raises(lanedeck.LaneError, match="pd_n rose with vnc at 250.[0-9]+ mV, not at the settled core's 252.00"):
+        lanedeck.check_start(waves, 0.252, 2.5e-9)
+    with pytest.raises(lanedeck.LaneError, match="vnc at 2[0-9.]+ mV"):
+        lanedeck.check_start(waves, 0.25, 0.3e-9)
+    with pytest.raises(lanedeck.LaneError, match="saved no"):
+        lanedeck.check_start({"time": time}, 0.25)
+    with pytest.raises(lanedeck.LaneError, match="no point before"):
+        lanedeck.check_start(waves, 0.25, 0.0)
+
+
+def test_bias_state_reads_its_log(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    this = SimpleNamespace(name="tt", vdd=0.7)
+    log = "v(vbp) = 3.50e-01\nv(vbn) = 2.80e-01\nv(xbias.vnc) = 2.50e-01\ni(vdd) = -1.00e-04\n"
+    monkeypatch.setattr(lanedeck.spice, "run", lambda deck, folder: log)
+    found = lanedeck.bias_state(tmp_path, "h", "c", this, False)
+    assert found["vnc"] == pytest.approx(0.25)
+    assert found["power"] == pytest.approx(70e-6)
+    assert "{0*vdd}" in (tmp_path / "bias_state_pd.cir").read_text()
+    monkeypatch.setattr(lanedeck.spice, "run", lambda deck, folder: log.replace("2.50e-01", "nan?"))
+    with pytest.raises(lanedeck.LaneError, match="unparsed"):
+        lanedeck.bias_state(tmp_path, "h", "c", this, True)
+    monkeypatch.setattr(lanedeck.spice, "run", lambda deck, folder: log.split("i(vdd)")[0])
+    with pytest.raises(lanedeck.LaneError, match="printed"):
+        lanedeck.bias_state(tmp_path, "h", "c", this, True)

@@ -24,8 +24,8 @@ DQS_PATH = ROOT / "spice" / "dqs_path.spice"
 # =============================================================================
 UI            = 100e-12
 T_POWER       = 100e-12     # supply ramp at the start
-T_PD_RISE     = 1.5e-9      # pd_n rises here
-T_WAKE        = 4.5e-9      # pd_n to the DRAM's first preamble edge: the wake bench's slowest step and 1 ns
+T_PD_RISE     = 2.5e-9      # pd_n rises here, once the core has settled in power-down
+T_WAKE        = 3.0e-9      # pd_n to the DRAM's first preamble edge: the wake bench's slowest step and 1 ns
 T_PROBE_PD    = 0.3e-9      # powered runs leave power-down early
 T_PROBE_WAKE  = 2.2e-9      # and start their burst once the bias has settled
 EDGE          = 20e-12      # bench control edges
@@ -37,6 +37,8 @@ GATE_LEAD     = 120e-12     # the gate opens this far before bit 0 at the DRAM
 SLICES        = 8           # spine slices each way
 BIAS_LOAD_P   = "105f"      # gates of the other 15 receivers on vbp
 BIAS_LOAD_N   = "15f"       # and on vbn
+CORE_NODE     = "v(xbias.vnc)"
+CORE_MATCH    = 0.2e-3      # vnc of a settled core against the core alone
 
 HIERARCHY = ["spice/dq_bit.spice", "spice/dqs_path.spice", "spice/clock_spine.spice",
              "bench/channel/channel.spice", "bench/dram.spice"]
@@ -245,7 +247,7 @@ def path_nets(gate_width):
 
 
 def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, extra_saves=(), quiet=False,
-              bias=None, tail=TAIL, hierarchy=None):
+              bias=None, tail=TAIL, hierarchy=None, pd_rise=T_PD_RISE):
     """Text of the lane deck and the times the measurement needs.
 
     powered starts the burst soon after an early pd_n. bias, the (vbp, vbn)
@@ -255,10 +257,16 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, ext
     run starts in power-down (and with gate_clr high where the gate has it),
     because the gate latch can power up open. hierarchy replaces the files
     of HIERARCHY, in the same order, with the bit and strobe path first.
+
+    Otherwise the lane leaves power-down at pd_rise, by default once the
+    bias core has settled, and saves the core node to show it.
     """
     settled = bias is not None
+    leaves = not settled and not powered
+    if leaves and pd_rise < 2 * EDGE:
+        raise LaneError(f"pd_n would rise at {pd_rise:.4e} s, before the supplies are up")
     if start is None:
-        start = T_SETTLED if settled else (T_PROBE_PD + T_PROBE_WAKE if powered else T_PD_RISE + T_WAKE)
+        start = T_SETTLED if settled else (T_PROBE_PD + T_PROBE_WAKE if powered else pd_rise + T_WAKE)
     victim = dram.burst(sent, start)
     aggressors = [dram.burst([0] * len(sent), start)] * 2 if quiet else dram.aggressor_bursts(len(sent), start)
     stop = victim.end + tail
@@ -278,8 +286,10 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, ext
         raise LaneError(f"gate_en would rise at {gate_rise:.4e} s, before the run can ramp it")
     if settled:
         pd_changes = [(0.0, 0), (T_SETTLED_PD, 1)]
+    elif powered:
+        pd_changes = [(0.0, 0), (T_PROBE_PD, 1)]
     else:
-        pd_changes = [(0.0, 0), (T_PROBE_PD if powered else T_PD_RISE, 1)]
+        pd_changes = [(0.0, 0), (pd_rise, 1)]
 
     lines = [f"* jardq lane at {this.name}: one DQ bit, the strobe path and 15 replica loads",
              f'.include "{header}"', f'.include "{cells}"']
@@ -334,10 +344,14 @@ def lane_deck(folder, header, cells, this, codes, sent, powered, start=None, ext
     saved = ["v(pad_v)", "v(vref)", "v(pd_n)", "v(xbit.rx_p)", "v(xbit.rx_n)", "v(xbit.smp_p)", "v(xbit.smp_n)",
              "v(clk_a1)", "v(clk_a8)", "v(clkb_a8)", "v(div4_a8)", "v(gate_open)"] + [f"v(q{index})" for index in range(8)] + \
             ["i(vbit)", "i(vdqs)"]
+    if leaves:
+        saved.append(CORE_NODE)
     saved += [name for name in extra_saves if name not in saved]
     table = Path(folder) / "lane_wave.txt"
-    # The deck powers up from zero (uic), because the operating point of the
-    # latches and the bias start-up does not converge in one step.
+
+    # The deck powers up from zero (uic). The operating point of the latches
+    # and the bias start-up does not converge in one step, nor in gmin and
+    # source stepping when seeded with the settled power-down state.
     if settled:
         lines.append(f".ic v(vbp)={bias[0]:.6f} v(vbn)={bias[1]:.6f}")
     lines += ["", f".tran {STEP:g} {stop:.6e} 0 {STEP:g} uic", ".control",
@@ -478,6 +492,48 @@ def bias_point(folder, header, cells, this):
     return float(found["vbp"]), float(found["vbn"])
 
 
+def bias_state(folder, header, cells, this, enabled):
+    """Operating point of the bias cell alone, pd_n high or low.
+
+    Gives vbp, vbn, the core node vnc and the supply power in watts.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = "bias_state_on" if enabled else "bias_state_pd"
+    deck = folder / f"{name}.cir"
+    deck.write_text("\n".join([f"* bias operating point at {this.name}, pd_n {'high' if enabled else 'low'}",
+                                f'.include "{header}"', f'.include "{cells}"',
+                                "Vdd vdd 0 {vdd}", f"Vpd pd_n 0 {{{int(enabled)}*vdd}}",
+                                "xbias pd_n vbp vbn vdd 0 bias",
+                                ".control", "op", "print v(vbp) v(vbn) v(xbias.vnc) i(vdd)", ".endc", ".end", ""]))
+    log = spice.run(deck, folder)
+    found = {key.lower(): value for key, value in
+             re.findall(r"(?im)^(v\(vb[pn]\)|v\(xbias\.vnc\)|i\(vdd\))\s*=\s*(\S+)", log)}
+    names = {"v(vbp)": "vbp", "v(vbn)": "vbn", "v(xbias.vnc)": "vnc", "i(vdd)": "current"}
+    if set(found) != set(names):
+        raise LaneError(f"the bias operating point printed {', '.join(sorted(found)) or 'nothing'}, "
+                        f"not {', '.join(sorted(names))}")
+    try:
+        values = {names[key]: float(value) for key, value in found.items()}
+    except ValueError:
+        raise LaneError(f"the bias operating point printed an unparsed value in {found}") from None
+    values["power"] = -values.pop("current") * this.vdd
+    return values
+
+
+def check_start(waves, core, pd_rise=T_PD_RISE):
+    """The core must have settled when pd_n starts to rise: vnc within CORE_MATCH of core."""
+    found = waves.get(CORE_NODE)
+    if found is None:
+        raise LaneError(f"the lane saved no {CORE_NODE}")
+    before = np.searchsorted(waves["time"], pd_rise - EDGE / 2) - 1
+    if before < 0:
+        raise LaneError("the lane holds no point before pd_n rises")
+    if abs(found[before] - core) > CORE_MATCH:
+        raise LaneError(f"pd_n rose with vnc at {found[before] * 1e3:.2f} mV, "
+                        f"not at the settled core's {core * 1e3:.2f} mV")
+
+
 def simulate(folder, header, cells, this, codes, sent, powered, name, bias=None, extra_saves=(), hierarchy=None):
     """Write and run one lane deck in its own folder; return waves, burst and CPU seconds."""
     folder = Path(folder) / name
@@ -488,4 +544,6 @@ def simulate(folder, header, cells, this, codes, sent, powered, name, bias=None,
     deck.write_text(deck_text)
     _, cpu = spice.run_timed(deck, folder, timeout_minutes=120)
     waves = waveform.read_wrdata(table, stop=stop)
+    if bias is None and not powered:
+        check_start(waves, bias_state(folder, header, cells, this, False)["vnc"])
     return waves, victim, cpu
