@@ -229,7 +229,8 @@ def main(argv=None):
                 for case in ("exit", "power_up")}
         results = {case: future.result() for case, future in runs.items()}
 
-    found, strobe_delay = settling(*results["exit"], this, bias)
+    waves, burst = results["exit"]
+    found, strobe_delay = settling(waves, this, burst, bias)
     wake = max(found.values())
     print(f"bias_settle_ns = {max(found['bias_vbp'], found['bias_vbn']) * 1e9:.3f}")
     print(f"rx_af_settle_ns = {found['rx_af'] * 1e9:.3f}")
@@ -240,7 +241,8 @@ def main(argv=None):
     print(f"t_wake_ns = {lane.T_WAKE * 1e9:.2f}")
     print(f"wake_margin_ns = {(lane.T_WAKE - wake) * 1e9:.3f}")
 
-    found, strobe_delay = settling(*results["power_up"], this, bias)
+    waves, burst = results["power_up"]
+    found, strobe_delay = settling(waves, this, burst, bias)
     print(f"powerup_bias_settle_ns = {max(found['bias_vbp'], found['bias_vbn']) * 1e9:.3f}")
     print(f"powerup_rx_af_settle_ns = {found['rx_af'] * 1e9:.3f}")
     print(f"powerup_d2c_settle_ns = {found['d2c'] * 1e9:.3f}")
