@@ -40,9 +40,8 @@ sys.path.insert(0, str(ROOT / "model"))
 from jardq import clocking, spice, waveform  # noqa: E402
 from jardq import lanedeck as lane           # noqa: E402
 
-# On power-up the core recovers with a time constant of about 1.4 ns at
-# ss_wire2x and rx_af follows it, so DQ is held high for 10 ns to reach
-# their final values.
+# DQ is held high for 10 ns, so that the rx_af output has followed the
+# pad's slow step to a steady final value by the end of the run.
 BITS          = 100
 DQS_CODE      = 64
 SETTLE_V      = 5e-3

@@ -220,3 +220,29 @@ def test_bias_state_reads_its_log(tmp_path, monkeypatch):
     monkeypatch.setattr(lanedeck.spice, "run", lambda deck, folder: log.split("i(vdd)")[0])
     with pytest.raises(lanedeck.LaneError, match="printed"):
         lanedeck.bias_state(tmp_path, "h", "c", this, True)
+
+
+def _core_run(rows):
+    def run(deck, folder, timeout_minutes=60):
+        (folder / "core_wave.txt").write_text("time v(xbias.vnc)\n" + "".join(f"{t:.6e} {v}\n" for t, v in rows))
+        return ""
+    return run
+
+
+def test_core_settle_of_an_exponential(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    this = SimpleNamespace(name="tt", vdd=0.7)
+    time = np.linspace(0, wake.CORE_STOP, 3201)
+    vnc = 0.23 - 0.23 * np.exp(-time / 0.3e-9)
+    monkeypatch.setattr(wake.spice, "run", _core_run(list(zip(time, vnc))))
+    # within 0.2 mV of 230 mV after ln(230 / 0.2) time constants
+    expected = 0.3e-9 * np.log(0.23 / lanedeck.CORE_MATCH)
+    assert wake.core_settle(tmp_path, "h", "c", this, 0.23) == pytest.approx(expected, abs=3e-12)
+    with pytest.raises(wake.WakeError, match="does not settle"):
+        wake.core_settle(tmp_path, "h", "c", this, 0.24)
+    monkeypatch.setattr(wake.spice, "run", _core_run(list(zip(time[:100], vnc[:100]))))
+    with pytest.raises(wake.waveform.WaveformError, match="before its stop time"):
+        wake.core_settle(tmp_path, "h", "c", this, 0.23)
+    monkeypatch.setattr(wake.spice, "run", _core_run([(0.0, "0.1"), (1e-9, "x"), (8e-9, "0.2")]))
+    with pytest.raises(wake.waveform.WaveformError, match="unparsed"):
+        wake.core_settle(tmp_path, "h", "c", this, 0.23)
