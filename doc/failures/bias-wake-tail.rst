@@ -5,7 +5,7 @@ The block table of the architecture (jardq read path: architecture, section 2) g
 of 1 ns after pd_n rises. On the cells of this release the wake bench reads the bias within 5 mV of
 its operating point 2.651 ns after pd_n at ss_wire2x and 1.766 ns at ff, and the rx_af output follows
 at 2.281 ns and 3.273 ns. A clone of the tree at commit 2413ec5 gave the same figures to the last
-digit. None of the changes below is part of this release.
+digit. Attempt a3 was taken after the release (section 5).
 
 1. Cause
 --------
@@ -141,3 +141,32 @@ Nref with only 2 kΩ of degeneration. The tail current spread falls from 8.57 to
 changes every figure that depends on the bias, so the offset bench, the lane, the wake bench at every
 corner and the datasheet must all be run again. The rx_af output at ss_wire2x then waits on the pad
 tail rather than on the bias.
+
+5. Change taken
+---------------
+
+Attempt a3 is in ``design/bias.sch`` with the sizes of section 2. Its operating point with pd_n
+high, its power with pd_n high and low, and the time its core takes from zero supply to within
+0.2 mV of vnc with pd_n low are given in the following table for the locked and crossed corners.
+Every figure comes from ``bench/wake.py --bias-only`` at commit a8bd825 (records
+``wake_bias_<corner>``). vnc is the same with pd_n low to the last digit shown.
+
+==================  =======  =======  =======  ========  ========  ========
+Corner              vbp      vbn      vnc      power on  power pd  core
+                    (mV)     (mV)     (mV)     (µW)      (µW)      (ns)
+==================  =======  =======  =======  ========  ========  ========
+tt                   350.46   298.42   231.93     93.68     14.99     1.956
+ss                   311.11   302.18   217.38     93.96     15.33     2.229
+ff                   387.27   294.97   233.47    110.47     17.62     1.691
+ss_wire2x            311.11   302.18   217.38     93.96     15.33     2.286
+ss_cold              309.35   308.78   248.10     68.08     10.96     2.171
+ff_hot_low           328.02   283.33   199.95    130.81     21.19     1.706
+ss_fast_passives     283.34   321.97   229.40    122.12     20.81     1.704
+ff_slow_passives     405.90   282.34   225.34     82.12     13.03     2.211
+==================  =======  =======  =======  ========  ========  ========
+
+The power at tt equals that of section 2. The wake bench now starts its timed case from a settled
+core, and the lane raises pd_n once the core has settled (``wake-power-up-timed``). With a3 the
+bias settles within 5 mV 0.723 ns after pd_n at ss_wire2x and 0.385 ns at ff, and t_wake is 3 ns
+again. The rx_af gain, delay and bandwidth, the current spreads, the offset bench and the front-end
+bench were not run again with a3 in the tree.
