@@ -7,7 +7,9 @@
 Usage: wake.py [--corner NAME] [--work DIR] [--bias-only]
 
 The timed case leaves power-down as a part does: the supplies come up with
-pd_n low, and pd_n rises 5 ns later, with the bias core settled. The DRAM
+pd_n low, and pd_n rises 5 ns later, with the bias core settled. This is a
+transient, because the lane's operating point with pd_n low does not
+converge, not even from a .nodeset of the settled state. The DRAM
 drives DQ high 2.1 ns before pd_n, so that the pad has left most of its
 step behind, holds the aggressors low and toggles DQS. Each block's
 settling is then read: bias within 5 mV, the rx_af output within 5 mV, the
