@@ -86,3 +86,41 @@ power-up case, slowest step            (timed)    1.316      (timed)    0.623
 
 At ss_wire2x the strobe is now the slowest step, and the power-up case is held by the pad tail of
 rx_af (1.316 ns). The wake bench took 536.8 CPU-s at ss_wire2x and 715.1 CPU-s at ff for both cases.
+
+4. Lane
+-------
+
+The lane bench (``bench/lane.py --corner <corner> --work build/lanecmp/<corner>``, 128 bits) ran at
+ss_wire2x on commit a8bd825 and at ff on commit 8c1810e, whose bias and lane deck are the same. The
+release (dd144cc) ran the same command in a tree of its own. Every lane figure that changed is given
+in the following table, release first. Each pair of lane decks (``lane.sp``) was then run again
+side by side at the same time, so that their CPU compares in one hour.
+
+=================================  ==========  ==========  ==========  ==========
+Figure                             ss_wire2x   ss_wire2x   ff          ff
+                                   release     a3, exit    release     a3, exit
+=================================  ==========  ==========  ==========  ==========
+errors in 128 bits                 0           0           0           0
+pd_exit_ns                         5.409       3.911       5.233       3.735
+t_wake_ns                          4.50        3.00        4.50        3.00
+dqs_code                           43          44          79          82
+eye_height_mv                      1310.71     1309.61     1438.98     1434.96
+eye_width_ui                       0.7660      0.7628      0.7717      0.7738
+center_error_ui                    0.0277      0.0414      0.0090      0.0149
+model_center_error_ui              0.0192      0.0274      0.0051      0.0114
+model_eh_error_pct                 1.14        1.22        2.08        2.37
+model_ew_error_pct                 8.25        8.17        1.26        1.36
+rx_af_eye_height_mv                516.03      518.54      662.85      661.04
+rx_af_eye_width_ui                 0.7840      0.7818      0.7785      0.7806
+energy_pj_bit                      0.0439      0.0444      0.0540      0.0541
+bit_power_uw                       350.6       353.2       444.3       443.1
+strobe_power_uw                    1414.4      1456.1      1535.4      1561.3
+lane.sp CPU-s, side by side        499.3       494.5       527.3       516.2
+=================================  ==========  ==========  ==========  ==========
+
+The power-down exit falls by 1.5 ns at both corners, as much as t_wake had been raised. The lane's
+CPU changes little, because the burst starts only 0.5 ns earlier than in the release. The strobe's
+duty error in the model grows with a3 (strobe_duty_ps 2.945 to 3.443 ps at ss_wire2x, -0.304 to
+0.167 ps at ff), training moves the strobe code by one and three steps, and the sampling point
+lies further from the eye centre, 0.0414 UI at ss_wire2x against the limit of 0.08 UI. The lane
+was not run at tt, ss or the crossed corners.
