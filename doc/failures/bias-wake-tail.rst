@@ -148,7 +148,7 @@ tail rather than on the bias.
 Attempt a3 is in ``design/bias.sch`` with the sizes of section 2. Its operating point with pd_n
 high, its power with pd_n high and low, and the time its core takes from zero supply to within
 0.2 mV of vnc with pd_n low are given in the following table for the locked and crossed corners.
-Every figure comes from ``bench/wake.py --bias-only`` at commit a8bd825 (records
+Every figure comes from ``bench/wake.py --bias-only`` at commit 4bb0f49 (records
 ``wake_bias_<corner>``). vnc is the same with pd_n low to the last digit shown.
 
 ==================  =======  =======  =======  ========  ========  ========

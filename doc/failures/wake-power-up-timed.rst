@@ -66,9 +66,10 @@ DRAM starts its burst t_wake later. t_wake is 3 ns again. The burst now starts a
 3. Runs
 -------
 
-The runs were made with ``scripts/record.py`` at commit a8bd825 (records ``wake_ss_wire2x``,
-``wake_ff`` and ``wake_bias_<corner>``). The release's figures are from its own records. Settling is
-given in ns after pd_n.
+The runs were made with ``scripts/record.py``, the wake bench at commit a8bd825 (records
+``wake_ss_wire2x`` and ``wake_ff``) and its ``--bias-only`` runs at commit 4bb0f49 (records
+``wake_bias_<corner>``). The release's figures are from its own records. Settling is given in ns
+after pd_n.
 
 =====================================  =========  =========  =========  =========
 Step                                   release    this fix   release    this fix
