@@ -512,3 +512,61 @@ entry gives the run that now covers it.
      - Open (``fault-layout-routed`` in ``signoff/pending``).
      - The release check of commit 5b59b38 with the whole flow's database.
 
+1.8 Findings of the release review
+----------------------------------
+
+A review of the release candidate (commit dd144cc) and its clean-clone run
+found the faults below. Each entry gives the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 42
+     - The lane bench copied the model bench's block runs from a cache keyed
+       by deck text and included files (entry 34). A deck that reads a file
+       other than through ``.include``, a fault's copy that shares the cache
+       folder, or a parameter that reaches ngspice from the environment
+       gives a stale result that no figure shows.
+     - The lane's figures no longer stand on its own runs.
+     - The cache and its test are removed, and every bench simulates what it
+       measures in its own run folder. Within the model bench the bias
+       operating point and gate code 0 run once and are passed to the jobs
+       that need them. The cost came down at its causes: block runs end once
+       their outputs have switched and take longer steps where their figures
+       allow, the fine line codes run on coarse tap 0, the offset ramps are
+       slow only where a trip can lie, and the path run ends with its burst.
+       Each change was run beside the unchanged code at the corner where it
+       matters most (failure notes ``path-run-cost`` and
+       ``dqs_delay-short-schedule`` give the changes that were not taken).
+     - No shared run in the tree; datasheet 4.5, the run beside a
+       reference run of dd144cc in the same hour.
+   * - 43
+     - The wake bench ramped the supplies from zero and raised ``pd_n``
+       1.4 ns later, while the bias core was still 63 mV from its final
+       value at ss_wire2x, so it timed power-up, and ``t_wake`` was raised
+       to 4.5 ns.
+     - Power-down exit read 5.2 to 5.4 ns where a part leaving
+       power-down needs about 3.9 ns.
+     - The wake bench's timed case starts from a settled core with ``pd_n``
+       low for 5 ns, and power-up from zero supply is a second, untimed
+       case. The bias takes the third recorded attempt of
+       ``bias-wake-tail`` (core loop gain 0.39, a 100 µA ``vbp`` branch),
+       which settles in 0.72 ns at ss_wire2x and 0.39 ns at ff. ``t_wake``
+       is 3 ns again. The lane powers up with ``pd_n`` low, raises it at
+       2.5 ns once the core has settled, which the deck checks, and starts
+       its burst ``t_wake`` later (failure note ``wake-power-up-timed``).
+     - ``make wake`` at ss_wire2x and ff (datasheet 3.2);
+       ``lane.pd_exit_ns`` of every CI run.
+   * - 44
+     - The README generator replaced every double backtick by a single one,
+       which turned the fence around the block diagram into two backticks.
+     - The README's diagram rendered as running text.
+     - The generator keeps fenced blocks as written, and fails on a fence
+       that is not closed.
+     - ``tests/test_datasheet.py``.
