@@ -34,7 +34,17 @@ RAMP_HOLD     = 0.2e-9
 RAMP_SLOPE    = 20e6            # V/s, DQ inside RAMP_WINDOW
 RAMP_WINDOW   = 0.025           # DQ each way from VREF, the row's limit
 RAMP_FAST     = 100e6           # V/s, DQ outside the window
-STROBE_SLOPE  = 20e6            # V/s, DQS_t - DQS_c over the whole span
+STROBE_SLOPE  = 20e6            # V/s, DQS_t - DQS_c across each trip
+# The strobe ramp runs on a warped time (node tau, in ns) that passes STROBE_RUSH
+# times faster than real time except from a bound to its trip. d2c_dqs settles
+# to the slow ramp's lag within about 8 mV, so a trip counts only STROBE_LEAD or
+# more past its bound.
+STROBE_RUSH   = 20
+STROBE_LEAD   = 0.008           # DQS_t - DQS_c, slow ramp ahead of a trip
+STROBE_BOUND  = 0.005           # DQS_t - DQS_c, the up trip lies above -this and the down trip below it
+STROBE_MARGIN = 0.003           # DQS_t - DQS_c, about the trips of earlier parts of a group
+FLIP_LEVEL    = 0.3             # V of outp - outn past which a trip has happened
+FLIP_FILTER   = 30e-12          # s, time constant of the output copy compared with FLIP_LEVEL
 RAMP_STEPS    = (20e-12, 10e-12, 25e-12, 15e-12, 8e-12, 12e-12)   # 50 ps stopped 17 parts of 20
 STROBE_STEPS  = (10e-12, 15e-12, 8e-12, 20e-12, 12e-12)           # 20 ps stopped 9 strobe parts of 12 at ff
 RAMP_OPTIONS  = "reltol=1e-3"
@@ -157,19 +167,58 @@ def ramp_source(strobe):
     return f"pwl({text})", points[-1][0]
 
 
-def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS[0], start=()):
+def default_bounds():
+    """Levels of DQS_t - DQS_c at which the warped ramp slows before its up and its down trip."""
+    return -(STROBE_BOUND + STROBE_LEAD), STROBE_BOUND + STROBE_LEAD
+
+
+def slow_spans(bounds):
+    """(start, end) in ramp time of the slow spans before the up and the down trip."""
+    points = ramp_points(True)
+    (_, low), (settle, _), (top, high), (hold, _), (stop, _) = points
+    up, down = (VREF + level / 2 for level in bounds)
+    if not low <= up <= high or not low <= down <= high:
+        raise OffsetError(f"strobe bounds {bounds} lie outside the ramp")
+    return ((settle + (up - low) / (high - low) * (top - settle), top),
+            (hold + (high - down) / (high - low) * (stop - hold), stop))
+
+
+def warp_lines(bounds):
+    """Lines of the warped strobe ramp: the time node tau and the swept input read from it."""
+    points = ramp_points(True)
+    (up_first, up_last), (down_first, down_last) = ((first * 1e9, last * 1e9) for first, last in slow_spans(bounds))
+    edge = "0.002"              # ns of tau
+
+    def inside(first, last):
+        return f"0.25*(1+tanh((v(tau)-{first:.6f})/{edge}))*(1+tanh(({last:.6f}-v(tau))/{edge}))"
+    low = f"0.5*(1-tanh((v(flip)-{FLIP_LEVEL})/0.02))"
+    high = f"0.5*(1+tanh((v(flip)+{FLIP_LEVEL})/0.02))"
+    slow = f"{inside(up_first, up_last)}*{low}+{inside(down_first, down_last)}*{high}"
+    table = ",".join(f"{time * 1e9:.6f},{level:.6f}" for time, level in points)
+    # The ramp speeds up only after a filtered copy of the output has flipped, so that
+    # the first point past the trip, up to one maximum step later, is still on the slow ramp.
+    return ["Eflip unfiltered 0 outp outn 1", f"Rflip unfiltered flip {FLIP_FILTER / 1e-15:g}", "Cflip flip 0 1f",
+            "Ctau tau 0 1p", "Rtau tau 0 1e12",
+            f"Btau 0 tau I=time>0 ? 1m*({STROBE_RUSH}-{STROBE_RUSH - 1}*({slow})) : 0",
+            f"Bsweep inp 0 V=pwl(v(tau),{table})"]
+
+
+def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS[0], start=(), bounds=None):
     """One receiver with the mismatch of seed, its input ramped up and back down.
 
     DQ moves against a fixed VREF. For the strobe, DQS_t and DQS_c move
     apart about VREF, so their ramp is half as wide. start holds .nodeset
-    lines for the operating point search.
+    lines for the operating point search. bounds, for the strobe, warps its
+    ramp (warp_lines) so that it is slow only from each bound to its trip.
     """
     tag = f"s{seed}" if seed is not None else "nominal"
     copy, count = mismatched(blocks, seed, tag)
     half = SWEEP_SPAN / 2 if strobe else SWEEP_SPAN
     source, stop = ramp_source(strobe)
+    warped = strobe and bounds is not None
     lines = [f"* rx_offset {'dqs' if strobe else 'dq'} seed {seed}", f'.include "{header}"'] + copy
-    lines += ["Vdd vdd 0 {vdd}", "Vpd pd_n 0 {vdd}", f"Vsweep inp 0 dc {VREF - half:.6f} {source}"]
+    lines += ["Vdd vdd 0 {vdd}", "Vpd pd_n 0 {vdd}"]
+    lines += warp_lines(bounds) if warped else [f"Vsweep inp 0 dc {VREF - half:.6f} {source}"]
     if strobe:
         lines += [f"Vcm twice 0 {2 * VREF:g}", "Einn inn 0 twice inp 1"]
     else:
@@ -188,10 +237,13 @@ def offset_deck(header, blocks, seed, strobe, table="sweep.dat", step=RAMP_STEPS
     # The flip can still stop the transient, which run_ramp handles.
     # The check pair is read after the transient, whose operating point is the only one solved
     lines += list(start)
-    lines += [f".option {RAMP_OPTIONS}", ".control", waveform.WRDATA_SETUP,
-              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+    # The warped ramp reaches its end before the stop time, where it is paused
+    lines += [f".option {RAMP_OPTIONS}", ".control", waveform.WRDATA_SETUP]
+    lines += [f"stop when v(tau) > {stop * 1e9:.6f}"] if warped else []
+    lines += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               "let difference = v(outp) - v(outn)", "let rxdiff = v(rxp) - v(rxn)",
-              f"wrdata {table} v(inp) rxdiff difference", "print @ncheck0[vth] @ncheck1[vth]", ".endc", ".end"]
+              f"wrdata {table} v(inp) rxdiff difference{' v(tau)' if warped else ''}",
+              "print @ncheck0[vth] @ncheck1[vth]", ".endc", ".end"]
     return "\n".join(lines) + "\n", count
 
 
@@ -212,12 +264,19 @@ def ramp_halves(path, strobe):
     """The up and down ramps of a table as (input, rxdiff, difference) arrays, each in rising input."""
     turn, stop = ramp_turn(strobe)
     try:
-        waves = waveform.read_wrdata(path, stop=stop)
+        waves = waveform.read_wrdata(path)
     except waveform.WaveformError as error:
         raise OffsetError(str(error)) from None
-    if set(waves) != {"time", "v(inp)", "rxdiff", "difference"}:
-        raise OffsetError(f"{path}: expected time, v(inp), rxdiff and difference")
-    time = waves["time"]
+    names = {"time", "v(inp)", "rxdiff", "difference"}
+    if set(waves) - {"v(tau)"} != names or ("v(tau)" in waves and not strobe):
+        raise OffsetError(f"{path}: expected time, v(inp), rxdiff and difference, and v(tau) for a warped strobe ramp")
+
+    # ramp time, warped or not
+    time = waves["v(tau)"] * 1e-9 if "v(tau)" in waves else waves["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise OffsetError(f"{path}: the ramp ends at {time[-1]:.4g} s, before its end {stop:.4g} s")
+    if np.any(np.diff(time) < 0):
+        raise OffsetError(f"{path}: the ramp time does not rise")
     halves = []
     for keep in ((time >= RAMP_SETTLE) & (time <= turn), time > turn):
         order = np.argsort(waves["v(inp)"][keep], kind="stable")
@@ -290,8 +349,8 @@ def start_point(folder, header, blocks, strobe):
     return [f".nodeset v({key})={value:.6g}" for key, value in sorted(nodes.items())], cpu
 
 
-def run_ramp(folder, header, blocks, seed, strobe, name, edit=None, start=()):
-    """Run the ramp deck of one part and return its log, CPU seconds and table.
+def run_deck(folder, header, blocks, seed, strobe, name, edit=None, start=(), bounds=None):
+    """Run the ramp deck of one part and return its log and table, and the device count.
 
     The step still collapses now and then where the keeper flips, at a time
     that moves with the maximum step. A run that stops so is repeated at the
@@ -300,11 +359,10 @@ def run_ramp(folder, header, blocks, seed, strobe, name, edit=None, start=()):
     """
     folder = Path(folder)
     table = folder / f"ramp_{name}.dat"
-    thread = threading.current_thread().name
-    before = spice.CPU_BY_THREAD.get(thread, 0.0)
     steps = STROBE_STEPS if strobe else RAMP_STEPS
     for step in steps:
-        text, count = offset_deck(header, blocks, seed, strobe, table=table.name, step=step, start=start)
+        text, count = offset_deck(header, blocks, seed, strobe, table=table.name, step=step, start=start,
+                                  bounds=bounds)
         deck = folder / f"offset_{name}.cir"
         deck.write_text(edit(text) if edit else text)
         if table.exists():
@@ -315,16 +373,58 @@ def run_ramp(folder, header, blocks, seed, strobe, name, edit=None, start=()):
             if "Timestep too small" not in str(error) or step == steps[-1]:
                 raise
             continue
-        return log, spice.CPU_BY_THREAD.get(thread, 0.0) - before, table, count
+        return log, table, count
+
+
+def trips_past_lead(table, bounds):
+    """True where both trips of a warped table lie STROBE_LEAD or more past their bounds."""
+    up, down, stuck = swept_trips(table, True)
+    return not stuck and 2 * (up - VREF) >= bounds[0] + STROBE_LEAD and 2 * (down - VREF) <= bounds[1] - STROBE_LEAD
+
+
+def run_ramp(folder, header, blocks, seed, strobe, name, edit=None, start=(), bounds=None):
+    """Run the ramp of one part and return its log, CPU seconds, table and device count.
+
+    The strobe ramp is warped, slow only from bounds (default_bounds where
+    None) to each trip. A trip short of its bound's lead is run again from
+    the default bounds, and a part still short of them, or one that never
+    trips, is run on the whole slow ramp.
+    """
+    thread = threading.current_thread().name
+    before = spice.CPU_BY_THREAD.get(thread, 0.0)
+    tries = [bounds, default_bounds()] if bounds and bounds != default_bounds() else [default_bounds()]
+    for limits in tries if strobe else []:
+        log, table, count = run_deck(folder, header, blocks, seed, strobe, name, edit, start, limits)
+        if trips_past_lead(table, limits):
+            return log, spice.CPU_BY_THREAD.get(thread, 0.0) - before, table, count
+    log, table, count = run_deck(folder, header, blocks, seed, strobe, name, edit, start)
+    return log, spice.CPU_BY_THREAD.get(thread, 0.0) - before, table, count
+
+
+def learned_bounds(trips):
+    """Warp bounds of the next strobe part from the (up, down) trips of earlier ones, within the default."""
+    default = default_bounds()
+    if not trips:
+        return default
+    up = min(2 * (level - VREF) for level, _ in trips) - STROBE_MARGIN - STROBE_LEAD
+    down = max(2 * (level - VREF) for _, level in trips) + STROBE_MARGIN + STROBE_LEAD
+    return max(default[0], up), min(default[1], down)
 
 
 def run_group(folder, header, blocks, seeds, strobe):
     name = "dqs" if strobe else "dq"
     offsets, hystereses, shifts, devices, stuck = [], [], [], 0, []
     start, cpu = start_point(folder, header, blocks, strobe)
+
+    # Each strobe part slows just short of the trips of those before it
+    trips = []
     for seed in seeds:
-        log, seconds, table, devices = run_ramp(folder, header, blocks, seed, strobe, f"{name}_{seed}", start=start)
+        bounds = learned_bounds(trips) if strobe else None
+        log, seconds, table, devices = run_ramp(folder, header, blocks, seed, strobe, f"{name}_{seed}", start=start,
+                                                bounds=bounds)
         cpu += seconds
+        up, down, never = swept_trips(table, strobe)
+        trips += [(up, down)] if strobe and not never else []
         shifts.append(check_threshold_shift(log))
         offset, hysteresis, never = swept_offset(table, strobe)
         offsets.append(offset)
