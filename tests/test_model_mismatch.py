@@ -2,6 +2,7 @@
 # test_model_mismatch.py : trip points of the offset ramp
 # =============================================================================
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -134,3 +135,91 @@ def test_ramp_raises_other_errors_and_the_last_collapse(tmp_path, monkeypatch):
     with pytest.raises(mismatch.spice.SimulationError, match="Timestep too small"):
         mismatch.run_ramp(tmp_path, "header.spice", BLOCKS, 101, True, "dqs_101")
     assert len(calls) == len(mismatch.STROBE_STEPS)
+
+
+# =============================================================================
+# Warped strobe ramp
+# =============================================================================
+def warped_table(path, up_trip, down_trip, rush=5.0, tau_end=None):
+    """A strobe table on warped time, the real time running rush times slower than tau."""
+    points = mismatch.ramp_points(True)
+    turn, stop = mismatch.ramp_turn(True)
+    tau = np.linspace(0.0, stop if tau_end is None else tau_end, 4201)
+    level = np.interp(tau, [when for when, _ in points], [volts for _, volts in points])
+    output = np.where(tau < turn, np.tanh((level - up_trip) / 1e-4), np.tanh((level - down_trip) / 1e-4)) * 0.7
+    lines = ["time v(inp) rxdiff difference v(tau)"]
+    lines += [f"{t / rush:.6e} {v:.6e} {4 * (v - mismatch.VREF):.6e} {o:.6e} {t * 1e9:.6e}"
+              for t, v, o in zip(tau, level, output)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_slow_spans_of_the_default_bounds():
+    (up_first, up_last), (down_first, down_last) = mismatch.slow_spans(mismatch.default_bounds())
+    assert mismatch.default_bounds() == pytest.approx((-0.013, 0.013))
+    assert (up_first, up_last) == pytest.approx((1.45e-9, 4.1e-9))
+    assert (down_first, down_last) == pytest.approx((5.65e-9, 8.3e-9))
+    with pytest.raises(mismatch.OffsetError):
+        mismatch.slow_spans((-0.05, 0.013))
+
+
+def test_warped_deck_pauses_at_the_ramp_end_and_writes_tau():
+    text, _ = mismatch.offset_deck("header.spice", BLOCKS, 101, True, bounds=mismatch.default_bounds())
+    assert "Vsweep" not in text and re.search(r"(?m)^Bsweep inp 0 V=pwl\(v\(tau\),", text)
+    assert re.search(r"(?m)^stop when v\(tau\) > 8\.3", text)
+    assert re.search(r"(?m)^wrdata \S+ v\(inp\) rxdiff difference v\(tau\)$", text)
+    assert "1.450000" in text and "5.650000" in text
+    plain, _ = mismatch.offset_deck("header.spice", BLOCKS, 101, True)
+    assert "v(tau)" not in plain and "Vsweep" in plain
+
+
+def test_warped_table_is_read_on_its_own_time(tmp_path):
+    table = warped_table(tmp_path / "ramp.dat", mismatch.VREF + 0.003, mismatch.VREF + 0.001 - 0.010)
+    offset, hysteresis, stuck = mismatch.swept_offset(table, strobe=True)
+    assert offset == pytest.approx(2 * 0.003, abs=1e-4)
+    assert hysteresis == pytest.approx(2 * 0.012, abs=2e-4)
+    assert stuck == []
+    assert mismatch.trips_past_lead(table, mismatch.default_bounds())
+    assert not mismatch.trips_past_lead(table, (0.0, 0.013))
+
+
+def test_warped_table_short_of_its_end_or_on_dq_fails(tmp_path):
+    short = warped_table(tmp_path / "short.dat", mismatch.VREF + 0.003, mismatch.VREF - 0.009, tau_end=7e-9)
+    with pytest.raises(mismatch.OffsetError, match="before its end"):
+        mismatch.swept_offset(short, strobe=True)
+    table = warped_table(tmp_path / "ramp.dat", mismatch.VREF + 0.003, mismatch.VREF - 0.009)
+    with pytest.raises(mismatch.OffsetError, match="v\\(tau\\)"):
+        mismatch.swept_offset(table, strobe=False)
+
+
+def test_learned_bounds_stay_inside_the_default():
+    assert mismatch.learned_bounds([]) == mismatch.default_bounds()
+    trips = [(mismatch.VREF + 0.009, mismatch.VREF - 0.0125), (mismatch.VREF + 0.015, mismatch.VREF - 0.018)]
+    assert mismatch.learned_bounds(trips) == pytest.approx((0.007, -0.014))
+    near = [(mismatch.VREF - 0.0015, mismatch.VREF + 0.0015)]
+    assert mismatch.learned_bounds(near) == pytest.approx(mismatch.default_bounds())
+
+
+def test_a_trip_short_of_its_lead_runs_again_and_a_stuck_part_runs_the_whole_ramp(tmp_path, monkeypatch):
+    decks = []
+    trips = {"up": mismatch.VREF + 0.003, "down": mismatch.VREF - 0.009}
+
+    def fake_run(deck, folder, timeout_minutes=60):
+        text = deck.read_text()
+        table = Path(folder) / re.search(r"(?m)^wrdata (\S+)", text)[1]
+        bounds = re.search(r"tanh\(\(v\(tau\)-([\d.]+)\)", text)
+        decks.append(float(bounds[1]) if bounds else None)
+        if bounds:
+            warped_table(table, trips["up"], trips["down"])
+        else:
+            ramp_table(table, trips["up"], trips["down"], strobe=True)
+        return "@ncheck0[vth] = 0.3\n", 1.0
+
+    monkeypatch.setattr(mismatch.spice, "run_timed", fake_run)
+    mismatch.run_ramp(tmp_path, "header.spice", BLOCKS, 101, True, "dqs_101", bounds=(0.0, -0.02))
+    assert decks == pytest.approx([2.1, 1.45])
+
+    decks.clear()
+    trips["up"] = mismatch.VREF + 1.0
+    mismatch.run_ramp(tmp_path, "header.spice", BLOCKS, 101, True, "dqs_101")
+    assert decks[0] == pytest.approx(1.45) and decks[1:] == [None]
