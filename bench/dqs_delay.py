@@ -172,7 +172,9 @@ def schedule(model):
         short = fine and fine not in FULL_HOLD and slack >= 0
         if short:
             # split the spare time between both guards, since the prediction can err either way
-            change += slack / 2
+            # whole steps keep every breakpoint on the step grid of the long holds, whose
+            # crossings otherwise move by a tenth of a picosecond
+            change = np.round((change + slack / 2) / STEP) * STEP
             timed = model.exit(edge, code) - TIMED_GUARD
         else:
             change = on_grid(change)
