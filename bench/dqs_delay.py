@@ -10,20 +10,14 @@ The strobe runs without a break while the code steps through 0 to 127 in one
 transient. The line is driven by dqs_gate, held open for the whole sweep, whose
 complementary inputs come from a copy of the d2c_dqs output inverters. A
 code's delay is the mean of one rising and one falling edge from the line
-input (the gate output) to the line output at vdd/2. Code 0, every coarse
-change and every fine change that switches c2 hold as long as ever: the
-timed edges follow the change by SETTLE_CYCLES strobe cycles, or by the
-line's whole delay after a coarse change, since the binary coarse stages hold
-the old code's edges in flight. Any other fine code is timed on the next two
-edges, and changes just after the previous code's second timed edge has left
-the line, when that leaves ENTRY_GUARD between the settled pins and the next
-edge entering the fine stage. Two short runs from rest at codes 0 and 127
-give the edge times that place those changes. The clk edges of a code are
-those that follow its timed line edges. The gate's own delay, from the
-strobe crossing at its input to the line input, is reported beside the
-line's. It moves with the state of the gate's edge counters, so steps timed
-on single edges from the strobe (strobe_max_step_ps) carry that pattern as
-well.
+input (the gate output) to the line output at vdd/2, both taken after the
+code has held for SETTLE_CYCLES strobe cycles, or for the line's whole delay
+after a coarse change, since the binary coarse stages hold the old code's
+edges in flight. The clk edges of a code are those that follow its timed
+line edges. The gate's own delay, from the strobe crossing at its input
+to the line input, is reported beside the line's. It moves with the state of
+the gate's edge counters, so steps timed on single edges from the strobe
+(strobe_max_step_ps) carry that pattern as well.
 """
 
 import argparse
@@ -56,18 +50,10 @@ STEP          = 1e-12       # 2 ps moves single steps by up to 0.23 ps at tt
 SETTLE_CYCLES = 0.5         # strobe cycles from a fine change to its timed edges, past the fine stage
 COARSE_CYCLES = 3           # after a coarse change, longer than the whole line at ss_wire2x
 FIRST_CYCLES  = 4           # before code 0, from the first strobe edge
-FULL_HOLD     = (4,)        # fine codes that switch c2, eight loads behind a 1-fin inverter
-EXIT_GUARD    = 8e-12       # timed edge at the line output to the next short fine change
-ENTRY_GUARD   = 20e-12      # settled pins to the next edge entering the fine stage
-TIMED_GUARD   = 30e-12      # predicted output edge to the instant its timed edges follow
-CAL_STEP      = 2e-12       # the runs from rest only place the short fine changes
-REST_EDGE     = 4           # first of the two line edges measured from rest
-CAL_LIMITS    = {0: 1.5, 127: 3}   # line delay bound at the calibration codes, in strobe cycles
 CODES         = 128
 FINE_CODES    = 8
 SPINE         = ROOT / "spice" / "clock_spine.spice"
 SIGNALS       = ("inp", "inn", "open", "lin", "mid", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
-REST_SIGNALS  = ("lin", "mid", "lout")
 CELLS         = ["dqs_gate", "dly_coarse", "dly_fine", "clkbuf"]
 
 
@@ -78,123 +64,25 @@ class DelayError(Exception):
 # =============================================================================
 # Code schedule
 # =============================================================================
-def rest_edges(waves, code, vdd):
-    """Line entry time, delay and fine-stage delay per edge parity, from a run at one code from rest.
+def schedule():
+    """(code, time the code is applied, time its timed edges may start) for every code.
 
-    The line rests until the strobe starts, so the k-th output edge of a
-    direction comes from the k-th input edge of that direction. Parity 0 is
-    the direction of the first strobe edge.
+    Codes change a quarter period after an input edge. The first rising
+    and falling output edges after the timed instant give the code's delay.
     """
-    time, level = waves["time"], vdd / 2
-    lin = {label: waveform.crossings(time, waves["v(lin)"], level, direction)
-           for direction, label in ((1, "rise"), (-1, "fall"))}
-    lout = {label: waveform.crossings(time, waves["v(lout)"], level, direction)
-            for direction, label in ((1, "rise"), (-1, "fall"))}
-    fine_in = waveform.crossings(time, waves["v(mid)"], level)
-    if lin["rise"].size == 0 or lin["fall"].size == 0:
-        raise DelayError(f"the line input made no edge in the run at code {code}")
-    first = "rise" if lin["rise"][0] < lin["fall"][0] else "fall"
-    order = (first, "fall" if first == "rise" else "rise")
-
-    found = {"order": order, "lin": {}, "delay": {}, "fine": {}}
-    for parity in (0, 1):
-        label, index = order[parity], (REST_EDGE + parity) // 2
-        if lin[label].size <= index:
-            raise DelayError(f"the line input made too few {label} edges in the run at code {code}")
-        if lout[label].size <= index:
-            raise DelayError(f"the line output made too few {label} edges at code {code}: "
-                             f"its delay is above {CAL_LIMITS[code]:g} strobe cycles")
-        if lout[label][0] < lin[label][0]:
-            raise DelayError(f"the line output made a {label} edge ahead of its input at code {code}")
-        end = lout[label][index]
-        entered = fine_in[fine_in < end]
-        if entered.size == 0:
-            raise DelayError(f"no fine-stage input edge ahead of the line output at code {code}")
-        found["lin"][parity] = lin[label][index]
-        found["delay"][parity] = end - lin[label][index]
-        found["fine"][parity] = end - entered[-1]
-    return found
-
-
-class EdgeModel:
-    """Predicted times of line edge k at a code, from the runs at codes 0 and 127.
-
-    The delay is taken linear in the code and the fine-stage delay linear in
-    the fine code. The guards cover the error, and the sweep itself checks
-    every settling and exit margin.
-    """
-
-    def __init__(self, low, high):
-        self.low, self.high = low, high
-
-    def entry(self, edge):
-        parity = (edge - REST_EDGE) % 2
-        return self.low["lin"][parity] + (edge - REST_EDGE - parity) / 2 * PERIOD
-
-    def exit(self, edge, code):
-        parity = (edge - REST_EDGE) % 2
-        low, high = self.low["delay"][parity], self.high["delay"][parity]
-        return self.entry(edge) + low + (high - low) * code / (CODES - 1)
-
-    def fine_entry(self, edge, code):
-        parity = (edge - REST_EDGE) % 2
-        low, high = self.low["fine"][parity], self.high["fine"][parity]
-        return self.exit(edge, code) - low - (high - low) * (code % FINE_CODES) / (FINE_CODES - 1)
-
-    def first_after(self, instant, code):
-        edge = 0
-        while self.exit(edge, code) <= instant:
-            edge += 1
-        return edge
-
-
-def on_grid(instant):
-    """First instant from the given one that lies a quarter period after an input edge."""
-    base = START + PERIOD / 4
-    return base + np.ceil((instant - base) / (PERIOD / 2) - 1e-6) * PERIOD / 2
-
-
-def schedule(model):
-    """(code, time the code is applied, time its timed edges may start, short) for every code, and the stop time.
-
-    Every change follows the previous code's second timed edge out of the
-    line by EXIT_GUARD or more. A long hold then waits for the next instant a
-    quarter period after an input edge, as the strobe sets it, and is timed
-    on the first rising and falling output edges after the timed instant.
-    """
-    rows = [(0, 0.0, START + FIRST_CYCLES * PERIOD + PERIOD / 4, False)]
-    last = model.first_after(rows[0][2], 0) + 1
+    rows = [(0, 0.0, START + FIRST_CYCLES * PERIOD + PERIOD / 4)]
     for code in range(1, CODES):
-        fine = code % FINE_CODES
-        change = model.exit(last, code - 1) + EXIT_GUARD
-        edge = last + 1
-        slack = model.fine_entry(edge, code) - CODE_EDGE - ENTRY_GUARD - change
-        short = fine and fine not in FULL_HOLD and slack >= 0
-        if short:
-            # split the spare time between both guards, since the prediction can err either way
-            # whole steps keep every breakpoint on the step grid of the long holds, whose
-            # crossings otherwise move by a tenth of a picosecond
-            change = np.round((change + slack / 2) / STEP) * STEP
-            timed = model.exit(edge, code) - TIMED_GUARD
-        else:
-            change = on_grid(change)
-            timed = change + (COARSE_CYCLES if fine == 0 else SETTLE_CYCLES) * PERIOD
-            edge = model.first_after(timed, code)
-        rows.append((code, change, timed, bool(short)))
-        last = edge + 1
+        change = rows[-1][2] + PERIOD
+        wait = COARSE_CYCLES if code % FINE_CODES == 0 else SETTLE_CYCLES
+        rows.append((code, change, change + wait * PERIOD))
     return rows, rows[-1][2] + 1.5 * PERIOD
-
-
-def rest_stop(code):
-    return START + (REST_EDGE + 1) * PERIOD / 2 + CAL_LIMITS[code] * PERIOD
 
 
 def code_sources(rows, vdd):
     lines = []
     for bit in range(7):
-        level = (rows[0][0] >> bit) & 1
-        points = [f"0 {level * vdd:g}"]
-        for code, change, *_ in rows[1:]:
+        level, points = 0, ["0 0"]
+        for code, change, _ in rows:
             new = (code >> bit) & 1
             if new != level:
                 points.append(f"{change:.6g} {level * vdd:g} {change + CODE_EDGE:.6g} {new * vdd:g}")
@@ -227,9 +115,8 @@ def strobe_lines():
     return lines
 
 
-def deck_text(header, netlist, rows, stop, vdd, step=STEP, name="dqs_delay", signals=SIGNALS):
-    title = "every code in one transient" if len(rows) > 1 else f"code {rows[0][0]} from rest"
-    lines = [f"* {name}: {title}",
+def deck_text(header, netlist, rows, stop, vdd, step=STEP):
+    lines = ["* dqs_delay: every code in one transient",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{SPINE}"',
              # the latches of clkbuf defeat gmin stepping, so go to source stepping at once
              ".option noopiter gminsteps=0",
@@ -254,10 +141,10 @@ def deck_text(header, netlist, rows, stop, vdd, step=STEP, name="dqs_delay", sig
               "xfine mid c0 c1 c2 lout vdd 0 dly_fine",
               "xbuf lout vdd clk clkb vdd 0 clkbuf"]
     lines += spine_lines()
-    vectors = " ".join(f"v({signal})" for signal in signals)
+    vectors = " ".join(f"v({name})" for name in SIGNALS)
     lines += ["", ".control", waveform.WRDATA_SETUP, f"save {vectors}",
               f"tran {step:g} {stop:g} 0 {step:g}",
-              f"wrdata {name}.txt {vectors}",
+              f"wrdata dqs_delay.txt {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -310,11 +197,9 @@ def code_delays(waves, rows, vdd):
     strobe = strobe_edges(waves)
     check_gate(waves, strobe, {label: edges["lin", label] for label in ("rise", "fall")}, vdd)
 
-    found, previous, last_end = [], {}, None
-    for code, change, timed, _ in rows:
+    found, previous = [], {}
+    for code, change, timed in rows:
         row, line_end = {}, {}
-        # the previous code's timed edges must have left the line before this change
-        row["exit"] = np.inf if last_end is None else change - last_end
         for name in ("lout", "clk", f"clk_l{SLICES}"):
             for label in ("rise", "fall"):
                 ends = edges[name, label]
@@ -357,7 +242,6 @@ def code_delays(waves, rows, vdd):
             raise DelayError(f"the far clk or clkb made no rising edge for code {code}")
         phase = (clkb_edge[0] - clk_edge[0]) % PERIOD - PERIOD / 2
         row["far_phase"] = phase
-        last_end = max(line_end.values())
         found.append(row)
     return found
 
@@ -420,22 +304,10 @@ def main(arguments=None):
         raise DelayError(f"{SPINE} is missing")
     header, netlist = spice.prepare(folder, this, cells=CELLS)
 
-    cpu, rest = 0.0, {}
-    for code in CAL_LIMITS:
-        name = f"dqs_delay_rest{code}"
-        deck = folder / f"{name}.cir"
-        deck.write_text(deck_text(header, netlist, [(code, 0.0, 0.0, False)], rest_stop(code), this.vdd, CAL_STEP,
-                                  name, REST_SIGNALS))
-        cpu += spice.run_timed(deck, folder)[1]
-        waves = waveform.read_wrdata(folder / f"{name}.txt", stop=rest_stop(code))
-        rest[code] = rest_edges(waves, code, this.vdd)
-    if rest[0]["order"] != rest[CODES - 1]["order"]:
-        raise DelayError("the strobe started with opposite edges in the runs at codes 0 and 127")
-
-    rows, stop = schedule(EdgeModel(rest[0], rest[CODES - 1]))
+    rows, stop = schedule()
     deck = folder / "dqs_delay.cir"
     deck.write_text(deck_text(header, netlist, rows, stop, this.vdd, options.step * 1e-12))
-    cpu += spice.run_timed(deck, folder)[1]
+    _, cpu = spice.run_timed(deck, folder)
     waves = waveform.read_wrdata(folder / "dqs_delay.txt", stop=stop)
     found = code_delays(waves, rows, this.vdd)
 
@@ -469,11 +341,6 @@ def main(arguments=None):
     print(f"{'settle_margin_ps':<20s} = {settle * 1e12:.3f}")
     if settle < 0:
         raise DelayError(f"a timed edge entered the fine stage {-settle * 1e12:.1f} ps before its code had settled")
-    exit_margin = min(row["exit"] for row in found[1:])
-    print(f"{'exit_margin_ps':<20s} = {exit_margin * 1e12:.3f}")
-    if exit_margin < 0:
-        raise DelayError(f"a code changed {-exit_margin * 1e12:.1f} ps before the previous code's timed edge left the line")
-    print(f"{'short_codes':<20s} = {sum(row[3] for row in rows)}")
     print(f"{'codes':<20s} = {len(found)}")
     print(f"{'step_ps':<20s} = {options.step:g}")
     print(f"{'cpu_s':<20s} = {cpu:.1f}")
