@@ -70,5 +70,5 @@ and code 4 by 0.16 ps, so the line remembers the pin history over more than the 
 hold. Changes rounded to whole picoseconds (commit 796f525) gave the same delays within 0.011 ps, so the
 step grid is not the cause. The CPU fell by only 9 %, 23 CPU-s of it spent in the runs from rest.
 
-The bench keeps the schedule of dd144cc. A shorter sweep has to start each fine code from the same pin
-history as the long one, which no schedule of two edges a code can give.
+The bench keeps the schedule of dd144cc, because any shorter sweep changes the pin history that every later
+code sees.
