@@ -55,7 +55,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives every row of the specification at each corner, from the
-`signoff run` that `.ci/run` made on a clean clone of commit b243eeb.
+`signoff run` that `.ci/run` made on a clean clone of commit 65eafd5.
 Schematic figures (S) are from transistors with junction areas and estimated
 wire loads, model figures (M) from the link model built on the same run's
 block simulations at that corner, logic figures from the SystemVerilog bench
@@ -71,33 +71,33 @@ Verilator) on the model at the same corner.
 | PRBS7 bit errors at 10 Gb/s, typical corner (transistors) | S | 0 |  |  |  | ≤ 0 bits | met |
 | PRBS7 bit errors at 10 Gb/s, every corner (transistors) | S | 0 | 0 | 0 | 0 | ≤ 0 bits | met |
 | bits of the burst after power-down exit compared with those sent (transistors) | S | 128 | 128 | 128 | 128 | ≥ 127 bits | met |
-| eye height at the sampler inputs, differential (transistors) | S | 1375 | 1304 | 1439 | 1311 | ≥ 100 mV | met |
-| eye width at the sampler inputs, deskew at its trained code (transistors) | S | 0.8414 | 0.7882 | 0.7717 | 0.766 | ≥ 0.55 UI | met |
-| eye width at the sampler inputs, stretch (transistors) | S | 0.8414 | 0.7882 | 0.7717 | 0.766 | ≥ 0.65 UI | met (stretch) |
-| distance of the trained sampling point from the eye centre (transistors) | S | 0.0184 | 0.0194 | 0.009 | 0.0277 | ≤ 0.08 UI | met |
-| power-down exit to the first correct bit (transistors) | S | 5.278 | 5.353 | 5.233 | 5.409 | ≤ 10 ns | met |
-| receive energy per bit, termination and RTL excluded, strobe path over 16 bits (transistors) | S | 0.0441 |  |  |  | ≤ 0.3 pJ/bit | met |
-| model against transistors on eye height | M | 1.76 | 1.8 | 2.08 | 1.14 | ≤ 20 % | met |
-| model against transistors on eye width | M | 2.11 | 5.57 | 1.26 | 8.25 | ≤ 20 % | met |
-| DQ receiver input-referred offset before trim, worst of the mismatch run (transistors) | S | 6.625 | 7.281 | 6.497 | 7.297 | ≤ 25 mV | met |
+| eye height at the sampler inputs, differential (transistors) | S | 1370 | 1304 | 1439 | 1312 | ≥ 100 mV | met |
+| eye width at the sampler inputs, deskew at its trained code (transistors) | S | 0.8417 | 0.7868 | 0.7734 | 0.7607 | ≥ 0.55 UI | met |
+| eye width at the sampler inputs, stretch (transistors) | S | 0.8417 | 0.7868 | 0.7734 | 0.7607 | ≥ 0.65 UI | met (stretch) |
+| distance of the trained sampling point from the eye centre (transistors) | S | 0.0134 | 0.0187 | 0.0216 | 0.037 | ≤ 0.08 UI | met |
+| power-down exit to the first correct bit (transistors) | S | 3.78 | 3.853 | 3.736 | 3.911 | ≤ 10 ns | met |
+| receive energy per bit, termination and RTL excluded, strobe path over 16 bits (transistors) | S | 0.0446 |  |  |  | ≤ 0.3 pJ/bit | met |
+| model against transistors on eye height | M | 2.12 | 1.72 | 2.09 | 0.92 | ≤ 20 % | met |
+| model against transistors on eye width | M | 2.68 | 5.65 | 1.32 | 8.47 | ≤ 20 % | met |
+| DQ receiver input-referred offset before trim, worst of the mismatch run (transistors) | S | 6.6 | 7.315 | 6.6 | 7.311 | ≤ 25 mV | met |
 | seeds in the mismatch run, 15 mV sigma for one fin over sqrt(fins) (transistors) | S | 50 | 50 | 50 | 50 | ≥ 50 samples | met |
 | DQS delay span over all codes (transistors) | S | 144.2 | 195.5 | 114 | 248.8 | ≥ 100 ps | met |
 | largest DQS delay step between adjacent codes (transistors) | S | 1.393 | 1.833 | 1.143 | 2.336 | ≤ 3 ps | met |
 | DQS delay codes whose delay is below the previous code's (transistors) | S | 0 | 0 | 0 | 0 | ≤ 0 codes | met |
-| eye at the last linear node before the limiting stage less 14.1 x noise, that stage's minimum input and the untrimmed offsets (model) | M | 141.5 | 144.9 | 44.44 | 141.7 | ≥ 0 mV | met |
-| eye at the sampler inputs less 14.1 x noise, the sampler's minimum input and its untrimmed offset (model) | M | 665.5 | 524.8 | 720.6 | 353.8 | ≥ 0 mV | met |
-| full training of 16 bits, cold start to done (model, logic in Verilator) | M | 1.293 | 1.293 | 1.026 | 1.293 | ≤ 2 us | met |
+| eye at the last linear node before the limiting stage less 14.1 x noise, that stage's minimum input and the untrimmed offsets (model) | M | 140.9 | 144.5 | 42.62 | 142.4 | ≥ 0 mV | met |
+| eye at the sampler inputs less 14.1 x noise, the sampler's minimum input and its untrimmed offset (model) | M | 665.4 | 524.1 | 720.5 | 351.8 | ≥ 0 mV | met |
+| full training of 16 bits, cold start to done (model, logic in Verilator) | M | 1.293 | 1.28 | 1.026 | 1.293 | ≤ 2 us | met |
 | bits left untrained or flagged failed by the sequencer (model, logic in Verilator) | M | 0 | 0 | 0 | 0 | ≤ 0 bits | met |
-| timing margin at 1e-12, 1 ps rms random jitter and 1 mV rms noise, stretch (model estimate) | M | 0.6173 | 0.6116 | 0.554 | 0.5983 | ≥ 0.3 UI | met (stretch) |
+| timing margin at 1e-12, 1 ps rms random jitter and 1 mV rms noise, stretch (model estimate) | M | 0.6103 | 0.6097 | 0.5542 | 0.5984 | ≥ 0.3 UI | met (stretch) |
 | failed checks of the self-checking logic bench around the model | logic | 0 |  |  |  | ≤ 0 checks | met |
 | bench cases run: training, calibration that cannot succeed, power-down keeping codes, PRBS, registers, time-out | logic | 18 |  |  |  | ≥ 6 cases | met |
 | output bits unknown after reset in Icarus | logic | 0 |  |  |  | ≤ 0 bits | met |
 | routing and design-rule violations of the logic after the stock ASAP7 flow | L | not measured |  |  |  | ≤ 0 markers | not measured |
 | worst setup slack of the logic, slow and fast corners, 5% derate | L | 58.91 |  |  |  | ≥ 0 ps | met |
 | worst hold slack of the logic, slow and fast corners, 5% derate | L | 25 |  |  |  | ≥ 0 ps | met |
-| budget margin at the rx_af output from the front end's own runs, as the budget row (model) | M | 141.5 |  | 44.44 |  | ≥ 0 mV | met |
+| budget margin at the rx_af output from the front end's own runs, as the budget row (model) | M | 140.9 |  | 42.62 |  | ≥ 0 mV | met |
 
-Source: the sign-off run of commit b243eeb.
+Source: the sign-off run of commit 65eafd5.
 
 The logic rows run once, on the four corners' parameter files, and the flow
 rows come from the flow bench on the database of the flow that `.ci/run` runs
@@ -105,8 +105,8 @@ to global routing, timed on the global route's wire estimate with each
 corner loaded alone. The run ended SIGNOFF OPEN, with
 25 of 26 judged rows met and
 4 of 4 planted faults caught, in
-132.4 CPU-minutes (13.0 of them in the flow)
-and 27.9 minutes on 8 cores.
+145.2 CPU-minutes (14.5 of them in the flow)
+and 44.9 minutes on 8 cores.
 
 `flow_violations` is not judged in CI, because the detailed router costs more
 than the run's budget leaves (6,902 of the whole flow's
@@ -122,7 +122,7 @@ note, except `quiet-receiver-junctions`, found in this release and not yet
 attempted.
 
 The release check, `signoff run signoff/jardq.toml --release`, was run on
-the final tree in two builds, and neither is signed off:
+the release candidate in two builds, and neither is signed off:
 
 | Build | Last line | What failed |
 |---|---|---|
@@ -182,9 +182,9 @@ writes its figures, command and commit under `doc/runs`.
 | `make datasheet BUILD=build` | `doc/datasheet.rst` and this README from the sign-off run in `build` and the records in `doc/runs` |
 | `make plots RUN=build/signoff/jardq` | the eyes, the bathtub at ss, the training trace and the routed logic under `doc/` |
 
-The IP needs `t_wake` = 4.5 ns from `pd_n` rising to the DRAM's first
-preamble edge, the slowest settling step of the wake bench and 1 ns. The
-lane uses it at every corner.
+The IP needs `t_wake` = 3.0 ns from `pd_n` rising to the DRAM's first
+preamble edge, which leaves at least 1 ns after the slowest settling step of
+the wake bench at ss_wire2x and ff. The lane uses it at every corner.
 
 ## 4. Tools
 
