@@ -541,7 +541,7 @@ found the faults below. Each entry gives the test or run that now covers it.
        their outputs have switched and take longer steps where their figures
        allow, the fine line codes run on coarse tap 0, the offset ramps are
        slow only where a trip can lie, and the path run ends with its burst.
-       Each change was run beside the unchanged code at the corner where it
+       Each change was run against the unchanged code at the corner where it
        matters most (failure notes ``path-run-cost`` and
        ``dqs_delay-short-schedule`` give the changes that were not taken).
      - No shared run in the tree; datasheet 4.5, the run beside a

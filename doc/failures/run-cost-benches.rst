@@ -32,7 +32,8 @@ runs ended SIGNOFF OPEN with the same rows met, and every planted fault was caug
 2. Attempts
 -----------
 
-Each change below was run beside the unchanged code at the corner where it matters most, and was taken
+Each change below was run against the unchanged code at the corner where it matters most (the CPU side
+by side, the figures of the model runs one after the other), and was taken
 only where no figure moved by more than a tenth of its margin.
 
 1. Model block runs. Block runs end once their outputs have switched, the channel, deskew and strobe
