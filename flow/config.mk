@@ -10,6 +10,10 @@ export DESIGN_NAME        = jardq_ctrl
 export VERILOG_FILES      = $(addprefix $(JARDQ_ROOT)/rtl/, \
                               rx_deser.sv prbs7.sv pd_ctrl.sv train_seq.sv regs.sv jardq_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
+# The FIFO rows load through OPENROAD_CLKGATE, which the platform's map file
+# makes the library's integrated clock gate only with this define; without
+# it the map passes the clock straight through and every row would load.
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 export SDC_FILE           = $(JARDQ_FLOW)/constraint.sdc
 
 # -------------------------------------------------------------- libraries ----

@@ -2,7 +2,7 @@
 # logic.mk : logic bench, training run and reset test
 # =============================================================================
 LOGIC_RTL   = rtl/rx_deser.sv rtl/prbs7.sv rtl/pd_ctrl.sv rtl/train_seq.sv rtl/regs.sv rtl/jardq_ctrl.sv
-LOGIC_MODEL = tb/model/model_pkg.sv tb/model/dram_model.sv tb/model/byte_model.sv
+LOGIC_MODEL = tb/model/OPENROAD_CLKGATE.sv tb/model/model_pkg.sv tb/model/dram_model.sv tb/model/byte_model.sv
 LOGIC_BENCH = build/tb/obj/jardq_tb
 LOGIC_PY   ?= $(if $(PYTHON),$(PYTHON),.venv/bin/python)
 
@@ -44,9 +44,9 @@ gate-sweep: $(LOGIC_BENCH)
 	done
 
 # ------------------------------------------------------------ reset test ----
-reset: $(LOGIC_RTL) tb/reset_tb.sv
+reset: $(LOGIC_RTL) tb/model/OPENROAD_CLKGATE.sv tb/reset_tb.sv
 	@mkdir -p build/tb
-	iverilog -g2012 -o build/tb/reset.vvp $(LOGIC_RTL) tb/reset_tb.sv 2> build/tb/iverilog.log \
+	iverilog -g2012 -o build/tb/reset.vvp $(LOGIC_RTL) tb/model/OPENROAD_CLKGATE.sv tb/reset_tb.sv 2> build/tb/iverilog.log \
 	    || { cat build/tb/iverilog.log; exit 1; }
 	vvp -n build/tb/reset.vvp
 

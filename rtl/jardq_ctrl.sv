@@ -320,14 +320,9 @@ module jardq_ctrl #(
   // Core words
   // ==========================================================================
 
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      rx_word  <= '0;
-      rx_valid <= 1'b0;
-    end else begin
-      rx_valid <= word_valid && !train_busy;
-      rx_word  <= (word_valid && !train_busy) ? word : '0;
-    end
-  end
+  // The demux's output register drives the core: its word is zero between
+  // reads, and rx_valid stays low on the words that training reads.
+  assign rx_valid = word_valid && !train_busy;
+  assign rx_word  = word;
 
 endmodule

@@ -1,9 +1,8 @@
 // ============================================================================
-// pd_ctrl.sv : power-down entry and wake count
+// pd_ctrl.sv : power-down entry and exit
 // ============================================================================
 
 module pd_ctrl #(
-  parameter int unsigned WakeCycles  = 2,
   parameter int unsigned QuietCycles = 8,
   parameter int unsigned IdleW       = 16
 ) (
@@ -22,8 +21,7 @@ module pd_ctrl #(
   typedef enum logic [1:0] {
     StOn    = 2'd0,
     StQuiet = 2'd1,
-    StDown  = 2'd2,
-    StWake  = 2'd3
+    StDown  = 2'd2
   } state_e;
 
   localparam int unsigned CountW = $clog2(QuietCycles + 1);
@@ -41,7 +39,7 @@ module pd_ctrl #(
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       idle_q <= '0;
-    end else if (read_issued_i || busy_i || state_q == StDown || state_q == StWake) begin
+    end else if (read_issued_i || busy_i || state_q == StDown) begin
       idle_q <= '0;
     end else if (idle_q != '1) begin
       idle_q <= idle_q + 1'b1;
@@ -77,17 +75,12 @@ module pd_ctrl #(
         end
       end
 
+      // A read leaves power-down in the word cycle that issues it: pd_n
+      // rises with the command, and the burst comes a read latency (16 word
+      // cycles, 25.6 ns) later, far beyond t_wake.
       StDown: begin
         count_d = '0;
-        if (wake_req_i && !pd_req_i) state_d = StWake;
-      end
-
-      StWake: begin
-        if (count_q == CountW'(WakeCycles - 1)) begin
-          state_d = StOn;
-        end else begin
-          count_d = count_q + 1'b1;
-        end
+        if (wake_req_i && !pd_req_i) state_d = StOn;
       end
 
       default: state_d = StOn;
@@ -116,7 +109,7 @@ module pd_ctrl #(
     end
   end
 
-  assign ready_o  = state_q == StOn;
+  assign ready_o  = state_q == StOn || (state_q == StDown && !pd_req_i);
   assign asleep_o = state_q == StDown;
 
 endmodule

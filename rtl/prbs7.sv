@@ -84,12 +84,38 @@ module prbs7 #(
   // single flipped bit counts once. A word's errors are counted in one word
   // cycle and added to the total in the next, to keep the popcount and the
   // saturating add out of one path.
+  //
+  // Two banks load through the library's clock gate, so that their
+  // flip-flops need no load multiplexer: the checkers' state on a checked
+  // word, and the error counts on a checked word and the cycle after it,
+  // when the count of the last word is added and the next count is zero
+  // unless a word comes. Reset and clear run both clocks.
+  logic check_q;
+  logic state_clk;
+  logic count_clk;
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) check_q <= 1'b0;
+    else         check_q <= check_i;
+  end
+
+  OPENROAD_CLKGATE u_state_gate (
+    .CK  (clk_i),
+    .E   (!rst_ni || clear_i || check_i),
+    .GCK (state_clk)
+  );
+
+  OPENROAD_CLKGATE u_count_gate (
+    .CK  (clk_i),
+    .E   (!rst_ni || clear_i || check_i || check_q),
+    .GCK (count_clk)
+  );
+
   for (genvar i = 0; i < int'(Bits); i++) begin : g_check
     logic [15:0]       word;
     logic [6:0]        history_q;
     logic              locked_q;
     logic [4:0]        miss_q;
-    logic              miss_valid_q;
     logic [CountW-1:0] count_q;
     logic [22:0]       expected;
     logic [CountW:0]   sum;
@@ -98,36 +124,25 @@ module prbs7 #(
     assign expected = next16(history_q);
     assign sum      = {1'b0, count_q} + {{(CountW-4){1'b0}}, miss_q};
 
-    always_ff @(posedge clk_i) begin
-      if (!rst_ni) begin
+    always_ff @(posedge state_clk) begin
+      if (!rst_ni || clear_i) begin
         history_q <= '0;
         locked_q  <= 1'b0;
-      end else if (clear_i) begin
-        history_q <= '0;
-        locked_q  <= 1'b0;
-      end else if (check_i) begin
-        if (!locked_q) begin
-          history_q <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
-          locked_q  <= 1'b1;
-        end else begin
-          history_q <= expected[22:16];
-        end
+      end else if (!locked_q) begin
+        history_q <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
+        locked_q  <= 1'b1;
+      end else begin
+        history_q <= expected[22:16];
       end
     end
 
-    always_ff @(posedge clk_i) begin
-      if (!rst_ni) begin
-        miss_q       <= '0;
-        miss_valid_q <= 1'b0;
-        count_q      <= '0;
-      end else if (clear_i) begin
-        miss_q       <= '0;
-        miss_valid_q <= 1'b0;
-        count_q      <= '0;
+    always_ff @(posedge count_clk) begin
+      if (!rst_ni || clear_i) begin
+        miss_q  <= '0;
+        count_q <= '0;
       end else begin
-        miss_valid_q <= check_i && locked_q;
-        if (check_i && locked_q) miss_q <= popcount16(expected[15:0] ^ word);
-        if (miss_valid_q)        count_q <= sum[CountW] ? '1 : sum[CountW-1:0];
+        miss_q  <= (check_i && locked_q) ? popcount16(expected[15:0] ^ word) : 5'd0;
+        count_q <= sum[CountW] ? '1 : sum[CountW-1:0];
       end
     end
 

@@ -117,26 +117,14 @@ module regs #(
   // Code overrides
   // --------------------------------------------------------------------------
 
-  always_ff @(posedge clk_i) begin
-    if (!rst_ni) begin
-      ovr_codes_we_o   <= 1'b0;
-      ovr_dsk_we_o     <= '0;
-      ovr_dqs_code_o   <= '0;
-      ovr_gate_code_o  <= '0;
-      ovr_gate_cycle_o <= '0;
-      ovr_dsk_o        <= '0;
-    end else begin
-      ovr_codes_we_o <= write_codes;
-      ovr_dsk_we_o   <= {write_dsk_high, write_dsk_low};
-      if (write_codes) begin
-        ovr_dqs_code_o   <= reg_wdata_i[6:0];
-        ovr_gate_code_o  <= reg_wdata_i[13:8];
-        ovr_gate_cycle_o <= reg_wdata_i[20:16];
-      end
-      if (write_dsk_low)  ovr_dsk_o[HalfDsk-1:0]         <= reg_wdata_i[HalfDsk-1:0];
-      if (write_dsk_high) ovr_dsk_o[2*HalfDsk-1:HalfDsk] <= reg_wdata_i[HalfDsk-1:0];
-    end
-  end
+  // An override passes straight to the sequencer, which holds it until the
+  // gate is closed and training is idle; one copy of it is kept, there.
+  assign ovr_codes_we_o   = write_codes;
+  assign ovr_dsk_we_o     = {write_dsk_high, write_dsk_low};
+  assign ovr_dqs_code_o   = reg_wdata_i[6:0];
+  assign ovr_gate_code_o  = reg_wdata_i[13:8];
+  assign ovr_gate_cycle_o = reg_wdata_i[20:16];
+  assign ovr_dsk_o        = {2{reg_wdata_i[HalfDsk-1:0]}};
 
   // --------------------------------------------------------------------------
   // Read data

@@ -52,6 +52,13 @@ module rx_deser #(
   logic              high_q;
   logic [Bits*8-1:0] low_group_q;
 
+  // The low group and each FIFO row load through the library's clock gate on
+  // the inverted clk_div4, so that a bank holds without a load multiplexer in
+  // front of each of its flip-flops. The gate samples its enable while
+  // clk_div4 is high, and the enables leave falling-edge flip-flops.
+  logic div4_n;
+  assign div4_n = ~clk_div4_i;
+
   // The first capture of a burst holds the demux reset value and is dropped
   always_ff @(negedge clk_div4_i or negedge pair_rst_n) begin
     if (!pair_rst_n) begin
@@ -64,17 +71,23 @@ module rx_deser #(
     end
   end
 
-  always_ff @(negedge clk_div4_i) begin
-    if (primed_q && !high_q) begin
-      low_group_q <= burst_order(q_i);
-    end
+  logic low_clk;
+
+  OPENROAD_CLKGATE u_low_gate (
+    .CK  (div4_n),
+    .E   (primed_q && !high_q),
+    .GCK (low_clk)
+  );
+
+  always_ff @(posedge low_clk) begin
+    low_group_q <= burst_order(q_i);
   end
 
   // --------------------------------------------------------------------------
   // FIFO write side
   // --------------------------------------------------------------------------
 
-  logic [Bits*16-1:0] mem_q [Depth];
+  logic [Bits*16-1:0] rows [Depth];
   logic [PtrW-1:0]    wr_bin_q;
   logic [PtrW-1:0]    wr_gray_q;
   logic               push;
@@ -95,12 +108,28 @@ module rx_deser #(
   logic [Bits*8-1:0] high_group;
   assign high_group = burst_order(q_i);
 
-  always_ff @(negedge clk_div4_i) begin
-    if (push) begin
-      for (int i = 0; i < int'(Bits); i++) begin
-        mem_q[wr_bin_q[AddrW-1:0]][16*i +: 16] <= {high_group[8*i +: 8], low_group_q[8*i +: 8]};
-      end
+  logic [Bits*16-1:0] row_word;
+
+  always_comb begin
+    for (int i = 0; i < int'(Bits); i++) row_word[16*i +: 16] = {high_group[8*i +: 8], low_group_q[8*i +: 8]};
+  end
+
+  for (genvar r = 0; r < int'(Depth); r++) begin : g_row
+    logic row_clk;
+
+    OPENROAD_CLKGATE u_row_gate (
+      .CK  (div4_n),
+      .E   (push && wr_bin_q[AddrW-1:0] == AddrW'(r)),
+      .GCK (row_clk)
+    );
+
+    logic [Bits*16-1:0] mem_q;
+
+    always_ff @(posedge row_clk) begin
+      mem_q <= row_word;
     end
+
+    assign rows[r] = mem_q;
   end
 
   // --------------------------------------------------------------------------
@@ -133,15 +162,12 @@ module rx_deser #(
     end
   end
 
-  // Output stays zero when idle so that nothing unknown leaves the block
-  always_ff @(posedge clk_i) begin
-    if (!rst_ni) begin
-      word_o  <= '0;
-      valid_o <= 1'b0;
-    end else begin
-      valid_o <= not_empty;
-      word_o  <= not_empty ? mem_q[rd_bin_q[AddrW-1:0]] : '0;
-    end
-  end
+  // The named row goes straight to the word clock's logic, which registers
+  // what it takes from it: the row was written before its pointer passed both
+  // synchroniser stages, and it holds until the pointer comes round again.
+  // The word is zero when none is ready, so that nothing unknown leaves the
+  // block.
+  assign valid_o = not_empty;
+  assign word_o  = not_empty ? rows[rd_bin_q[AddrW-1:0]] : '0;
 
 endmodule

@@ -113,103 +113,91 @@ module train_seq #(
   // Start reads, moves and placements of one gate search
   localparam logic [2:0]  GatePasses  = 3'd5;
 
-  // Levels of the trees that take a maximum over the bits, a power of two
-  localparam int Levels = $clog2(Bits);
-
   // ==========================================================================
   // Result pipeline
   // ==========================================================================
 
-  // Stage 1: per bit, pass against the pattern and the shift of the window
-  // that matches (two-word gate reads).
+  // Stage 1: per bit, pass against the pattern, and per shift of the pattern
+  // the number of bits whose word matches it (two-word gate reads). The 17
+  // windows of the pattern differ, so a word matches one shift at most.
   logic              r1_valid_q;
   logic [Bits-1:0]   r1_pass_q;
-  logic [Bits-1:0]   r1_found_q;
-  logic [4:0]        r1_shift_q [Bits];
+  logic [4:0]        r1_votes_q [17];
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       r1_valid_q <= 1'b0;
       r1_pass_q  <= '0;
-      r1_found_q <= '0;
-      for (int i = 0; i < int'(Bits); i++) r1_shift_q[i] <= '0;
+      for (int s = 0; s < 17; s++) r1_votes_q[s] <= '0;
     end else begin
+      // loaded every cycle and read only when valid
       r1_valid_q <= word_valid_i;
-      if (word_valid_i) begin
+      for (int i = 0; i < int'(Bits); i++) begin
+        r1_pass_q[i] <= word_i[16*i +: 16] == Pattern[15:0];
+      end
+      for (int s = 0; s < 17; s++) begin
+        logic [4:0] votes;
+        votes = '0;
         for (int i = 0; i < int'(Bits); i++) begin
-          r1_pass_q[i]  <= word_i[16*i +: 16] == Pattern[15:0];
-          r1_found_q[i] <= 1'b0;
-          r1_shift_q[i] <= '0;
-          for (int s = 16; s >= 0; s--) begin
-            if (word_i[16*i +: 16] == Pattern[s +: 16]) begin
-              r1_found_q[i] <= 1'b1;
-              r1_shift_q[i] <= 5'(s);
-            end
-          end
+          votes = votes + {4'd0, word_i[16*i +: 16] == Pattern[s +: 16]};
         end
+        r1_votes_q[s] <= votes;
       end
     end
   end
 
-  // Stage 2: how many bits agree with each bit's shift
+  // Stage 2: the shift most bits agree on, the lower shift on a tie; two bits
+  // at least. A tree of pairs over the 17 shifts.
   logic            r2_valid_q;
   logic [Bits-1:0] r2_pass_q;
-  logic [4:0]      r2_shift_q [Bits];
-  logic [4:0]      r2_votes_q [Bits];
+  logic [4:0]      r2_shift_q;
+  logic [4:0]      r2_votes_q;
+  logic [4:0]      best_shift;
+  logic [4:0]      best_votes;
+
+  always_comb begin
+    logic [4:0] votes [32];
+    logic [4:0] shift [32];
+    for (int s = 0; s < 32; s++) begin
+      votes[s] = (s < 17) ? r1_votes_q[s] : 5'd0;
+      shift[s] = 5'(s);
+    end
+    for (int level = 1; level <= 5; level++) begin
+      for (int s = 0; s < 16; s++) begin
+        if (s < (32 >> level)) begin
+          if (votes[2*s+1] > votes[2*s]) begin
+            votes[s] = votes[2*s+1];
+            shift[s] = shift[2*s+1];
+          end else begin
+            votes[s] = votes[2*s];
+            shift[s] = shift[2*s];
+          end
+        end
+      end
+    end
+    best_shift = shift[0];
+    best_votes = votes[0];
+  end
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
       r2_valid_q <= 1'b0;
       r2_pass_q  <= '0;
-      for (int i = 0; i < int'(Bits); i++) begin
-        r2_shift_q[i] <= '0;
-        r2_votes_q[i] <= '0;
-      end
+      r2_shift_q <= '0;
+      r2_votes_q <= '0;
     end else begin
       r2_valid_q <= r1_valid_q;
       r2_pass_q  <= r1_pass_q;
-      for (int i = 0; i < int'(Bits); i++) begin
-        logic [4:0] votes;
-        votes = '0;
-        for (int j = 0; j < int'(Bits); j++) begin
-          if (r1_found_q[i] && r1_found_q[j] && r1_shift_q[i] == r1_shift_q[j]) begin
-            votes = votes + 1'b1;
-          end
-        end
-        r2_shift_q[i] <= r1_shift_q[i];
-        r2_votes_q[i] <= votes;
-      end
+      r2_shift_q <= best_shift;
+      r2_votes_q <= best_votes;
     end
   end
 
-  // Stage 3: the shift most bits agree on; two bits at least. A tree of pairs
-  // that keeps the lower bit on a tie picks what a scan from bit 0 would.
   logic [3:0] late_cycles;
   logic       late_ok;
 
-  always_comb begin
-    logic [4:0] votes [Bits];
-    logic [4:0] shift [Bits];
-    for (int i = 0; i < int'(Bits); i++) begin
-      votes[i] = r2_votes_q[i];
-      shift[i] = r2_shift_q[i];
-    end
-    for (int level = 1; level <= Levels; level++) begin
-      for (int i = 0; i < int'(Bits) / 2; i++) begin
-        if (i < (int'(Bits) >> level)) begin
-          if (votes[2*i+1] > votes[2*i]) begin
-            votes[i] = votes[2*i+1];
-            shift[i] = shift[2*i+1];
-          end else begin
-            votes[i] = votes[2*i];
-            shift[i] = shift[2*i];
-          end
-        end
-      end
-    end
-    late_cycles = 4'(shift[0] >> 1);
-    late_ok     = votes[0] >= 5'd2;
-  end
+  assign late_cycles = 4'(r2_shift_q >> 1);
+  assign late_ok     = r2_votes_q >= 5'd2;
 
   // ==========================================================================
   // Sequencer state
@@ -265,23 +253,31 @@ module train_seq #(
   logic [4:0] gate_cycle_trained_q, gate_cycle_trained_d;
 
   // strobe and deskew
-  logic [Bits-1:0] pass_q [32];
   logic [6:0] start_dqs_q;
   logic [6:0] coarse_left_q, coarse_left_d;
   logic [6:0] coarse_right_q, coarse_right_d;
   logic [6:0] edge_left_q, edge_left_d;
   logic [6:0] edge_right_q, edge_right_d;
-  logic [6:0] coarse_left_bit_q [Bits];
-  logic [6:0] coarse_right_bit_q [Bits];
-  logic [3:0] dsk_trained_q [Bits];
+  logic [3:0] strobe_fine_low_q, strobe_fine_low_d;
+  logic [3:0] strobe_fine_high_q, strobe_fine_high_d;
+
+  // Each bit's state, kept once and taken over by each phase in turn: its
+  // deskew edges as sweep points (first fail left, last fail right), and four
+  // flags. bit_seen_q: a coarse pass, then a left deskew fail, then a failed
+  // verification read. bit_stop_q: a fine right fail, then a right deskew
+  // fail. bit_at_left_q and bit_at_right_q: the bit's coarse edges are the
+  // latest, so that its fine results count.
+  logic [3:0]      bit_low_q  [Bits];
+  logic [3:0]      bit_high_q [Bits];
+  logic [Bits-1:0] bit_seen_q;
+  logic [Bits-1:0] bit_stop_q;
+  logic [Bits-1:0] bit_at_left_q;
+  logic [Bits-1:0] bit_at_right_q;
 
   // bit scans
   logic [$clog2(Bits):0]   scan_q;
   logic [$clog2(Bits)-1:0] scan_bit;
   logic                    scan_done;
-  logic [31:0]             scan_pass;
-  logic [6:0]              scan_left_q, scan_left_d;
-  logic [6:0]              scan_right_q, scan_right_d;
 
   // codes
   logic              ovr_codes_pending_q;
@@ -367,6 +363,9 @@ module train_seq #(
   logic [4:0] point_gate_cycle;
   logic [3:0] point_dsk_all;
   logic       point_dsk_trained;
+  logic       dsk_write;
+  logic [3:0] dsk_trained;
+  logic       dsk_range_fail;
 
   // A start read that no two bits agree on is repeated with the strobe moved
   // by about half a UI each way, then a whole UI early.
@@ -435,9 +434,12 @@ module train_seq #(
       dqs_code_q   <= point_dqs;
       gate_code_q  <= point_gate_code;
       gate_cycle_q <= point_gate_cycle;
-      for (int i = 0; i < int'(Bits); i++) begin
-        dsk_q[i] <= point_dsk_trained ? dsk_trained_q[i] : point_dsk_all;
+      if (!point_dsk_trained) begin
+        for (int i = 0; i < int'(Bits); i++) dsk_q[i] <= point_dsk_all;
       end
+    end else if (dsk_write) begin
+      // the deskew scan runs after the sweep's last gate has closed
+      dsk_q[scan_bit] <= dsk_range_fail ? 4'd0 : dsk_trained;
     end else if (ovr_apply) begin
       if (ovr_codes_pending_q) begin
         dqs_code_q   <= ovr_dqs_q;
@@ -492,17 +494,82 @@ module train_seq #(
   // Results
   // ==========================================================================
 
+  // Gate reads: the late count of each point of a batch
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin
-      for (int k = 0; k < 32; k++) pass_q[k] <= '0;
-      for (int k = 0; k < 6; k++)  late_q[k] <= '0;
+      for (int k = 0; k < 6; k++) late_q[k] <= '0;
       late_ok_q <= '0;
-    end else if (result_valid) begin
-      pass_q[sw_results_q[4:0]] <= r2_pass_q;
-      if (sw_results_q < 6'd6) begin
-        late_q[sw_results_q[2:0]]    <= late_cycles;
-        late_ok_q[sw_results_q[2:0]] <= late_ok;
+    end else if (result_valid && sw_results_q < 6'd6) begin
+      late_q[sw_results_q[2:0]]    <= late_cycles;
+      late_ok_q[sw_results_q[2:0]] <= late_ok;
+    end
+  end
+
+  // Strobe, deskew and verification reads: each bit's state moves as its
+  // results arrive, in point order. k is the point whose result arrives.
+  logic [5:0]      k_result;
+  logic [Bits-1:0] first_pass;
+
+  assign k_result   = sw_results_q;
+  assign first_pass = r2_pass_q & ~bit_seen_q;
+
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      bit_seen_q     <= '0;
+      bit_stop_q     <= '0;
+      bit_at_left_q  <= '0;
+      bit_at_right_q <= '0;
+      for (int i = 0; i < int'(Bits); i++) begin
+        bit_low_q[i]  <= '0;
+        bit_high_q[i] <= '0;
       end
+    end else if (sweep_start) begin
+      unique case (step_d)
+        StStrobeCoarse: begin
+          bit_seen_q     <= '0;
+          bit_at_left_q  <= '0;
+          bit_at_right_q <= '0;
+        end
+        StStrobeFine: bit_stop_q <= '0;
+        StDeskew: begin
+          bit_seen_q <= '0;
+          bit_stop_q <= '0;
+          for (int i = 0; i < int'(Bits); i++) begin
+            bit_low_q[i]  <= '0;
+            bit_high_q[i] <= '0;
+          end
+        end
+        StVerify: bit_seen_q <= '0;
+        default: ;
+      endcase
+    end else if (result_valid) begin
+      unique case (step_q)
+        // The latest first pass and the latest last pass so far, and the
+        // bits that have them
+        StStrobeCoarse: begin
+          bit_seen_q <= bit_seen_q | r2_pass_q;
+          if (|first_pass) bit_at_left_q  <= first_pass;
+          if (|r2_pass_q)  bit_at_right_q <= r2_pass_q;
+        end
+        // right of the coarse edge, passes in a row until a fail
+        StStrobeFine: if (k_result >= 6'd8) bit_stop_q <= bit_stop_q | ~r2_pass_q;
+        // first fail of the left half, last fail of the right half
+        StDeskew: begin
+          for (int i = 0; i < int'(Bits); i++) begin
+            if (!r2_pass_q[i]) begin
+              if (k_result < 6'd16) begin
+                if (!bit_seen_q[i]) bit_low_q[i] <= k_result[3:0];
+                bit_seen_q[i] <= 1'b1;
+              end else begin
+                bit_high_q[i] <= k_result[3:0];
+                bit_stop_q[i] <= 1'b1;
+              end
+            end
+          end
+        end
+        StVerify: bit_seen_q <= bit_seen_q | ~r2_pass_q;
+        default: ;
+      endcase
     end
   end
 
@@ -705,111 +772,44 @@ module train_seq #(
   // Strobe and deskew arithmetic
   // ==========================================================================
 
-  // The edge and deskew arithmetic takes one bit a word cycle, in a scan of
-  // all the bits that keeps the latest edges as running maxima, and the step
-  // decides in one more cycle from the registered results. One copy of the
-  // arithmetic is a fraction of the logic that sixteen would be, and the
-  // scans add three times Bits cycles to the training.
-  assign scan_bit  = scan_q[$clog2(Bits)-1:0];
-  assign scan_done = scan_q[$clog2(Bits)];
-
-  always_comb begin
-    for (int k = 0; k < 32; k++) scan_pass[k] = pass_q[k][scan_bit];
-  end
-
-  // Coarse sweep at codes 8k+4: the bit's first and last pass
-  logic       coarse_found;
-  logic [6:0] coarse_left;
-  logic [6:0] coarse_right;
-
-  always_comb begin
-    coarse_left  = '0;
-    coarse_right = '0;
-    coarse_found = 1'b0;
-    for (int k = 15; k >= 0; k--) begin
-      if (scan_pass[k]) coarse_left = 7'(8*k + 4);
-    end
-    for (int k = 0; k < 16; k++) begin
-      if (scan_pass[k]) begin
-        coarse_right = 7'(8*k + 4);
-        coarse_found = 1'b1;
-      end
-    end
-  end
-
-  // Fine sweeps around the latest coarse edges. A left edge is the code after
-  // the last fail and a right edge the code before the first fail, which keeps
-  // a lucky pass inside the undecided zone from moving either edge outward. A
-  // bit whose coarse left edge is not the latest gives 0, which no maximum takes.
+  // The strobe's edges are maxima over the bits, and they are taken as the
+  // results arrive: the latest first and last coarse pass, then the fine
+  // points around them of the bits that have those coarse edges. A left edge
+  // is the code after the last fail and a right edge the code before the
+  // first fail, which keeps a lucky pass inside the undecided zone from
+  // moving either edge outward. A bit whose coarse edge is not the latest
+  // cannot set the edge, because its own edge lies inside the latest one.
   logic [6:0] fine_left;
   logic [6:0] fine_right;
 
-  always_comb begin
-    logic signed [8:0] left;
-    logic              stop;
-    left = $signed({2'b00, coarse_left_q}) - 9'sd7;
-    for (int k = 0; k < 8; k++) begin
-      if (!scan_pass[k]) left = $signed({2'b00, coarse_left_q}) - 9'sd6 + 9'(k);
-    end
-    fine_left  = (coarse_left_bit_q[scan_bit] == coarse_left_q) ? clip_code(left) : 7'd0;
-    fine_right = coarse_right_bit_q[scan_bit];
-    stop       = 1'b0;
-    if (coarse_right_bit_q[scan_bit] == coarse_right_q) begin
-      for (int k = 8; k < 16; k++) begin
-        if (!stop && scan_pass[k]) fine_right = clip_code($signed({2'b00, coarse_right_q}) - 9'sd7 + 9'(k));
-        if (!scan_pass[k]) stop = 1'b1;
-      end
-    end
-  end
+  assign fine_left  = clip_code($signed({2'b00, coarse_left_q}) - 9'sd7 + $signed({5'd0, strobe_fine_low_q}));
+  assign fine_right = clip_code($signed({2'b00, coarse_right_q}) + $signed({5'd0, strobe_fine_high_q}));
+
+  // The deskew arithmetic takes one bit a word cycle, in a scan of all the
+  // bits, and the step decides in one more cycle. One copy of it is a
+  // fraction of the logic that sixteen would be, and the scan adds Bits
+  // cycles to the training.
+  assign scan_bit  = scan_q[$clog2(Bits)-1:0];
+  assign scan_done = scan_q[$clog2(Bits)];
 
   // Deskew from the dsk codes at which the bit's left edge crosses the
   // latest left edge and its right edge the latest right edge
-  logic [3:0] dsk_trained;
-  logic       dsk_range_fail;
-
   always_comb begin
-    logic [4:0] first_fail;
-    logic [4:0] last_fail;
     logic       left_fail_seen;
     logic       right_fail_seen;
     logic [4:0] left_code;
     logic [4:0] right_code;
     logic [5:0] sum;
-    first_fail      = '0;
-    last_fail       = '0;
-    left_fail_seen  = 1'b0;
-    right_fail_seen = 1'b0;
-    for (int k = 15; k >= 0; k--) begin
-      if (!scan_pass[k]) begin first_fail = 5'(k); left_fail_seen = 1'b1; end
-    end
-    for (int k = 0; k < 16; k++) begin
-      if (!scan_pass[16+k]) begin last_fail = 5'(k); right_fail_seen = 1'b1; end
-    end
-    left_code      = (first_fail == '0) ? 5'd0 : first_fail - 5'd1;
-    right_code     = right_fail_seen ? last_fail + 5'd1 : 5'd0;
-    sum            = {1'b0, left_code} + {1'b0, right_code} + 6'd1;
-    dsk_trained    = 4'(sum >> 1);
-    dsk_range_fail = !left_fail_seen || right_code > 5'd15;
+    left_fail_seen  = bit_seen_q[scan_bit];
+    right_fail_seen = bit_stop_q[scan_bit];
+    left_code       = (!left_fail_seen || bit_low_q[scan_bit] == '0) ? 5'd0 : {1'b0, bit_low_q[scan_bit]} - 5'd1;
+    right_code      = right_fail_seen ? {1'b0, bit_high_q[scan_bit]} + 5'd1 : 5'd0;
+    sum             = {1'b0, left_code} + {1'b0, right_code} + 6'd1;
+    dsk_trained     = 4'(sum >> 1);
+    dsk_range_fail  = !left_fail_seen || right_code > 5'd15;
   end
 
-  // Running maxima over the bits still in training
-  always_comb begin
-    logic       keep;
-    logic [6:0] left;
-    logic [6:0] right;
-    keep  = 1'b0;
-    left  = coarse_left;
-    right = coarse_right;
-    if (step_q == StStrobeMid) begin
-      keep = !scan_done && !bit_fail_q[scan_bit] && coarse_found;
-    end else if (step_q == StStrobeCalc) begin
-      keep  = !scan_done && !bit_fail_q[scan_bit];
-      left  = fine_left;
-      right = fine_right;
-    end
-    scan_left_d  = (keep && left > scan_left_q)   ? left  : scan_left_q;
-    scan_right_d = (keep && right > scan_right_q) ? right : scan_right_q;
-  end
+  assign dsk_write = step_q == StDeskewCalc && !scan_done;
 
   // ==========================================================================
   // Sequencer
@@ -862,6 +862,8 @@ module train_seq #(
     coarse_right_d       = coarse_right_q;
     edge_left_d          = edge_left_q;
     edge_right_d         = edge_right_q;
+    strobe_fine_low_d    = strobe_fine_low_q;
+    strobe_fine_high_d   = strobe_fine_high_q;
     sweep_start          = 1'b0;
     sweep_points         = '0;
     sweep_spacing        = SweepSpacing;
@@ -963,6 +965,8 @@ module train_seq #(
           bit_fail_d  = '1;
         end else if (place_done) begin
           step_d               = StStrobeCoarse;
+          coarse_left_d        = '0;
+          coarse_right_d       = '0;
           gate_code_trained_d  = place_code[5:0];
           gate_cycle_trained_d = gate_cycle_try_q;
           sweep_start          = 1'b1;
@@ -981,35 +985,42 @@ module train_seq #(
 
       // ------------------------------------------------------------ strobe ---
       StStrobeCoarse: begin
+        if (result_valid && |first_pass) coarse_left_d  = {k_result[3:0], 3'b100};
+        if (result_valid && |r2_pass_q)  coarse_right_d = {k_result[3:0], 3'b100};
         if (sw_done) step_d = StStrobeMid;
       end
 
+      // A bit with no coarse pass fails
       StStrobeMid: begin
-        if (!scan_done) begin
-          bit_fail_d[scan_bit] = bit_fail_q[scan_bit] | !coarse_found;
-        end else if (&bit_fail_q) begin
+        bit_fail_d = bit_fail_q | ~bit_seen_q;
+        if (&bit_fail_d) begin
           step_d = StDone;
         end else begin
-          step_d         = StStrobeFine;
-          coarse_left_d  = scan_left_q;
-          coarse_right_d = scan_right_q;
-          sweep_start    = 1'b1;
-          sweep_points   = 6'd16;
+          step_d             = StStrobeFine;
+          strobe_fine_low_d  = '0;
+          strobe_fine_high_d = '0;
+          sweep_start        = 1'b1;
+          sweep_points       = 6'd16;
         end
       end
 
       StStrobeFine: begin
+        if (result_valid) begin
+          if (k_result < 6'd8) begin
+            if (|(~r2_pass_q & bit_at_left_q)) strobe_fine_low_d = k_result[3:0] + 4'd1;
+          end else begin
+            if (|(r2_pass_q & bit_at_right_q & ~bit_stop_q)) strobe_fine_high_d = k_result[3:0] - 4'd7;
+          end
+        end
         if (sw_done) step_d = StStrobeCalc;
       end
 
       StStrobeCalc: begin
-        if (scan_done) begin
-          step_d       = StDeskew;
-          edge_left_d  = scan_left_q;
-          edge_right_d = scan_right_q;
-          sweep_start  = 1'b1;
-          sweep_points = 6'd32;
-        end
+        step_d       = StDeskew;
+        edge_left_d  = fine_left;
+        edge_right_d = fine_right;
+        sweep_start  = 1'b1;
+        sweep_points = 6'd32;
       end
 
       // ------------------------------------------------------------ deskew ---
@@ -1035,7 +1046,7 @@ module train_seq #(
       end
 
       StVerifyCheck: begin
-        bit_fail_d = bit_fail_q | ~(pass_q[0] & pass_q[1]);
+        bit_fail_d = bit_fail_q | bit_seen_q;
         step_d     = StDone;
       end
 
@@ -1112,42 +1123,26 @@ module train_seq #(
       start_dqs_q    <= 7'd44;
       coarse_left_q  <= '0;
       coarse_right_q <= '0;
+      strobe_fine_low_q  <= '0;
+      strobe_fine_high_q <= '0;
       edge_left_q    <= '0;
       edge_right_q   <= '0;
-      for (int i = 0; i < int'(Bits); i++) begin
-        coarse_left_bit_q[i]  <= '0;
-        coarse_right_bit_q[i] <= '0;
-        dsk_trained_q[i]      <= '0;
-      end
     end else begin
       if (start_i && (step_q == StIdle || step_q == StDone)) start_dqs_q <= start_dqs_code_i;
       coarse_left_q  <= coarse_left_d;
       coarse_right_q <= coarse_right_d;
+      strobe_fine_low_q  <= strobe_fine_low_d;
+      strobe_fine_high_q <= strobe_fine_high_d;
       edge_left_q    <= edge_left_d;
       edge_right_q   <= edge_right_d;
-      if (step_q == StStrobeMid && !scan_done) begin
-        coarse_left_bit_q[scan_bit]  <= coarse_left;
-        coarse_right_bit_q[scan_bit] <= coarse_right;
-      end
-      if (step_q == StDeskewCalc && !scan_done) dsk_trained_q[scan_bit] <= dsk_range_fail ? 4'd0 : dsk_trained;
     end
   end
 
-  // Bit scans restart on entry to each scanning step
+  // The deskew scan restarts on entry to its step
   always_ff @(posedge clk_i) begin
-    if (!rst_ni) begin
-      scan_q       <= '0;
-      scan_left_q  <= '0;
-      scan_right_q <= '0;
-    end else if (step_q == StStrobeMid || step_q == StStrobeCalc || step_q == StDeskewCalc) begin
-      scan_q       <= scan_q + 1'b1;
-      scan_left_q  <= scan_left_d;
-      scan_right_q <= scan_right_d;
-    end else begin
-      scan_q       <= '0;
-      scan_left_q  <= '0;
-      scan_right_q <= '0;
-    end
+    if (!rst_ni)                     scan_q <= '0;
+    else if (step_q == StDeskewCalc) scan_q <= scan_q + 1'b1;
+    else                             scan_q <= '0;
   end
 
   always_ff @(posedge clk_i) begin

@@ -264,6 +264,24 @@ module jardq_tb;
                           took, dqs_code, dut.u_train_seq.gate_cycle_o, gate_code, err, worst_bit);
   endtask
 
+  // The edge of the last command to the DRAM, pd_n with it and one edge
+  // before, and the cycle in which the core last asked for a read
+  int cmd_cycle;
+  bit cmd_pd_n;
+  bit cmd_pd_n_before;
+  bit last_pd_n;
+  int read_asked;
+
+  always @(posedge clk) begin
+    #1;
+    if (dram_rd) begin
+      cmd_cycle       = cycle;
+      cmd_pd_n        = pd_n;
+      cmd_pd_n_before = last_pd_n;
+    end
+    last_pd_n = pd_n;
+  end
+
   // One core read of n words, checked against the burst the DRAM sent
   task automatic core_read(input int words, output bit good);
     int b;
@@ -271,9 +289,10 @@ module jardq_tb;
     int start;
     good = 1'b1;
     @(negedge clk);
-    rd_req   = 1'b1;
-    rd_words = 3'(words);
-    start    = cycle;
+    rd_req     = 1'b1;
+    rd_words   = 3'(words);
+    start      = cycle;
+    read_asked = cycle;
     while (!rd_ready && cycle - start < 40) @(negedge clk);
     @(negedge clk);
     rd_req = 1'b0;
@@ -395,6 +414,37 @@ module jardq_tb;
     reg_read(RegDskLow, dsk_after);
     check(codes_after == codes_before && dsk_after == dsk_before, "codes lost in power-down");
     finish_case(by_idle ? "power_down_idle_tt" : "power_down_request_tt");
+  endtask
+
+  // A read out of power-down goes out in the word cycle that raises pd_n, as
+  // soon as a read of an awake byte would; the models flag a burst inside
+  // t_wake.
+  task automatic case_power_down_read();
+    int took;
+    bit good;
+    int awake_delay;
+    int asleep_delay;
+    start_case({dir, "/tt.txt"});
+    trained_checks('0, took);
+    core_read(1, good);
+    awake_delay = cmd_cycle - read_asked;
+    check(good, "read before power-down wrong");
+    reg_write(RegCtrl, 32'h2);
+    wait_cycles(80);
+    check(!pd_n, "power-down not entered");
+    reg_write(RegCtrl, 32'h0);
+    wait_cycles(20);
+    check(!pd_n, "left power-down without a read");
+    core_read(1, good);
+    asleep_delay = cmd_cycle - read_asked;
+    check(good, "read out of power-down wrong");
+    check(!cmd_pd_n_before && cmd_pd_n, "pd_n did not rise in the command's word cycle");
+    check(asleep_delay == awake_delay,
+          $sformatf("a read out of power-down issued %0d cycles after its request, awake %0d", asleep_delay, awake_delay));
+    case_note = $sformatf("issued %0d cycles after the request, awake %0d; pd_n %s",
+                          asleep_delay, awake_delay,
+                          (!cmd_pd_n_before && cmd_pd_n) ? "rose with the command" : "did not rise with it");
+    finish_case("power_down_read_tt");
   endtask
 
   task automatic case_prbs();
@@ -534,6 +584,7 @@ module jardq_tb;
       if (wanted("isolated_reads_tt"))     case_isolated();
       if (wanted("power_down_request_tt")) case_power_down(1'b0);
       if (wanted("power_down_idle_tt"))    case_power_down(1'b1);
+      if (wanted("power_down_read_tt"))    case_power_down_read();
       if (wanted("prbs7_error_tt"))        case_prbs();
       if (wanted("uncalibratable_tt"))     case_uncalibratable();
       if (wanted("registers_tt"))          case_registers();

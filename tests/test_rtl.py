@@ -13,6 +13,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rx_deser", "prbs7", "pd_ctrl", "train_seq", "regs", "jardq_ctrl"]
 SOURCES = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
+# The clock gate cell: the benches' model of it, and the flow's own map file,
+# which makes it the library's integrated clock gate under its define
+GATE_MODEL = str(ROOT / "tb" / "model" / "OPENROAD_CLKGATE.sv")
+GATE_MAP = "platforms/asap7/yoSys/cells_clkgate_L.v"
 BENCH = ROOT / "build" / "tb" / "obj" / "jardq_tb"
 PARAMS = ROOT / "tb" / "params" / "tt.txt"
 LIBRARIES = ("SEQ", "SIMPLE", "INVBUF", "AO", "OA")
@@ -26,7 +30,8 @@ def tool(name):
 
 # ------------------------------------------------------------------- lint ----
 def test_lint_clean():
-    run = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "jardq_ctrl", *SOURCES],
+    run = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "jardq_ctrl", GATE_MODEL,
+                          *SOURCES],
                          capture_output=True, text=True, cwd=ROOT)
     assert run.returncode == 0, run.stderr
     assert "%Warning" not in run.stderr and "%Error" not in run.stderr, run.stderr
@@ -59,8 +64,11 @@ def test_synthesis_maps_without_latches():
     work.mkdir(parents=True, exist_ok=True)
     libraries = liberty_files(work)
     liberty = " ".join(f"-liberty {path}" for path in libraries)
+    gate_map = Path(os.environ["FLOW_HOME"]) / GATE_MAP
+    assert gate_map.is_file(), f"no clock gate map file {gate_map}"
     script = "; ".join([
-        f"read_slang {' '.join(SOURCES)} --top jardq_ctrl",
+        f"read_liberty -lib {libraries[0]}",
+        f"read_slang -D OPENROAD_CLKGATE {' '.join(SOURCES)} {gate_map} --top jardq_ctrl",
         "synth -top jardq_ctrl",
         f"dfflibmap -liberty {libraries[0]}",
         f"abc {' '.join(f'-liberty {path}' for path in libraries[1:])}",
@@ -78,6 +86,9 @@ def test_synthesis_maps_without_latches():
     assert not [name for name in names if "latch" in name.lower() or "DHL" in name or "DLL" in name], names
     assert not [name for name in names if name.startswith("$")], [name for name in names if name.startswith("$")]
     assert any("ASAP7" in name for name in names)
+    # the FIFO rows, the demux's low group and the checkers' two banks
+    gates = dict((name, int(count)) for count, name in cells).get("ICGx1_ASAP7_75t_L", 0)
+    assert gates == 7, f"{gates} clock gates mapped, 7 expected"
 
 
 # -------------------------------------------------------- parameter reader ----
