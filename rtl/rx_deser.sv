@@ -162,12 +162,20 @@ module rx_deser #(
     end
   end
 
-  // The named row goes straight to the word clock's logic, which registers
-  // what it takes from it: the row was written before its pointer passed both
+  // The named row is registered on the word clock, which keeps the FIFO's
+  // multiplexer and its fan-out to every consumer of the word out of their
+  // own paths. The row was written before its pointer passed both
   // synchroniser stages, and it holds until the pointer comes round again.
   // The word is zero when none is ready, so that nothing unknown leaves the
   // block.
-  assign valid_o = not_empty;
-  assign word_o  = not_empty ? rows[rd_bin_q[AddrW-1:0]] : '0;
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
+      word_o  <= '0;
+      valid_o <= 1'b0;
+    end else begin
+      valid_o <= not_empty;
+      word_o  <= not_empty ? rows[rd_bin_q[AddrW-1:0]] : '0;
+    end
+  end
 
 endmodule
