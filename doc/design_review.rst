@@ -527,6 +527,39 @@ found the faults below. Each entry gives the test or run that now covers it.
      - Severity
      - Fix
      - Cover
+   * - 39
+     - The release's detailed router took 115 CPU-minutes on 24,120 cells
+       after synthesis, so the run could not hold the routed flow at its
+       planned cost. A generic map put 63% of the cells in ``train_seq``: a
+       32-point pass store of every bit, copies of each bit's coarse edges
+       and trained deskew code, and a vote that compared every pair of bits.
+     - The routed flow cannot join CI within the run's budget.
+     - ``train_seq`` keeps each bit's state once (two deskew edges and four
+       flags), takes the strobe's edges as maxima while the results arrive,
+       and counts the gate vote per pattern shift (the lower shift on a tie,
+       where the old tree kept the lower bit). The FIFO rows, the demux's low
+       group and the PRBS checkers' two banks load through the library's
+       clock gate, the overrides are held once, and the demux's row drives
+       the core without a second output register. 13,780 cells after
+       synthesis, 2,523 flip-flops and 7 clock gates, with the same trained
+       codes in the logic bench and in all 888 runs of ``make gate-sweep``,
+       each 39 to 46 word cycles shorter.
+     - The flow's synthesis report; ``tests/test_rtl.py`` maps the 7 clock
+       gates; ``make logic``, ``make gate-sweep`` (datasheet 3.3) and the
+       reset test. The whole flow of this logic beside that of dd144cc in the
+       same hour (datasheet 4.6). The routed flow in CI, within the run's
+       budget, is not built yet (``flow_violations`` in ``signoff/pending``).
+   * - 41
+     - ``pd_ctrl`` counted two word cycles after raising ``pd_n`` before it
+       let a read go, although the DRAM answers 16 word cycles after the
+       read, far beyond ``t_wake``.
+     - The first word after power-down reached the core 3.2 ns late.
+     - A read that wakes the byte goes out in the word cycle that raises
+       ``pd_n``; the real-number models flag a burst inside ``t_wake`` of
+       ``pd_n`` rising.
+     - The logic bench's case ``power_down_read_tt``: the read out of
+       power-down is issued one cycle after its request, as an awake read
+       is, ``pd_n`` rises with the command, and no model assertion fires.
    * - 42
      - The lane bench copied the model bench's block runs from a cache keyed
        by deck text and included files (entry 34). A deck that reads a file
