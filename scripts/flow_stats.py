@@ -69,7 +69,7 @@ def seconds(clock):
 def router_passes(folder):
     """Markers left and CPU of each pass of the detailed router."""
     text = read(folder / "logs" / BASE / "5_2_route.log")
-    starts = [m.start() for m in re.finditer(r"Start (\d+)(?:st|nd|rd|th) optimization iteration", text)]
+    starts = [m.start() for m in re.finditer(r"Start (\d+)(?:st|nd|rd|th) [a-z ]+iteration", text)]
     if not starts:
         raise StatsError("the router log names no pass")
     figures = {}

@@ -34,8 +34,11 @@ ROUTE = """[INFO DRT-0194] Start detail routing.
 [INFO DRT-0199]   Number of violations = 150.
 [INFO DRT-0267] cpu time = 00:10:00, elapsed time = 00:02:30, memory = 1.0 (MB), peak = 1.0 (MB)
 [INFO DRT-0195] Start 2nd optimization iteration.
-[INFO DRT-0199]   Number of violations = 0.
+[INFO DRT-0199]   Number of violations = 8.
 [INFO DRT-0267] cpu time = 00:01:01, elapsed time = 00:00:20, memory = 1.0 (MB), peak = 1.0 (MB)
+[INFO DRT-0195] Start 3rd guides tiles iteration.
+[INFO DRT-0199]   Number of violations = 0.
+[INFO DRT-0267] cpu time = 00:00:11, elapsed time = 00:00:07, memory = 1.0 (MB), peak = 1.0 (MB)
 """
 
 
@@ -63,10 +66,11 @@ def test_reads_a_whole_run(tmp_path):
     assert lines["clock_gates"] == "7"
     assert lines["route_cpu_s"] == "1800.0"
     assert lines["total_cpu_s"] == "2833.7"
-    assert lines["route_passes"] == "3"
+    assert lines["route_passes"] == "4"
     assert lines["route_pass0_markers"] == "2000"
     assert lines["route_pass0_cpu_s"] == "1205"
-    assert lines["route_pass2_markers"] == "0"
+    assert lines["route_pass2_markers"] == "8"
+    assert lines["route_pass3_markers"] == "0"
 
 
 def test_fails_on_a_flow_ended_at_global_routing(tmp_path):
