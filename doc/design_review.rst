@@ -539,11 +539,13 @@ found the faults below. Each entry gives the test or run that now covers it.
        and counts the gate vote per pattern shift (the lower shift on a tie,
        where the old tree kept the lower bit). The FIFO rows, the demux's low
        group and the PRBS checkers' two banks load through the library's
-       clock gate, the overrides are held once, and the demux's row drives
-       the core without a second output register. 13,780 cells after
-       synthesis, 2,523 flip-flops and 7 clock gates, with the same trained
+       clock gate, the overrides are held once, and the core takes the
+       demux's output register without a second one. 14,355 cells after
+       synthesis, 2,780 flip-flops and 7 clock gates, with the same trained
        codes in the logic bench and in all 888 runs of ``make gate-sweep``,
-       each 39 to 46 word cycles shorter.
+       each 32 word cycles shorter. The router did not follow the cells:
+       the whole flow took 7,476 CPU-s against 7,950 for dd144cc beside it
+       (failure note ``flow-compact-route-cost``).
      - The flow's synthesis report; ``tests/test_rtl.py`` maps the 7 clock
        gates; ``make logic``, ``make gate-sweep`` (datasheet 3.3) and the
        reset test. The whole flow of this logic beside that of dd144cc in the

@@ -1,0 +1,53 @@
+The compact logic routes at almost the cost of the release's
+=============================================================
+
+The plan put the flow's router cost in proportion to the logic's cells, from a half-width build of
+the release's RTL (13,530 cells, whole flow 45.4 CPU-minutes in a fast hour), and so expected about 40
+CPU-minutes for a logic of about 12,000 cells. The compact logic (``train_seq`` with each bit's state
+once, the gate vote per pattern shift, clock-gated FIFO rows and PRBS banks, one copy of the
+overrides) has 14,355 cells after synthesis against 24,120, and 46,372 instances after routing
+against 72,649. Its whole flow (``make flow``, 4 threads, commit f5d33a4 for the RTL and the flow
+settings) ended with 0 markers, +193.6 ps of setup slack at the slow corner and +20.5 ps of hold slack
+at the fast corner, but took 7,476 CPU-s, 6,502 of them in the detailed router. A clean clone of the
+release candidate dd144cc ran the same flow beside it in the same hour and took 7,950 CPU-s, 6,852 in
+the router (records ``flow_whole_cpu`` and ``flow_reference``, datasheet 4.6).
+
+======  ==========================  ==========================
+Pass    dd144cc: CPU-s, markers     compact: CPU-s, markers
+======  ==========================  ==========================
+0       2,570, 4,131                1,925, 2,934
+1       2,782, 374                  2,575, 349
+2       948, 200                    1,259, 207
+3       331, 8                      554, 5
+4       11, 0                       22, 0
+======  ==========================  ==========================
+
+The first pass fell by a quarter with the instances, and the passes after it did not fall at all,
+because they follow the markers that the first pass leaves. Of the compact logic's 2,934 markers,
+1,269 are M2 end-of-line keep-outs and 318 M1 spacing, at cell pins inside the rows, as in the
+release (failure note ``flow-detailed-route-cost``). The compact logic also needed more hold
+buffers: the repair after the clock tree inserted 1,773 of them, against 820 for dd144cc, and these
+instances are routed like any other; which banks they serve was not counted.
+
+Attempts
+--------
+
+1. The logic at 14,355 cells with the flow settings of the release (utilisation 45 %, density 0.65,
+   one site of padding): the run above.
+2. Placement density 0.50 in place of 0.65, the same RTL (run folder of its own, not kept).
+3. Core utilisation 30 % in place of 45 %, the same RTL (run folder of its own, not kept).
+
+The figures of attempts 2 and 3 are in the section below.
+
+Results of the placement attempts
+---------------------------------
+
+(filled from the runs)
+
+Where it stands
+---------------
+
+CI keeps ending the flow at global routing, and ``flow_violations`` stays in ``signoff/pending``
+with the figures of the recorded whole flow. The router's cost is set by the markers of its first
+pass more than by the cells, so a cheaper route needs fewer pin-access conflicts in M2 (cell
+choice, pin access settings or row spacing), not only a smaller logic.
