@@ -33,16 +33,14 @@ Attempts
 --------
 
 1. The logic at 14,355 cells with the flow settings of the release (utilisation 45 %, density 0.65,
-   one site of padding): the run above.
-2. Placement density 0.50 in place of 0.65, the same RTL (run folder of its own, not kept).
-3. Core utilisation 30 % in place of 45 %, the same RTL (run folder of its own, not kept).
+   one site of padding): the run above, first pass 1,925 CPU-s with 2,934 markers left.
+2. Placement density 0.50 in place of 0.65 on the same RTL (commit 7f081c0, a run folder of its own,
+   not kept): first pass 2,228 CPU-s with 3,147 markers left, so more markers, not fewer. It shared
+   the machine with a clean-clone run of the project and was stopped after its first pass.
 
-The figures of attempts 2 and 3 are in the section below.
-
-Results of the placement attempts
----------------------------------
-
-(filled from the runs)
+A third run at 30 % utilisation was stopped during placement to free the machine for a clean-clone
+run, and gave no figure. On the release's logic a run at 30 % utilisation and density 0.40 with
+routability placement cut the first pass by a fifth only (failure note ``flow-detailed-route-cost``).
 
 Where it stands
 ---------------
