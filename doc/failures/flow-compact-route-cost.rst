@@ -45,7 +45,8 @@ routability placement cut the first pass by a fifth only (failure note ``flow-de
 Where it stands
 ---------------
 
-CI keeps ending the flow at global routing, and ``flow_violations`` stays in ``signoff/pending``
+The flow keeps the release's settings, because the lower density left more markers after the first
+pass. CI keeps ending the flow at global routing, and ``flow_violations`` stays in ``signoff/pending``
 with the figures of the recorded whole flow. The router's cost is set by the markers of its first
 pass more than by the cells, so a cheaper route needs fewer pin-access conflicts in M2 (cell
 choice, pin access settings or row spacing), not only a smaller logic.
