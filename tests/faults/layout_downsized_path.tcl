@@ -30,9 +30,18 @@ if {[grt::have_routes]} { estimate_parasitics -global_routing } else { estimate_
 set db [ord::get_db]
 set path [lindex [find_timing_paths -path_delay max -sort_by_slack -group_path_count 1] 0]
 if {$path eq ""} { fail "no setup path" }
-set swapped 0
+# The path's instances are named before any swap, because a swap leaves the
+# timer's pin objects of that instance stale. A top-level port has no
+# instance.
+set names {}
 foreach pin [[$path path] pins] {
-    set instance [[ord::get_db_block] findInst [get_full_name [get_cells -of_objects $pin]]]
+    if {[string first "/" [get_full_name $pin]] < 0} continue
+    set name [get_full_name [get_cells -of_objects $pin]]
+    if {[lsearch -exact $names $name] < 0} { lappend names $name }
+}
+set swapped 0
+foreach name $names {
+    set instance [[ord::get_db_block] findInst $name]
     if {$instance eq "NULL" || [[$instance getMaster] isSequential]} continue
     set on_clock 0
     foreach terminal [$instance getITerms] {
