@@ -55,7 +55,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives every row of the specification at each corner, from the
-`signoff run` that `.ci/run` made on a clean clone of commit 65eafd5.
+`signoff run` that `.ci/run` made on a clean clone of commit c943719.
 Schematic figures (S) are from transistors with junction areas and estimated
 wire loads, model figures (M) from the link model built on the same run's
 block simulations at that corner, logic figures from the SystemVerilog bench
@@ -86,18 +86,18 @@ Verilator) on the model at the same corner.
 | DQS delay codes whose delay is below the previous code's (transistors) | S | 0 | 0 | 0 | 0 | ≤ 0 codes | met |
 | eye at the last linear node before the limiting stage less 14.1 x noise, that stage's minimum input and the untrimmed offsets (model) | M | 140.9 | 144.5 | 42.62 | 142.4 | ≥ 0 mV | met |
 | eye at the sampler inputs less 14.1 x noise, the sampler's minimum input and its untrimmed offset (model) | M | 665.4 | 524.1 | 720.5 | 351.8 | ≥ 0 mV | met |
-| full training of 16 bits, cold start to done (model, logic in Verilator) | M | 1.293 | 1.28 | 1.026 | 1.293 | ≤ 2 us | met |
+| full training of 16 bits, cold start to done (model, logic in Verilator) | M | 1.242 | 1.229 | 0.9744 | 1.242 | ≤ 2 us | met |
 | bits left untrained or flagged failed by the sequencer (model, logic in Verilator) | M | 0 | 0 | 0 | 0 | ≤ 0 bits | met |
 | timing margin at 1e-12, 1 ps rms random jitter and 1 mV rms noise, stretch (model estimate) | M | 0.6103 | 0.6097 | 0.5542 | 0.5984 | ≥ 0.3 UI | met (stretch) |
 | failed checks of the self-checking logic bench around the model | logic | 0 |  |  |  | ≤ 0 checks | met |
-| bench cases run: training, calibration that cannot succeed, power-down keeping codes, PRBS, registers, time-out | logic | 18 |  |  |  | ≥ 6 cases | met |
+| bench cases run: training, calibration that cannot succeed, power-down keeping codes, PRBS, registers, time-out | logic | 19 |  |  |  | ≥ 6 cases | met |
 | output bits unknown after reset in Icarus | logic | 0 |  |  |  | ≤ 0 bits | met |
 | routing and design-rule violations of the logic after the stock ASAP7 flow | L | not measured |  |  |  | ≤ 0 markers | not measured |
-| worst setup slack of the logic, slow and fast corners, 5% derate | L | 58.91 |  |  |  | ≥ 0 ps | met |
-| worst hold slack of the logic, slow and fast corners, 5% derate | L | 25 |  |  |  | ≥ 0 ps | met |
+| worst setup slack of the logic, slow and fast corners, 5% derate | L | 111.1 |  |  |  | ≥ 0 ps | met |
+| worst hold slack of the logic, slow and fast corners, 5% derate | L | 24.96 |  |  |  | ≥ 0 ps | met |
 | budget margin at the rx_af output from the front end's own runs, as the budget row (model) | M | 140.9 |  | 42.62 |  | ≥ 0 mV | met |
 
-Source: the sign-off run of commit 65eafd5.
+Source: the sign-off run of commit c943719.
 
 The logic rows run once, on the four corners' parameter files, and the flow
 rows come from the flow bench on the database of the flow that `.ci/run` runs
@@ -105,21 +105,21 @@ to global routing, timed on the global route's wire estimate with each
 corner loaded alone. The run ended SIGNOFF OPEN, with
 25 of 26 judged rows met and
 4 of 4 planted faults caught, in
-145.2 CPU-minutes (14.5 of them in the flow)
-and 44.9 minutes on 8 cores.
+138.3 CPU-minutes (10.8 of them in the flow)
+and 25.6 minutes on 8 cores.
 
 `flow_violations` is not judged in CI, because the detailed router costs more
-than the run's budget leaves (6,902 of the whole flow's
-7,974 CPU seconds). The whole flow (`make flow`) of this release
+than the run's budget leaves (6,502 of the whole flow's
+7,476 CPU seconds). The whole flow (`make flow`) of this release
 routed the logic with 0 design-rule markers
 and 0 unrouted nets, at
-+140.5 ps of setup slack (slow corner)
-and +22.5 ps of hold slack (fast corner)
-on extracted wires (`bench/flow.py` at commit a710969). The row therefore stays in
++193.6 ps of setup slack (slow corner)
+and +20.5 ps of hold slack (fast corner)
+on extracted wires (`bench/flow.py` at commit 639692d). The row therefore stays in
 `signoff/pending`, with the figures of the plan and the model that recorded
 runs found unmet. Each of those has three recorded attempts in a failure
-note, except `quiet-receiver-junctions`, found in this release and not yet
-attempted.
+note, except the rows that the list itself marks as found and not yet
+attempted or mended.
 
 The release check, `signoff run signoff/jardq.toml --release`, was run on
 the release candidate in two builds, and neither is signed off:
