@@ -38,15 +38,21 @@ Attempts
    not kept): first pass 2,228 CPU-s with 3,147 markers left, so more markers, not fewer. It shared
    the machine with a clean-clone run of the project and was stopped after its first pass.
 
-A third run at 30 % utilisation was stopped during placement to free the machine for a clean-clone
+3. Flip-flops without the 4-drive cells (``DFFHQx4`` and ``DFFLQx4`` added to the flow's
+   don't-use list, a run folder of its own, not kept): synthesis mapped 2,773 ``DFFHQNx1`` and
+   14,930 cells in all, area 1,980 µm² against 2,030. The clock tree's repair inserted 2,185 hold
+   buffers. The first pass took 2,273 CPU-s and left 2,637 markers, 10 % fewer than attempt 1, while
+   a clean-clone run of the project shared the machine.
+
+A further run at 30 % utilisation was stopped during placement to free the machine for a clean-clone
 run, and gave no figure. On the release's logic a run at 30 % utilisation and density 0.40 with
 routability placement cut the first pass by a fifth only (failure note ``flow-detailed-route-cost``).
 
 Where it stands
 ---------------
 
-The flow keeps the release's settings, because the lower density left more markers after the first
-pass. CI keeps ending the flow at global routing, and ``flow_violations`` stays in ``signoff/pending``
+The flow keeps the release's settings: the lower density left more markers after the first pass,
+and the smaller flip-flops only a tenth fewer, with the cell count at the edge of its budget. CI keeps ending the flow at global routing, and ``flow_violations`` stays in ``signoff/pending``
 with the figures of the recorded whole flow. The router's cost is set by the markers of its first
 pass more than by the cells, so a cheaper route needs fewer pin-access conflicts in M2 (cell
 choice, pin access settings or row spacing), not only a smaller logic.
