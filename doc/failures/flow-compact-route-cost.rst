@@ -42,7 +42,8 @@ Attempts
    don't-use list, a run folder of its own, not kept): synthesis mapped 2,773 ``DFFHQNx1`` and
    14,930 cells in all, area 1,980 µm² against 2,030. The clock tree's repair inserted 2,185 hold
    buffers. The first pass took 2,273 CPU-s and left 2,637 markers, 10 % fewer than attempt 1, while
-   a clean-clone run of the project shared the machine.
+   a clean-clone run of the project shared the machine. Passes 1 and 2 took 2,894 and 1,012 CPU-s
+   and left 240 and 121 markers, no cheaper than attempt 1; the run was not followed further.
 
 A further run at 30 % utilisation was stopped during placement to free the machine for a clean-clone
 run, and gave no figure. On the release's logic a run at 30 % utilisation and density 0.40 with
