@@ -531,13 +531,11 @@ module train_seq #(
           bit_at_right_q <= '0;
         end
         StStrobeFine: bit_stop_q <= '0;
+        // The deskew edges are read only behind their flags, so the
+        // flags alone restart them.
         StDeskew: begin
           bit_seen_q <= '0;
           bit_stop_q <= '0;
-          for (int i = 0; i < int'(Bits); i++) begin
-            bit_low_q[i]  <= '0;
-            bit_high_q[i] <= '0;
-          end
         end
         StVerify: bit_seen_q <= '0;
         default: ;

@@ -6,7 +6,8 @@ the release's RTL (13,530 cells, whole flow 45.4 CPU-minutes in a fast hour), an
 CPU-minutes for a logic of about 12,000 cells. The compact logic (``train_seq`` with each bit's state
 once, the gate vote per pattern shift, clock-gated FIFO rows and PRBS banks, one copy of the
 overrides) has 14,355 cells after synthesis against 24,120, and 46,372 instances after routing
-against 72,649. Its whole flow (``make flow``, 4 threads, commit f5d33a4 for the RTL and the flow
+against 72,649 (the flow bench on the dd144cc run beside it, the same count as the release's
+recorded whole flow at commit a710969). Its whole flow (``make flow``, 4 threads, commit f5d33a4 for the RTL and the flow
 settings) ended with 0 markers, +193.6 ps of setup slack at the slow corner and +20.5 ps of hold slack
 at the fast corner, but took 7,476 CPU-s, 6,502 of them in the detailed router. A clean clone of the
 release candidate dd144cc ran the same flow beside it in the same hour and took 7,950 CPU-s, 6,852 in
@@ -34,7 +35,7 @@ Attempts
 
 1. The logic at 14,355 cells with the flow settings of the release (utilisation 45 %, density 0.65,
    one site of padding): the run above, first pass 1,925 CPU-s with 2,934 markers left.
-2. Placement density 0.50 in place of 0.65 on the same RTL (commit 7f081c0, a run folder of its own,
+2. Placement density 0.50 in place of 0.65 on the same RTL (commit 2f44d17, a run folder of its own,
    not kept): first pass 2,228 CPU-s with 3,147 markers left, so more markers, not fewer. It shared
    the machine with a clean-clone run of the project and was stopped after its first pass.
 
