@@ -55,7 +55,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives every row of the specification at each corner, from the
-`signoff run` that `.ci/run` made on a clean clone of commit c943719.
+`signoff run` that `.ci/run` made on a clean clone of commit b0a1941.
 Schematic figures (S) are from transistors with junction areas and estimated
 wire loads, model figures (M) from the link model built on the same run's
 block simulations at that corner, logic figures from the SystemVerilog bench
@@ -93,11 +93,11 @@ Verilator) on the model at the same corner.
 | bench cases run: training, calibration that cannot succeed, power-down keeping codes, PRBS, registers, time-out | logic | 19 |  |  |  | ≥ 6 cases | met |
 | output bits unknown after reset in Icarus | logic | 0 |  |  |  | ≤ 0 bits | met |
 | routing and design-rule violations of the logic after the stock ASAP7 flow | L | not measured |  |  |  | ≤ 0 markers | not measured |
-| worst setup slack of the logic, slow and fast corners, 5% derate | L | 111.1 |  |  |  | ≥ 0 ps | met |
-| worst hold slack of the logic, slow and fast corners, 5% derate | L | 24.96 |  |  |  | ≥ 0 ps | met |
+| worst setup slack of the logic, slow and fast corners, 5% derate | L | 111.3 |  |  |  | ≥ 0 ps | met |
+| worst hold slack of the logic, slow and fast corners, 5% derate | L | 25.03 |  |  |  | ≥ 0 ps | met |
 | budget margin at the rx_af output from the front end's own runs, as the budget row (model) | M | 140.9 |  | 42.62 |  | ≥ 0 mV | met |
 
-Source: the sign-off run of commit c943719.
+Source: the sign-off run of commit b0a1941.
 
 The logic rows run once, on the four corners' parameter files, and the flow
 rows come from the flow bench on the database of the flow that `.ci/run` runs
@@ -105,8 +105,8 @@ to global routing, timed on the global route's wire estimate with each
 corner loaded alone. The run ended SIGNOFF OPEN, with
 25 of 26 judged rows met and
 4 of 4 planted faults caught, in
-138.3 CPU-minutes (10.8 of them in the flow)
-and 25.6 minutes on 8 cores.
+128.4 CPU-minutes (9.9 of them in the flow)
+and 37.2 minutes on 8 cores.
 
 `flow_violations` is not judged in CI, because the detailed router costs more
 than the run's budget leaves (6,502 of the whole flow's
