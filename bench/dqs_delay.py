@@ -17,7 +17,10 @@ edges in flight. The clk edges of a code are those that follow its timed
 line edges. The gate's own delay, from the strobe crossing at its input
 to the line input, is reported beside the line's. It moves with the state of
 the gate's edge counters, so steps timed on single edges from the strobe
-(strobe_max_step_ps) carry that pattern as well.
+(strobe_max_step_ps) carry that pattern as well. The far_ figures time the
+same codes from the line input to the far slice of the spine, the clock that
+the samplers see, so they also carry the clkbuf delay's change with the
+shape of the line's output edge.
 """
 
 import argparse
@@ -55,6 +58,7 @@ FINE_CODES    = 8
 SPINE         = ROOT / "spice" / "clock_spine.spice"
 SIGNALS       = ("inp", "inn", "open", "lin", "mid", "lout", "clk", "clkb", f"clk_l{SLICES}", f"clkb_l{SLICES}")
 CELLS         = ["dqs_gate", "dly_coarse", "dly_fine", "clkbuf"]
+FAR_FIGURES   = ("span_ps", "max_step_ps", "reversals", "carry_min_ps", "carry_max_ps", "fine_max_ps")
 
 
 class DelayError(Exception):
@@ -276,15 +280,16 @@ def write_table(path, rows):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["code", "coarse", "fine", "delay_ps", "rise_ps", "fall_ps",
-                      "clk_delay_ps", "clk_rise_ps", "clk_fall_ps", "far_phase_ps", "gate_ps"])
+                      "clk_delay_ps", "clk_rise_ps", "clk_fall_ps", "far_delay_ps", "far_phase_ps", "gate_ps"])
         for code, row in enumerate(rows):
             line = (row["lout_rise"] + row["lout_fall"]) / 2
             clock = (row["clk_rise"] + row["clk_fall"]) / 2
+            far = (row[f"clk_l{SLICES}_rise"] + row[f"clk_l{SLICES}_fall"]) / 2
             gate = (row["gate_rise"] + row["gate_fall"]) / 2
             out.writerow([code, code // FINE_CODES, code % FINE_CODES] +
                          [f"{value * 1e12:.4f}" for value in
                           (line, row["lout_rise"], row["lout_fall"], clock, row["clk_rise"], row["clk_fall"],
-                           row["far_phase"], gate)])
+                           far, row["far_phase"], gate)])
 
 
 def main(arguments=None):
@@ -326,8 +331,12 @@ def main(arguments=None):
     print(f"{'rise_fall_ps':<20s} = {skew[np.argmax(np.abs(skew))] * 1e12:.3f}")
     print(f"{'clk_insertion_ps':<20s} = {clock[0] * 1e12:.3f}")
     print(f"{'clk_span_ps':<20s} = {(clock[-1] - clock[0]) * 1e12:.3f}")
-    far = (found[0][f"clk_l{SLICES}_rise"] + found[0][f"clk_l{SLICES}_fall"]) / 2
-    print(f"{'far_insertion_ps':<20s} = {far * 1e12:.3f}")
+    far = np.array([(row[f"clk_l{SLICES}_rise"] + row[f"clk_l{SLICES}_fall"]) / 2 for row in found])
+    print(f"{'far_insertion_ps':<20s} = {far[0] * 1e12:.3f}")
+    at_samplers = figures(far)
+    for name in FAR_FIGURES:
+        value = at_samplers[name]
+        print(f"{'far_' + name:<20s} = {value:.3f}" if isinstance(value, float) else f"{'far_' + name:<20s} = {value}")
     print(f"{'far_phase_code0_ps':<20s} = {phase[0] * 1e12:.3f}")
     print(f"{'far_phase_worst_ps':<20s} = {phase[np.argmax(np.abs(phase))] * 1e12:.3f}")
     # strobe at the gate input to line output, single timed edges as they fall
