@@ -10,7 +10,9 @@ T {inverters} 380 -80 0 0 0.25 0.25 {}
 T {4 fins: buffers the coarse mux from the loaded pair} 480 -10 0 0 0.2 0.2 {}
 T {10 fins: seven steps just under one tap} 480 190 0 0 0.2 0.2 {}
 T {10 fins: seven steps just under one tap} 480 390 0 0 0.2 0.2 {}
-T {8 fins: drives the clkbuf input gate} 480 590 0 0 0.2 0.2 {}
+T {restoring stages: clkbuf sees one edge at every code} 480 590 0 0 0.2 0.2 {}
+T {6 fins: light load on d keeps seven steps under a tap hot and fast} 480 790 0 0 0.2 0.2 {}
+T {11 up, 13 down: drives the clkbuf input gate, no added high time} 480 990 0 0 0.2 0.2 {}
 T {loads on b, one unit per code weight} 800 -80 0 0 0.25 0.25 {}
 T {3+3 fins on a net of its own: tracks the tap wire} 900 190 0 0 0.2 0.2 {}
 T {loads on c, one unit per code weight} 1640 -80 0 0 0.25 0.25 {}
@@ -85,13 +87,33 @@ C {lab_pin.sym} 440 500 0 0 {name=l48 lab=vss}
 C {pfet.sym} 420 600 0 0 {name=Nf3p model=pmos_lvt nfin=8}
 C {lab_pin.sym} 440 570 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 400 600 0 0 {name=l50 lab=c}
-C {lab_pin.sym} 440 630 0 0 {name=l51 lab=out}
+C {lab_pin.sym} 440 630 0 0 {name=l51 lab=d}
 C {lab_pin.sym} 440 600 0 0 {name=l52 lab=vdd}
 C {nfet.sym} 420 700 0 0 {name=Nf3n model=nmos_lvt nfin=8}
-C {lab_pin.sym} 440 670 0 0 {name=l53 lab=out}
+C {lab_pin.sym} 440 670 0 0 {name=l53 lab=d}
 C {lab_pin.sym} 400 700 0 0 {name=l54 lab=c}
 C {lab_pin.sym} 440 730 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 440 700 0 0 {name=l56 lab=vss}
+C {pfet.sym} 420 800 0 0 {name=Nf4p model=pmos_lvt nfin=6}
+C {lab_pin.sym} 440 770 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 400 800 0 0 {name=l282 lab=d}
+C {lab_pin.sym} 440 830 0 0 {name=l283 lab=e}
+C {lab_pin.sym} 440 800 0 0 {name=l284 lab=vdd}
+C {nfet.sym} 420 900 0 0 {name=Nf4n model=nmos_lvt nfin=6}
+C {lab_pin.sym} 440 870 0 0 {name=l285 lab=e}
+C {lab_pin.sym} 400 900 0 0 {name=l286 lab=d}
+C {lab_pin.sym} 440 930 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 440 900 0 0 {name=l288 lab=vss}
+C {pfet.sym} 420 1000 0 0 {name=Nf5p model=pmos_lvt nfin=11}
+C {lab_pin.sym} 440 970 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} 400 1000 0 0 {name=l290 lab=e}
+C {lab_pin.sym} 440 1030 0 0 {name=l291 lab=out}
+C {lab_pin.sym} 440 1000 0 0 {name=l292 lab=vdd}
+C {nfet.sym} 420 1100 0 0 {name=Nf5n model=nmos_lvt nfin=13}
+C {lab_pin.sym} 440 1070 0 0 {name=l293 lab=out}
+C {lab_pin.sym} 400 1100 0 0 {name=l294 lab=e}
+C {lab_pin.sym} 440 1130 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 440 1100 0 0 {name=l296 lab=vss}
 C {nfet.sym} 840 0 0 0 {name=Nb0_0sn model=nmos_lvt nfin=1}
 C {lab_pin.sym} 860 -30 0 0 {name=l57 lab=b}
 C {lab_pin.sym} 820 0 0 0 {name=l58 lab=c0}
