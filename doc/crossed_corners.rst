@@ -15,7 +15,8 @@ ff the reverse, and ss_wire2x doubles the wire load of ss. A block can be at
 its worst where the parameters part company, so each block bench was also run
 at four crossed corners inside the specification's ranges (0.665 to 0.735 V,
 0 to 105 °C, ASAP7 tt, ss and ff models, rscale and cscale 0.85 to 1.15,
-wirek 1). They are defined with their reasons in ``bench/crossed.toml``.
+wirek 1), and the strobe delay line at a fifth, ff_hot_high. They are defined
+with their reasons in ``bench/crossed.toml``.
 ``jardq.spice.corner()`` looks a name up in the limits file first and then in
 that file, and a name found in both is an error. The crossed corners are not
 sign-off corners, and CI judges no row at them.
@@ -60,6 +61,13 @@ The crossed corners are listed below.
      - 1.15
      - fast gates with large R and C, where RC loads outweigh the gates that
        should track them
+   * - ff_hot_high
+     - ff
+     - 0.735
+     - 105
+     - 0.85
+     - fast devices hot at the high supply, where the switched fine loads of
+       the strobe line gain most on its coarse taps
 
 2. Runs
 =======
@@ -91,7 +99,7 @@ Run                 Bench and arguments                             Corners
 ``front``           ``bench/front_tb.py``                           all four
 ``rx_offset``       ``bench/rx_offset.py --seeds 10``               ss_fast_passives, ff_slow_passives
 ``dqs_delay``       ``bench/dqs_delay.py``                          ff_hot_low, ss_fast_passives,
-                                                                    ff_slow_passives
+                                                                    ff_slow_passives, ff_hot_high
 ``dqs_gate_tap``    ``bench/dqs_gate_tb.py tap``                    all four
 ``dqs_gate_clear``  ``bench/dqs_gate_tb.py clear``                  all four
 ``strobe_duty``     ``bench/line/strobe_duty.py --codes 0,64,127``  all four
@@ -99,9 +107,11 @@ Run                 Bench and arguments                             Corners
 
 The set was cut to save CPU. ``rx_offset`` ran 10 seeds of each receiver
 (the sign-off run uses 50) and only at the two corners that cross the
-passives, where the ``rx_af`` gain moves most. ``dqs_delay`` first ran at the
-same two corners, which repeat ss and ff because the line holds no resistor
-or capacitor, and then at ff_hot_low. It did not run at ss_cold.
+passives, where the ``rx_af`` gain moves most. ``dqs_delay`` ran at the same
+two corners, which repeat ss and ff because the line holds no resistor or
+capacitor, and at ff_hot_low and ff_hot_high, where the carry step is least.
+It did not run at ss_cold. "All four" in the table means the first four
+corners.
 ``strobe_duty`` timed three codes instead of nine. Of the read-gate bench
 only the tap and clear parts ran. The idle part, which costs three runs of
 about two CPU minutes at each corner, did not run, nor did the noise,
@@ -113,12 +123,14 @@ strobe cells were netlisted only after their last changes:
 .. code-block:: text
 
    scripts/crossed.py --group settled
-   scripts/crossed.py --group strobe
-   scripts/crossed.py --run dqs_delay --corner ff_hot_low --slots 1
    scripts/crossed.py --run deskew --slots 1
+   scripts/crossed.py --group strobe --run dqs_delay --run strobe_duty
+   scripts/crossed.py --run dqs_gate_clear
+   scripts/crossed.py --run dqs_gate_tap
 
-The last two ran side by side, one ngspice process each. The deskew ran
-again because its fixed section changed after the first group.
+The deskew ran again because its fixed section changed after the first
+group. The strobe runs were made after ``dly_fine`` gained its restoring
+stages.
 
 The deskew at ss_cold ran after its bench moved to a ``uic`` start, as
 ``bench/deskew_tb.py --corner ss_cold --work build/crossed_f/deskew_after_ss_cold``
@@ -130,8 +142,9 @@ ss_wire2x before and after the change, and gave the same figures.
 
 Each run records the commit and the digest of every netlist at its start, and
 none of them changed under a run that uses it. The table gives the tree that
-each group ran on. Between the groups only ``d2c_dqs`` (output stage
-balanced) and ``deskew`` (fixed section shortened) changed.
+each group ran on. Between them ``d2c_dqs`` (output stage balanced),
+``deskew`` (fixed section shortened) and ``dly_fine`` (restoring stages)
+changed.
 
 ==============================  =======  ===============  ============================
 Runs                            Commit   Netlisted (UTC)  Tree against the commit
@@ -139,10 +152,10 @@ Runs                            Commit   Netlisted (UTC)  Tree against the commi
 ``demux4``, ``sampler``,        566a964  05:56            a comment edit in ``demux4``
 ``front``, ``rx_offset``,
 first ``deskew``
-``dqs_delay``, ``dqs_gate``,    4f73bee  06:56            clean
-``strobe_duty``
-``dqs_delay`` at ff_hot_low,    4ec5241  07:22            clean
-second ``deskew``
+second ``deskew``               4ec5241  07:22            clean
+``dqs_delay``, ``dqs_gate``,    95b11db  18:32 to 19:23   clean; the clear and tap runs
+``strobe_duty``                                           started at 83467df, which
+                                                          changed documents alone
 ==============================  =======  ===============  ============================
 
 The DQS offsets of section 3.5 therefore come from ``d2c_dqs`` before its
@@ -152,7 +165,8 @@ output stage was balanced, while the gate and duty runs use the balanced cell.
 -------------------------
 
 The locked-corner columns of section 3 come from the jardq read path
-datasheet, section 5, where it gives the figure for the same cell. The
+datasheet, section 5, where it gives the figure for the same cell, and those
+of the strobe line from the same bench on the netlists of commit 95b11db. The
 sampler and front-end columns were run here with the same commands at the
 locked corners on the netlists of the first group, because the datasheet
 holds no sampler figure and its front-end figures predate the balanced
@@ -161,12 +175,13 @@ holds no sampler figure and its front-end figures predate the balanced
 2.4 CPU
 -------
 
-The runs of section 2.1 took 7171 CPU seconds (about 120 minutes) in all,
+The runs behind section 3 took 5807 CPU seconds (about 97 minutes) in all,
 as the table gives. Beside them the first deskew runs took 510 s, the
-locked-corner sampler and front-end runs 585 s, and three short diagnostic
-runs of the deskew deck at ss_cold about 120 s, so about 8390 CPU seconds (140
-minutes) were spent, over twice the hour that the set was sized for.
-``demux4`` alone costs about 8 CPU minutes a corner.
+locked-corner sampler and front-end runs 585 s, three short diagnostic runs
+of the deskew deck at ss_cold about 120 s, and the strobe runs made before
+``dly_fine`` changed 3312 s, so about 10300 CPU seconds (about 172 minutes)
+were spent. ``demux4`` alone costs about 8 CPU minutes a corner. The strobe
+runs were made on a faster hour of the machine than the others.
 
 ==================  ====  =======
 Run                 Runs  CPU (s)
@@ -176,11 +191,11 @@ Run                 Runs  CPU (s)
 ``sampler``         4     591
 ``front``           4     128
 ``rx_offset``       2     130
-``dqs_delay``       3     1382
-``dqs_gate_tap``    4     706
-``dqs_gate_clear``  4     631
-``strobe_duty``     4     593
-total               33    7171
+``dqs_delay``       4     1049
+``dqs_gate_tap``    4     339
+``dqs_gate_clear``  4     273
+``strobe_duty``     4     286
+total               34    5807
 ==================  ====  =======
 
 3. Results
@@ -335,28 +350,35 @@ case than fifty.
 ---------------------
 
 ``bench/dqs_delay.py`` runs all 128 codes of ``dly_coarse`` and ``dly_fine``
-in one transient, driven by a 4-fin inverter and loaded by ``clkbuf`` on the
-spine. The carry step is the step from code 8k+7 to 8k+8, T is the coarse tap
-and F the fine step. The locked columns are from the datasheet, section 5.3.
+in one transient, driven by ``dqs_gate`` and loaded by ``clkbuf`` on the
+spine, and times each code from the line input to the line output and to the
+far slice of the spine. The carry step is the step from code 8k+7 to 8k+8, T
+is the coarse tap and F the fine step. The locked columns are from the same
+bench on the netlists of commit 95b11db.
 
-=======================  =====  =====  =====  =========  ==========  ================  ================
-Figure                   tt     ss     ff     ss_wire2x  ff_hot_low  ss_fast_passives  ff_slow_passives
-=======================  =====  =====  =====  =========  ==========  ================  ================
-span (ps)                144.2  195.4  113.9  248.6      137.2       195.4             113.9
-largest step (ps)        1.38   1.81   1.13   2.43       1.35        1.81              1.13
-reversals                0      0      0      0          0           0                 0
-least carry step (ps)    0.58   0.99   0.25   1.80       0.20        0.99              0.25
-largest carry step (ps)  1.16   1.70   0.58   2.43       0.62        1.70              0.58
-coarse tap T (ps)        9.06   12.29  7.14   15.66      8.60        12.29             7.14
-fine step F (ps)         1.19   1.59   0.97   1.96       1.18        1.58              0.97
-T − 7F (ps)              0.75   1.19   0.36   1.98       0.35        1.19              0.36
-=======================  =====  =====  =====  =========  ==========  ================  ================
+=============================  =====  =====  =====  =========  ==========  ================  ================  ===========
+Figure                         tt     ss     ff     ss_wire2x  ff_hot_low  ss_fast_passives  ff_slow_passives  ff_hot_high
+=============================  =====  =====  =====  =========  ==========  ================  ================  ===========
+span (ps)                      144.1  195.4  113.9  248.7      137.1       195.4             113.9             124.8
+largest step (ps)              1.39   1.83   1.13   2.37       1.35        1.83              1.13              1.26
+reversals                      0      0      0      0          0           0                 0                 0
+least carry step (ps)          0.61   0.98   0.34   1.91       0.27        0.98              0.34              0.20
+largest carry step (ps)        1.22   1.66   0.67   2.37       0.68        1.66              0.67              0.38
+coarse tap T (ps)              9.06   12.29  7.15   15.68      8.60        12.29             7.15              7.82
+fine step F (ps)               1.18   1.58   0.95   1.94       1.16        1.58              0.95              1.07
+T − 7F (ps)                    0.84   1.26   0.46   2.12       0.45        1.26              0.46              0.31
+far slice, largest step (ps)   1.39   1.86   1.13   2.40       1.36        1.84              1.14              1.25
+far slice, reversals           0      0      0      0          0           0                 0                 0
+far slice, least carry (ps)    0.61   0.99   0.34   1.81       0.26        0.98              0.34              0.20
+far slice, largest carry (ps)  1.22   1.61   0.67   2.27       0.68        1.64              0.66              0.38
+=============================  =====  =====  =====  =========  ==========  ================  ================  ===========
 
 The line holds no resistor or capacitor of its own, so ss_fast_passives and
-ff_slow_passives repeat ss and ff within the rounding of the datasheet.
-ff_hot_low keeps the span, the largest step and the order of the codes inside
-the specification's rows. Its least carry step of 0.20 ps is the smallest of
-any corner, below the 0.25 ps of ff, so a reversal would appear there first.
+ff_slow_passives repeat ss and ff at the line output. Every corner keeps the
+span, the largest step and the order of the codes inside the specification's
+rows, at the line output and at the far slice. The least carry step is
+smallest at ff_hot_high, 0.20 ps at the far slice (failure note
+``dly-fine-carry-fast-hot``).
 
 3.7 Read gate
 -------------
@@ -365,17 +387,16 @@ any corner, below the 0.25 ps of ff, so a reversal would appear there first.
 ``bench/dqs_gate_tb.py clear`` runs a latch that powers up open and is
 cleared, a gate three strobe cycles late that hangs and is cleared, and an
 on-time 32-bit read at strobe code 127, through the whole strobe path with the
-channel. The locked columns are from the datasheet, section 5.4, whose burst
-runs used ``d2c_dqs`` before its output was balanced.
+channel. The locked columns are from the datasheet, section 5.4.
 
 The tap figures are listed below.
 
 ============================  ====  ====  ====  =========  =======  ==========  ================  ================
 Figure                        tt    ss    ff    ss_wire2x  ss_cold  ff_hot_low  ss_fast_passives  ff_slow_passives
 ============================  ====  ====  ====  =========  =======  ==========  ================  ================
-gate tap at code 0 (ps)       110   140   89    160        135      101         126               104
-largest fine step (ps)        42.3  60.4  30.1  63.0       57.1     32.0        36.9              51.2
-tap span, codes 0 to 63 (ps)  2611  3719  1847  3765       3535     1976        2303              3136
+gate tap at code 0 (ps)       100   126   82    143        121      91          112               96
+largest fine step (ps)        41.9  60.0  29.8  62.5       56.9     31.8        36.5              50.8
+tap span, codes 0 to 63 (ps)  2575  3686  1813  3726       3503     1936        2259              3105
 ============================  ====  ====  ====  =========  =======  ==========  ================  ================
 
 The clear and burst figures, at strobe code 127 and gate code 8, are listed
@@ -385,11 +406,11 @@ below.
 Figure                            tt   ss   ff   ss_wire2x  ss_cold  ff_hot_low  ss_fast_passives  ff_slow_passives
 ================================  ===  ===  ===  =========  =======  ==========  ================  ================
 ``gate_clr`` to gate shut (ps)    41   52   34   62         49       39          52                34
-gate open before edge 0 (ps)      217  211  217  204        227      216         208               236
+gate open before edge 0 (ps)      226  222  224  217        229      217         209               238
 rising edges passed, 32-bit read  19   19   19   19         19       19          19                19
-close before rising edge 19 (ps)  70   58   76   49         66       72          62                78
-``rstn`` fall after close (ps)    667  869  492  903        871      501         530               831
-shortest div2 pulse (ps)          193  189  196  185        190      194         190               196
+close before rising edge 19 (ps)  72   62   77   53         65       72          62                78
+``rstn`` fall after close (ps)    666  869  492  903        871      501         530               831
+shortest div2 pulse (ps)          193  189  196  183        189      194         190               196
 first edge through a late gate    3    3    3    3          3        3           3                 3
 ================================  ===  ===  ===  =========  =======  ==========  ================  ================
 
@@ -397,7 +418,7 @@ Every check of the bench passes at every crossed corner. The taps rise with
 the code, the fine step stays under the plan's 75 ps and the span over its
 1.6 ns, and the clear, the late gate and the on-time read behave as at the
 locked corners. The tap is an RC delay, so its span at ss_fast_passives is
-1.4 ns shorter than at ss, and ff_hot_low (1976 ps) comes nearest to the
+1.4 ns shorter than at ss, and ff_hot_low (1936 ps) comes nearest to the
 1.6 ns.
 
 3.8 Strobe duty
@@ -412,41 +433,46 @@ and the far-slice phase (clkb rise less clk rise less half a period at slice
 ==========================  =======  ==========  ================  ================
 Figure                      ss_cold  ff_hot_low  ss_fast_passives  ff_slow_passives
 ==========================  =======  ==========  ================  ================
-``d2c_dqs`` output, code 0  0.42     0.59        1.12              -0.16
-gate output, code 0         1.54     1.16        1.52              1.41
-line output, code 0         1.61     1.21        1.69              1.50
-clk at ``clkbuf``, code 0   2.13     0.92        3.02              0.89
-clkb at ``clkbuf``, code 0  3.00     0.88        4.67              0.56
-far-slice phase, code 0     3.09     1.29        4.32              1.01
-far-slice phase, code 64    2.83     0.96        3.51              1.04
-far-slice phase, code 127   3.14     1.30        3.95              1.34
+``d2c_dqs`` output, code 0  0.48     0.69        1.16              -0.30
+gate output, code 0         1.40     1.05        1.47              1.47
+line output, code 0         1.14     0.72        1.34              1.12
+clk at ``clkbuf``, code 0   1.44     0.28        2.51              0.35
+clkb at ``clkbuf``, code 0  2.31     0.23        4.15              0.02
+far-slice phase, code 0     2.39     0.64        3.80              0.49
+far-slice phase, code 64    1.89     0.28        3.00              0.36
+far-slice phase, code 127   2.07     0.54        3.34              0.51
 ==========================  =======  ==========  ================  ================
 
 The far-slice phase is over the 2.6 ps that the plan's timing budget gives
-the strobe duty at ss_cold and ss_fast_passives, and within 1.34 ps at the
-fast crossed corners. Most of it is added by the clkb side of ``clkbuf`` and
-by the gate's output stage. The datasheet, section 5.3, gives +4.2 to +6.6 ps
-at ss_wire2x for the whole path with the balanced stage, so the crossed
-corners add no new cause.
+the strobe duty at ss_fast_passives, within it at ss_cold, and within 0.64 ps
+at the fast crossed corners. Most of it is added by the clkb side of
+``clkbuf`` and by the gate's output stage, while the restoring stages of
+``dly_fine`` take a little of it away.
 
-On the current netlists the same bench gives a far-slice phase of 1.73 to
-2.02 ps at tt, 0.75 to 1.02 ps at ff, 4.19 to 5.00 ps at ss and 4.99 to
-5.97 ps at ss_wire2x over the three codes, so tt and ff meet the 2.6 ps and
-the slow locked corners do not.
+On the same netlists the bench gives a far-slice phase of 0.93 to 1.24 ps at
+tt, 0.00 to 0.15 ps at ff, 3.56 to 4.41 ps at ss and 4.13 to 5.25 ps at
+ss_wire2x over the three codes, so tt and ff meet the 2.6 ps and the slow
+locked corners do not. The crossed corners add no new cause.
 
 4. Misses
 =========
 
 No row of the specification was missed at a crossed corner. The worst DQ
 offset is 7.60 mV against 25 mV, and the delay line keeps a span of at least
-113.9 ps, a largest step of at most 1.81 ps and no reversal. The cases
-below stopped or missed a figure of the plan.
+113.9 ps, a largest step of at most 1.84 ps and no reversal, at its output
+and at the far slice. The cases below stopped or missed a figure of the plan.
 
 - The ``sampler`` clock pin is 1.04 fF at ff_hot_low and 1.07 fF at
   ff_slow_passives, against the plan's 1 fF (ff gives 1.07 fF).
-- The strobe's far-slice phase is 2.83 to 3.14 ps at ss_cold and 3.51 to
-  4.32 ps at ss_fast_passives, against the 2.6 ps of the plan's timing
-  budget.
+- The strobe's far-slice phase is 3.00 to 3.80 ps at ss_fast_passives,
+  against the 2.6 ps of the plan's timing budget.
+- On the netlists of commit 95b11db, and on those of commit dd2cc18 before
+  the change of ``dly_fine``, ``bench/front_tb.py`` and the front-end run of
+  the lane bench stop at ff_slow_passives, because ngspice finds no
+  operating point for the front-end deck (the bias nodes go to NaN). The
+  front-end column of section 3.4 at that corner is from the netlists of the
+  first group, and the lane bench does not run there
+  (``front-op-ff-slow-passives`` in ``signoff/pending``).
 
 The ``rx_af`` gain of 11.48 dB at ss_fast_passives, under the 12 dB of the
 plan's amplitude budget, was met by the loads of section 3.4, and the deskew

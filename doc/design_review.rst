@@ -626,3 +626,25 @@ found the faults below. Each entry gives the test or run that now covers it.
      - The generator keeps fenced blocks as written, and fails on a fence
        that is not closed.
      - ``tests/test_datasheet.py``.
+
+1.9 Later findings
+------------------
+
+A run of the strobe line at fast devices, hot and at the high supply, found
+the fault below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 45
+     - At ff_hot_high the strobe delay at the far slice stepped back at
+       every carry, because the ``clkbuf`` delay followed the fine load.
+     - Reversals of up to 0.26 ps.
+     - A restoring inverter pair in ``dly_fine``.
+     - ``dqs_far_monotonic``; crossed ``dqs_delay``.
