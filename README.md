@@ -41,7 +41,7 @@ fine delay line and buffered onto a spine driven from its middle.
 | `demux4` | 1:4 of one sampler, retimed to div4 | `design/demux4.sch` |
 | `dqs_gate` | read gate with a 6-bit coarse and fine delay, `gate_clr`, `gate_open` and divider reset | `design/dqs_gate.sch` |
 | `dly_coarse` | four binary stages of 1, 2, 4 and 8 inverter pairs with 2:1 muxes | `design/dly_coarse.sch` |
-| `dly_fine` | 3-bit switched gate-capacitance loads | `design/dly_fine.sch` |
+| `dly_fine` | 3-bit switched gate-capacitance loads and a restoring pair of inverters | `design/dly_fine.sch` |
 | `clkbuf` | complementary clk and clkb onto the spine | `design/clkbuf.sch` |
 | `clkdiv` | div2 and div4 for the demuxes and the RTL | `design/clkdiv.sch` |
 
@@ -55,7 +55,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives every row of the specification at each corner, from the
-`signoff run` that `.ci/run` made on a clean clone of commit 336484d.
+`signoff run` that `.ci/run` made on a clean clone of commit a88d375.
 Schematic figures (S) are from transistors with junction areas and estimated
 wire loads, model figures (M) from the link model built on the same run's
 block simulations at that corner, logic figures from the SystemVerilog bench
@@ -71,24 +71,24 @@ Verilator) on the model at the same corner.
 | PRBS7 bit errors at 10 Gb/s, typical corner (transistors) | S | 0 |  |  |  | ≤ 0 bits | met |
 | PRBS7 bit errors at 10 Gb/s, every corner (transistors) | S | 0 | 0 | 0 | 0 | ≤ 0 bits | met |
 | bits of the burst after power-down exit compared with those sent (transistors) | S | 128 | 128 | 128 | 128 | ≥ 127 bits | met |
-| eye height at the sampler inputs, differential (transistors) | S | 1370 | 1304 | 1439 | 1312 | ≥ 100 mV | met |
-| eye width at the sampler inputs, deskew at its trained code (transistors) | S | 0.8417 | 0.7868 | 0.7734 | 0.7607 | ≥ 0.55 UI | met |
-| eye width at the sampler inputs, stretch (transistors) | S | 0.8417 | 0.7868 | 0.7734 | 0.7607 | ≥ 0.65 UI | met (stretch) |
-| distance of the trained sampling point from the eye centre (transistors) | S | 0.0134 | 0.0187 | 0.0216 | 0.037 | ≤ 0.08 UI | met |
-| power-down exit to the first correct bit (transistors) | S | 3.78 | 3.853 | 3.736 | 3.911 | ≤ 10 ns | met |
-| receive energy per bit, termination and RTL excluded, strobe path over 16 bits (transistors) | S | 0.0446 |  |  |  | ≤ 0.3 pJ/bit | met |
-| model against transistors on eye height | M | 2.12 | 1.72 | 2.09 | 0.92 | ≤ 20 % | met |
-| model against transistors on eye width | M | 2.68 | 5.65 | 1.32 | 8.47 | ≤ 20 % | met |
+| eye height at the sampler inputs, differential (transistors) | S | 1370 | 1303 | 1437 | 1310 | ≥ 100 mV | met |
+| eye width at the sampler inputs, deskew at its trained code (transistors) | S | 0.8423 | 0.785 | 0.7716 | 0.7707 | ≥ 0.55 UI | met |
+| eye width at the sampler inputs, stretch (transistors) | S | 0.8423 | 0.785 | 0.7716 | 0.7707 | ≥ 0.65 UI | met (stretch) |
+| distance of the trained sampling point from the eye centre (transistors) | S | 0.0137 | 0.0288 | 0.018 | 0.0449 | ≤ 0.08 UI | met |
+| power-down exit to the first correct bit (transistors) | S | 3.781 | 3.854 | 3.736 | 3.912 | ≤ 10 ns | met |
+| receive energy per bit, termination and RTL excluded, strobe path over 16 bits (transistors) | S | 0.0447 |  |  |  | ≤ 0.3 pJ/bit | met |
+| model against transistors on eye height | M | 2.13 | 1.86 | 2.2 | 1.04 | ≤ 20 % | met |
+| model against transistors on eye width | M | 2.12 | 6.45 | 1.63 | 7.72 | ≤ 20 % | met |
 | DQ receiver input-referred offset before trim, worst of the mismatch run (transistors) | S | 6.6 | 7.315 | 6.6 | 7.311 | ≤ 25 mV | met |
 | seeds in the mismatch run, 15 mV sigma for one fin over sqrt(fins) (transistors) | S | 50 | 50 | 50 | 50 | ≥ 50 samples | met |
-| DQS delay span over all codes (transistors) | S | 144.2 | 195.5 | 114 | 248.8 | ≥ 100 ps | met |
-| largest DQS delay step between adjacent codes (transistors) | S | 1.393 | 1.833 | 1.143 | 2.336 | ≤ 3 ps | met |
+| DQS delay span over all codes (transistors) | S | 144.1 | 195.4 | 113.9 | 248.7 | ≥ 100 ps | met |
+| largest DQS delay step between adjacent codes (transistors) | S | 1.386 | 1.833 | 1.133 | 2.374 | ≤ 3 ps | met |
 | DQS delay codes whose delay is below the previous code's (transistors) | S | 0 | 0 | 0 | 0 | ≤ 0 codes | met |
 | eye at the last linear node before the limiting stage less 14.1 x noise, that stage's minimum input and the untrimmed offsets (model) | M | 140.9 | 144.5 | 42.62 | 142.4 | ≥ 0 mV | met |
-| eye at the sampler inputs less 14.1 x noise, the sampler's minimum input and its untrimmed offset (model) | M | 665.4 | 524.1 | 720.5 | 351.8 | ≥ 0 mV | met |
-| full training of 16 bits, cold start to done (model, logic in Verilator) | M | 1.242 | 1.229 | 0.9744 | 1.242 | ≤ 2 us | met |
+| eye at the sampler inputs less 14.1 x noise, the sampler's minimum input and its untrimmed offset (model) | M | 665.4 | 524.1 | 720.5 | 351.9 | ≥ 0 mV | met |
+| full training of 16 bits, cold start to done (model, logic in Verilator) | M | 1.242 | 1.229 | 0.9744 | 1.243 | ≤ 2 us | met |
 | bits left untrained or flagged failed by the sequencer (model, logic in Verilator) | M | 0 | 0 | 0 | 0 | ≤ 0 bits | met |
-| timing margin at 1e-12, 1 ps rms random jitter and 1 mV rms noise, stretch (model estimate) | M | 0.6103 | 0.6097 | 0.5542 | 0.5984 | ≥ 0.3 UI | met (stretch) |
+| timing margin at 1e-12, 1 ps rms random jitter and 1 mV rms noise, stretch (model estimate) | M | 0.6151 | 0.6138 | 0.5485 | 0.601 | ≥ 0.3 UI | met (stretch) |
 | failed checks of the self-checking logic bench around the model | logic | 0 |  |  |  | ≤ 0 checks | met |
 | bench cases run: training, calibration that cannot succeed, power-down keeping codes, PRBS, registers, time-out | logic | 19 |  |  |  | ≥ 6 cases | met |
 | output bits unknown after reset in Icarus | logic | 0 |  |  |  | ≤ 0 bits | met |
@@ -96,17 +96,19 @@ Verilator) on the model at the same corner.
 | worst setup slack of the logic, slow and fast corners, 5% derate | L | 111.3 |  |  |  | ≥ 0 ps | met |
 | worst hold slack of the logic, slow and fast corners, 5% derate | L | 25.03 |  |  |  | ≥ 0 ps | met |
 | budget margin at the rx_af output from the front end's own runs, as the budget row (model) | M | 140.9 |  | 42.62 |  | ≥ 0 mV | met |
+| largest DQS delay step between adjacent codes at the far slice of the clock spine (transistors) | S | 1.389 | 1.862 | 1.13 | 2.395 | ≤ 3 ps | met |
+| DQS delay codes whose delay at the far slice of the clock spine is below the previous code's (transistors) | S | 0 | 0 | 0 | 0 | ≤ 0 codes | met |
 
-Source: the sign-off run of commit 336484d.
+Source: the sign-off run of commit a88d375.
 
 The logic rows run once, on the four corners' parameter files, and the flow
 rows come from the flow bench on the database of the flow that `.ci/run` runs
 to global routing, timed on the global route's wire estimate with each
 corner loaded alone. The run ended SIGNOFF OPEN, with
-25 of 26 judged rows met and
+27 of 28 judged rows met and
 4 of 4 planted faults caught, in
-111.4 CPU-minutes (9.4 of them in the flow)
-and 32.1 minutes on 8 cores.
+52.4 CPU-minutes (5.0 of them in the flow)
+and 10.3 minutes on 8 cores.
 
 `flow_violations` is not judged in CI, because the detailed router costs more
 than the run's budget leaves (on the compact logic it took 6,502 of the whole flow's
@@ -121,17 +123,17 @@ runs found unmet. Each of those has three recorded attempts in a failure
 note.
 
 The release check, `signoff run signoff/jardq.toml --release`, was run once
-on commit 336484d, whose sources are those of this release (the commits
-after it change only the datasheet, this README, two failure notes and the
-wording of `signoff/pending`), in a
-clean clone with the database of the whole flow of this RTL (the
-`flow_whole` record) in place of CI's global-route database. Its last line:
+on commit 336484d, in a clean clone with the database of the whole flow of
+this RTL (the `flow_whole` record) in place of CI's global-route database.
+The RTL and the flow are unchanged since, but `dly_fine` has since gained its
+restoring stages and the rows `dqs_far_step` and `dqs_far_monotonic` were
+added, and the release check was not run again on them. Its last line:
 
 ```
 SIGNOFF FAIL jardq (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-Every row of the specification was met (26 of 26; `flow_violations` 0
+On 336484d every row of the specification was met (26 of 26; `flow_violations` 0
 markers, `flow_setup` +180.88 ps, `flow_hold` +20.48 ps) and the four planted
 faults were caught, the layout fault on the routed database among them. The
 one failed item is the pending row of `flow_violations`: with the routed
