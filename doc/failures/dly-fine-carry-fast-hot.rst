@@ -42,16 +42,17 @@ Those decks are not kept. The attempts below were then run on the project's benc
    corners. It was not taken.
 2. Second stage of 11 fins up and 13 down, taken. The same strobe duty bench gave 3.56 to 4.41 ps
    at ss, 4.13 to 5.25 ps at ss_wire2x and 0.00 to 0.15 ps at ff (0.59 to 0.81 ps before).
-3. Second stages of 9, 10 and 12 up with 13 down were run on the strobe duty bench and the line
-   mismatch bench at ff and ss_wire2x. They gave 6.15, 6.33 and 6.05 ps of far-slice phase at
-   ss_wire2x and kept more of the phase at ff (0.76, 0.77 and 0.49 ps), so none improves on the
-   taken size.
+3. Second stages of 9 and 10 fins each way, and of 12 up with 13 down, were run on the strobe
+   duty bench and the line mismatch bench at ff and ss_wire2x. They gave 6.15, 6.33 and 6.05 ps
+   of far-slice phase at ss_wire2x and kept more of the phase at ff (0.76, 0.77 and 0.49 ps), so
+   none improves on the taken size.
 
-The screening decks also showed that a 4-fin first stage leaves 0.33 ps more at the least carry of
-ff_hot_high but adds 0.3 ps to the largest carry at ss_wire2x, where the line mismatch bench's
-nominal carry is already 2.84 ps, that all fine loads on one node leave the ss_wire2x carry over
-3 ps, and that a 16-fin last fine inverter without the restoring pair keeps most of the shift of
-``clkbuf``.
+The screening decks set the first stage. With it at 8, 6, 4 and 3 fins the least carry at
+ff_hot_high was 0.13, 0.23, 0.33 and 0.38 ps and the largest carry at ss_wire2x 2.41, 2.57, 2.71
+and 2.78 ps, so a lighter stage buys margin hot and fast only with more step at ss_wire2x, where
+the line mismatch bench's nominal carry is 2.84 ps with the taken size. The same decks showed that
+all fine loads on one node leave the ss_wire2x carry over 3 ps, and that a 16-fin last fine
+inverter without the restoring pair keeps most of the shift of ``clkbuf``.
 
 The sharper input edge moves the ``clkbuf`` figures of ``bench/line/line_mismatch.py``, which
 drives ``dly_fine`` at code 0 from an ideal edge. Its worst part at ff now reads −1.14 ps of own
