@@ -12,7 +12,7 @@ T {10 fins: seven steps just under one tap} 480 190 0 0 0.2 0.2 {}
 T {10 fins: seven steps just under one tap} 480 390 0 0 0.2 0.2 {}
 T {restoring stages: clkbuf sees one edge at every code} 480 590 0 0 0.2 0.2 {}
 T {6 fins: light load on d keeps seven steps under a tap hot and fast} 480 790 0 0 0.2 0.2 {}
-T {11 up, 13 down: drives the clkbuf input gate, uneven so the pair adds no high time} 480 990 0 0 0.2 0.2 {}
+T {11 up, 13 down: drives the clkbuf input gate, uneven so the pair takes off high time, not adds it} 480 990 0 0 0.2 0.2 {}
 T {loads on b, one unit per code weight} 800 -80 0 0 0.25 0.25 {}
 T {3+3 fins on a net of its own: tracks the tap wire} 900 190 0 0 0.2 0.2 {}
 T {loads on c, one unit per code weight} 1640 -80 0 0 0.25 0.25 {}

@@ -645,6 +645,6 @@ the fault below.
    * - 45
      - At ff_hot_high the strobe delay at the far slice stepped back at
        every carry, because the ``clkbuf`` delay followed the fine load.
-     - Reversals of up to 0.26 ps.
+     - Reversals of up to 0.27 ps.
      - A restoring inverter pair in ``dly_fine``.
      - ``dqs_far_monotonic``; crossed ``dqs_delay``.

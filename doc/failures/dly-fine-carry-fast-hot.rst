@@ -27,6 +27,14 @@ corners ff_hot_low, ss_fast_passives, ff_slow_passives and ff_hot_high), with a 
 0.196 ps at ff_hot_high and a largest step of 2.395 ps at ss_wire2x. The line adds 6 to 11 ps of
 insertion (6.3 ps at ff, 11.2 ps at ss_wire2x), which training takes up in the strobe code.
 
+The fix removes the ``clkbuf`` part of the fault, not its first part. Seven fine steps are still
+0.96 of a tap at ff_hot_high against 0.87 at ss_wire2x, so the margin hot and fast stays small.
+The rows hold the mean of the rising and falling delays, as the plan defines the line's delay,
+and that mean keeps 0.196 ps at the far slice. Timed on the falling edge alone at the ``clkbuf``
+output, the least step is 0.015 ps at ff_hot_high and ff_hot_low, and no single edge steps back
+at any corner run. A fine load that tracks a tap node's mix of gate, junction and wire
+capacitance would widen that margin, and it has not been tried.
+
 Attempts
 --------
 
