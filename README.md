@@ -55,7 +55,7 @@ bits, the strobe path and the DRAM is in `tb/`.
 ## 2. Results
 
 The table gives every row of the specification at each corner, from the
-`signoff run` that `.ci/run` made on a clean clone of commit a88d375.
+`signoff run` that `.ci/run` made on a clean clone of commit 75c8fec.
 Schematic figures (S) are from transistors with junction areas and estimated
 wire loads, model figures (M) from the link model built on the same run's
 block simulations at that corner, logic figures from the SystemVerilog bench
@@ -99,7 +99,7 @@ Verilator) on the model at the same corner.
 | largest DQS delay step between adjacent codes at the far slice of the clock spine (transistors) | S | 1.389 | 1.862 | 1.13 | 2.395 | ≤ 3 ps | met |
 | DQS delay codes whose delay at the far slice of the clock spine is below the previous code's (transistors) | S | 0 | 0 | 0 | 0 | ≤ 0 codes | met |
 
-Source: the sign-off run of commit a88d375.
+Source: the sign-off run of commit 75c8fec.
 
 The logic rows run once, on the four corners' parameter files, and the flow
 rows come from the flow bench on the database of the flow that `.ci/run` runs
@@ -107,8 +107,8 @@ to global routing, timed on the global route's wire estimate with each
 corner loaded alone. The run ended SIGNOFF OPEN, with
 27 of 28 judged rows met and
 4 of 4 planted faults caught, in
-52.4 CPU-minutes (5.0 of them in the flow)
-and 10.3 minutes on 8 cores.
+58.3 CPU-minutes (5.4 of them in the flow)
+and 11.5 minutes on 8 cores.
 
 `flow_violations` is not judged in CI, because the detailed router costs more
 than the run's budget leaves (on the compact logic it took 6,502 of the whole flow's
